@@ -1,0 +1,195 @@
+Design review findings and what covers them
+===========================================
+
+Three reviewers read the specification and the first plan. Each finding
+below is in our words, with the fix the plan took and the test or run that
+covers it. A cover marked *planned* does not exist yet, and its part stands
+on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - high
+     - C_s floats across the inputs, so each half sees 2·C_s. A pole written
+       with C_s alone is twice too high, and an input pair sized for 200 MHz
+       gives about 146 MHz at ss and 125 °C.
+     - The sizing study computes the input pole from 2·C_s + C_node, which
+       asks about 300 µA per side for 150 MHz at ss and 125 °C.
+     - *Planned*: the sizing test of the bare pair's pole against ``.ac``
+       within 10%, the hand check of a floating 2 pF between two 1/g_m
+       resistors, and row bandwidth at ss_hot with 2 pF.
+   * - 2
+     - high
+     - A bench that feeds the outputs from an ideal 0.9 V source hides the
+       current the block draws from it, and the block needs nothing to pull
+       its outputs up.
+     - A floating 1 kΩ load between ``outp`` and ``outn``, pfet output
+       sources and a common-mode loop in the block, so I(vdd) is all its
+       current.
+     - *Planned*: rows supply_current and output_cm in both modes, and a
+       test that the load is one 1 kΩ between the outputs with no source on
+       them.
+   * - 3
+     - high
+     - signoff drops shorted dummies and treats taps as wires, so it cannot
+       see a missing dummy or ring, and an R1 segment shorted moves the gain
+       only to 9.5.
+     - The specification's faults as ``[[fault]]`` entries, and our own
+       ``make check-layout`` for rings and dummies. Predicted misses are
+       listed, never designed away.
+     - *Planned*: the faults check on every run, and ``make check-layout``
+       with its ring-removed and dummies-removed patches. Until then
+       ``make check-layout`` fails, saying no check exists.
+   * - 4
+     - high
+     - xschem 3.4.7 with the kit's rc comments out the top ``.subckt`` line,
+       which loses the cell in LVS and every bench.
+     - Cells are netlisted with ``set lvs_netlist 1``, testbenches without.
+     - *Planned*: a test that ``build/netlist/frontend.spice`` holds
+       ``.subckt frontend inp inn outp outn mode iref vdd vss``.
+   * - 5
+     - high
+     - With no stated source of sizes for the layout, a fault edited into
+       the sizes would change only the schematic, fail LVS and pass the rows.
+     - ``sizing/frontend_sizes.spice`` is the one source of sizes for the
+       schematic and ``layout/frontend.tcl``, and faults rebuild with
+       ``make layout netlist``. The primitives already follow this rule:
+       ``layout/sizes.tcl`` feeds both ``layout/build.tcl`` and
+       ``netlist/primitives.tcl``.
+     - LVS of every primitive in ``signoff run signoff/primitives.toml``.
+       *Planned*: LVS of the front end and the faults check.
+   * - 6
+     - high
+     - Eleven corners with a 13-step THD sweep and 9 s of model loading per
+       ngspice start took 80 to 140 minutes on 2 cores.
+     - CI runs tt, ss_hot and ff_cold with short testbenches, the other
+       eight corners run with ``-D corners=full`` before a release, and each
+       testbench loads the models once.
+     - ``.ci/run`` timed on two cores with ``taskset -c 0,1``, the time in
+       the README. *Planned*: the same timing once the front end is in CI.
+   * - 7
+     - medium
+     - Stretch rows that must be empty at release, and a bounded
+       dynamic-range goal that cannot carry an out-of-reach record, would
+       block every release.
+     - Stretch rows carry ``stretch = true``, the goal has no bound, and
+       each unmet stretch row stands as ``logrex:stretch:frontend.ROW``.
+     - The stretch rows stand on ``signoff/pending`` now. *Planned*: a tool
+       test that reads ``report.json`` and fails when a missed stretch row
+       has no pending row or a met one still has one.
+   * - 8
+     - medium
+     - A slow 5% tail after a mode change read as settled, because the
+       final value was the transient's last sample.
+     - The final value comes from a ``.op`` in each mode, and ``settle_s``
+       is printed only when the last 10% of the transient lies within 0.2%
+       of it.
+     - *Planned*: a hand check on an RC with a slow second time constant,
+       which must fail.
+   * - 9
+     - medium
+     - The bandgap's current moves −13% to +18% with res_xhigh_po, so a
+       front end signed off on 10 µA breaks at ff and ss once the bandgap
+       feeds it.
+     - Each corner carries ``iref`` with its resistor corner, 8.5 µA at ss
+       and 11.8 µA at ff, in the locked limits.
+     - *Planned*: every row at ss_hot and ff_cold.
+   * - 10
+     - medium
+     - Output offset from mismatch is about 23 µA (σ) against the 1 µA
+       stretch row.
+     - A slow differential offset loop on the ``x`` sources, or an
+       out-of-reach record with this analysis.
+     - *Planned*: row offset_sigma over 30 samples.
+   * - 11
+     - low
+     - No testbench excited the output common-mode loop, so a ringing loop
+       would pass every differential row.
+     - Row cm_overshoot after a 20 µA common-mode step.
+     - *Planned*: row cm_overshoot, with the second review's case 3.
+   * - 12
+     - low
+     - In Tcl ``fmod(0.15, 0.005)`` is 0.005 and ``int()`` truncates 0.29 um
+       to 57 grid units, which rejects legal sizes or breaks the 1% LVS
+       match. On our 5 nm grid ``int(0.42 / 0.005)`` happens to give 84,
+       but ``fmod`` misjudges 0.42 as well.
+     - Generators work in integer grid units, converted with ``round()``
+       and a tolerance of a tenth of a unit.
+     - ``tests/grid.test`` at 0.15, 0.29 and 0.42 um, and the generator
+       cases in ``tests/generators.test``.
+   * - 13
+     - low
+     - The kit's mismatch scales with ``mult``, not ``m``, so a schematic
+       Monte Carlo with ``m=`` reads far worse than the extracted fingers.
+     - Schematics use the device form of the extraction. The primitives'
+       subcircuits already write one device per finger, as Magic extracts
+       them.
+     - ``tests/netlist.test`` for the device form. *Planned*: Monte Carlo
+       of gain on schematic and extraction compared once.
+   * - 14
+     - low
+     - The ac bench ran at one C_s yet was to print the change between two.
+     - A separate ``cs`` testbench runs both in one deck.
+     - *Planned*: row bw_change.
+
+Second review
+-------------
+
+These cases came from reading the plan. Each holds for the plan, and each
+touches a part not built yet, so each stands on ``signoff/pending`` under
+``logrex:review2:`` with the rule that the part will follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - #
+     - case
+     - rule for the part
+     - covered by
+   * - 1
+     - A photodiode's current flows one way, so 200 µA pp runs from 0 to
+       200 µA and cuts off M_byp on one side when the sink bias is below
+       200 µA. The bipolar THD sine peaks at only 100 µA and hides this.
+     - A bypass THD row with a 200 µA pp sine on 100 µA DC at every corner,
+       and a bypass sink bias sized for a 200 µA peak.
+     - *Planned*: that row in ``signoff/frontend.toml``.
+   * - 2
+     - No row checks that amplifier mode carries a large signal. Output
+       devices biased at 20 µA clip near 2 µA of input, and the switch
+       bench compares against a ``.op`` clipped the same way.
+     - An amplifier-mode row for 1% THD at 10 MHz with at least 20 µA pp,
+       and a check that the switch bench's amplifier-mode ``.op`` output is
+       90 to 110 µA.
+     - *Planned*: that row and that check in the switch bench.
+   * - 3
+     - The common-mode step is applied in one mode only, and the overshoot
+       percentage has no stated base.
+     - The step in each mode with the worse printed, and overshoot as the
+       swing past the final value divided by the first peak's deviation
+       from it.
+     - *Planned*: the switch bench and its hand check.
+   * - 4
+     - A signed bw_change_pct of −33% meets a lone maximum of 10, and
+       ngspice reports I(vdd) as negative. signoff fails a figure that meets
+       a lone maximum only by being negative, so these would fail rather
+       than pass, but a small true drop would fail too.
+     - ``bw_change_pct`` as 100·\|bw(2 pF) − bw(1 pF)\| / bw(1 pF), and
+       ``idd`` as −i(vdd), each with a test of both signs.
+     - *Planned*: the cs and op benches and their tests.
+   * - 5
+     - The front end may use the whole 2 mA that ``rx`` later shares with
+       the bandgap.
+     - A project row holding the front end to 1.85 mA in both modes at
+       every corner, which keeps 150 µA for the bandgap.
+     - *Planned*: that row in ``signoff/frontend.toml``.

@@ -1,0 +1,25 @@
+proc logrex::cell::ptap_ring {name args} {
+    set cell ptap_ring
+    set o [logrex::paint::options $cell {
+        inner_width required inner_height required ring_width required
+        kit sky130A folder build/mag
+    } $args]
+    logrex::paint::check_kit $cell [dict get $o kit]
+    set space [logrex::rules::value difftap.3]
+    set inner_x [logrex::paint::size $cell inner_width [dict get $o inner_width] $space difftap.3]
+    set inner_y [logrex::paint::size $cell inner_height [dict get $o inner_height] $space difftap.3]
+    set least [expr {[logrex::rules::value licon.1] + 2 * [logrex::rules::value licon.7]}]
+    set width [logrex::paint::size $cell ring_width [dict get $o ring_width] $least "licon.1 and licon.7"]
+
+    set ring [logrex::mos::tap_ring psd psc $inner_x $inner_y $width]
+    set shapes [dict get $ring shapes]
+    logrex::paint::open_cell $name
+    logrex::paint::emit $shapes
+    logrex::paint::ports [list [list B {*}[dict get $ring port]]]
+    logrex::paint::save_cell $name [dict get $o folder]
+    return [dict create name $name area_um2 [logrex::paint::area $shapes] \
+        ports [dict create B [dict create layer metal1 box [logrex::paint::box_um [dict get $ring port]]]] \
+        dummies {} taps {} \
+        ring [dict create layer psd width [logrex::paint::um $width] \
+            inner [list 0.0 0.0 [logrex::paint::um $inner_x] [logrex::paint::um $inner_y]]]]
+}

@@ -1,0 +1,10 @@
+namespace eval logrex::cell {}
+
+set here [file dirname [file normalize [info script]]]
+foreach file {rules.tcl paint.tcl mos.tcl} {
+    source [file join $here $file]
+}
+foreach file [lsort [glob -directory [file join $here cells] *.tcl]] {
+    source $file
+}
+unset here file

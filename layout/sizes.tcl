@@ -1,0 +1,33 @@
+namespace eval logrex::sizes {
+    # Options of each primitive at sizes s, m and l
+    variable cells [dict create \
+        nfet_array [dict create \
+            s {-w 0.42 -l 0.15 -fingers 2 -multiplier 1 -dummies 1} \
+            m {-w 2 -l 0.3 -fingers 8 -multiplier 1 -dummies 1} \
+            l {-w 4 -l 0.5 -fingers 16 -multiplier 2 -dummies 1}] \
+        pfet_array [dict create \
+            s {-w 0.42 -l 0.15 -fingers 2 -multiplier 1 -dummies 1} \
+            m {-w 2 -l 0.3 -fingers 8 -multiplier 1 -dummies 1} \
+            l {-w 4 -l 0.5 -fingers 16 -multiplier 2 -dummies 1}] \
+        ptap_ring [dict create \
+            s {-inner_width 2 -inner_height 2 -ring_width 0.41} \
+            m {-inner_width 10 -inner_height 8 -ring_width 0.5} \
+            l {-inner_width 40 -inner_height 30 -ring_width 0.82}] \
+        nwell_ring [dict create \
+            s {-inner_width 2 -inner_height 2 -ring_width 0.84} \
+            m {-inner_width 10 -inner_height 8 -ring_width 1} \
+            l {-inner_width 40 -inner_height 30 -ring_width 1.5}] \
+    ]
+}
+
+# Every cell as {name type options}
+proc logrex::sizes::list_cells {} {
+    variable cells
+    set result {}
+    dict for {type sizes} $cells {
+        dict for {size options} $sizes {
+            lappend result [list ${type}_$size $type $options]
+        }
+    }
+    return $result
+}

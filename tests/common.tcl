@@ -1,0 +1,30 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# Magic in batch on a script from the project's root, environment added
+proc run_magic {script {environment {}}} {
+    global magicrc env
+    dict for {key value} $environment {
+        set env($key) $value
+    }
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null 2>@1
+    } output]
+    dict for {key value} $environment {
+        unset env($key)
+    }
+    if {$status || [string match "*Error parsing*" $output]} {
+        error "magic failed on $script: $output"
+    }
+    return $output
+}
+
+proc read_file {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}

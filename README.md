@@ -1,0 +1,99 @@
+# Logrex
+
+Logrex is the front end of a photodiode receiver on SKY130 (sky130A). It is
+a balanced CMOS current amplifier with a current gain of 10 and a current
+switch at its input, after *Wide-Band Integrated Optical Receiver with
+Improved Dynamic Range Using a Current Switch at the Input* (van den Broeke
+and Nieuwkerk). In amplifier mode common-gate nfets carry the photodiode's
+current into the amplifier, which holds its input as a virtual ground and
+returns ten times the current through a res_high_po divider. In bypass mode
+a second pair of common-gate nfets steers large currents straight to the
+outputs, which extends the dynamic range. A sub-1 V current-mode bandgap
+beside it will supply its bias.
+
+Every layout is drawn by our own Magic Tcl generators in `layout/cells/`,
+and every subcircuit is written apart from the layout by
+`netlist/primitives.tcl` from the same sizes in `layout/sizes.tcl`.
+
+## Status
+
+| part | state |
+|---|---|
+| nfet_array, pfet_array | drawn at s, m and l, DRC, LVS and extraction pass |
+| ptap_ring, nwell_ring | drawn at s, m and l, DRC and extraction pass, LVS stands in by our own extraction test (see below) |
+| mirror, pairs, res_high_po_array, mim_array, pnp_array | not drawn yet |
+| sizing study, front end, views, bandgap | not built yet |
+
+`signoff/pending` lists every item that is not built or not met, one row
+each, and CI prints it. signoff's lvs fails a cell of kind analog whose
+schematic holds no device, which a tap ring never has, so the rings' LVS
+stands open with a reason starting `tool:` and `tests/rings.test` extracts
+each ring with Magic and finds its one port and no device.
+
+## Commands
+
+    make          # builds every cell and netlist and runs signoff on each configuration
+    make test     # the same, then the tcltest suite; ends with "N passed, N failed"
+
+`make test` fails on a failed test or on a signoff verdict of FAIL or
+ERROR. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands on
+`signoff/pending`. Other targets are `layout`, `netlist`, `signoff` and
+`clean`. `sizing`, `views`, `datasheet` and `check-layout` fail, saying
+that their part is not built yet.
+
+## Primitives
+
+| cell | options | ports |
+|---|---|---|
+| nfet_array, pfet_array | `-w` per finger, `-l`, `-fingers`, `-multiplier` (rows), `-dummies` 0 or 1, `-strap` top or bottom | D G S B |
+| ptap_ring | `-inner_width`, `-inner_height`, `-ring_width` (tap width) | B |
+| nwell_ring | `-inner_width`, `-inner_height`, `-ring_width` (well width) | W |
+
+Every generator also takes `-kit` (only sky130A) and `-folder`. It checks
+every option before it paints, and a bad one stops it with
+`logrex: CELL: reason` and nothing written. Sizes are converted to whole
+5 nm grid units with `round()` and a tolerance of a tenth of a unit. Each
+generator returns a dict with the cell's name, its area in µm² (of the GDS
+that Magic writes, implants included), its ports with their boxes, its
+dummies, taps and ring.
+
+A transistor row alternates source and drain columns from the left, with
+the gate strap on one side, the drain bus over it, and the source bus and
+body tap strip on the other side. An end dummy shares the end diffusion, and
+its gate and outer diffusion are tied to that diffusion's net, so it is
+shorted. Rows of a multiplier stack upwards and join through metal2 straps.
+
+## Value benches
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| nfet_array_current | extracted nfet_array_m drain current against its schematic at V_GS = 0.6 V, V_DS = 0.9 V | ≤ 2% | a lost finger moves it by 12.5% |
+| nfet_array_current_strong | the same at V_GS = 0.9 V | ≤ 5% | the source's contacts and wires lower the current by gm·R_s |
+
+## Tools
+
+The project needs these, used where they lie. `.ci/run` checks each one,
+prints its version and stops with a message when one is missing.
+
+| tool | version seen |
+|---|---|
+| signoff | 1.6c |
+| magic | 8.3.629 |
+| netgen | 1.5.321 |
+| ngspice | 45 |
+| xschem | 3.4.7 |
+| openvaf | OpenVAF-reloaded |
+| klayout | 0.30.8 |
+| tclsh | 8.6.16 with tcllib 2.0 (json, tcltest) |
+| make | 4.4.1 |
+
+The sky130A kit is found under `$PDK_ROOT`. `.ci/run` installs the Debian
+packages make, tcl and tcllib when one is missing. gnuplot-nox, which the
+datasheet will need, is served by Debian and is not installed until the
+datasheet exists.
+
+## CI
+
+`.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
+CI_TIME_LINE
