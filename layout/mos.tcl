@@ -1,5 +1,22 @@
 namespace eval logrex::mos {}
 
+# VIA1
+# Magic draws via1 as the cut with its via.4a enclosure on both metals.
+
+proc logrex::mos::via_size {} {
+    return [expr {[logrex::rules::units via.1a] + 2 * [logrex::rules::units via.4a]}]
+}
+
+proc logrex::mos::via_over {} {
+    return [expr {[logrex::rules::units via.5a] - [logrex::rules::units via.4a]}]
+}
+
+# How far a via on a body tap's metal1 reaches past it
+proc logrex::mos::via_bulge {} {
+    set metal [expr {[logrex::rules::units licon.1] + 2 * [logrex::rules::units m1.4]}]
+    return [expr {max(0, ([via_size] - $metal + 1) / 2)}]
+}
+
 # ROW OF FINGERS
 # One row of a transistor array, drawn with its gate strap up. Columns of
 # source and drain contacts alternate S, D, S from the left. Each end dummy
@@ -9,7 +26,7 @@ namespace eval logrex::mos {}
 proc logrex::mos::row {polarity w l fingers dummies} {
     foreach {name rule} {
         contact licon.1 gate_space licon.11 diff_end licon.5a contact_end licon.5c
-        li_over li.5 m1_around m1.4 m1_over m1.5 poly_contact_space licon.14
+        li_over li.5 m1_around m1.4 m1_over m1.5
         poly_around licon.8 poly_over licon.8a poly_space poly.2 endcap poly.8
         m1_space m1.2 tap_over licon.7
     } {
@@ -20,9 +37,8 @@ proc logrex::mos::row {polarity w l fingers dummies} {
     } else {
         lassign {pdiff pdc nsd nsc} diff diff_contact tap tap_contact
     }
-    set via 52
-    set via_over 30
-    set bus 68
+    set via [via_size]
+    set bus [logrex::paint::units 0.34 bus]
     set pitch [expr {$l + 2 * $gate_space + $contact}]
     set gates [expr {$fingers + 2 * $dummies}]
     set right [expr {2 * $diff_end + $gates * $pitch + $contact}]
@@ -68,9 +84,9 @@ proc logrex::mos::row {polarity w l fingers dummies} {
     lappend shapes [logrex::paint::rect pc $pcx1 $poly_contact_y1 $pcx2 $poly_contact_y2]
 
     # source and drain columns
-    set s_bus_y2 -140
+    set s_bus_y2 [expr {$dummy_contact_y1 - $m1_space}]
     set s_bus_y1 [expr {$s_bus_y2 - $bus}]
-    set d_bus_y1 [expr {$strap_y2 + 8}]
+    set d_bus_y1 [expr {$poly_contact_y2 + $m1_over + $m1_space}]
     set d_bus_y2 [expr {$d_bus_y1 + $bus}]
     set drains {}
     set sources {}
@@ -112,7 +128,7 @@ proc logrex::mos::row {polarity w l fingers dummies} {
 
     # gate pad, left of the first drain column
     set pad_x2 [expr {[lindex $drains 0 0] - $m1_space}]
-    set pad_x1 [expr {$pad_x2 - $via - 2 * $via_over}]
+    set pad_x1 [expr {$pad_x2 - max($via + 2 * [via_over], $contact + 2 * $m1_over)}]
     set mcon_x1 [expr {($pad_x1 + $pad_x2) / 2 - $contact / 2}]
     set mcon_x2 [expr {$mcon_x1 + $contact}]
     lappend shapes [logrex::paint::rect locali [expr {min($mcon_x1, $pcx1 - $li_over)}] $poly_contact_y1 \
@@ -127,8 +143,8 @@ proc logrex::mos::row {polarity w l fingers dummies} {
     set source_bus [logrex::paint::rect metal1 [lindex $sources 0 0] $s_bus_y1 [lindex $sources end 1] $s_bus_y2]
     lappend shapes $drain_bus $source_bus
 
-    # body tap strip
-    set tap_m1_y2 [expr {$s_bus_y1 - $m1_space - 6}]
+    # body tap strip, clear of the source bus by a via's bulge
+    set tap_m1_y2 [expr {$s_bus_y1 - $m1_space - [via_bulge]}]
     set tap_contact_y2 [expr {$tap_m1_y2 - $m1_around}]
     set tap_contact_y1 [expr {$tap_contact_y2 - $contact}]
     set tap_x1 [expr {min(0, $pad_x1)}]
@@ -155,11 +171,11 @@ proc logrex::mos::row {polarity w l fingers dummies} {
 # pads on the left and the drain, source and body buses on the right.
 proc logrex::mos::array {polarity w l fingers multiplier dummies strap} {
     set row [row $polarity $w $l $fingers $dummies]
-    set via 52
-    set via_over 30
+    set via [via_size]
+    set via_over [via_over]
     set m2_space [logrex::rules::units m2.2]
     set m1_space [logrex::rules::units m1.2]
-    set pitch [expr {[dict get $row top] - [dict get $row bottom] + $m1_space + 9}]
+    set pitch [expr {[dict get $row top] - [dict get $row bottom] + $m1_space + [via_bulge]}]
     set shapes {}
     set dummies_all {}
     set taps {}
