@@ -7,14 +7,22 @@ set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 # Magic in batch on a script from the project's root, environment added
 proc run_magic {script {environment {}}} {
     global magicrc env
+    set saved [dict create]
     dict for {key value} $environment {
+        if {[info exists env($key)]} {
+            dict set saved $key $env($key)
+        }
         set env($key) $value
     }
     set status [catch {
         exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null 2>@1
     } output]
     dict for {key value} $environment {
-        unset env($key)
+        if {[dict exists $saved $key]} {
+            set env($key) [dict get $saved $key]
+        } else {
+            unset env($key)
+        }
     }
     if {$status || [string match "*Error parsing*" $output]} {
         error "magic failed on $script: $output"

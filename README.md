@@ -66,10 +66,35 @@ shorted. Rows of a multiplier stack upwards and join through metal2 straps.
 
 ## Value benches
 
-| row | figure | limit | reason |
+`netlist/bench/nfet_array_current.spice` runs the extracted nfet_array_m
+beside its schematic at V_DS = 0.9 V and prints the difference of their
+drain currents in percent of the schematic's.
+
+| row | V_GS | limit | reason for the limit |
 |---|---|---|---|
-| nfet_array_current | extracted nfet_array_m drain current against its schematic at V_GS = 0.6 V, V_DS = 0.9 V | ≤ 2% | a lost finger moves it by 12.5% |
-| nfet_array_current_strong | the same at V_GS = 0.9 V | ≤ 5% | the source's contacts and wires lower the current by gm·R_s |
+| nfet_array_current | 0.6 V | ≤ 2% | a lost finger moves the current by 12.5% |
+| nfet_array_current_strong | 0.9 V | ≤ 5% | about 0.4 mA through the source's contacts and wires lowers the current by a few percent |
+
+## Results
+
+From `make test` at commit 3b50f94, which ends in `SIGNOFF OPEN`.
+
+| cell | area (µm²) |
+|---|---|
+| nfet_array_s, _m, _l | 7.0152, 29.862, 209.96 |
+| pfet_array_s, _m, _l | 7.9104, 31.89, 216.84 |
+| ptap_ring_s, _m, _l | 9.4249, 104.06, 1335.9 |
+| nwell_ring_s, _m, _l | 13.542, 120, 1419 |
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| nfet_current.id_error_pct | 0.127 | 0.228 | 0.068 |
+| nfet_current.id_error_strong_pct | 3.08 | 2.51 | 3.78 |
+
+`tests/wiring.test` checks the cause of the strong-inversion figure with a
+second simulation at tt. With every wire resistance of the extraction set to
+1 mΩ, the difference falls below 0.01%, and with the wires it lies between
+2 and 5% and lowers the current.
 
 ## Tools
 
