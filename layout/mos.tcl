@@ -298,3 +298,16 @@ proc logrex::mos::tap_ring {tap tap_contact inner_x inner_y width} {
     lappend shapes {*}$metal
     return [dict create shapes $shapes port [lindex $metal 0]]
 }
+
+# Paint, label and save a ring cell; returns its dict
+proc logrex::mos::ring_cell {name folder shapes port box layer width inner_x inner_y} {
+    logrex::paint::open_cell $name
+    logrex::paint::emit $shapes
+    logrex::paint::ports [list [list $port {*}$box]]
+    logrex::paint::save_cell $name $folder
+    return [dict create name $name area_um2 [logrex::paint::area $shapes] \
+        ports [dict create $port [dict create layer [lindex $box 0] box [logrex::paint::box_um $box]]] \
+        dummies {} taps {} \
+        ring [dict create layer $layer width [logrex::paint::um $width] \
+            inner [list 0.0 0.0 [logrex::paint::um $inner_x] [logrex::paint::um $inner_y]]]]
+}

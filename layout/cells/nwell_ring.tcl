@@ -17,13 +17,5 @@ proc logrex::cell::nwell_ring {name args} {
     set shapes [logrex::paint::transform [dict get $ring shapes] none [expr {-$enclosure}] [expr {-$enclosure}]]
     set port [lindex [logrex::paint::transform [list [dict get $ring port]] none [expr {-$enclosure}] [expr {-$enclosure}]] 0]
     set shapes [concat [logrex::paint::ring nwell 0 0 $inner_x $inner_y 0 $width] $shapes]
-    logrex::paint::open_cell $name
-    logrex::paint::emit $shapes
-    logrex::paint::ports [list [list W {*}$port]]
-    logrex::paint::save_cell $name [dict get $o folder]
-    return [dict create name $name area_um2 [logrex::paint::area $shapes] \
-        ports [dict create W [dict create layer metal1 box [logrex::paint::box_um $port]]] \
-        dummies {} taps {} \
-        ring [dict create layer nwell width [logrex::paint::um $width] \
-            inner [list 0.0 0.0 [logrex::paint::um $inner_x] [logrex::paint::um $inner_y]]]]
+    return [logrex::mos::ring_cell $name [dict get $o folder] $shapes W $port nwell $width $inner_x $inner_y]
 }

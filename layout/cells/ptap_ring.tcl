@@ -12,14 +12,6 @@ proc logrex::cell::ptap_ring {name args} {
     set width [logrex::paint::size $cell ring_width [dict get $o ring_width] $least "licon.1 and licon.7"]
 
     set ring [logrex::mos::tap_ring psd psc $inner_x $inner_y $width]
-    set shapes [dict get $ring shapes]
-    logrex::paint::open_cell $name
-    logrex::paint::emit $shapes
-    logrex::paint::ports [list [list B {*}[dict get $ring port]]]
-    logrex::paint::save_cell $name [dict get $o folder]
-    return [dict create name $name area_um2 [logrex::paint::area $shapes] \
-        ports [dict create B [dict create layer metal1 box [logrex::paint::box_um [dict get $ring port]]]] \
-        dummies {} taps {} \
-        ring [dict create layer psd width [logrex::paint::um $width] \
-            inner [list 0.0 0.0 [logrex::paint::um $inner_x] [logrex::paint::um $inner_y]]]]
+    return [logrex::mos::ring_cell $name [dict get $o folder] [dict get $ring shapes] \
+        B [dict get $ring port] psd $width $inner_x $inner_y]
 }
