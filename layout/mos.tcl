@@ -280,34 +280,3 @@ proc logrex::mos::generate {cell polarity name arguments} {
     logrex::paint::save_cell $name [dict get $o folder]
     return [describe $name $drawn]
 }
-
-# TAP RING
-# A contacted tap ring around the opening 0 0 inner_x inner_y, with its
-# diffusion width; returns the shapes and the metal1 box of the port.
-proc logrex::mos::tap_ring {tap tap_contact inner_x inner_y width} {
-    set contact [logrex::rules::units licon.1]
-    set li_over [logrex::rules::units li.5]
-    set m1_over [logrex::rules::units m1.5]
-    set inset [expr {($width - $contact) / 2}]
-    set shapes {}
-    lappend shapes {*}[logrex::paint::ring $tap 0 0 $inner_x $inner_y 0 $width]
-    lappend shapes {*}[logrex::paint::ring $tap_contact 0 0 $inner_x $inner_y $inset $contact]
-    lappend shapes {*}[logrex::paint::ring locali 0 0 $inner_x $inner_y [expr {$inset - $li_over}] [expr {$contact + 2 * $li_over}]]
-    lappend shapes {*}[logrex::paint::ring mcon 0 0 $inner_x $inner_y $inset $contact]
-    set metal [logrex::paint::ring metal1 0 0 $inner_x $inner_y [expr {$inset - $m1_over}] [expr {$contact + 2 * $m1_over}]]
-    lappend shapes {*}$metal
-    return [dict create shapes $shapes port [lindex $metal 0]]
-}
-
-# Paint, label and save a ring cell; returns its dict
-proc logrex::mos::ring_cell {name folder shapes port box layer width inner_x inner_y} {
-    logrex::paint::open_cell $name
-    logrex::paint::emit $shapes
-    logrex::paint::ports [list [list $port {*}$box]]
-    logrex::paint::save_cell $name $folder
-    return [dict create name $name area_um2 [logrex::paint::area $shapes] \
-        ports [dict create $port [dict create layer [lindex $box 0] box [logrex::paint::box_um $box]]] \
-        dummies {} taps {} \
-        ring [dict create layer $layer width [logrex::paint::um $width] \
-            inner [list 0.0 0.0 [logrex::paint::um $inner_x] [logrex::paint::um $inner_y]]]]
-}

@@ -13,9 +13,9 @@ proc logrex::cell::nwell_ring {name args} {
     # tap inside the well ring by difftap.10 on both sides
     set enclosure [logrex::rules::units difftap.10]
     set tap_width [expr {$width - 2 * $enclosure}]
-    set ring [logrex::mos::tap_ring nsd nsc [expr {$inner_x + 2 * $enclosure}] [expr {$inner_y + 2 * $enclosure}] $tap_width]
+    set ring [logrex::tap::ring nsd nsc [expr {$inner_x + 2 * $enclosure}] [expr {$inner_y + 2 * $enclosure}] $tap_width]
     set shapes [logrex::paint::transform [dict get $ring shapes] none [expr {-$enclosure}] [expr {-$enclosure}]]
     set port [lindex [logrex::paint::transform [list [dict get $ring port]] none [expr {-$enclosure}] [expr {-$enclosure}]] 0]
     set shapes [concat [logrex::paint::ring nwell 0 0 $inner_x $inner_y 0 $width] $shapes]
-    return [logrex::mos::ring_cell $name [dict get $o folder] $shapes W $port nwell $width $inner_x $inner_y]
+    return [logrex::tap::cell $name [dict get $o folder] $shapes W $port nwell $width $inner_x $inner_y]
 }

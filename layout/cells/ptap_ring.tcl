@@ -11,7 +11,7 @@ proc logrex::cell::ptap_ring {name args} {
     set least [expr {[logrex::rules::value licon.1] + 2 * [logrex::rules::value licon.7]}]
     set width [logrex::paint::size $cell ring_width [dict get $o ring_width] $least "licon.1 and licon.7"]
 
-    set ring [logrex::mos::tap_ring psd psc $inner_x $inner_y $width]
-    return [logrex::mos::ring_cell $name [dict get $o folder] [dict get $ring shapes] \
+    set ring [logrex::tap::ring psd psc $inner_x $inner_y $width]
+    return [logrex::tap::cell $name [dict get $o folder] [dict get $ring shapes] \
         B [dict get $ring port] psd $width $inner_x $inner_y]
 }
