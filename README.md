@@ -77,7 +77,7 @@ drain currents in percent of the schematic's.
 
 ## Results
 
-From `make test` at commit 3b50f94, which ends in `SIGNOFF OPEN`.
+From `make test` at commit 678e2d0, which ends in `SIGNOFF OPEN`.
 
 | cell | area (µm²) |
 |---|---|
@@ -121,6 +121,6 @@ datasheet exists.
 ## CI
 
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
-On a clean clone of commit 79c73ea,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 44 s of
+On a clean clone of commit 678e2d0,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 31 s of
 wall time on two cores, against the 60 minutes allowed.
