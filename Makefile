@@ -34,8 +34,8 @@ test: signoff
 sizing views datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
-check-layout:
-	@echo "make check-layout: no layout check exists yet, see signoff/pending"; exit 1
+check-layout: layout
+	$(MAGIC) tools/check_layout.tcl < /dev/null
 
 clean:
 	rm -rf build

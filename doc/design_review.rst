@@ -47,9 +47,13 @@ First review
      - The specification's faults as ``[[fault]]`` entries, and our own
        ``make check-layout`` for rings and dummies. Predicted misses are
        listed, never designed away.
-     - *Planned*: the faults check on every run, and ``make check-layout``
-       with its ring-removed and dummies-removed patches. Until then
-       ``make check-layout`` fails, saying no check exists.
+     - ``make check-layout`` (``tools/check_layout.tcl``) on every drawn
+       primitive, with its own cases in ``tests/check_layout.test``. The
+       faults check of ``signoff run signoff/primitives.toml`` plants
+       ``tests/faults/pair_ring_removed.patch`` and
+       ``tests/faults/pair_dummies_removed.patch``, which must fail
+       ``make check-layout``, and ``tests/faults/pair_spacing_cut.patch``,
+       which must fail drc. *Planned*: the front end's faults.
    * - 4
      - high
      - xschem 3.4.7 with the kit's rc comments out the top ``.subckt`` line,
@@ -145,9 +149,11 @@ First review
 Second review
 -------------
 
-These cases came from reading the plan. Each holds for the plan, and each
-touches a part not built yet, so each stands on ``signoff/pending`` under
-``logrex:review2:`` with the rule that the part will follow.
+These cases came from a second reading of the plan. Each holds for the
+plan and touches a part not built yet. Cases R1, R2 and R5 are now rows of
+the locked ``signoff/frontend.limits.toml``, and each of those rows stands
+on ``signoff/pending`` as ``frontend:spec:ROW`` until the front end meets
+it. Cases R3 and R4 stand there under ``logrex:review2:``.
 
 .. list-table::
    :header-rows: 1
@@ -157,29 +163,31 @@ touches a part not built yet, so each stands on ``signoff/pending`` under
      - case
      - rule for the part
      - covered by
-   * - 1
+   * - R1
      - A photodiode's current flows one way, so 200 µA pp runs from 0 to
        200 µA and cuts off M_byp on one side when the sink bias is below
        200 µA. The bipolar THD sine peaks at only 100 µA and hides this.
      - A bypass THD row with a 200 µA pp sine on 100 µA DC at every corner,
        and a bypass sink bias sized for a 200 µA peak.
-     - *Planned*: that row in ``signoff/frontend.toml``.
-   * - 2
+     - *Planned*: row thd_input_unipolar at every corner, and the sink
+       bias in the sizing study.
+   * - R2
      - No row checks that amplifier mode carries a large signal. Output
        devices biased at 20 µA clip near 2 µA of input, and the switch
        bench compares against a ``.op`` clipped the same way.
      - An amplifier-mode row for 1% THD at 10 MHz with at least 20 µA pp,
        and a check that the switch bench's amplifier-mode ``.op`` output is
        90 to 110 µA.
-     - *Planned*: that row and that check in the switch bench.
-   * - 3
+     - *Planned*: rows thd_amplifier and switch_level.
+   * - R3
      - The common-mode step is applied in one mode only, and the overshoot
        percentage has no stated base.
      - The step in each mode with the worse printed, and overshoot as the
        swing past the final value divided by the first peak's deviation
        from it.
-     - *Planned*: the switch bench and its hand check.
-   * - 4
+     - *Planned*: the switch bench, row cm_overshoot and the hand check of
+       a second-order step.
+   * - R4
      - A signed bw_change_pct of −33% meets a lone maximum of 10, and
        ngspice reports I(vdd) as negative. signoff fails a figure that meets
        a lone maximum only by being negative, so these would fail rather
@@ -187,9 +195,9 @@ touches a part not built yet, so each stands on ``signoff/pending`` under
      - ``bw_change_pct`` as 100·\|bw(2 pF) − bw(1 pF)\| / bw(1 pF), and
        ``idd`` as −i(vdd), each with a test of both signs.
      - *Planned*: the cs and op benches and their tests.
-   * - 5
+   * - R5
      - The front end may use the whole 2 mA that ``rx`` later shares with
        the bandgap.
-     - A project row holding the front end to 1.85 mA in both modes at
-       every corner, which keeps 150 µA for the bandgap.
-     - *Planned*: that row in ``signoff/frontend.toml``.
+     - A row holding the front end to 1.85 mA in both modes at every
+       corner, which keeps 150 µA for the bandgap.
+     - *Planned*: row supply_reserve.

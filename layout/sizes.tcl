@@ -17,6 +17,18 @@ namespace eval logrex::sizes {
             s {-inner_width 2 -inner_height 2 -ring_width 0.84} \
             m {-inner_width 10 -inner_height 8 -ring_width 1} \
             l {-inner_width 40 -inner_height 30 -ring_width 1.5}] \
+        mirror [dict create \
+            s {-polarity p -w 1 -l 0.5 -fingers 2 -ratio 2 -multiplier 1} \
+            m {-polarity n -w 2 -l 1 -fingers 2 -ratio 4 -multiplier 1} \
+            l {-polarity n -w 4 -l 1 -fingers 4 -ratio 5 -multiplier 1}] \
+        pair_interdigitated [dict create \
+            s {-polarity p -w 1 -l 0.15 -fingers 2 -multiplier 1 -pattern ABAB -dummies 1} \
+            m {-polarity n -w 2 -l 0.5 -fingers 4 -multiplier 1 -pattern ABAB -dummies 1} \
+            l {-polarity n -w 4 -l 0.15 -fingers 12 -multiplier 1 -pattern AABB -dummies 1}] \
+        pair_common_centroid [dict create \
+            s {-polarity p -w 1 -l 0.5 -fingers 4 -multiplier 1 -pattern ABBA -dummies 1} \
+            m {-polarity n -w 2 -l 0.5 -fingers 4 -multiplier 1 -pattern ABBA -dummies 1} \
+            l {-polarity n -w 4 -l 0.5 -fingers 8 -multiplier 2 -pattern ABBA/BAAB -dummies 1}] \
     ]
 }
 

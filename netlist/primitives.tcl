@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout sizes.tcl]
+source [file join $root layout pattern.tcl]
 
 namespace eval logrex::netlist {}
 
@@ -31,12 +32,63 @@ proc logrex::netlist::array {name model options} {
     return [join $lines \n]
 }
 
+proc logrex::netlist::model {name options} {
+    switch -- [option $name $options polarity] {
+        n {return sky130_fd_pr__nfet_01v8}
+        p {return sky130_fd_pr__pfet_01v8}
+    }
+    error "logrex: netlist: $name has polarity '[dict get $options -polarity]', not n or p"
+}
+
+# Rows of units as the layout draws them, two fingers a unit
+proc logrex::netlist::rows {name type options} {
+    set units [expr {[option $name $options fingers] / 2}]
+    set multiplier [option $name $options multiplier]
+    if {$type eq "mirror"} {
+        set row [logrex::pattern::mirror $units [expr {$units * [option $name $options ratio]}]]
+        return [lrepeat $multiplier $row]
+    }
+    return [logrex::pattern::pair [option $name $options pattern] $units $multiplier]
+}
+
+# Matched devices A and B with a common source, end dummies on every row
+proc logrex::netlist::matched {name type options} {
+    set model [model $name $options]
+    set w [option $name $options w]
+    set l [option $name $options l]
+    if {$type eq "mirror"} {
+        set ports {IN OUT S B}
+        set nets {A {IN IN} B {OUT IN}}
+        set dummies 1
+    } else {
+        set ports {DA DB GA GB S B}
+        set nets {A {DA GA} B {DB GB}}
+        set dummies [option $name $options dummies]
+    }
+    set lines [list ".subckt $name $ports"]
+    set index 0
+    foreach row [rows $name $type $options] {
+        foreach unit [split $row ""] {
+            lassign [dict get $nets $unit] drain gate
+            lappend lines "XM[incr index] $drain $gate S B $model w=$w l=$l"
+            lappend lines "XM[incr index] $drain $gate S B $model w=$w l=$l"
+        }
+        if {$dummies} {
+            lappend lines "XM[incr index] S S S B $model w=$w l=$l"
+            lappend lines "XM[incr index] S S S B $model w=$w l=$l"
+        }
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
 proc logrex::netlist::cell {name type options} {
     switch -- $type {
         nfet_array {return [array $name sky130_fd_pr__nfet_01v8 $options]}
         pfet_array {return [array $name sky130_fd_pr__pfet_01v8 $options]}
         ptap_ring {return ".subckt $name B\n.ends"}
         nwell_ring {return ".subckt $name W\n.ends"}
+        mirror - pair_interdigitated - pair_common_centroid {return [matched $name $type $options]}
     }
     error "logrex: netlist: no subcircuit for type $type"
 }

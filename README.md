@@ -20,8 +20,9 @@ and every subcircuit is written apart from the layout by
 | part | state |
 |---|---|
 | nfet_array, pfet_array | drawn at s, m and l, DRC, LVS and extraction pass |
+| mirror, pair_interdigitated, pair_common_centroid | drawn at s, m and l, DRC, LVS and extraction pass, value and mismatch benches met, guarded by `make check-layout` and three planted faults |
 | ptap_ring, nwell_ring | drawn at s, m and l, DRC and extraction pass, LVS stands in by our own extraction test (see below) |
-| mirror, pairs, res_high_po_array, mim_array, pnp_array | not drawn yet |
+| res_high_po_array, mim_array, pnp_array | not drawn yet |
 | sizing study, front end, views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
@@ -39,7 +40,7 @@ each ring with Magic and finds its one port and no device.
 ERROR. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`. Other targets are `layout`, `netlist`, `signoff` and
-`clean`. `sizing`, `views`, `datasheet` and `check-layout` fail, saying
+`check-layout` and `clean`. `sizing`, `views` and `datasheet` fail, saying
 that their part is not built yet.
 
 ## Primitives
@@ -47,6 +48,9 @@ that their part is not built yet.
 | cell | options | ports |
 |---|---|---|
 | nfet_array, pfet_array | `-w` per finger, `-l`, `-fingers`, `-multiplier` (rows), `-dummies` 0 or 1, `-strap` top or bottom | D G S B |
+| mirror | `-polarity` n or p, `-w`, `-l`, `-fingers` (reference), `-ratio` (output fingers per reference finger), `-multiplier` (rows) | IN OUT S B |
+| pair_interdigitated | `-polarity`, `-w`, `-l`, `-fingers` (each device, each row), `-multiplier`, `-pattern` ABAB or AABB, `-dummies` 0 or 1 | DA DB GA GB S B |
+| pair_common_centroid | the same, with `-pattern` ABBA or ABBA/BAAB | DA DB GA GB S B |
 | ptap_ring | `-inner_width`, `-inner_height`, `-ring_width` (tap width) | B |
 | nwell_ring | `-inner_width`, `-inner_height`, `-ring_width` (well width) | W |
 
@@ -63,6 +67,28 @@ the gate strap on one side, the drain bus over it, and the source bus and
 body tap strip on the other side. An end dummy shares the end diffusion, and
 its gate and outer diffusion are tied to that diffusion's net, so it is
 shorted. Rows of a multiplier stack upwards and join through metal2 straps.
+
+A mirror or a pair is built from units of two fingers around one drain
+column, with the source columns between units shared. A row string such as
+ABBA names the device of each unit from the left. A poly bridge joins the
+two gates of a unit, device A's bridges meet a gate line of local
+interconnect at the first level above the row and device B's at the
+second, and each drain rises in metal1 to its device's metal2 bus. A
+mirror has one gate level, tied to the reference drain IN, and spreads its
+reference units symmetrically among the output units (BBABB for mirror_m).
+Every row of a mirror has end dummies. A pair has a contacted tap ring
+around everything, p-tap for nfets and n-tap inside the n-well for pfets,
+which the body tap strips of its rows reach. ABBA/BAAB alternates a row and
+its complement, so both devices share one centroid in both directions, and
+needs an even number of rows. Fingers must be even, and ABBA and AABB need
+an even number of units in a row.
+
+`make check-layout` reads every cell of `layout/sizes.tcl` in Magic and
+compares its dummies and ring with the generator's dict. Each dummy's gate
+must be fully covered by the transistor layer and each side of a ring by
+its layer, probed in 50 nm windows. A pair must have a ring and a mirror
+or a pair at least two dummies. A missing file, an unreadable dict or an
+unknown cell type fails.
 
 ## Value benches
 
