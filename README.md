@@ -20,7 +20,7 @@ and every subcircuit is written apart from the layout by
 | part | state |
 |---|---|
 | nfet_array, pfet_array | drawn at s, m and l, DRC, LVS and extraction pass |
-| mirror, pair_interdigitated, pair_common_centroid | drawn at s, m and l, DRC, LVS and extraction pass, value and mismatch benches met, guarded by `make check-layout` and three planted faults |
+| mirror, pair_interdigitated, pair_common_centroid | drawn at s, m and l, DRC, LVS and extraction pass, value and mismatch benches met, guarded by `make check-layout` and three planted faults, one of which signoff cannot judge yet (see Results) |
 | ptap_ring, nwell_ring | drawn at s, m and l, DRC and extraction pass, LVS stands in by our own extraction test (see below) |
 | res_high_po_array, mim_array, pnp_array | not drawn yet |
 | sizing study, front end, views, bandgap | not built yet |
@@ -39,7 +39,7 @@ each ring with Magic and finds its one port and no device.
 `make test` fails on a failed test or on a signoff verdict of FAIL or
 ERROR. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on
-`signoff/pending`. Other targets are `layout`, `netlist`, `signoff` and
+`signoff/pending`. Other targets are `layout`, `netlist`, `signoff`,
 `check-layout` and `clean`. `sizing`, `views` and `datasheet` fail, saying
 that their part is not built yet.
 
@@ -101,14 +101,38 @@ drain currents in percent of the schematic's.
 | nfet_array_current | 0.6 V | ≤ 2% | a lost finger moves the current by 12.5% |
 | nfet_array_current_strong | 0.9 V | ≤ 5% | about 0.4 mA through the source's contacts and wires lowers the current by a few percent |
 
+`netlist/bench/mirror_ratio.spice` feeds 10 µA into IN of the extracted
+mirror_m (2 reference and 8 output fingers, w = 2 µm, l = 1 µm) and holds
+OUT at V(IN) with a unity VCVS, so both drains sit at one voltage.
+`netlist/bench/pair_offset.spice` diode-connects each half of the extracted
+pair_interdigitated_m and pair_common_centroid_m (4 fingers a device,
+w = 2 µm, l = 0.5 µm) outside the cell, feeds each half 10 µA and prints the
+gate voltage difference. The sigma rows run 30 fixed-seed mismatch samples
+at tt. Each limit was set from a hand estimate before any run, and
+`signoff/primitives.toml` gives its derivation.
+
+| row | figure | limit | reason for the limit |
+|---|---|---|---|
+| mirror_ratio | \|I_OUT/(4·I_IN) − 1\| | ≤ 2% | one of the 8 output fingers lost or added moves the ratio by 12.5% |
+| mirror_ratio_sigma | σ of I_OUT/(4·I_IN) − 1 | ≤ 3% | 1.5 times a Pelgrom estimate of 2.0% from the kit's threshold mismatch |
+| pair_interdigitated_offset_sigma | σ of V(GA) − V(GB) | ≤ 4.6 mV | 1.5 times a Pelgrom estimate of 3.05 mV |
+| pair_common_centroid_offset_sigma | σ of V(GA) − V(GB) | ≤ 4.6 mV | the same estimate, since the kit draws no gradient |
+
+The hand estimate of the mirror's spread took g_m/I_D as 9.2 per volt, where
+the operating point gives 12.5, so it should have read 2.8%. The limit stays
+as it was set, and the row passes by a small margin.
+
 ## Results
 
-From `make test` at commit 678e2d0, which ends in `SIGNOFF OPEN`.
+From `make test` at commit be27efe, which ends in `SIGNOFF OPEN`.
 
 | cell | area (µm²) |
 |---|---|
 | nfet_array_s, _m, _l | 7.0152, 29.862, 209.96 |
 | pfet_array_s, _m, _l | 7.9104, 31.89, 216.84 |
+| mirror_s, _m, _l | 29.832, 81.203, 240.51 |
+| pair_interdigitated_s, _m, _l | 27.55, 67.089, 116.64 |
+| pair_common_centroid_s, _m, _l | 59.157, 67.089, 302.24 |
 | ptap_ring_s, _m, _l | 9.4249, 104.06, 1335.9 |
 | nwell_ring_s, _m, _l | 13.542, 120, 1419 |
 
@@ -116,6 +140,26 @@ From `make test` at commit 678e2d0, which ends in `SIGNOFF OPEN`.
 |---|---|---|---|
 | nfet_current.id_error_pct | 0.127 | 0.228 | 0.068 |
 | nfet_current.id_error_strong_pct | 3.08 | 2.51 | 3.78 |
+| mirror.ratio_error_pct | 0.051 | 0.043 | 0.061 |
+
+| figure | σ over 30 samples at tt | limit |
+|---|---|---|
+| mirror.ratio_deviation_pct | 2.81% | 3% |
+| pair.offset_interdigitated | 3.36 mV | 4.6 mV |
+| pair.offset_common_centroid | 2.86 mV | 4.6 mV |
+
+The same mirror bench on the schematic (`signoff sim signoff/primitives.toml
+mirror --schematic --samples 30`) gave a σ of 3.20%, over its 3% limit. The
+extraction numbers its devices differently and so draws other samples, and
+the gap between the two lies within the 13% sampling error of 30 samples.
+
+signoff's faults check catches the removed ring and the removed dummies of
+the pairs through `make check-layout`. It cannot judge the spacing cut,
+because the planted li.3 error renames the drc item `pair_interdigitated_m`
+to `pair_interdigitated_m/li.3`, so no item goes from pass to fail. That
+fault stands on `signoff/pending` with a reason starting `tool:`, and
+`tests/faults.test` stands in by building the planted pair_interdigitated_m
+and finding li.3 and no other rule in Magic's DRC.
 
 `tests/wiring.test` checks the cause of the strong-inversion figure with a
 second simulation at tt. With every wire resistance of the extraction set to
@@ -147,6 +191,7 @@ datasheet exists.
 ## CI
 
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
-On a clean clone of commit 678e2d0,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 31 s of
-wall time on two cores, against the 60 minutes allowed.
+On a clean clone of commit be27efe,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 110 s of
+wall time on two cores, against the 60 minutes allowed. Most of it is the
+66 mismatch and corner runs of ngspice and the three planted faults.
