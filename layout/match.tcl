@@ -19,9 +19,9 @@ proc logrex::match::row {polarity w l units dummies common} {
         set $name [logrex::rules::units $rule]
     }
     if {$polarity eq "n"} {
-        lassign {ndiff ndc psd psc} diff diff_contact tap tap_contact
+        lassign {ndiff ndc} diff diff_contact
     } else {
-        lassign {pdiff pdc nsd nsc} diff diff_contact tap tap_contact
+        lassign {pdiff pdc} diff diff_contact
     }
     set via [logrex::mos::via_size]
     set via_over [logrex::mos::via_over]
@@ -59,15 +59,8 @@ proc logrex::match::row {polarity w l units dummies common} {
     }
     foreach k [expr {$dummies ? [list 0 [expr {$gates - 1}]] : {}}] {
         set x1 [lindex $gate_x1 $k]
-        set x2 [expr {$x1 + $l}]
-        set center [expr {($x1 + $x2) / 2}]
-        set cx1 [expr {min($x1, $center - $contact / 2)}]
-        set cx2 [expr {max($x2, $cx1 + $contact)}]
-        lappend shapes [logrex::paint::rect poly $x1 [expr {$dummy_contact_y1 - $poly_over}] $x2 [expr {$w + $endcap}]]
-        lappend shapes [logrex::paint::rect poly [expr {$cx1 - $poly_around}] [expr {$dummy_contact_y1 - $poly_over}] \
-            [expr {$cx2 + $poly_around}] [expr {$dummy_contact_y2 + $poly_over}]]
-        lappend shapes [logrex::paint::rect pc $cx1 $dummy_contact_y1 $cx2 $dummy_contact_y2]
-        lappend dummy_boxes [list $x1 0 $x2 $w]
+        lappend shapes {*}[logrex::mos::dummy_gate $x1 $l $w $dummy_contact_y1 $dummy_contact_y2]
+        lappend dummy_boxes [list $x1 0 [expr {$x1 + $l}] $w]
     }
     set contacts [dict create A {} B {}]
     set drains [dict create A {} B {}]
@@ -94,24 +87,16 @@ proc logrex::match::row {polarity w l units dummies common} {
     set s_bus_y2 [expr {$dummy_contact_y1 - $m1_space}]
     set s_bus_y1 [expr {$s_bus_y2 - $bus}]
     set sources {}
+    set y1 $contact_end
+    set y2 [expr {$w - $contact_end}]
     for {set j 0} {$j <= $gates} {incr j} {
-        set x1 [expr {$diff_end + $j * $pitch}]
-        set x2 [expr {$x1 + $contact}]
-        set y1 $contact_end
-        set y2 [expr {$w - $contact_end}]
-        lappend shapes [logrex::paint::rect $diff_contact $x1 $y1 $x2 $y2]
-        set i [expr {$j - $dummies}]
-        set li_y1 [expr {$y1 - $li_over}]
-        if {$dummies && ($i <= 0 || $i >= 2 * $count)} {
-            set li_y1 $dummy_contact_y1
-        }
-        lappend shapes [logrex::paint::rect locali $x1 $li_y1 $x2 [expr {$y2 + $li_over}]]
-        if {$i < 0 || $i > 2 * $count} {
+        set place [logrex::mos::column $diff_contact $w $pitch $j $dummies [expr {2 * $count}] $dummy_contact_y1]
+        lappend shapes {*}[dict get $place shapes]
+        if {[dict get $place metal] eq ""} {
             continue
         }
-        lappend shapes [logrex::paint::rect mcon $x1 $y1 $x2 $y2]
-        set mx1 [expr {$x1 - $m1_around}]
-        set mx2 [expr {$x2 + $m1_around}]
+        lassign [dict get $place metal] mx1 mx2
+        set i [expr {$j - $dummies}]
         if {$i % 2 == 0} {
             lappend shapes [logrex::paint::rect metal1 $mx1 $s_bus_y1 $mx2 [expr {$y2 + $m1_over}]]
             lappend sources $mx1
@@ -127,11 +112,7 @@ proc logrex::match::row {polarity w l units dummies common} {
 
     # dummy ties below the row
     if {$dummies} {
-        foreach {outer inner} [list 0 1 $gates [expr {$gates - 1}]] {
-            set a [expr {$diff_end + min($outer, $inner) * $pitch}]
-            set b [expr {$diff_end + max($outer, $inner) * $pitch + $contact}]
-            lappend shapes [logrex::paint::rect locali $a $dummy_contact_y1 $b $dummy_contact_y2]
-        }
+        lappend shapes {*}[logrex::mos::dummy_ties $gates $pitch $dummy_contact_y1 $dummy_contact_y2]
     }
 
     # gate lines and pads, A on the left and B on the right
@@ -182,21 +163,12 @@ proc logrex::match::row {polarity w l units dummies common} {
     lappend shapes $source_bus
 
     # body tap strip, clear of the source bus by a via's bulge
-    set tap_m1_y2 [expr {$s_bus_y1 - $m1_space - [logrex::mos::via_bulge]}]
-    set tap_contact_y2 [expr {$tap_m1_y2 - $m1_around}]
-    set tap_contact_y1 [expr {$tap_contact_y2 - $contact}]
-    set tap_x1 [expr {min(0, $pad_x(A))}]
     set tap_x2 [expr {$common ? $right : max($right, $pad_x(B) + $pad_width)}]
-    set tap_box [logrex::paint::rect $tap $tap_x1 [expr {$tap_contact_y1 - $tap_over}] $tap_x2 [expr {$tap_contact_y2 + $tap_over}]]
-    lappend shapes $tap_box
-    set cx1 [expr {$tap_x1 + $tap_over}]
-    set cx2 [expr {$tap_x2 - $tap_over}]
-    lappend shapes [logrex::paint::rect $tap_contact $cx1 $tap_contact_y1 $cx2 $tap_contact_y2]
-    lappend shapes [logrex::paint::rect locali [expr {$cx1 - $li_over}] $tap_contact_y1 [expr {$cx2 + $li_over}] $tap_contact_y2]
-    lappend shapes [logrex::paint::rect mcon $cx1 $tap_contact_y1 $cx2 $tap_contact_y2]
-    set tap_m1 [logrex::paint::rect metal1 [expr {$cx1 - $m1_over}] [expr {$tap_contact_y1 - $m1_around}] \
-        [expr {$cx2 + $m1_over}] $tap_m1_y2]
-    lappend shapes $tap_m1
+    set strip [logrex::mos::tap_strip $polarity [expr {min(0, $pad_x(A))}] $tap_x2 \
+        [expr {$s_bus_y1 - $m1_space - [logrex::mos::via_bulge]}]]
+    lappend shapes {*}[dict get $strip shapes]
+    set tap_m1 [dict get $strip metal]
+    set tap_box [dict get $strip box]
 
     set ports [dict create DA [dict get $buses A] DB [dict get $buses B] GA [dict get $pads A] S $source_bus B $tap_m1]
     if {!$common} {
@@ -224,22 +196,9 @@ proc logrex::match::block {polarity w l rows dummies common} {
     set first [lindex $drawn 0]
     set pitch [expr {[dict get $first top] - [dict get $first bottom] + $m1_space + [logrex::mos::via_bulge]}]
     set right [dict get $first right]
-    set shapes {}
-    set dummies_all {}
-    set taps {}
-    set r 0
-    foreach one $drawn {
-        set dy [expr {$r * $pitch}]
-        lappend shapes {*}[logrex::paint::transform [dict get $one shapes] none 0 $dy]
-        foreach box [dict get $one dummies] {
-            lassign $box x1 y1 x2 y2
-            lappend dummies_all [list poly $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
-        }
-        lappend taps [lindex [logrex::paint::transform [list [dict get $one tap]] none 0 $dy] 0]
-        incr r
-    }
+    set stacked [logrex::mos::stack $drawn $pitch]
+    set shapes [dict get $stacked shapes]
     set ports [dict get $first ports]
-    set last [expr {([llength $rows] - 1) * $pitch}]
 
     if {[llength $rows] > 1} {
         # drain buses down to metal1 past the last column
@@ -257,32 +216,12 @@ proc logrex::match::block {polarity w l rows dummies common} {
         # straps
         set x [expr {$drop_x1 + $via + $via_over + $m2_space + $via_over}]
         set joined [expr {$common ? {DA DB S B} : {DA DB S B GB GA}}]
-        foreach port $joined {
-            lassign [dict get $ports $port] layer x1 y1 x2 y2
-            set vy1 [expr {($y1 + $y2) / 2 - $via / 2}]
-            set vy2 [expr {$vy1 + $via}]
-            if {$port eq "GA"} {
-                set sx1 [expr {($x1 + $x2) / 2 - $via / 2}]
-            } else {
-                set sx1 $x
-                set x [expr {$x + $via + $m2_space}]
-            }
-            set sx2 [expr {$sx1 + $via}]
-            lappend shapes [logrex::paint::rect metal2 $sx1 [expr {$vy1 - $via_over}] $sx2 [expr {$vy2 + $last + $via_over}]]
-            for {set r 0} {$r < [llength $rows]} {incr r} {
-                set dy [expr {$r * $pitch}]
-                if {$port ne "GA"} {
-                    lappend shapes [logrex::paint::rect metal1 $x1 [expr {min($y1, $vy1) + $dy}] \
-                        [expr {$sx2 + $via_over}] [expr {max($y2, $vy2) + $dy}]]
-                }
-                lappend shapes [logrex::paint::rect via1 $sx1 [expr {$vy1 + $dy}] $sx2 [expr {$vy2 + $dy}]]
-            }
-        }
+        lappend shapes {*}[logrex::mos::straps $ports $joined GA $x $pitch [llength $rows]]
         foreach port {DA DB} {
             dict set ports $port [dict get $first ports $port]
         }
     }
-    return [dict create shapes $shapes ports $ports dummies $dummies_all taps $taps]
+    return [dict create shapes $shapes ports $ports dummies [dict get $stacked dummies] taps [dict get $stacked taps]]
 }
 
 # GUARD RING
@@ -361,10 +300,7 @@ proc logrex::match::emit {cell name folder polarity drawn port_names with_ring} 
         set ring [dict get $guard ring]
     }
     if {$polarity eq "p"} {
-        set enclosure [logrex::rules::units difftap.10]
-        lassign [logrex::paint::bbox $shapes] x1 y1 x2 y2
-        set shapes [linsert $shapes 0 [logrex::paint::rect nwell \
-            [expr {$x1 - $enclosure}] [expr {$y1 - $enclosure}] [expr {$x2 + $enclosure}] [expr {$y2 + $enclosure}]]]
+        set shapes [logrex::mos::well $shapes]
     }
     set ports {}
     set labels {}

@@ -17,6 +17,98 @@ proc logrex::mos::via_bulge {} {
     return [expr {max(0, ([via_size] - $metal + 1) / 2)}]
 }
 
+# SHARED ROW PARTS
+
+# Gate of an end dummy, drawn down to its own poly contact below the row
+proc logrex::mos::dummy_gate {x1 l w contact_y1 contact_y2} {
+    set contact [logrex::rules::units licon.1]
+    set poly_around [logrex::rules::units licon.8]
+    set poly_over [logrex::rules::units licon.8a]
+    set endcap [logrex::rules::units poly.8]
+    set x2 [expr {$x1 + $l}]
+    set center [expr {($x1 + $x2) / 2}]
+    set cx1 [expr {min($x1, $center - $contact / 2)}]
+    set cx2 [expr {max($x2, $cx1 + $contact)}]
+    return [list \
+        [logrex::paint::rect poly $x1 [expr {$contact_y1 - $poly_over}] $x2 [expr {$w + $endcap}]] \
+        [logrex::paint::rect poly [expr {$cx1 - $poly_around}] [expr {$contact_y1 - $poly_over}] \
+            [expr {$cx2 + $poly_around}] [expr {$contact_y2 + $poly_over}]] \
+        [logrex::paint::rect pc $cx1 $contact_y1 $cx2 $contact_y2]]
+}
+
+# Local interconnect joining each end column to the column inside it
+proc logrex::mos::dummy_ties {gates pitch contact_y1 contact_y2} {
+    set diff_end [logrex::rules::units licon.5a]
+    set contact [logrex::rules::units licon.1]
+    set shapes {}
+    foreach {outer inner} [list 0 1 $gates [expr {$gates - 1}]] {
+        set a [expr {$diff_end + min($outer, $inner) * $pitch}]
+        set b [expr {$diff_end + max($outer, $inner) * $pitch + $contact}]
+        lappend shapes [logrex::paint::rect locali $a $contact_y1 $b $contact_y2]
+    }
+    return $shapes
+}
+
+# Contacted body tap strip from x1 to x2 whose metal1 ends at top
+proc logrex::mos::tap_strip {polarity x1 x2 top} {
+    set contact [logrex::rules::units licon.1]
+    set tap_over [logrex::rules::units licon.7]
+    set li_over [logrex::rules::units li.5]
+    set m1_around [logrex::rules::units m1.4]
+    set m1_over [logrex::rules::units m1.5]
+    if {$polarity eq "n"} {
+        lassign {psd psc} tap tap_contact
+    } else {
+        lassign {nsd nsc} tap tap_contact
+    }
+    set contact_y2 [expr {$top - $m1_around}]
+    set contact_y1 [expr {$contact_y2 - $contact}]
+    set box [logrex::paint::rect $tap $x1 [expr {$contact_y1 - $tap_over}] $x2 [expr {$contact_y2 + $tap_over}]]
+    set cx1 [expr {$x1 + $tap_over}]
+    set cx2 [expr {$x2 - $tap_over}]
+    set metal [logrex::paint::rect metal1 [expr {$cx1 - $m1_over}] [expr {$contact_y1 - $m1_around}] \
+        [expr {$cx2 + $m1_over}] $top]
+    set shapes [list $box \
+        [logrex::paint::rect $tap_contact $cx1 $contact_y1 $cx2 $contact_y2] \
+        [logrex::paint::rect locali [expr {$cx1 - $li_over}] $contact_y1 [expr {$cx2 + $li_over}] $contact_y2] \
+        [logrex::paint::rect mcon $cx1 $contact_y1 $cx2 $contact_y2] \
+        $metal]
+    return [dict create shapes $shapes box $box metal $metal]
+}
+
+# Metal2 straps joining the ports of stacked rows: the left port's strap
+# runs over its pads, and every other port reaches its own strap from x on
+# through a metal1 stub in each row
+proc logrex::mos::straps {ports names left x pitch rows} {
+    set via [via_size]
+    set via_over [via_over]
+    set m2_space [logrex::rules::units m2.2]
+    set last [expr {($rows - 1) * $pitch}]
+    set shapes {}
+    foreach port $names {
+        lassign [dict get $ports $port] layer x1 y1 x2 y2
+        set vy1 [expr {($y1 + $y2) / 2 - $via / 2}]
+        set vy2 [expr {$vy1 + $via}]
+        if {$port eq $left} {
+            set sx1 [expr {($x1 + $x2) / 2 - $via / 2}]
+        } else {
+            set sx1 $x
+            set x [expr {$x + $via + $m2_space}]
+        }
+        set sx2 [expr {$sx1 + $via}]
+        lappend shapes [logrex::paint::rect metal2 $sx1 [expr {$vy1 - $via_over}] $sx2 [expr {$vy2 + $last + $via_over}]]
+        for {set r 0} {$r < $rows} {incr r} {
+            set dy [expr {$r * $pitch}]
+            if {$port ne $left} {
+                lappend shapes [logrex::paint::rect metal1 $x1 [expr {min($y1, $vy1) + $dy}] \
+                    [expr {$sx2 + $via_over}] [expr {max($y2, $vy2) + $dy}]]
+            }
+            lappend shapes [logrex::paint::rect via1 $sx1 [expr {$vy1 + $dy}] $sx2 [expr {$vy2 + $dy}]]
+        }
+    }
+    return $shapes
+}
+
 # ROW OF FINGERS
 # One row of a transistor array, drawn with its gate strap up. Columns of
 # source and drain contacts alternate S, D, S from the left. Each end dummy
@@ -33,9 +125,9 @@ proc logrex::mos::row {polarity w l fingers dummies} {
         set $name [logrex::rules::units $rule]
     }
     if {$polarity eq "n"} {
-        lassign {ndiff ndc psd psc} diff diff_contact tap tap_contact
+        lassign {ndiff ndc} diff diff_contact
     } else {
-        lassign {pdiff pdc nsd nsc} diff diff_contact tap tap_contact
+        lassign {pdiff pdc} diff diff_contact
     }
     set via [via_size]
     set bus [logrex::paint::units 0.34 bus]
@@ -61,13 +153,7 @@ proc logrex::mos::row {polarity w l fingers dummies} {
         set x2 [expr {$x1 + $l}]
         set dummy [expr {$dummies && ($k == 0 || $k == $gates - 1)}]
         if {$dummy} {
-            set center [expr {($x1 + $x2) / 2}]
-            set cx1 [expr {min($x1, $center - $contact / 2)}]
-            set cx2 [expr {max($x2, $cx1 + $contact)}]
-            lappend shapes [logrex::paint::rect poly $x1 [expr {$dummy_contact_y1 - $poly_over}] $x2 [expr {$w + $endcap}]]
-            lappend shapes [logrex::paint::rect poly [expr {$cx1 - $poly_around}] [expr {$dummy_contact_y1 - $poly_over}] \
-                [expr {$cx2 + $poly_around}] [expr {$dummy_contact_y2 + $poly_over}]]
-            lappend shapes [logrex::paint::rect pc $cx1 $dummy_contact_y1 $cx2 $dummy_contact_y2]
+            lappend shapes {*}[dummy_gate $x1 $l $w $dummy_contact_y1 $dummy_contact_y2]
             lappend dummy_boxes [list $x1 0 $x2 $w]
         } else {
             lappend shapes [logrex::paint::rect poly $x1 -$endcap $x2 $strap_y2]
@@ -90,25 +176,16 @@ proc logrex::mos::row {polarity w l fingers dummies} {
     set d_bus_y2 [expr {$d_bus_y1 + $bus}]
     set drains {}
     set sources {}
+    set y1 $contact_end
+    set y2 [expr {$w - $contact_end}]
     for {set j 0} {$j <= $gates} {incr j} {
-        set x1 [expr {$diff_end + $j * $pitch}]
-        set x2 [expr {$x1 + $contact}]
-        set y1 $contact_end
-        set y2 [expr {$w - $contact_end}]
-        lappend shapes [logrex::paint::rect $diff_contact $x1 $y1 $x2 $y2]
-        set i [expr {$j - $dummies}]
-        set li_y1 [expr {$y1 - $li_over}]
-        if {$dummies && ($i <= 0 || $i >= $fingers)} {
-            set li_y1 $dummy_contact_y1
-        }
-        lappend shapes [logrex::paint::rect locali $x1 $li_y1 $x2 [expr {$y2 + $li_over}]]
-        if {$i < 0 || $i > $fingers} {
+        set column [column $diff_contact $w $pitch $j $dummies $fingers $dummy_contact_y1]
+        lappend shapes {*}[dict get $column shapes]
+        if {[dict get $column metal] eq ""} {
             continue
         }
-        lappend shapes [logrex::paint::rect mcon $x1 $y1 $x2 $y2]
-        set mx1 [expr {$x1 - $m1_around}]
-        set mx2 [expr {$x2 + $m1_around}]
-        if {$i % 2} {
+        lassign [dict get $column metal] mx1 mx2
+        if {($j - $dummies) % 2} {
             lappend shapes [logrex::paint::rect metal1 $mx1 [expr {$y1 - $m1_over}] $mx2 $d_bus_y2]
             lappend drains [list $mx1 $mx2]
         } else {
@@ -119,11 +196,7 @@ proc logrex::mos::row {polarity w l fingers dummies} {
 
     # dummy ties below the row
     if {$dummies} {
-        foreach {outer inner} [list 0 1 $gates [expr {$gates - 1}]] {
-            set a [expr {$diff_end + min($outer, $inner) * $pitch}]
-            set b [expr {$diff_end + max($outer, $inner) * $pitch + $contact}]
-            lappend shapes [logrex::paint::rect locali $a $dummy_contact_y1 $b $dummy_contact_y2]
-        }
+        lappend shapes {*}[dummy_ties $gates $pitch $dummy_contact_y1 $dummy_contact_y2]
     }
 
     # gate pad, left of the first drain column
@@ -144,26 +217,64 @@ proc logrex::mos::row {polarity w l fingers dummies} {
     lappend shapes $drain_bus $source_bus
 
     # body tap strip, clear of the source bus by a via's bulge
-    set tap_m1_y2 [expr {$s_bus_y1 - $m1_space - [via_bulge]}]
-    set tap_contact_y2 [expr {$tap_m1_y2 - $m1_around}]
-    set tap_contact_y1 [expr {$tap_contact_y2 - $contact}]
-    set tap_x1 [expr {min(0, $pad_x1)}]
-    set tap_x2 $right
-    set tap_box [logrex::paint::rect $tap $tap_x1 [expr {$tap_contact_y1 - $tap_over}] $tap_x2 [expr {$tap_contact_y2 + $tap_over}]]
-    lappend shapes $tap_box
-    set cx1 [expr {$tap_x1 + $tap_over}]
-    set cx2 [expr {$tap_x2 - $tap_over}]
-    lappend shapes [logrex::paint::rect $tap_contact $cx1 $tap_contact_y1 $cx2 $tap_contact_y2]
-    lappend shapes [logrex::paint::rect locali [expr {$cx1 - $li_over}] $tap_contact_y1 [expr {$cx2 + $li_over}] $tap_contact_y2]
-    lappend shapes [logrex::paint::rect mcon $cx1 $tap_contact_y1 $cx2 $tap_contact_y2]
-    set tap_m1 [logrex::paint::rect metal1 [expr {$cx1 - $m1_over}] [expr {$tap_contact_y1 - $m1_around}] \
-        [expr {$cx2 + $m1_over}] $tap_m1_y2]
-    lappend shapes $tap_m1
+    set strip [tap_strip $polarity [expr {min(0, $pad_x1)}] $right [expr {$s_bus_y1 - $m1_space - [via_bulge]}]]
+    lappend shapes {*}[dict get $strip shapes]
+    set tap_m1 [dict get $strip metal]
 
     return [dict create shapes $shapes right $right \
         top $d_bus_y2 bottom [lindex $tap_m1 2] \
         ports [dict create D $drain_bus G $gate_pad S $source_bus B $tap_m1] \
-        dummies $dummy_boxes tap $tap_box]
+        dummies $dummy_boxes tap [dict get $strip box]]
+}
+
+# Contact column j of a row: the diffusion contact, its local interconnect
+# (down to the tie level at an end column) and, on a column of the devices,
+# its mcon; returns the shapes and, for such a column, its metal1 edges
+proc logrex::mos::column {diff_contact w pitch j dummies fingers tie_y1} {
+    set contact [logrex::rules::units licon.1]
+    set diff_end [logrex::rules::units licon.5a]
+    set contact_end [logrex::rules::units licon.5c]
+    set li_over [logrex::rules::units li.5]
+    set m1_around [logrex::rules::units m1.4]
+    set x1 [expr {$diff_end + $j * $pitch}]
+    set x2 [expr {$x1 + $contact}]
+    set y1 $contact_end
+    set y2 [expr {$w - $contact_end}]
+    set i [expr {$j - $dummies}]
+    set li_y1 [expr {$dummies && ($i <= 0 || $i >= $fingers) ? $tie_y1 : $y1 - $li_over}]
+    set shapes [list [logrex::paint::rect $diff_contact $x1 $y1 $x2 $y2] \
+        [logrex::paint::rect locali $x1 $li_y1 $x2 [expr {$y2 + $li_over}]]]
+    if {$i < 0 || $i > $fingers} {
+        return [dict create shapes $shapes metal {}]
+    }
+    lappend shapes [logrex::paint::rect mcon $x1 $y1 $x2 $y2]
+    return [dict create shapes $shapes metal [list [expr {$x1 - $m1_around}] [expr {$x2 + $m1_around}]]]
+}
+
+# N-well around everything, enclosing n-taps by difftap.10
+proc logrex::mos::well {shapes} {
+    set enclosure [logrex::rules::units difftap.10]
+    lassign [logrex::paint::bbox $shapes] x1 y1 x2 y2
+    return [linsert $shapes 0 [logrex::paint::rect nwell \
+        [expr {$x1 - $enclosure}] [expr {$y1 - $enclosure}] [expr {$x2 + $enclosure}] [expr {$y2 + $enclosure}]]]
+}
+
+# Rows placed upwards at a pitch, with their dummies and tap strips
+proc logrex::mos::stack {rows pitch} {
+    set shapes {}
+    set dummies {}
+    set taps {}
+    set dy 0
+    foreach row $rows {
+        lappend shapes {*}[logrex::paint::transform [dict get $row shapes] none 0 $dy]
+        foreach box [dict get $row dummies] {
+            lassign $box x1 y1 x2 y2
+            lappend dummies [list poly $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
+        }
+        lappend taps [lindex [logrex::paint::transform [list [dict get $row tap]] none 0 $dy] 0]
+        incr dy $pitch
+    }
+    return [dict create shapes $shapes dummies $dummies taps $taps]
 }
 
 # ARRAY OF ROWS
@@ -171,57 +282,22 @@ proc logrex::mos::row {polarity w l fingers dummies} {
 # pads on the left and the drain, source and body buses on the right.
 proc logrex::mos::array {polarity w l fingers multiplier dummies strap} {
     set row [row $polarity $w $l $fingers $dummies]
-    set via [via_size]
-    set via_over [via_over]
-    set m2_space [logrex::rules::units m2.2]
     set m1_space [logrex::rules::units m1.2]
     set pitch [expr {[dict get $row top] - [dict get $row bottom] + $m1_space + [via_bulge]}]
-    set shapes {}
-    set dummies_all {}
-    set taps {}
-    for {set r 0} {$r < $multiplier} {incr r} {
-        set dy [expr {$r * $pitch}]
-        lappend shapes {*}[logrex::paint::transform [dict get $row shapes] none 0 $dy]
-        foreach box [dict get $row dummies] {
-            lassign $box x1 y1 x2 y2
-            lappend dummies_all [list poly $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
-        }
-        lappend taps [lindex [logrex::paint::transform [list [dict get $row tap]] none 0 $dy] 0]
-    }
+    set stacked [stack [lrepeat $multiplier $row] $pitch]
+    set shapes [dict get $stacked shapes]
+    set dummies_all [dict get $stacked dummies]
+    set taps [dict get $stacked taps]
 
     # metal2 straps
     if {$multiplier > 1} {
         set x [expr {[dict get $row right] + $m1_space}]
-        set last [expr {($multiplier - 1) * $pitch}]
-        foreach port {D S B G} {
-            lassign [dict get $row ports $port] layer x1 y1 x2 y2
-            set vy1 [expr {($y1 + $y2) / 2 - $via / 2}]
-            set vy2 [expr {$vy1 + $via}]
-            if {$port eq "G"} {
-                set sx1 [expr {($x1 + $x2) / 2 - $via / 2}]
-            } else {
-                set sx1 $x
-                set x [expr {$x + $via + $m2_space}]
-            }
-            set sx2 [expr {$sx1 + $via}]
-            lappend shapes [logrex::paint::rect metal2 $sx1 [expr {$vy1 - $via_over}] $sx2 [expr {$vy2 + $last + $via_over}]]
-            for {set r 0} {$r < $multiplier} {incr r} {
-                set dy [expr {$r * $pitch}]
-                if {$port ne "G"} {
-                    lappend shapes [logrex::paint::rect metal1 $x1 [expr {min($y1, $vy1) + $dy}] \
-                        [expr {$sx2 + $via_over}] [expr {max($y2, $vy2) + $dy}]]
-                }
-                lappend shapes [logrex::paint::rect via1 $sx1 [expr {$vy1 + $dy}] $sx2 [expr {$vy2 + $dy}]]
-            }
-        }
+        lappend shapes {*}[straps [dict get $row ports] {D S B G} G $x $pitch $multiplier]
     }
 
     # n-well around everything of a pfet array
     if {$polarity eq "p"} {
-        set enclosure [logrex::rules::units difftap.10]
-        lassign [logrex::paint::bbox $shapes] x1 y1 x2 y2
-        set shapes [linsert $shapes 0 [logrex::paint::rect nwell \
-            [expr {$x1 - $enclosure}] [expr {$y1 - $enclosure}] [expr {$x2 + $enclosure}] [expr {$y2 + $enclosure}]]]
+        set shapes [logrex::mos::well $shapes]
     }
 
     set ports {}
