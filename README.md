@@ -182,9 +182,10 @@ prints its version and stops with a message when one is missing.
 | klayout | 0.30.8 |
 | tclsh | 8.6.16 with tcllib 2.0 (json, tcltest) |
 | make | 4.4.1 |
+| patch | GNU patch 2.8 |
 
 The sky130A kit is found under `$PDK_ROOT`. `.ci/run` installs the Debian
-packages make, tcl and tcllib when one is missing. gnuplot-nox, which the
+packages make, tcl, tcllib and patch when one is missing. gnuplot-nox, which the
 datasheet will need, is served by Debian and is not installed until the
 datasheet exists.
 
@@ -193,5 +194,4 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 On a clean clone of commit be27efe,
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 110 s of
-wall time on two cores, against the 60 minutes allowed. Most of it is the
-66 mismatch and corner runs of ngspice and the three planted faults.
+wall time on two cores, against the 60 minutes allowed.
