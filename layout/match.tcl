@@ -13,8 +13,8 @@ proc logrex::match::row {polarity w l units dummies common} {
     foreach {name rule} {
         contact licon.1 gate_space licon.11 diff_end licon.5a contact_end licon.5c
         li_over li.5 li_space li.3 m1_around m1.4 m1_over m1.5
-        poly_around licon.8 poly_over licon.8a poly_space poly.2 endcap poly.8
-        m1_space m1.2 m2_space m2.2 tap_over licon.7
+        poly_around licon.8 poly_space poly.2 endcap poly.8
+        m1_space m1.2 m2_space m2.2
     } {
         set $name [logrex::rules::units $rule]
     }
@@ -26,7 +26,7 @@ proc logrex::match::row {polarity w l units dummies common} {
     set via [logrex::mos::via_size]
     set via_over [logrex::mos::via_over]
     set column [expr {$contact + 2 * $m1_around}]
-    set bulge [expr {($via - $column + 1) / 2}]
+    set bulge [logrex::mos::via_bulge]
     set pad_gap [expr {$m1_space + $bulge + $via_over}]
     set bus [logrex::paint::units 0.34 bus]
     set pitch [expr {$l + 2 * $gate_space + $contact}]

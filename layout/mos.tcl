@@ -11,7 +11,7 @@ proc logrex::mos::via_over {} {
     return [expr {[logrex::rules::units via.5a] - [logrex::rules::units via.4a]}]
 }
 
-# How far a via on a body tap's metal1 reaches past it
+# How far a via reaches past each side of metal1 one contact wide
 proc logrex::mos::via_bulge {} {
     set metal [expr {[logrex::rules::units licon.1] + 2 * [logrex::rules::units m1.4]}]
     return [expr {max(0, ([via_size] - $metal + 1) / 2)}]
@@ -109,6 +109,56 @@ proc logrex::mos::straps {ports names left x pitch rows} {
     return $shapes
 }
 
+# Contact column j of a row: the diffusion contact, its local interconnect
+# (down to the tie level at an end column) and, on a column of the devices,
+# its mcon; returns the shapes and, for such a column, its metal1 edges
+proc logrex::mos::column {diff_contact w pitch j dummies fingers tie_y1} {
+    set contact [logrex::rules::units licon.1]
+    set diff_end [logrex::rules::units licon.5a]
+    set contact_end [logrex::rules::units licon.5c]
+    set li_over [logrex::rules::units li.5]
+    set m1_around [logrex::rules::units m1.4]
+    set x1 [expr {$diff_end + $j * $pitch}]
+    set x2 [expr {$x1 + $contact}]
+    set y1 $contact_end
+    set y2 [expr {$w - $contact_end}]
+    set i [expr {$j - $dummies}]
+    set li_y1 [expr {$dummies && ($i <= 0 || $i >= $fingers) ? $tie_y1 : $y1 - $li_over}]
+    set shapes [list [logrex::paint::rect $diff_contact $x1 $y1 $x2 $y2] \
+        [logrex::paint::rect locali $x1 $li_y1 $x2 [expr {$y2 + $li_over}]]]
+    if {$i < 0 || $i > $fingers} {
+        return [dict create shapes $shapes metal {}]
+    }
+    lappend shapes [logrex::paint::rect mcon $x1 $y1 $x2 $y2]
+    return [dict create shapes $shapes metal [list [expr {$x1 - $m1_around}] [expr {$x2 + $m1_around}]]]
+}
+
+# N-well around everything, enclosing n-taps by difftap.10
+proc logrex::mos::well {shapes} {
+    set enclosure [logrex::rules::units difftap.10]
+    lassign [logrex::paint::bbox $shapes] x1 y1 x2 y2
+    return [linsert $shapes 0 [logrex::paint::rect nwell \
+        [expr {$x1 - $enclosure}] [expr {$y1 - $enclosure}] [expr {$x2 + $enclosure}] [expr {$y2 + $enclosure}]]]
+}
+
+# Rows placed upwards at a pitch, with their dummies and tap strips
+proc logrex::mos::stack {rows pitch} {
+    set shapes {}
+    set dummies {}
+    set taps {}
+    set dy 0
+    foreach row $rows {
+        lappend shapes {*}[logrex::paint::transform [dict get $row shapes] none 0 $dy]
+        foreach box [dict get $row dummies] {
+            lassign $box x1 y1 x2 y2
+            lappend dummies [list poly $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
+        }
+        lappend taps [lindex [logrex::paint::transform [list [dict get $row tap]] none 0 $dy] 0]
+        incr dy $pitch
+    }
+    return [dict create shapes $shapes dummies $dummies taps $taps]
+}
+
 # ROW OF FINGERS
 # One row of a transistor array, drawn with its gate strap up. Columns of
 # source and drain contacts alternate S, D, S from the left. Each end dummy
@@ -118,9 +168,9 @@ proc logrex::mos::straps {ports names left x pitch rows} {
 proc logrex::mos::row {polarity w l fingers dummies} {
     foreach {name rule} {
         contact licon.1 gate_space licon.11 diff_end licon.5a contact_end licon.5c
-        li_over li.5 m1_around m1.4 m1_over m1.5
+        li_over li.5 m1_over m1.5
         poly_around licon.8 poly_over licon.8a poly_space poly.2 endcap poly.8
-        m1_space m1.2 tap_over licon.7
+        m1_space m1.2
     } {
         set $name [logrex::rules::units $rule]
     }
@@ -225,56 +275,6 @@ proc logrex::mos::row {polarity w l fingers dummies} {
         top $d_bus_y2 bottom [lindex $tap_m1 2] \
         ports [dict create D $drain_bus G $gate_pad S $source_bus B $tap_m1] \
         dummies $dummy_boxes tap [dict get $strip box]]
-}
-
-# Contact column j of a row: the diffusion contact, its local interconnect
-# (down to the tie level at an end column) and, on a column of the devices,
-# its mcon; returns the shapes and, for such a column, its metal1 edges
-proc logrex::mos::column {diff_contact w pitch j dummies fingers tie_y1} {
-    set contact [logrex::rules::units licon.1]
-    set diff_end [logrex::rules::units licon.5a]
-    set contact_end [logrex::rules::units licon.5c]
-    set li_over [logrex::rules::units li.5]
-    set m1_around [logrex::rules::units m1.4]
-    set x1 [expr {$diff_end + $j * $pitch}]
-    set x2 [expr {$x1 + $contact}]
-    set y1 $contact_end
-    set y2 [expr {$w - $contact_end}]
-    set i [expr {$j - $dummies}]
-    set li_y1 [expr {$dummies && ($i <= 0 || $i >= $fingers) ? $tie_y1 : $y1 - $li_over}]
-    set shapes [list [logrex::paint::rect $diff_contact $x1 $y1 $x2 $y2] \
-        [logrex::paint::rect locali $x1 $li_y1 $x2 [expr {$y2 + $li_over}]]]
-    if {$i < 0 || $i > $fingers} {
-        return [dict create shapes $shapes metal {}]
-    }
-    lappend shapes [logrex::paint::rect mcon $x1 $y1 $x2 $y2]
-    return [dict create shapes $shapes metal [list [expr {$x1 - $m1_around}] [expr {$x2 + $m1_around}]]]
-}
-
-# N-well around everything, enclosing n-taps by difftap.10
-proc logrex::mos::well {shapes} {
-    set enclosure [logrex::rules::units difftap.10]
-    lassign [logrex::paint::bbox $shapes] x1 y1 x2 y2
-    return [linsert $shapes 0 [logrex::paint::rect nwell \
-        [expr {$x1 - $enclosure}] [expr {$y1 - $enclosure}] [expr {$x2 + $enclosure}] [expr {$y2 + $enclosure}]]]
-}
-
-# Rows placed upwards at a pitch, with their dummies and tap strips
-proc logrex::mos::stack {rows pitch} {
-    set shapes {}
-    set dummies {}
-    set taps {}
-    set dy 0
-    foreach row $rows {
-        lappend shapes {*}[logrex::paint::transform [dict get $row shapes] none 0 $dy]
-        foreach box [dict get $row dummies] {
-            lassign $box x1 y1 x2 y2
-            lappend dummies [list poly $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
-        }
-        lappend taps [lindex [logrex::paint::transform [list [dict get $row tap]] none 0 $dy] 0]
-        incr dy $pitch
-    }
-    return [dict create shapes $shapes dummies $dummies taps $taps]
 }
 
 # ARRAY OF ROWS

@@ -149,7 +149,8 @@ From `make test` at commit be27efe, which ends in `SIGNOFF OPEN`.
 | pair.offset_common_centroid | 2.86 mV | 4.6 mV |
 
 The same mirror bench on the schematic (`signoff sim signoff/primitives.toml
-mirror --schematic --samples 30`) gave a σ of 3.20%, over its 3% limit. The
+mirror --schematic --samples 30` on the files of commit be27efe) gave a σ of
+3.20%, over its 3% limit. The
 extraction numbers its devices differently and so draws other samples, and
 the gap between the two lies within the 13% sampling error of 30 samples.
 
