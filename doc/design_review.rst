@@ -136,8 +136,8 @@ First review
      - The kit's mismatch scales with ``mult``, not ``m``, so a schematic
        Monte Carlo with ``m=`` reads far worse than the extracted fingers.
      - Schematics use the device form of the extraction. The primitives'
-       subcircuits already write one device per finger, as Magic extracts
-       them.
+       subcircuits already write one device per finger, resistor segment
+       and MiM unit, as Magic extracts them.
      - ``tests/netlist.test`` for the device form. *Planned*: Monte Carlo
        of gain on schematic and extraction compared once.
    * - 14

@@ -9,6 +9,7 @@ namespace eval logrex::rules {
         poly.5    0.055 \
         poly.7    0.25 \
         poly.8    0.13 \
+        poly.9    0.48 \
         difftap.1 0.15 \
         difftap.2 0.42 \
         difftap.3 0.27 \
@@ -27,6 +28,9 @@ namespace eval logrex::rules {
         licon.8a  0.08 \
         licon.11  0.055 \
         licon.14  0.19 \
+        licon.1b  0.19 \
+        licon.1c  2.0 \
+        licon.2c  0.51 \
         li.1      0.17 \
         li.3      0.17 \
         li.5      0.08 \
@@ -43,6 +47,17 @@ namespace eval logrex::rules {
         m2.2      0.14 \
         m2.4      0.055 \
         m2.5      0.085 \
+        via3.1    0.2 \
+        via3.4    0.06 \
+        m4.1      0.3 \
+        m4.2      0.3 \
+        m4.3      0.065 \
+        m4.4a     0.24 \
+        capm.1    1.0 \
+        capm.2a   0.84 \
+        capm.3    0.14 \
+        capm.4    0.14 \
+        capm.5    0.14 \
         nsd.5a    0.125 \
         psd.5a    0.125 \
         npc.5     0.1 \

@@ -29,6 +29,14 @@ namespace eval logrex::sizes {
             s {-polarity p -w 1 -l 0.5 -fingers 4 -multiplier 1 -pattern ABBA -dummies 1} \
             m {-polarity n -w 2 -l 0.5 -fingers 4 -multiplier 1 -pattern ABBA -dummies 1} \
             l {-polarity n -w 4 -l 0.5 -fingers 8 -multiplier 2 -pattern ABBA/BAAB -dummies 1}] \
+        res_high_po_array [dict create \
+            s {-model high_po -w 1.41 -l 7 -fingers 2 -multiplier 1 -series 2 -parallel 1 -dummies 1} \
+            m {-model high_po -w 1.41 -l 7 -fingers 9 -multiplier 2 -series 18 -parallel 1 -dummies 1} \
+            l {-model xhigh_po -w 0.69 -l 10 -fingers 6 -multiplier 3 -series 9 -parallel 2 -dummies 1}] \
+        mim_array [dict create \
+            s {-w 5 -l 5 -fingers 1 -multiplier 1 -dummies 0} \
+            m {-w 6 -l 6 -fingers 2 -multiplier 2 -dummies 1} \
+            l {-w 10 -l 10 -fingers 3 -multiplier 3 -dummies 1}] \
     ]
 }
 

@@ -82,6 +82,46 @@ proc logrex::netlist::matched {name type options} {
     return [join $lines \n]
 }
 
+# Segments of each series step between its two nodes, dummies on B
+proc logrex::netlist::resistor {name options} {
+    foreach key {model w l series parallel multiplier dummies} {
+        set $key [option $name $options $key]
+    }
+    set device sky130_fd_pr__res_${model}_[string map {. p} [format %.2f $w]]
+    set lines [list ".subckt $name P N B"]
+    set index 0
+    for {set step 0} {$step < $series} {incr step} {
+        set from [expr {$step == 0 ? "P" : "n$step"}]
+        set to [expr {$step == $series - 1 ? "N" : "n[expr {$step + 1}]"}]
+        for {set segment 0} {$segment < $parallel} {incr segment} {
+            lappend lines "XR[incr index] $from $to B $device l=$l"
+        }
+    }
+    for {set dummy 0} {$dummy < 2 * $multiplier * $dummies} {incr dummy} {
+        lappend lines "XR[incr index] B B B $device l=$l"
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# Units between TOP and BOT, the dummy ring's units on BOT alone
+proc logrex::netlist::capacitor {name options} {
+    foreach key {w l fingers multiplier dummies} {
+        set $key [option $name $options $key]
+    }
+    set units [expr {$fingers * $multiplier}]
+    set ring [expr {$dummies ? ($fingers + 2) * ($multiplier + 2) - $units : 0}]
+    set lines [list ".subckt $name TOP BOT"]
+    set index 0
+    foreach {count nets} [list $units {TOP BOT} $ring {BOT BOT}] {
+        for {set unit 0} {$unit < $count} {incr unit} {
+            lappend lines "XC[incr index] $nets sky130_fd_pr__cap_mim_m3_1 w=$w l=$l"
+        }
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
 proc logrex::netlist::cell {name type options} {
     switch -- $type {
         nfet_array {return [array $name sky130_fd_pr__nfet_01v8 $options]}
@@ -89,6 +129,8 @@ proc logrex::netlist::cell {name type options} {
         ptap_ring {return ".subckt $name B\n.ends"}
         nwell_ring {return ".subckt $name W\n.ends"}
         mirror - pair_interdigitated - pair_common_centroid {return [matched $name $type $options]}
+        res_high_po_array {return [resistor $name $options]}
+        mim_array {return [capacitor $name $options]}
     }
     error "logrex: netlist: no subcircuit for type $type"
 }

@@ -18,7 +18,7 @@ proc same_area {pair} {
 
 set report [file join $root build signoff primitives report.json]
 set folder [file join $root build mag]
-foreach name {nfet_array_m pfet_array_l ptap_ring_s nwell_ring_m mirror_m pair_common_centroid_l} {
+foreach name {nfet_array_m pfet_array_l ptap_ring_s nwell_ring_m mirror_m pair_common_centroid_l res_high_po_array_m mim_array_l} {
     test area_$name "$name area equals signoff's" -body {
         same_area [area_pair $report $folder $name]
     } -result 1

@@ -7,7 +7,8 @@ cd $root
 set work build/test/check_layout
 file delete -force $work
 set ready 1
-foreach name {nfet_array_s pfet_array_m ptap_ring_s ptap_ring_m nwell_ring_m} {
+foreach name {nfet_array_s pfet_array_m ptap_ring_s ptap_ring_m nwell_ring_m
+    res_high_po_array_s res_high_po_array_m res_high_po_array_l mim_array_s mim_array_m} {
     foreach extension {mag dict} {
         set ready [expr {$ready && [file isfile build/mag/$name.$extension]}]
     }
@@ -18,6 +19,10 @@ proc copy_cell {name folder {extensions {mag dict}}} {
     foreach extension $extensions {
         file copy build/mag/$name.$extension [file join $folder $name.$extension]
     }
+}
+
+proc box_units {box} {
+    lmap value $box {logrex::paint::units $value}
 }
 
 proc ring_of {name} {
@@ -55,16 +60,14 @@ proc lines_of {run name} {
 
 # BROKEN COPIES
 if {$ready} {
-    foreach name {nfet_array_s ptap_ring_s ptap_ring_m nwell_ring_m} {
+    set broken_cells {nfet_array_s ptap_ring_s ptap_ring_m nwell_ring_m res_high_po_array_m mim_array_m res_high_po_array_s}
+    foreach name $broken_cells {
         copy_cell $name $work/broken
     }
 
     # dummy 1 to diffusion
     set dummy [lindex [dict get [read_file build/mag/nfet_array_s.dict] dummies] 0]
-    set gate {}
-    foreach value $dummy {
-        lappend gate [logrex::paint::units $value]
-    }
+    set gate [box_units $dummy]
 
     # bottom side removed
     lassign [ring_of ptap_ring_s] width x1 y1 x2 y2
@@ -79,6 +82,17 @@ if {$ready} {
     # length is the smallest gap the check is sure to catch
     lassign [ring_of nwell_ring_m] width x1 y1 x2 y2
     set top_gap [list [expr {$x1 + 667}] $y2 [expr {$x1 + 677}] [expr {$y2 + $width}]]
+
+    # body of resistor dummy 3
+    set body [lindex [dict get [read_file build/mag/res_high_po_array_m.dict] dummies] 2]
+
+    # plate of capacitor dummy 5
+    set plate [lindex [dict get [read_file build/mag/mim_array_m.dict] dummies] 4]
+
+    # gap of 0.3 um across the right side
+    lassign [ring_of res_high_po_array_s] width x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2}]
+    set right_gap [list $x2 $middle [expr {$x2 + $width}] [expr {$middle + 60}]]
 
     # cuts in Magic
     set out [open $work/edit.tcl w]
@@ -95,11 +109,14 @@ if {$ready} {
     puts $out [list edit_cell $work/broken/ptap_ring_s psd $bottom {}]
     puts $out [list edit_cell $work/broken/ptap_ring_m psd $left_gap {}]
     puts $out [list edit_cell $work/broken/nwell_ring_m nwell $top_gap {}]
+    puts $out [list edit_cell $work/broken/res_high_po_array_m xhrpoly [box_units $body] {}]
+    puts $out [list edit_cell $work/broken/mim_array_m mimcap,mimcc [box_units $plate] {}]
+    puts $out [list edit_cell $work/broken/res_high_po_array_s psd $right_gap {}]
     puts $out "quit -noprompt"
     close $out
     run_magic $work/edit.tcl
 
-    set broken [check_layout $work/broken {nfet_array_s ptap_ring_s ptap_ring_m nwell_ring_m}]
+    set broken [check_layout $work/broken $broken_cells]
 }
 
 # DICT CASES
@@ -113,8 +130,11 @@ if {$ready} {
     file mkdir $work/dicts
     set cells {}
     foreach line $cases {
-        lassign $line label type options text
-        file copy build/mag/nfet_array_s.mag $work/dicts/$label.mag
+        lassign $line label type options text expected cell
+        if {$cell eq ""} {
+            set cell nfet_array_s
+        }
+        file copy build/mag/$cell.mag $work/dicts/$label.mag
         set out [open $work/dicts/$label.dict w]
         puts $out $text
         close $out
@@ -140,10 +160,25 @@ test clean_ring "clean ptap and nwell rings pass" -setup {
     check_layout $work/clean {ptap_ring_s nwell_ring_m}
 } -result {0 {{check-layout: ptap_ring_s ok} {check-layout: nwell_ring_m ok} {check-layout: 2 checked, 0 failed}}}
 
+test clean_resistor "clean resistor arrays of both models pass" -setup {
+    copy_cell res_high_po_array_s $work/clean
+    copy_cell res_high_po_array_m $work/clean
+    copy_cell res_high_po_array_l $work/clean
+} -body {
+    check_layout $work/clean {res_high_po_array_s res_high_po_array_m res_high_po_array_l}
+} -result {0 {{check-layout: res_high_po_array_s ok} {check-layout: res_high_po_array_m ok} {check-layout: res_high_po_array_l ok} {check-layout: 3 checked, 0 failed}}}
+
+test clean_capacitor "clean MIM arrays with and without dummies pass" -setup {
+    copy_cell mim_array_s $work/clean
+    copy_cell mim_array_m $work/clean
+} -body {
+    check_layout $work/clean {mim_array_s mim_array_m}
+} -result {0 {{check-layout: mim_array_s ok} {check-layout: mim_array_m ok} {check-layout: 2 checked, 0 failed}}}
+
 # BROKEN LAYOUT
 test broken_run "the run over broken cells fails" -body {
     list [lindex $broken 0] [lindex $broken 1 end]
-} -result {1 {check-layout: 4 checked, 4 failed}}
+} -result {1 {check-layout: 7 checked, 7 failed}}
 
 test dummy_removed "a dummy's gate turned to diffusion is named" -body {
     lines_of $broken nfet_array_s
@@ -160,6 +195,18 @@ test ring_gap "a 0.3 um gap across a ring side fails" -body {
 test ring_gap_window "a 50 nm gap off the probe windows' grid fails" -body {
     lines_of $broken nwell_ring_m
 } -result {{check-layout: nwell_ring_m: ring side top of nwell is broken or missing}}
+
+test resistor_dummy_removed "a resistor dummy without its body is named" -body {
+    lines_of $broken res_high_po_array_m
+} -result [list "check-layout: res_high_po_array_m: dummy 3 at [join $body] um is missing"]
+
+test capacitor_dummy_removed "a MIM dummy without its plate is named" -body {
+    lines_of $broken mim_array_m
+} -result [list "check-layout: mim_array_m: dummy 5 at [join $plate] um is missing"]
+
+test resistor_ring_gap "a 0.3 um gap across a resistor's ring fails" -body {
+    lines_of $broken res_high_po_array_s
+} -result {{check-layout: res_high_po_array_s: ring side right of psd is broken or missing}}
 
 # MISSING FILES
 test missing_mag "a cell without its .mag fails" -setup {

@@ -31,6 +31,6 @@ foreach line [split [read_file tests/cases/generators.txt] \n] {
 
 test build_nokit "the build stops on the made-up kit nokit" -body {
     run_magic layout/build.tcl {PDK nokit}
-} -returnCodes error -match glob -result {*logrex: nfet_array: unknown kit nokit*logrex: build: 21 cells failed*}
+} -returnCodes error -match glob -result {*logrex: nfet_array: unknown kit nokit*logrex: build: 27 cells failed*}
 
 cleanupTests

@@ -40,6 +40,47 @@ test netlist_pair_no_dummies "a pair without dummies has none" -body {
 test netlist_polarity "an unknown polarity fails" -body {
     logrex::netlist::cell m1 mirror {-polarity x -w 1 -l 0.5 -fingers 2 -ratio 2 -multiplier 1}
 } -returnCodes error -result {logrex: netlist: m1 has polarity 'x', not n or p}
+test netlist_resistor_ports "a resistor has ports P N B" -body {
+    lindex [split [logrex::netlist::cell r1 res_high_po_array {-model high_po -w 1.41 -l 4 -fingers 2 -multiplier 1 -series 2 -parallel 1 -dummies 0}] \n] 0
+} -result {.subckt r1 P N B}
+test netlist_resistor_series "series steps run from P through n1 and n2 to N, parallel segments between the same nodes" -body {
+    set text [logrex::netlist::cell r1 res_high_po_array {-model high_po -w 1.41 -l 4 -fingers 3 -multiplier 2 -series 3 -parallel 2 -dummies 0}]
+    list [regexp -all -line {^XR\d+ } $text] \
+        [lmap {line from to} [regexp -all -inline -line {^XR\d+ (\S+) (\S+) B } $text] {list $from $to}]
+} -result {6 {{P n1} {P n1} {n1 n2} {n1 n2} {n2 N} {n2 N}}}
+test netlist_resistor_dummies "a resistor has two dummies a row, each on B B B" -body {
+    set text [logrex::netlist::cell r1 res_high_po_array {-model high_po -w 1.41 -l 4 -fingers 3 -multiplier 2 -series 6 -parallel 1 -dummies 1}]
+    regexp -all -line {^XR\d+ B B B sky130_fd_pr__res_high_po_1p41 l=4$} $text
+} -result 4
+test netlist_resistor_no_dummies "a resistor without dummies has none" -body {
+    set text [logrex::netlist::cell r1 res_high_po_array {-model high_po -w 1.41 -l 4 -fingers 3 -multiplier 2 -series 6 -parallel 1 -dummies 0}]
+    regexp -all -line {^XR\d+ B B B } $text
+} -result 0
+test netlist_resistor_model "the model name follows the model and the width" -body {
+    lmap model {high_po xhigh_po} {
+        set text [logrex::netlist::cell r1 res_high_po_array [list -model $model -w 0.69 -l 4 -fingers 1 -multiplier 1 -series 1 -parallel 1 -dummies 0]]
+        lindex [split $text \n] 1
+    }
+} -result {{XR1 P N B sky130_fd_pr__res_high_po_0p69 l=4} {XR1 P N B sky130_fd_pr__res_xhigh_po_0p69 l=4}}
+test netlist_resistor_missing "a resistor size set without -series fails" -body {
+    logrex::netlist::cell r1 res_high_po_array {-model high_po -w 1.41 -l 4 -fingers 2 -multiplier 1 -parallel 1 -dummies 1}
+} -returnCodes error -result {logrex: netlist: r1 has no -series in layout/sizes.tcl}
+test netlist_capacitor_ports "a capacitor has ports TOP BOT" -body {
+    lindex [split [logrex::netlist::cell c1 mim_array {-w 2 -l 3 -fingers 2 -multiplier 3 -dummies 0}] \n] 0
+} -result {.subckt c1 TOP BOT}
+test netlist_capacitor_ring "a capacitor has one unit per finger and row, and its dummy ring's units on BOT BOT" -body {
+    set text [logrex::netlist::cell c1 mim_array {-w 2 -l 3 -fingers 2 -multiplier 3 -dummies 1}]
+    list [regexp -all -line {^XC\d+ TOP BOT sky130_fd_pr__cap_mim_m3_1 w=2 l=3$} $text] \
+        [regexp -all -line {^XC\d+ BOT BOT sky130_fd_pr__cap_mim_m3_1 w=2 l=3$} $text] \
+        [regexp -all -line {^XC\d+ } $text]
+} -result {6 14 20}
+test netlist_capacitor_no_dummies "a capacitor without dummies has only its units" -body {
+    set text [logrex::netlist::cell c1 mim_array {-w 2 -l 3 -fingers 2 -multiplier 3 -dummies 0}]
+    list [regexp -all -line {^XC\d+ TOP BOT } $text] [regexp -all -line {^XC\d+ BOT BOT } $text]
+} -result {6 0}
+test netlist_capacitor_missing "a capacitor size set without -dummies fails" -body {
+    logrex::netlist::cell c1 mim_array {-w 2 -l 3 -fingers 2 -multiplier 3}
+} -returnCodes error -result {logrex: netlist: c1 has no -dummies in layout/sizes.tcl}
 test netlist_every_cell "every listed cell has a subcircuit" -body {
     set missing {}
     foreach entry [logrex::sizes::list_cells] {

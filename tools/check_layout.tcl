@@ -6,8 +6,13 @@ namespace eval logrex::check {
     variable step 10
     variable sides {bottom top left right}
 
-    # Probe a tap with its contact, which Magic keeps as a type of its own
-    variable probe [dict create psd psd,psc nsd nsd,nsc nwell nwell nfet nfet pfet pfet]
+    # Probe a tap with its contact and a MiM plate with its mimcc, which
+    # Magic keeps as types of their own
+    variable probe [dict create psd psd,psc nsd nsd,nsc nwell nwell nfet nfet pfet pfet \
+        xhrpoly xhrpoly uhrpoly uhrpoly mimcap mimcap,mimcc]
+
+    # Body layer of each resistor model
+    variable models [dict create high_po xhrpoly xhigh_po uhrpoly]
 }
 
 # CELL LIST
@@ -57,6 +62,15 @@ proc logrex::check::polarity {type options} {
     return $polarity
 }
 
+proc logrex::check::model {type options} {
+    variable models
+    set model [option $type $options -model high_po]
+    if {![dict exists $models $model]} {
+        error "$type needs -model [join [dict keys $models] { or }], got '$model'"
+    }
+    return [dict get $models $model]
+}
+
 proc logrex::check::needs {type options} {
     switch -- $type {
         nfet_array - pfet_array {
@@ -79,6 +93,14 @@ proc logrex::check::needs {type options} {
                 return [dict create gate nfet ring psd least 2]
             }
             return [dict create gate pfet ring nsd least 2]
+        }
+        res_high_po_array {
+            set least [expr {[option $type $options -dummies 1] eq "1" ? 2 : 0}]
+            return [dict create gate [model $type $options] ring psd least $least]
+        }
+        mim_array {
+            set least [expr {[option $type $options -dummies 1] eq "1" ? 8 : 0}]
+            return [dict create gate mimcap ring {} least $least]
         }
         "" {
             error "type unknown: not in layout/sizes.tcl and none given in LOGREX_CELLS"
@@ -238,11 +260,11 @@ proc logrex::check::cell {folder name type options} {
         }
     }
     if {[llength $dummies] && [dict get $need gate] eq ""} {
-        lappend problems "$type has no transistors, its dict has [llength $dummies] dummies"
+        lappend problems "$type has no devices, its dict has [llength $dummies] dummies"
         set dummies {}
     }
 
-    # dummy gates
+    # dummies
     magic::load [file join $folder $name]
     magic::units internal
     magic::snap internal
