@@ -2,8 +2,9 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root netlist primitives.tcl]
 source [file join $root layout sizes.tcl]
 
-# One segment of each resistor model and one MiM unit, drawn by the
-# generators and extracted by signoff, before any array is trusted
+# One segment of each resistor model and MiM units of 6 and 12 um, drawn by
+# the generators and extracted by signoff before any array is trusted, and
+# two arrays of shapes that layout/sizes.tcl does not hold
 cd $root
 set folder build/test/passive_extract
 file delete -force $folder
@@ -13,6 +14,8 @@ set cells {
     extract_xhigh_po res_high_po_array {-model xhigh_po -w 0.69 -l 4.16 -fingers 1 -multiplier 1 -series 1 -parallel 1 -dummies 0}
     extract_mim mim_array {-w 6 -l 6 -fingers 1 -multiplier 1 -dummies 0}
     extract_mim_large mim_array {-w 12 -l 12 -fingers 1 -multiplier 1 -dummies 0}
+    extract_mim_oblong mim_array {-w 4 -l 8 -fingers 2 -multiplier 1 -dummies 1}
+    extract_res_rows res_high_po_array {-model high_po -w 2.85 -l 3 -fingers 3 -multiplier 3 -series 3 -parallel 3 -dummies 1}
 }
 run_magic tests/passive_cells.tcl [list LOGREX_OUT $folder LOGREX_CELLS $cells]
 
@@ -27,7 +30,7 @@ set out [open [file join $folder passives.toml] w]
 puts $out "include = \"signoff/primitives.limits.toml\"
 
 \[library\]
-cells = \[\"extract_high_po\", \"extract_xhigh_po\", \"extract_mim\", \"extract_mim_large\"\]
+cells = \[\"extract_high_po\", \"extract_xhigh_po\", \"extract_mim\", \"extract_mim_large\", \"extract_mim_oblong\", \"extract_res_rows\"\]
 layout = \"$folder/{cell}.mag\"
 schematic = \"$folder/{cell}.spice\"
 parasitics = \"c\""
@@ -35,7 +38,7 @@ close $out
 foreach {name type options} $cells {
     file delete -force build/extracted/$name.spice
 }
-set status [catch {exec signoff extract $folder/passives.toml extract_high_po extract_xhigh_po extract_mim extract_mim_large 2>@1} output]
+set status [catch {exec signoff extract $folder/passives.toml extract_high_po extract_xhigh_po extract_mim extract_mim_large extract_mim_oblong extract_res_rows 2>@1} output]
 
 # Device lines of an extracted netlist, terminals sorted
 proc devices {path} {
@@ -48,9 +51,9 @@ proc devices {path} {
     return $result
 }
 
-test extract_status "signoff extracts and matches all four" -body {
+test extract_status "signoff extracts all six and matches them to their schematics" -body {
     list $status [regexp -all {wrote build/extracted/extract_} $output]
-} -result {0 4}
+} -result {0 6}
 test extract_high_po "an xhrpoly segment with xpc heads is a res_high_po_0p69 from slot to slot" -body {
     devices build/extracted/extract_high_po.spice
 } -result {{{B N P} sky130_fd_pr__res_high_po_0p69 l=4.16}}
@@ -61,6 +64,10 @@ test extract_mim "a capm unit over metal3 with mimcc is a cap_mim_m3_1, top plat
     set line [lindex [regexp -all -inline -line {^X\S+ .*$} [read_file build/extracted/extract_mim.spice]] 0]
     lrange $line 1 end
 } -result {TOP BOT sky130_fd_pr__cap_mim_m3_1 l=6 w=6}
+test extract_oblong "an oblong unit keeps w across and l upwards" -body {
+    set lines [regexp -all -inline -line {^X\S+ .*$} [read_file build/extracted/extract_mim_oblong.spice]]
+    lsort -unique [lmap line $lines {lrange $line 1 end}]
+} -result {{BOT BOT sky130_fd_pr__cap_mim_m3_1 l=8 w=4} {TOP BOT sky130_fd_pr__cap_mim_m3_1 l=8 w=4}}
 
 # COUPLING UNDER THE TOP PLATE
 # Capacitance between TOP and BOT that Magic adds beside the device
@@ -135,7 +142,11 @@ set side [expr {[dict get $sizes -w] - 0.15}]
 set units [expr {[dict get $sizes -fingers] * [dict get $sizes -multiplier]}]
 set per_area [lindex [coefficients [coupling build/extracted/extract_mim.spice] [coupling build/extracted/extract_mim_large.spice]] 0]
 set overlap [expr {$units * $side * $side * $per_area}]
+puts "mim_overlap = $overlap"
 foreach corner {tt ss_hot ff_cold} {
+    if {![catch {reading build/signoff/primitives/spec/mim/$corner/run.log} values]} {
+        puts "mim_without_overlap_pct_$corner = [without_overlap_pct {*}$values $overlap]"
+    }
     test mim_without_overlap_$corner "mim_array_m at $corner reads within 5% of its schematic without the overlap under its mimcc" -body {
         lassign [reading build/signoff/primitives/spec/mim/$corner/run.log] capacitance schematic
         expr {[without_overlap_pct $capacitance $schematic $overlap] <= 5}
