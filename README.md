@@ -22,7 +22,9 @@ and every subcircuit is written apart from the layout by
 | nfet_array, pfet_array | drawn at s, m and l, DRC, LVS and extraction pass |
 | mirror, pair_interdigitated, pair_common_centroid | drawn at s, m and l, DRC, LVS and extraction pass, value and mismatch benches met, guarded by `make check-layout` and three planted faults, one of which signoff cannot judge yet (see Results) |
 | ptap_ring, nwell_ring | drawn at s, m and l, DRC and extraction pass, LVS stands in by our own extraction test (see below) |
-| res_high_po_array, mim_array, pnp_array | not drawn yet |
+| res_high_po_array | drawn at s, m and l, DRC, LVS and extraction pass, value and divider benches met |
+| mim_array | drawn at s, m and l, DRC, LVS and extraction pass, its value row reads over its limit under signoff's extraction and stands open (see Results) |
+| pnp_array | not drawn yet |
 | sizing study, front end, views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
@@ -53,6 +55,8 @@ that their part is not built yet.
 | pair_common_centroid | the same, with `-pattern` ABBA or ABBA/BAAB | DA DB GA GB S B |
 | ptap_ring | `-inner_width`, `-inner_height`, `-ring_width` (tap width) | B |
 | nwell_ring | `-inner_width`, `-inner_height`, `-ring_width` (well width) | W |
+| res_high_po_array | `-model` high_po or xhigh_po, `-w` per segment (0.35, 0.69, 1.41, 2.85 or 5.73 µm, the widths the kit models), `-l` (the model's l), `-fingers` (segments a row), `-multiplier` (rows), `-series`, `-parallel`, `-dummies` 0 or 1 | P N B |
+| mim_array | `-w`, `-l` (capm of a unit), `-fingers` (units a row), `-multiplier` (rows), `-dummies` 0 or 1 (dummy ring) | TOP BOT |
 
 Every generator also takes `-kit` (only sky130A) and `-folder`. It checks
 every option before it paints, and a bad one stops it with
@@ -83,11 +87,40 @@ its complement, so both devices share one centroid in both directions, and
 needs an even number of rows. Fingers must be even, and ABBA and AABB need
 an even number of units in a row.
 
+A resistor segment is an xhrpoly body (high_po) or a uhrpoly body
+(xhigh_po) between two xpc heads of 2.16 µm. Magic cuts each head's contact
+slot 0.08 µm inside it, and the model's l runs from slot to slot, so the
+body is drawn 0.16 µm shorter than l. Segments stand 0.35 µm apart, which
+keeps licon.2c between the slots of the narrowest ones. `-parallel`
+neighbouring segments form a series step, and the steps run left to right
+in even rows and back in odd ones, joined by metal1 straps at alternate
+ends. `-series` times `-parallel` must equal `-fingers` times
+`-multiplier`. A row of an odd number of steps leaves at its top, right
+below the next row's first step, so an array of several rows needs an odd
+number of steps a row. The end dummies of each row are tied at both heads
+to a p-tap ring, which lies poly.9 from every head and body and is B.
+
+A MiM unit is a capm plate over one metal3 bottom plate shared by the
+array, with mimcc over all of it but the capm.4 border and one metal4 plate
+over all active units. Each unit of the dummy ring holds one mimcc at its
+outer side, tied by metal4 and a via3 just outside to the bottom plate, so
+it is shorted. TOP leaves the plate's lower left corner on a 0.5 µm metal4
+lead down the gap left of the first column and ends 1 µm below the bottom
+plate. BOT is labelled on the bottom plate's lower margin.
+
+Before any array was drawn, `tests/passive_extract.test` drew one segment
+of each model and one MiM unit with these generators and extracted them
+with `signoff extract`. A 4 µm body comes out as
+`sky130_fd_pr__res_high_po_0p69` or `sky130_fd_pr__res_xhigh_po_0p69` with
+l = 4.16, and a 6 µm unit as `sky130_fd_pr__cap_mim_m3_1` with l = w = 6
+and TOP first. The test runs on every `make test`.
+
 `make check-layout` reads every cell of `layout/sizes.tcl` in Magic and
-compares its dummies and ring with the generator's dict. Each dummy's gate
-must be fully covered by the transistor layer and each side of a ring by
-its layer, probed in 50 nm windows. A pair must have a ring and a mirror
-or a pair at least two dummies. A missing file, an unreadable dict or an
+compares its dummies and ring with the generator's dict. Each dummy's gate,
+resistor body or MiM plate must be fully covered by its layer and each side
+of a ring by its layer, probed in 50 nm windows. A pair and a resistor
+array must have a ring, a mirror, a pair or a resistor array with dummies
+at least two dummies, and a MiM array with its dummy ring at least eight. A missing file, an unreadable dict or an
 unknown cell type fails.
 
 ## Value benches
@@ -122,9 +155,44 @@ The hand estimate of the mirror's spread took g_m/I_D as 9.2 per volt, where
 the operating point gives 12.5, so it should have read 2.8%. The limit stays
 as it was set, and the row passes by a small margin.
 
+`netlist/bench/res_value.spice` puts 0.1 V across the extracted
+res_high_po_array_m and res_high_po_array_l beside their schematics, with
+the body at ground, and prints each resistance and its difference in
+percent of the schematic's. It also divides 1 V by res_high_po_array_m
+(18 segments) over res_high_po_array_s (2 segments of the same size), the
+9:1 divider of the feedback, and prints the ratio's distance from 9.
+`netlist/bench/mim_value.spice` drives BOT of the extracted mim_array_m and
+of its schematic with 1 V at 1 MHz and reads the current out of TOP, held
+at ground, so that neither plate's capacitance to the substrate enters the
+capacitance it prints.
+
+| row | figure | limit | reason for the limit |
+|---|---|---|---|
+| res_high_po_value | \|R/R_schematic − 1\| of res_high_po_array_m | ≤ 1% | a body drawn as long as l reads 2.0% high and a shorted segment of the 18 5.6% low |
+| res_xhigh_po_value | the same of res_high_po_array_l | ≤ 1% | a body drawn as long as l reads 1.6% high and a lost parallel segment 11% high |
+| res_divider_ratio | \|R_m/(9·R_s) − 1\| | ≤ 0.5% | a shorted R1 segment moves the ratio by 5.6%, and 0.5% is a twentieth of the gain row's band |
+| mim_value | \|C/C_schematic − 1\| of mim_array_m | ≤ 5% | an estimate of 3.4% for the plate's edges and TOP's lead, and a lost unit of the four reads 25% low |
+
+`tests/passive_benches.test` runs both benches at tt on the kit's models,
+with the schematics in place of the extracted cells, and holds each figure
+within 2% of a hand calculation from the continuous models that signoff
+simulates. Run at commit 47ae393, it printed these.
+
+| figure | model's numbers | hand | simulated |
+|---|---|---|---|
+| R of res_high_po_array_m | 325 Ω/sq over l + 0.247 µm, one head of 345.83 Ω/sq | 34 067 Ω | 34 021 Ω |
+| R of res_high_po_array_l | 2000 Ω/sq over l − 0.0592 µm, two heads of 188.2 Ω·µm/(w_eff + 1.41 µm) | 141 944 Ω | 141 940 Ω |
+| C of mim_array_m | 2 fF/µm² over sides grown by 0.15 µm | 302.58 fF | 302.58 fF |
+
+With the second terminal and the body of every segment swapped, the same
+run reads 94% low, and each bench's own arithmetic is tested on plain
+resistors and capacitors in both signs and just past its limit.
+
 ## Results
 
-From `make test` at commit be27efe, which ends in `SIGNOFF OPEN`.
+From `make test` at commit be27efe, which ends in `SIGNOFF OPEN`. The
+passive cells below come from `make test` at commit 47ae393, which gave the
+same figures for the cells above.
 
 | cell | area (µm²) |
 |---|---|
@@ -135,12 +203,27 @@ From `make test` at commit be27efe, which ends in `SIGNOFF OPEN`.
 | pair_common_centroid_s, _m, _l | 59.157, 67.089, 302.24 |
 | ptap_ring_s, _m, _l | 9.4249, 104.06, 1335.9 |
 | nwell_ring_s, _m, _l | 13.542, 120, 1419 |
+| res_high_po_array_s, _m, _l | 115.02, 519.69, 452.1 |
+| mim_array_s, _m, _l | 36.487, 774.12, 2988.3 |
+
+| cell | devices | value at tt by the hand calculation above |
+|---|---|---|
+| res_high_po_array_s | 2 segments of high_po, 1.41 by 7 µm, in series | R2 of the divider, 3.8 kΩ |
+| res_high_po_array_m | 18 such segments in series, 2 rows of 9 | R1 of the divider, 34.2 kΩ |
+| res_high_po_array_l | 9 steps of 2 xhigh_po segments, 0.69 by 10 µm, 3 rows | 142 kΩ, for the bandgap |
+| mim_array_s | one 5 µm unit | 53 fF |
+| mim_array_m | 2 by 2 units of 6 µm in a dummy ring | 303 fF, for the compensation |
+| mim_array_l | 3 by 3 units of 10 µm in a dummy ring | 1.85 pF |
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | nfet_current.id_error_pct | 0.127 | 0.228 | 0.068 |
 | nfet_current.id_error_strong_pct | 3.08 | 2.51 | 3.78 |
 | mirror.ratio_error_pct | 0.051 | 0.043 | 0.061 |
+| res.r_high_error_pct | 0.577 | 0.485 | 0.687 |
+| res.r_xhigh_error_pct | 0.067 | 0.058 | 0.078 |
+| res.divider_error_pct | 0.283 | 0.238 | 0.336 |
+| mim.capacitance_error_pct | 6.08 | 5.29 | 7.05 |
 
 | figure | σ over 30 samples at tt | limit |
 |---|---|---|
@@ -161,6 +244,38 @@ to `pair_interdigitated_m/li.3`, so no item goes from pass to fail. That
 fault stands on `signoff/pending` with a reason starting `tool:`, and
 `tests/faults.test` stands in by building the planted pair_interdigitated_m
 and finding li.3 and no other rule in Magic's DRC.
+
+The resistor rows were first run on segments of 3.5 µm, where
+res.r_high_error_pct read 1.006% at tt against its 1% limit (`signoff sim
+signoff/primitives.toml res` on those sizes, not committed). Magic counts
+each xpc head as contacts of 152 Ω, about 5.7 Ω a head, on top of the head
+resistance that the model already holds, which the limit's estimate left
+out. We lengthened the segments to 7 µm, where the heads also weigh less in
+the divider's mismatch and temperature coefficient, and kept the limit.
+
+mim_value reads over its 5% limit at every corner and stands open on
+`signoff/pending` with a reason starting `tool:`. signoff's extraction
+applies Magic's metal4 over metal3 overlap under the metal4 over each
+mimcc, though the capm between them is the top plate and shields them.
+`tests/passive_extract.test` fits that overlap from units of 6 and 12 µm
+at 83 aF/µm², against the 84.03 aF/µm² of the kit's technology file, and
+stands in for the row. With 4 × 34.2 µm² of it, 11.4 fF, taken from
+signoff's reading, mim_array_m lies 2.3% from its schematic at tt, 2.0% at
+ss_hot and 2.7% at ff_cold, as the test printed in `make test` at commit
+c5ca187. Three layouts were tried with
+`signoff sim signoff/primitives.toml mim`, the last two on trial files that
+are not committed.
+
+| layout of mim_array_m | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| four 6 µm units under one metal4 plate, as drawn | 6.08% | 5.29% | 7.05% |
+| four 6 µm units, each with its own metal4 0.18 µm inside the capm, joined by 1 µm bridges | 6.00% | 5.22% | 6.96% |
+| one 12 µm unit in a dummy ring | 5.92% | 5.22% | 6.75% |
+
+The bridges also broke met4.5a, whose halo of 0.4 µm around a wide plate
+leaves the pieces at a bridge's two ends less than 0.4 µm apart. A smaller
+mimcc would lower the reading only by hiding the top plate's resistance,
+which the kit's model does not hold, so we do not take it.
 
 `tests/wiring.test` checks the cause of the strong-inversion figure with a
 second simulation at tt. With every wire resistance of the extraction set to
