@@ -233,19 +233,14 @@ proc logrex::match::guard {polarity shapes taps} {
     set tap_over [logrex::rules::units licon.7]
     set m1_over [logrex::rules::units m1.5]
     set width [expr {$contact + 2 * $tap_over}]
-    set clearance [logrex::rules::units difftap.3]
-    lassign [logrex::paint::bbox $shapes] x1 y1 x2 y2
-    set x1 [expr {$x1 - $clearance}]
-    set y1 [expr {$y1 - $clearance}]
-    set x2 [expr {$x2 + $clearance}]
-    set y2 [expr {$y2 + $clearance}]
     if {$polarity eq "n"} {
         lassign {psd psc} tap tap_contact
     } else {
         lassign {nsd nsc} tap tap_contact
     }
-    set ring [logrex::tap::ring $tap $tap_contact [expr {$x2 - $x1}] [expr {$y2 - $y1}] $width]
-    set ring_shapes [logrex::paint::transform [dict get $ring shapes] none $x1 $y1]
+    set ring [logrex::tap::around $tap $tap_contact $shapes [logrex::rules::units difftap.3] $width]
+    set ring_shapes [dict get $ring shapes]
+    lassign [dict get $ring inner] x1 y1 x2 y2
     set inset [expr {($width - $contact) / 2 - $m1_over}]
     set links {}
     foreach box $taps {

@@ -175,15 +175,10 @@ proc logrex::resistor::array {cell name arguments} {
 
     # RING
     set ring_width [expr {[logrex::rules::units licon.1] + 2 * [logrex::rules::units licon.7]}]
-    set clearance [logrex::rules::units poly.9]
-    lassign [logrex::paint::bbox $shapes] x1 y1 x2 y2
-    set x1 [expr {$x1 - $clearance}]
-    set y1 [expr {$y1 - $clearance}]
-    set x2 [expr {$x2 + $clearance}]
-    set y2 [expr {$y2 + $clearance}]
-    set ring [logrex::tap::ring psd psc [expr {$x2 - $x1}] [expr {$y2 - $y1}] $ring_width]
-    set ring_shapes [logrex::paint::transform [dict get $ring shapes] none $x1 $y1]
-    set port_b [lindex [logrex::paint::transform [list [dict get $ring port]] none $x1 $y1] 0]
+    set ring [logrex::tap::around psd psc $shapes [logrex::rules::units poly.9] $ring_width]
+    set ring_shapes [dict get $ring shapes]
+    set port_b [dict get $ring port]
+    lassign [dict get $ring inner] x1 y1 x2 y2
 
     # dummies tied to the ring at both ends
     if {$dummies} {

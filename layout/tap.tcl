@@ -18,6 +18,20 @@ proc logrex::tap::ring {tap tap_contact inner_x inner_y width} {
     return [dict create shapes $shapes port [lindex $metal 0]]
 }
 
+# A ring around everything in shapes, clear of it by clearance; returns
+# the ring's shapes, the metal1 box of its port and its opening
+proc logrex::tap::around {tap tap_contact shapes clearance width} {
+    lassign [logrex::paint::bbox $shapes] x1 y1 x2 y2
+    set x1 [expr {$x1 - $clearance}]
+    set y1 [expr {$y1 - $clearance}]
+    set x2 [expr {$x2 + $clearance}]
+    set y2 [expr {$y2 + $clearance}]
+    set ring [ring $tap $tap_contact [expr {$x2 - $x1}] [expr {$y2 - $y1}] $width]
+    return [dict create shapes [logrex::paint::transform [dict get $ring shapes] none $x1 $y1] \
+        port [lindex [logrex::paint::transform [list [dict get $ring port]] none $x1 $y1] 0] \
+        inner [list $x1 $y1 $x2 $y2]]
+}
+
 # Paint, label and save a ring cell; returns its dict
 proc logrex::tap::cell {name folder shapes port box layer width inner_x inner_y} {
     logrex::paint::open_cell $name
