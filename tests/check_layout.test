@@ -168,7 +168,7 @@ test clean_resistor "clean resistor arrays of both models pass" -setup {
     check_layout $work/clean {res_high_po_array_s res_high_po_array_m res_high_po_array_l}
 } -result {0 {{check-layout: res_high_po_array_s ok} {check-layout: res_high_po_array_m ok} {check-layout: res_high_po_array_l ok} {check-layout: 3 checked, 0 failed}}}
 
-test clean_capacitor "clean MIM arrays with and without dummies pass" -setup {
+test clean_capacitor "clean MiM arrays with and without dummies pass" -setup {
     copy_cell mim_array_s $work/clean
     copy_cell mim_array_m $work/clean
 } -body {
@@ -200,7 +200,7 @@ test resistor_dummy_removed "a resistor dummy without its body is named" -body {
     lines_of $broken res_high_po_array_m
 } -result [list "check-layout: res_high_po_array_m: dummy 3 at [join $body] um is missing"]
 
-test capacitor_dummy_removed "a MIM dummy without its plate is named" -body {
+test capacitor_dummy_removed "a MiM dummy without its plate is named" -body {
     lines_of $broken mim_array_m
 } -result [list "check-layout: mim_array_m: dummy 5 at [join $plate] um is missing"]
 
