@@ -308,6 +308,7 @@ datasheet exists.
 ## CI
 
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
-On a clean clone of commit 8a0c0de,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 121 s of
-wall time on two cores, against the 60 minutes allowed.
+On a clean clone of commit 7befc28,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 163 s of
+wall time on two cores, against the 60 minutes allowed, and closed with
+273 passed, 0 failed.
