@@ -19,14 +19,7 @@ proc run_bench {array schematic {include keep}} {
     puts $out $text
     close $out
     set status [catch {exec ngspice -b $deck 2>@1} output]
-    set figures [dict create]
-    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        dict set figures $name $value
-    }
-    if {![dict exists $figures id_error_pct]} {
-        error "the bench printed no id_error_pct: $output"
-    }
-    return $figures
+    return [bench_figures $output id_error_pct]
 }
 
 proc near {value expected} {

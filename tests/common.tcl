@@ -36,3 +36,17 @@ proc read_file {path} {
     close $in
     return $text
 }
+
+# Figures a bench printed as "name = value", each wanted one required
+proc bench_figures {output wanted} {
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    foreach name $wanted {
+        if {![dict exists $figures $name]} {
+            error "the bench printed no $name: $output"
+        }
+    }
+    return $figures
+}

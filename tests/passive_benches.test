@@ -58,16 +58,7 @@ proc start_deck {name text} {
 proc deck_figures {run figures} {
     set output [read $run]
     catch {close $run}
-    set result [dict create]
-    foreach {-> key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        dict set result $key $value
-    }
-    foreach figure $figures {
-        if {![dict exists $result $figure]} {
-            error "the bench printed no $figure: $output"
-        }
-    }
-    return $result
+    return [bench_figures $output $figures]
 }
 
 proc run_deck {name text figures} {

@@ -23,14 +23,7 @@ proc run_deck {name text figure} {
     puts $out $text
     close $out
     set status [catch {exec ngspice -b $deck 2>@1} output]
-    set figures [dict create]
-    foreach {-> key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        dict set figures $key $value
-    }
-    if {![dict exists $figures $figure]} {
-        error "the bench printed no $figure: $output"
-    }
-    return $figures
+    return [bench_figures $output $figure]
 }
 
 # Mirror bench on resistors

@@ -10,9 +10,6 @@ namespace eval logrex::check {
     # Magic keeps as types of their own
     variable probe [dict create psd psd,psc nsd nsd,nsc nwell nwell nfet nfet pfet pfet \
         xhrpoly xhrpoly uhrpoly uhrpoly mimcap mimcap,mimcc]
-
-    # Body layer of each resistor model
-    variable models [dict create high_po xhrpoly xhigh_po uhrpoly]
 }
 
 # CELL LIST
@@ -63,7 +60,7 @@ proc logrex::check::polarity {type options} {
 }
 
 proc logrex::check::model {type options} {
-    variable models
+    set models $logrex::resistor::layers
     set model [option $type $options -model high_po]
     if {![dict exists $models $model]} {
         error "$type needs -model [join [dict keys $models] { or }], got '$model'"

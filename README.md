@@ -206,7 +206,7 @@ same figures for the cells above.
 | res_high_po_array_s, _m, _l | 115.02, 519.69, 452.1 |
 | mim_array_s, _m, _l | 36.487, 774.12, 2988.3 |
 
-| cell | devices | value at tt by the hand calculation above |
+| cell | devices | value at tt from the models' numbers above, worked by hand |
 |---|---|---|
 | res_high_po_array_s | 2 segments of high_po, 1.41 by 7 µm, in series | R2 of the divider, 3.8 kΩ |
 | res_high_po_array_m | 18 such segments in series, 2 rows of 9 | R1 of the divider, 34.2 kΩ |
