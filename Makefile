@@ -7,7 +7,7 @@ CONFIGS := primitives
 
 .PHONY: all test layout netlist sizing signoff views datasheet check-layout clean
 
-all: layout netlist signoff
+all: layout netlist sizing signoff
 
 layout:
 	$(MAGIC) layout/build.tcl < /dev/null
@@ -25,13 +25,22 @@ signoff: layout netlist
 		cat build/signoff-$$config.txt; \
 	done
 
-test: signoff
+test: signoff sizing
 	tclsh tests/all.tcl
 	@for config in $(CONFIGS); do \
 		test "$$(cat build/signoff-$$config.status)" = 0 || { echo "signoff $$config failed"; exit 1; }; \
 	done
 
-sizing views datasheet:
+# The kit's models once for every table, then the sizes and the report
+sizing:
+	@mkdir -p build/run/gmid build/gmid
+	cd build/run/gmid && ngspice -b -D kit=$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
+		-D tables=$(CURDIR)/build/gmid $(CURDIR)/sizing/gmid.spice > gmid.log 2>&1 \
+		|| { cat gmid.log; exit 1; }
+	@grep -q '^gmid = done' build/run/gmid/gmid.log || { cat build/run/gmid/gmid.log; echo "gmid.spice did not finish"; exit 1; }
+	tclsh sizing/frontend.tcl build/gmid
+
+views datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 check-layout: layout

@@ -23,11 +23,15 @@ First review
      - C_s floats across the inputs, so each half sees 2·C_s. A pole written
        with C_s alone is twice too high, and an input pair sized for 200 MHz
        gives about 146 MHz at ss and 125 °C.
-     - The sizing study computes the input pole from 2·C_s + C_node, which
-       asks about 300 µA per side for 150 MHz at ss and 125 °C.
-     - *Planned*: the sizing test of the bare pair's pole against ``.ac``
-       within 10%, the hand check of a floating 2 pF between two 1/g_m
-       resistors, and row bandwidth at ss_hot with 2 pF.
+     - ``sizing/frontend.tcl`` computes the input pole from 2·C_s + C_node
+       with the pair's gm + gmb. Run in weak to moderate inversion, the pair
+       gives 163 MHz at ss_hot with 255 µA per side, which ``sizing/report.md``
+       lists with the other corners.
+     - ``tests/sizing.test``: sizing-pole-1.2 holds the bare pair's predicted
+       pole within 10% of ``.ac`` at C_s 1 and 2 pF, sizing-pole-1.3 shows
+       the pole halving from 1 to 2 pF, and sizing-pole-1.1 holds a floating
+       2 pF between two 1/g_m resistors within 5% of g_m/(4π·C_s).
+       *Planned*: row bandwidth at ss_hot with 2 pF.
    * - 2
      - high
      - A bench that feeds the outputs from an ideal 0.9 V source hides the
@@ -70,7 +74,10 @@ First review
        ``make layout netlist``. The primitives already follow this rule:
        ``layout/sizes.tcl`` feeds both ``layout/build.tcl`` and
        ``netlist/primitives.tcl``.
-     - LVS of every primitive in ``signoff run signoff/primitives.toml``.
+     - ``tests/sizing.test``: sizing-sizes-1.1 finds every parameter that
+       the schematic will need in the sizes file, and sizing-sizes-1.5 finds
+       the file that ``make sizing`` regenerates equal to the committed one.
+       LVS of every primitive in ``signoff run signoff/primitives.toml``.
        *Planned*: LVS of the front end and the faults check.
    * - 6
      - high
@@ -107,7 +114,9 @@ First review
        feeds it.
      - Each corner carries ``iref`` with its resistor corner, 8.5 µA at ss
        and 11.8 µA at ff, in the locked limits.
-     - *Planned*: every row at ss_hot and ff_cold.
+     - ``sizing/report.md`` evaluates the sizes at tt, ss_hot and ff_cold,
+       each with its own ``iref`` and resistor corner read from the locked
+       limits. *Planned*: every row at ss_hot and ff_cold.
    * - 10
      - medium
      - Output offset from mismatch is about 23 µA (σ) against the 1 µA
@@ -169,8 +178,12 @@ it. Cases R3 and R4 stand there under ``logrex:review2:``.
        200 µA. The bipolar THD sine peaks at only 100 µA and hides this.
      - A bypass THD row with a 200 µA pp sine on 100 µA DC at every corner,
        and a bypass sink bias sized for a 200 µA peak.
-     - *Planned*: row thd_input_unipolar at every corner, and the sink
-       bias in the sizing study.
+     - ``sizing/report.md``: in bypass the decoder adds 140 µA to each
+       sink, which gives 374 µA at ss_hot, and the predicted one-way input
+       at 1% THD is 283 µA there. ``make sizing`` fails when the bypass
+       sink bias at any corner is not above 200 µA. sizing-thd-1.4 holds
+       the prediction's method within 25% of an ngspice transient of the
+       bare pair. *Planned*: row thd_input_unipolar at every corner.
    * - R2
      - No row checks that amplifier mode carries a large signal. Output
        devices biased at 20 µA clip near 2 µA of input, and the switch
@@ -178,7 +191,10 @@ it. Cases R3 and R4 stand there under ``logrex:review2:``.
      - An amplifier-mode row for 1% THD at 10 MHz with at least 20 µA pp,
        and a check that the switch bench's amplifier-mode ``.op`` output is
        90 to 110 µA.
-     - *Planned*: rows thd_amplifier and switch_level.
+     - ``sizing/report.md``: each output device carries 300 µA at tt and
+       255 µA at ss_hot, held by a servo to its fixed source, and the
+       predicted one-way input at 1% THD is 26 µA at ss_hot. *Planned*:
+       rows thd_amplifier and switch_level.
    * - R3
      - The common-mode step is applied in one mode only, and the overshoot
        percentage has no stated base.
@@ -200,4 +216,8 @@ it. Cases R3 and R4 stand there under ``logrex:review2:``.
        the bandgap.
      - A row holding the front end to 1.85 mA in both modes at every
        corner, which keeps 150 µA for the bandgap.
-     - *Planned*: row supply_reserve.
+     - ``sizing/report.md`` adds up every branch in each mode at tt,
+       ss_hot and ff_cold, the largest being 1.66 mA in amplifier mode at
+       ff_cold, and ``make sizing`` fails on a total over 1.85 mA. The
+       check itself is tested just over and under the limit in either mode
+       by sizing-budget-1.1 to 1.6. *Planned*: row supply_reserve.

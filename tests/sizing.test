@@ -1,0 +1,356 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root sizing frontend.tcl]
+
+set cases [file join $root tests cases]
+set scratch [file join $root build test sizing]
+file mkdir $scratch
+
+proc write_file {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# An ngspice deck of tests/cases with its words replaced, run in its own folder
+proc run_case {name replacements} {
+    global cases root
+    set folder [file join $root build run sizing_$name]
+    file mkdir $folder
+    set text [string map $replacements [read_file [file join $cases $name.spice]]]
+    set deck [file join $folder $name.spice]
+    set out [open $deck w]
+    puts $out $text
+    close $out
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    return $output
+}
+
+# TABLES
+
+set header "v-sweep vgs id_w gm_id ft gds_id cgg_w gmb_id"
+
+test sizing-table-1.1 {a table of gmid.spice reads by column} -body {
+    set path [write_file good.txt "$header\n0.5 0.5 1e-7 20 1e9 0.5 1e-15 4\n0.6 0.6 1e-6 15 2e9 0.4 1.1e-15 3\n"]
+    set table [logrex::sizing::read_table $path]
+    list [dict get $table vgs] [dict get $table gm_id]
+} -result {{0.5 0.6} {20 15}}
+
+test sizing-table-1.2 {a missing table fails} -body {
+    logrex::sizing::read_table [file join $scratch nothing.txt]
+} -returnCodes error -match glob -result {logrex: sizing: no table *}
+
+test sizing-table-1.3 {a table with a word for a number fails} -body {
+    logrex::sizing::read_table [write_file word.txt "$header\n0.5 0.5 1e-7 20 1e9 0.5 1e-15 4\n0.6 0.6 nan? 15 2e9 0.4 1.1e-15 3\n"]
+} -returnCodes error -match glob -result {*line 3 holds 'nan?', not a number}
+
+test sizing-table-1.4 {a table with a short row fails} -body {
+    logrex::sizing::read_table [write_file short.txt "$header\n0.5 0.5 1e-7 20 1e9 0.5 1e-15 4\n0.6 0.6 1e-6 15\n"]
+} -returnCodes error -match glob -result {*line 3 has 4 fields, not 8}
+
+test sizing-table-1.5 {a table without a column fails} -body {
+    logrex::sizing::read_table [write_file column.txt "v-sweep vgs id_w gm_id ft gds_id cgg_w\n0.5 0.5 1e-7 20 1e9 0.5 1e-15\n0.6 0.6 1e-6 15 2e9 0.4 1.1e-15\n"]
+} -returnCodes error -match glob -result {*has no column gmb_id}
+
+test sizing-table-1.6 {a table of one row fails} -body {
+    logrex::sizing::read_table [write_file one.txt "$header\n0.5 0.5 1e-7 20 1e9 0.5 1e-15 4\n"]
+} -returnCodes error -match glob -result {*holds fewer than 2 rows}
+
+test sizing-table-1.7 {an empty folder of tables fails} -body {
+    file mkdir [file join $scratch empty]
+    logrex::sizing::read_tables [file join $scratch empty]
+} -returnCodes error -match glob -result {logrex: sizing: no table *nfet_tt_0.15.txt}
+
+# INTERPOLATION
+
+test sizing-interpolate-1.1 {rising points give the value between the right neighbours} -body {
+    list [logrex::sizing::interpolate {1 2 4} {10 20 50} 3] [logrex::sizing::interpolate {1 2 4} {10 20 50} 1.5]
+} -result {35.0 15.0}
+
+test sizing-interpolate-1.2 {falling points give the same values} -body {
+    list [logrex::sizing::interpolate {4 2 1} {50 20 10} 3] [logrex::sizing::interpolate {4 2 1} {50 20 10} 1.5]
+} -result {35.0 15.0}
+
+test sizing-interpolate-1.3 {the ends are reached exactly, in floating point} -body {
+    list [logrex::sizing::interpolate {1 2 4} {10 20 50} 1] [logrex::sizing::interpolate {4 2 1} {50 20 10} 4]
+} -result {10.0 50.0}
+
+test sizing-interpolate-1.8 {whole numbers do not truncate} -body {
+    logrex::sizing::interpolate {1 4} {10 20} 2
+} -result 13.333333333333334
+
+test sizing-interpolate-1.4 {a value outside the points fails} -body {
+    logrex::sizing::interpolate {1 2 4} {10 20 50} 4.01
+} -returnCodes error -result {logrex: sizing: 4.01 lies outside 1 to 4}
+
+test sizing-interpolate-1.5 {points that turn back fail} -body {
+    logrex::sizing::interpolate {1 3 2} {10 20 30} 1.5
+} -returnCodes error -result {logrex: sizing: interpolation points are not monotonic at 2}
+
+test sizing-interpolate-1.6 {points and values of unequal count fail} -body {
+    logrex::sizing::interpolate {1 2 3} {10 20} 1.5
+} -returnCodes error -match glob -result {*as many values}
+
+test sizing-interpolate-1.7 {gm/Id is looked up above its last rise} -body {
+    set table [dict create path t vgs {0.2 0.3 0.4 0.5 0.6} id_w {1 2 3 4 5} gm_id {20 18 19 12 8}]
+    list [dict get [logrex::sizing::strong_side $table] vgs] [logrex::sizing::density_at $table 10]
+} -result {{0.4 0.5 0.6} 4.5}
+
+# BUDGET
+
+test sizing-budget-1.1 {amplifier mode just over the limit fails} -body {
+    dict get [logrex::sizing::budget_check {amplifier 1.8501e-3 bypass 1.2e-3} 1.85e-3] pass
+} -result 0
+
+test sizing-budget-1.2 {the same with the modes in the other order} -body {
+    dict get [logrex::sizing::budget_check {bypass 1.2e-3 amplifier 1.8501e-3} 1.85e-3] pass
+} -result 0
+
+test sizing-budget-1.3 {bypass mode just over the limit fails, in both orders} -body {
+    list [dict get [logrex::sizing::budget_check {amplifier 1.2e-3 bypass 1.8501e-3} 1.85e-3] mode] \
+        [dict get [logrex::sizing::budget_check {bypass 1.8501e-3 amplifier 1.2e-3} 1.85e-3] pass]
+} -result {bypass 0}
+
+test sizing-budget-1.4 {both modes just under the limit pass, in both orders} -body {
+    list [dict get [logrex::sizing::budget_check {amplifier 1.8499e-3 bypass 1.8498e-3} 1.85e-3] mode] \
+        [dict get [logrex::sizing::budget_check {bypass 1.8498e-3 amplifier 1.8499e-3} 1.85e-3] mode] \
+        [dict get [logrex::sizing::budget_check {bypass 1.8498e-3 amplifier 1.8499e-3} 1.85e-3] pass]
+} -result {amplifier amplifier 1}
+
+test sizing-budget-1.5 {a garbled total fails} -body {
+    logrex::sizing::budget_check {amplifier 1.2e-3 bypass 1.2mA} 1.85e-3
+} -returnCodes error -result {logrex: sizing: mode bypass has total '1.2mA'}
+
+test sizing-budget-1.6 {no mode at all fails} -body {
+    logrex::sizing::budget_check {} 1.85e-3
+} -returnCodes error -result {logrex: sizing: no mode to check}
+
+# NOISE
+
+# One case written out: 300 K, 1 kHz to 100 MHz, C_T 4 pF, a common-gate
+# device of 5 mS with gamma 1 and no flicker, one source of 4 mS with
+# gamma 1.5 and 1/f flicker of 1e-12 V2 um2/Hz at 1 kHz over 60 um2,
+# R1 of 10 kohm and an output source of 3 mS with gamma 1 behind a gain of 10.
+test sizing-noise-1.1 {the noise expression matches a hand calculation} -body {
+    set terms [dict create temperature 26.85 low 1e3 high 1e8 gain 10 capacitance 4e-12 \
+        common_gate {5e-3 1 0 1 10} sources {{4e-3 1.5 1e-12 1 60}} resistors {10e3} \
+        output {{3e-3 1 0 1 100}}]
+    set result [logrex::sizing::noise $terms]
+    set four_kt [expr {4 * 1.380649e-23 * 300}]
+    set omega_c [expr {2 * acos(-1) * 4e-12}]
+    set cg [expr {$four_kt / 5e-3 * $omega_c ** 2 * (1e24 - 1e9) / 3}]
+    set sources [expr {$four_kt * 1.5 * 4e-3 * (1e8 - 1e3) + 16e-6 * 1e-12 / 60 * 1e3 * log(1e5)}]
+    set resistors [expr {$four_kt / 10e3 * (1e8 - 1e3)}]
+    set output [expr {$four_kt * 3e-3 * (1e8 - 1e3) / 100}]
+    set total [expr {sqrt(($cg + $sources + $resistors + $output) / 2)}]
+    list [near [dict get $result total] $total 1e-9] [near [dict get $result common_gate] [expr {sqrt($cg / 2)}] 1e-9] \
+        [near [dict get $result sources] [expr {sqrt($sources / 2)}] 1e-9] [format %.1f [expr {$total * 1e9}]]
+} -result {1 1 1 83.4}
+
+test sizing-noise-1.2 {flicker of a slope other than 1/f integrates as a power} -body {
+    expr {[logrex::sizing::power_integral 0.5 0 1e3 1e5] / (pow(1e3, 0.5) * (pow(1e5, 0.5) - pow(1e3, 0.5)) / 0.5)}
+} -result 1.0
+
+# SMALL CIRCUITS
+
+test sizing-response-1.1 {one RC pole of 1 kohm and 1 pF} -body {
+    set result [logrex::sizing::response {a} {{g a 0 1e-3} {c a 0 1e-12}} a a 1e-3]
+    list [near [dict get $result bandwidth] [expr {1 / (2 * acos(-1) * 1e-9)}] 0.01] \
+        [format %.4f [dict get $result gain]] [format %.3f [dict get $result peaking]]
+} -result {1 1.0000 0.000}
+
+# A gyrator with a node capacitance of C on each side: gain 1/g_m,
+# f0 = g_m/(2 pi C) and Q = g_m/G, here Q = 2
+test sizing-response-1.2 {a second-order section of Q 2} -body {
+    set elements {{c a 0 1e-12} {c b 0 1e-12} {g a 0 0.5e-3} {gm 0 b a 0 1e-3} {gm a 0 b 0 1e-3}}
+    set result [logrex::sizing::response {a b} $elements a b 1e-3]
+    set f0 [expr {1e-3 / (2 * acos(-1) * 1e-12)}]
+    set peak [expr {20 * log10(2 / sqrt(1 - 1 / 16.0))}]
+    set inner [expr {1 - 1 / 8.0}]
+    set corner [expr {$f0 * sqrt($inner + sqrt($inner ** 2 + 1))}]
+    list [near [dict get $result bandwidth] $corner 0.01] [near [dict get $result peaking] $peak 0.01]
+} -result {1 1}
+
+test sizing-pole-1.1 {a floating 2 pF between two 1/g_m resistors against g_m/(4 pi C_s)} -body {
+    set output [run_case floating_pole {}]
+    set pole [dict get [bench_figures $output pole] pole]
+    puts "sizing: floating pole .ac $pole Hz"
+    set formula [expr {4e-3 / (4 * acos(-1) * 2e-12)}]
+    list [near $pole $formula 0.05] [near [logrex::sizing::input_pole 4e-3 2e-12 0] $formula 1e-12]
+} -result {1 1}
+
+# The bare pair at tt with the sizes file, ideal sinks and drains held
+set tables [logrex::sizing::read_tables [file join $root build gmid]]
+set sizes [logrex::sizing::read_sizes [file join $root sizing frontend_sizes.spice]]
+set table [dict get $tables nfet_tt_0.15]
+set width [expr {[dict get $sizes cg_fingers] * [dict get $sizes cg_w]}]
+set bypass_bias 440e-6
+set bypass_point [logrex::sizing::point $table $bypass_bias $width]
+set eta [expr {[dict get $bypass_point gmb] / [dict get $bypass_point gm]}]
+set gate [expr {[dict get $bypass_point vgs] + 0.3 * (1 + $eta)}]
+set pair_output [run_case cg_pair [list LIBRARY [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
+    SIZES [file join $root sizing frontend_sizes.spice] ISINK 300u VGATE $gate VDRAIN 0.7 BYPASS 440u AMPLITUDE 400u]]
+
+test sizing-pole-1.2 {the bare pair's input pole against .ac within 10% at C_s 1 and 2 pF} -body {
+    set figures [bench_figures $pair_output {pole_1p pole_2p}]
+    set point [logrex::sizing::point $table 300e-6 $width]
+    set gm [expr {[dict get $point gm] + [dict get $point gmb]}]
+    set result {}
+    foreach cs {1p 2p} capacitance {1e-12 2e-12} {
+        set predicted [logrex::sizing::input_pole $gm $capacitance [dict get $point cgg]]
+        puts "sizing: bare pair pole at $cs predicted [format %.4g $predicted] Hz, .ac [dict get $figures pole_$cs] Hz"
+        lappend result [near $predicted [dict get $figures pole_$cs] 0.10]
+    }
+    set result
+} -result {1 1}
+
+test sizing-pole-1.3 {the pole scales with 2 C_s, not C_s} -body {
+    set figures [bench_figures $pair_output {pole_1p pole_2p}]
+    expr {[dict get $figures pole_1p] / [dict get $figures pole_2p] > 1.8}
+} -result 1
+
+# DISTORTION
+
+test sizing-thd-1.1 {a sine with 1% of third harmonic reads 1%} -body {
+    set samples {}
+    for {set index 0} {$index < 200} {incr index} {
+        set phase [expr {2 * acos(-1) * $index / 200}]
+        lappend samples [expr {3 + sin($phase) + 0.01 * sin(3 * $phase)}]
+    }
+    format %.4f [logrex::sizing::thd $samples]
+} -result 1.0000
+
+test sizing-thd-1.2 {the crossing lies between the two amplitudes around 1%} -body {
+    list [format %.6g [dict get [logrex::sizing::crossing {1 2 3 4} {apply {{a} {expr {$a * 0.4}}}}] value]] \
+        [logrex::sizing::crossing {1 2 3} {apply {{a} {expr {2.0}}}}] \
+        [logrex::sizing::crossing {1 2 3} {apply {{a} {expr {0.1}}}}]
+} -result {2.5 {value 1 bound below} {value 3 bound above}}
+
+test sizing-thd-1.3 {the amplifier-mode figure starts where the output device runs out} -body {
+    list [expr {[logrex::sizing::amplifier_thd 300e-6 10 29e-6] < 1e-6}] \
+        [expr {[logrex::sizing::amplifier_thd 300e-6 10 34e-6] > 1}]
+} -result {1 1}
+
+test sizing-thd-1.4 {the pair's bypass THD against an ngspice transient within 25%} -body {
+    regexp {THD: ([0-9.eE+-]+) %} $pair_output -> simulated
+    set grid {}
+    set start [lindex [dict get $table vgs] 0]
+    for {set vgs $start} {$vgs <= [lindex [dict get $table vgs] end]} {set vgs [expr {$vgs + 1e-3}]} {
+        lappend grid [expr {$width * [logrex::sizing::interpolate [dict get $table vgs] [dict get $table id_w] $vgs]}]
+    }
+    set model [dict create cnode [dict get $bypass_point cgg] cs 2e-12 isink $bypass_bias vin 0.3 eta $eta \
+        vcg $gate grid $grid grid_start $start]
+    set predicted [logrex::sizing::bypass_thd $model 1 400e-6]
+    puts "sizing: bare pair THD at 400 uA one way predicted [format %.3g $predicted]%, transient $simulated%"
+    list [near $predicted $simulated 0.25] [expr {$simulated > 0.3}]
+} -result {1 1}
+
+# KIT AND LIMITS
+
+test sizing-kit-1.1 {a high_po segment of 1.41 by 7 um at tt against the model's numbers} -body {
+    set values [logrex::sizing::kit_values [file join $env(PDK_ROOT) sky130A] {res nominal cap nominal}]
+    set hand [expr {325 * 7.247 / 1.409 * (1 + 0.514e-3 * -3 + 0.122e-5 * 9) + 345.8312 / 1.5648}]
+    near [logrex::sizing::segment $values high_po 1.41 7 27] $hand 1e-3
+} -result 1
+
+test sizing-kit-1.2 {a MiM unit of 6 um} -body {
+    set values [logrex::sizing::kit_values [file join $env(PDK_ROOT) sky130A] {res nominal cap nominal}]
+    format %.4g [expr {[logrex::sizing::mim $values 6 6] * 1e15}]
+} -result 75.65
+
+test sizing-kit-1.3 {the high resistor corner raises high_po} -body {
+    set kit [file join $env(PDK_ROOT) sky130A]
+    set high [logrex::sizing::kit_values $kit {res high cap high}]
+    set low [logrex::sizing::kit_values $kit {res low cap low}]
+    list [dict get $high high_po_rs] [dict get $low high_po_rs]
+} -result {370.0 277.0}
+
+test sizing-kit-1.4 {a parameter the kit does not hold fails} -body {
+    logrex::sizing::kit_param [write_file parameters.spice ".param sw_other = {1+corner_factor*2}\n"] sw_missing
+} -returnCodes error -match glob -result {*holds no parameter sw_missing}
+
+test sizing-limits-1.1 {the locked limits give the CI corners and the reserve} -body {
+    set limits [logrex::sizing::read_limits [file join $root signoff frontend.limits.toml]]
+    set corners {}
+    foreach corner [dict get $limits corners] {
+        lappend corners [dict get $corner name] [dict get $corner iref]
+    }
+    list $corners [logrex::sizing::spec $limits supply_reserve max]
+} -result {{tt 10e-6 ss_hot 8.5e-6 ff_cold 11.8e-6} 1.85e-3}
+
+test sizing-limits-1.2 {a garbled line in the limits fails} -body {
+    logrex::sizing::read_limits [write_file limits.toml "\[\[spec\]\]\nname = \"noise\"\nmax 600e-9\n"]
+} -returnCodes error -match glob -result {logrex: sizing: *limits.toml has an unparsed line: max 600e-9}
+
+test sizing-limits-1.3 {a row the limits do not hold fails} -body {
+    logrex::sizing::spec [logrex::sizing::read_limits [file join $root signoff frontend.limits.toml]] nokit_row max
+} -returnCodes error -result {logrex: sizing: the limits hold no row nokit_row}
+
+# SIZES FILE
+
+set needed {
+    unit_n_w unit_n_l unit_p_w unit_p_l unit_cm_w unit_cm_l bias_fingers pbias_fingers
+    sink_fingers boost_fingers xsource_fingers load_fingers source_fingers
+    source_boost_fingers source_cm_fingers tail_fingers cmfb_fingers cg_bias_fingers
+    cg_w cg_l cg_fingers cg_replica_w rb_w rb_l rb_segments gain_w gain_l gain_fingers
+    trim_w trim_l out_w out_l out_fingers fb_w fb_l r2_segments r1_segments cc_w cc_l
+    cm_w cm_l cm_fingers vref_w vref_l vref_low_segments vref_high_segments
+    servo_n_w servo_p_w servo_cm_w servo_c_w servo_c_l servo_c_units
+    switch_n_w switch_p_w switch_l
+}
+
+test sizing-sizes-1.1 {the sizes file names its generator and holds every parameter} -body {
+    set path [file join $root sizing frontend_sizes.spice]
+    set missing {}
+    foreach name $needed {
+        if {![dict exists $sizes $name]} {
+            lappend missing $name
+        }
+    }
+    list [string match "* generated by make sizing*" [lindex [split [read_file $path] \n] 0]] $missing
+} -result {1 {}}
+
+test sizing-sizes-1.2 {every finger count is a whole number and every pair's even} -body {
+    set odd {}
+    dict for {name value} $sizes {
+        if {[string match *_fingers $name] && $value != int($value)} {
+            lappend odd $name
+        }
+    }
+    foreach name {cg_fingers gain_fingers bias_fingers} {
+        if {int([dict get $sizes $name]) % 2} {
+            lappend odd $name
+        }
+    }
+    set odd
+} -result {}
+
+test sizing-sizes-1.3 {R1 is nine times R2 in the same segments} -body {
+    expr {[dict get $sizes r1_segments] / [dict get $sizes r2_segments]}
+} -result 9
+
+test sizing-sizes-1.4 {a garbled sizes file fails} -body {
+    logrex::sizing::read_sizes [write_file sizes.spice "* sizes\n.param cg_w=4 cg_l=0.15u\n"]
+} -returnCodes error -match glob -result {logrex: sizing: *sizes.spice has an unparsed parameter: cg_l=0.15u}
+
+test sizing-sizes-1.5 {make sizing regenerates the committed sizes file unchanged} -body {
+    exec git -C $root status --porcelain -- sizing/frontend_sizes.spice
+} -result {}
+
+test sizing-report-1.1 {the report holds every section and no missed check} -body {
+    set text [read_file [file join $root sizing report.md]]
+    set found {}
+    foreach section {"Supply current" "Bias and headroom" "Input pole and bandwidth" "Noise"
+            "Largest input at 1% THD and dynamic range" "Common-mode loop and servo" "Checks"} {
+        lappend found [string match "*## $section*" $text]
+    }
+    list $found [string match "*MISS*" $text]
+} -result {{1 1 1 1 1 1 1} 0}
+
+cleanupTests

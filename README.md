@@ -25,7 +25,8 @@ and every subcircuit is written apart from the layout by
 | res_high_po_array | drawn at s, m and l, DRC, LVS and extraction pass, value and divider benches met |
 | mim_array | drawn at s, m and l, DRC, LVS and extraction pass, its value row reads over its limit under signoff's extraction and stands open (see Results) |
 | pnp_array | not drawn yet |
-| sizing study, front end, views, bandgap | not built yet |
+| sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md`, every prediction within its row at tt, ss_hot and ff_cold (see Sizing study) |
+| front end, views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
 each, and CI prints it. signoff's lvs fails a cell of kind analog whose
@@ -35,14 +36,14 @@ each ring with Magic and finds its one port and no device.
 
 ## Commands
 
-    make          # builds every cell and netlist and runs signoff on each configuration
+    make          # builds every cell, netlist and the sizes, and runs signoff on each configuration
     make test     # the same, then the tcltest suite; ends with "N passed, N failed"
 
 `make test` fails on a failed test or on a signoff verdict of FAIL or
 ERROR. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`. Other targets are `layout`, `netlist`, `signoff`,
-`check-layout` and `clean`. `sizing`, `views` and `datasheet` fail, saying
+`sizing`, `check-layout` and `clean`. `views` and `datasheet` fail, saying
 that their part is not built yet.
 
 ## Primitives
