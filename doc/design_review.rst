@@ -159,10 +159,11 @@ Second review
 -------------
 
 These cases came from a second reading of the plan. Each holds for the
-plan and touches a part not built yet. Cases R1, R2 and R5 are now rows of
-the locked ``signoff/frontend.limits.toml``, and each of those rows stands
-on ``signoff/pending`` as ``frontend:spec:ROW`` until the front end meets
-it. Cases R3 and R4 stand there under ``logrex:review2:``.
+plan and touches the front end, which is sized but not drawn yet. Cases R1,
+R2 and R5 are rows of the locked ``signoff/frontend.limits.toml``, and each
+of those rows stands on ``signoff/pending`` as ``frontend:spec:ROW`` until
+the front end meets it. The sizing study covers their bias. Cases R3 and
+R4 stand on the list under ``logrex:review2:``.
 
 .. list-table::
    :header-rows: 1

@@ -927,7 +927,8 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
     set poly 0.106e-15
     set cr1 [expr {$poly * $r1_segments * $fb_w * $fb_l}]
     set cr2 [expr {$poly * $r2_segments * $fb_w * $fb_l}]
-    set cnode [expr {[dict get $cg cgg] - $overlap * $wcg + $overlap * $wcg + $jn * $wcg + ($jn + $overlap) * ($wsink + $wboost)}]
+    # M_byp's gate overlap stands in for the C_gd inside M_amp's C_gg
+    set cnode [expr {[dict get $cg cgg] + $jn * $wcg + ($jn + $overlap) * ($wsink + $wboost)}]
     set cx [expr {($overlap + $jn) * $wcg + ($jp + $overlap) * $wx + [dict get $gain cgg] - $overlap * $wg + $cr1 / 2}]
     set cgate [expr {$jn * $wg + ($jp + $overlap) * $wload}]
     set cy [expr {$jn * $wout + $cr1 / 2 + $cr2}]

@@ -283,6 +283,115 @@ second simulation at tt. With every wire resistance of the extraction set to
 1 mΩ, the difference falls below 0.01%, and with the wires it lies between
 2 and 5% and lowers the current.
 
+## Sizing study
+
+`make sizing` sizes every device of the front end before anything is
+drawn. `sizing/gmid.spice` loads the kit's models once for each of tt at
+27 °C, ss at 125 °C and ff at −40 °C and sweeps V_GS of nfet_01v8 and
+pfet_01v8, 4 µm wide, at V_DS = 0.9 V and L of 0.15, 0.3, 0.5 and 1 µm. It
+writes tables of I_D/W, g_m/I_D, f_T, g_ds/I_D, C_gg/W and g_mb/I_D into
+`build/gmid/`, and for each device the channel and flicker noise at one
+bias. `sizing/frontend.tcl` reads them with the corners and rows of
+`signoff/frontend.limits.toml` and the kit's resistor and MiM parameters,
+and writes `sizing/frontend_sizes.spice`, the one source of sizes for the
+schematic and the layout, and `sizing/report.md`. It fails when a
+prediction misses its row at any of the three corners, and the run takes
+about 100 s.
+
+### Design
+
+Each input node is the common source of M_amp and M_byp. A sink of 300 µA
+at tt sets the input pair's g_m, and in bypass the decoder adds 140 µA so
+that a one-way 200 µA peak leaves margin at ss_hot. The pair runs in weak to
+moderate inversion (g_m/I_D of 17 at tt), where the pole g_m/(2π(2C_s +
+C_node)) gets the most from its current. Its gate sits at the V_GS of a
+replica at the same current density over a 30 kΩ res_high_po, which puts
+the input nodes at 0.3 V.
+
+The x node drives the gate of a common-source nfet whose pfet load drives
+the output device, a follower into R2. R1 = 9·R2 returns to x, and a MiM
+from the gain node to x sets the closed loop's pole at A_f/(2π·R1·C_c),
+where A_f is the follower's gain. The outputs are pulled up by pfet sources
+of 280 µA, a further 140 µA in bypass, and a part of 20 µA that the output
+common-mode loop drives. That loop compares outp and outn with 0.98 V from
+a res_xhigh_po divider in two nfet pairs.
+
+Left alone, the output device's current would be V_x/R2 − 10·I_R1, set by
+the gain stage's V_GS, the resistor corner and the difference of the x
+source and the sink. A slow servo therefore compares a replica of the
+common-mode part with a reference and drives a trim source on x, so the
+output device carries the fixed source plus the nominal common-mode part,
+300 µA at tt, following iref. The servo integrates on 1.85 pF and holds its
+value in bypass.
+
+| role | primitive | size | current at tt |
+|---|---|---|---|
+| M_amp and M_byp | pair_interdigitated, nfet | 18 fingers of 4 × 0.15 µm each | 300 µA, 440 µA in bypass |
+| sink, bypass boost | nfet_array | 60 and 28 fingers of 1.4 × 1 µm | 300 µA, 140 µA |
+| x source, x trim | pfet_array | 63 fingers of 3.35 × 1 µm, one of 2.95 × 1 µm | 315 µA, 13 µA |
+| gain stage, its load | pair_common_centroid, pfet_array | 4 fingers of 4 × 0.5 µm, 8 fingers of 3.35 × 1 µm | 40 µA |
+| output device | nfet_array | 5 fingers of 4 × 0.15 µm | 300 µA |
+| output sources | pfet_array | 56 and 28 fingers of 3.35 × 1 µm, 4 of 1.75 × 0.5 µm | 280, 140 and 20 µA |
+| R2, R1 | res_high_po_array | 2 and 18 segments of 2.85 × 4.1 µm | 1.22 kΩ, 11.0 kΩ |
+| C_c | mim_array | one 4.45 µm unit | 42 fF |
+| common-mode pairs, tails | pair_common_centroid, nfet_array | 2 fingers of 2.2 × 0.5 µm, 4 of 1.4 × 1 µm | 20 µA a pair |
+| servo capacitor | mim_array | 3 × 3 units of 10 µm | 1.85 pF |
+
+Every mirror finger carries 5 µA at tt from iref, and every mirrored
+current follows the corner's iref. `sizing/frontend_sizes.spice` lists the
+bias legs, the common-gate bias, the divider, the servo and the decoder's
+switches as well.
+
+### Predictions
+
+`make sizing` at commit 46fba16 gave these, among the tables of
+`sizing/report.md`. Bandwidth, peaking and gain come from a nodal model of
+one half with the operating points of the tables and junction capacitances
+from the kit's cj. Noise is the seed's expression (4) in MOS form, with the
+pair's voltage noise on 2·C_s + C_node, the white and flicker noise of the
+sink and x sources, R1 and the output sources through the gain, in the
+balanced form of the seed's section III. Bypass THD integrates both input
+nodes through a 10 MHz period with the pair's current from the table, and
+amplifier-mode THD takes the output current as ten times the input until
+the weaker output device runs out of bias.
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| supply current, amplifier mode | 1.40 mA | 1.19 mA | 1.66 mA | ≤ 1.85 mA |
+| supply current, bypass mode | 950 µA | 809 µA | 1.12 mA | ≤ 1.85 mA |
+| input pole at C_s 2 pF | 229 MHz | 163 MHz | 327 MHz | |
+| bandwidth at C_s 1 pF | 201 MHz | 148 MHz | 272 MHz | ≥ 100 MHz |
+| bandwidth at C_s 2 pF | 165 MHz | 120 MHz | 226 MHz | ≥ 100 MHz |
+| gain | 9.78 | 9.78 | 9.78 | 9 to 11 |
+| noise, 1 kHz to 100 MHz | 107 nA | 110 nA | 109 nA | ≤ 600 nA |
+| bypass one-way input at 1% THD | 367 µA | 283 µA | 464 µA | ≥ 200 µA |
+| amplifier one-way input at 1% THD | 31.0 µA | 26.0 µA | 36.4 µA | ≥ 20 µA |
+| dynamic range | 61.6 dB | 59.2 dB | 63.6 dB | goal 50 dB |
+
+Peaking stays at or below 0.43 dB. The common-mode loop crosses over at
+63 to 113 MHz with the pole of its mirror node 5.3 to 6.5 times higher, and
+the servo at 4.4 to 12 MHz. With the compensation MiM four times larger
+the model gives 61 MHz at tt, and with every mirror doubled 2.75 mA, so
+both planned faults should fail their rows. None of these has been
+compared with `.ac` or `.noise` on the front end, which waits for the
+schematic on `signoff/pending`.
+
+`tests/sizing.test` checks each method on a small circuit. In `make test`
+at commit 46fba16 it printed these.
+
+| method | circuit | prediction | second simulation or hand calculation |
+|---|---|---|---|
+| input pole | the bare pair at 300 µA, ideal sinks, floating C_s 1 pF | 465 MHz | 482 MHz in `.ac` |
+| input pole | the same at 2 pF | 235 MHz | 244 MHz in `.ac` |
+| input pole | floating 2 pF between two 250 Ω | 159.15 MHz | 159.16 MHz in `.ac` |
+| bypass THD | the bare pair at 440 µA, 400 µA pp one way | 1.55% | 1.46% in a transient |
+| bandwidth, peaking | one RC pole, a second-order section of Q 2 | | within 1% of the closed forms |
+| noise | one case written out in the test | 83.4 nA | 83.4 nA |
+
+The table reader fails on a missing, short or garbled table, the
+interpolation is tested on rising and falling points, and the budget check
+just over and under 1.85 mA in either mode with the modes in both orders.
+
 ## Tools
 
 The project needs these, used where they lie. `.ci/run` checks each one,
