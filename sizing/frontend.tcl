@@ -29,17 +29,23 @@ namespace eval logrex::sizing {
 
 # TABLES
 
+# The whole text of a file, or an error naming what it should hold
+proc logrex::sizing::read_text {path what} {
+    if {![file readable $path]} {
+        error "logrex: sizing: no $what $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 proc logrex::sizing::read_table {path {wanted {}} {minimum 2}} {
     variable columns
     if {$wanted eq ""} {
         set wanted $columns
     }
-    if {![file readable $path]} {
-        error "logrex: sizing: no table $path"
-    }
-    set in [open $path]
-    set lines [split [string trim [read $in]] \n]
-    close $in
+    set lines [split [string trim [read_text $path table]] \n]
     set header [lindex $lines 0]
     foreach name $wanted {
         if {[lsearch -exact $header $name] < 0} {
@@ -183,12 +189,7 @@ proc logrex::sizing::noise_model {tables type corner length temperature} {
 
 # The corners and rows of a limits file, as lists of dicts
 proc logrex::sizing::read_limits {path} {
-    if {![file readable $path]} {
-        error "logrex: sizing: no limits file $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [read_text $path "limits file"]
     set corners {}
     set specs {}
     set block ""
@@ -235,9 +236,7 @@ proc logrex::sizing::spec {limits name bound} {
 
 # A .param of the kit at corner_factor 1, with other parameters given
 proc logrex::sizing::kit_param {path name {known {}}} {
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [read_text $path "kit file"]
     if {![regexp "\\.param\\s+$name\\s*=\\s*\\{(\[^\}\]+)\\}" $text -> expression]} {
         if {![regexp "(?:\\.param|\\+)\\s+$name\\s*=\\s*(\[-+0-9.eE\]+)" $text -> expression]} {
             error "logrex: sizing: $path holds no parameter $name"
@@ -263,9 +262,7 @@ proc logrex::sizing::kit_values {kit corner} {
     set models [file join $continuous models_resistors.spice]
     dict set values high_po_tc1 [kit_param $models tc1sky130_fd_pr__res_generic_pobody]
     dict set values high_po_tc2 [kit_param $models tc2sky130_fd_pr__res_generic_pobody]
-    set in [open $models]
-    set text [read $in]
-    close $in
+    set text [read_text $models "kit file"]
     if {![regexp {model resbody r tc1 = \{([^\}]+)\} tc2 = ([-0-9.e]+)} $text -> tc1 tc2]} {
         error "logrex: sizing: $models holds no xhigh_po body model"
     }
@@ -826,6 +823,16 @@ proc logrex::sizing::fit_mim {values capacitance} {
     expr {round($side / 0.05) * 0.05}
 }
 
+# Input node of one half, the common-gate device between in and its drain
+# with its gate grounded, the sink and the input capacitance
+proc logrex::sizing::input_elements {drain point sink capacitance} {
+    list [list c in 0 $capacitance] \
+        [list gm $drain in 0 in [dict get $point gm]] \
+        [list gm $drain in 0 in [dict get $point gmb]] \
+        [list g $drain in [dict get $point gds]] \
+        [list g in 0 $sink]
+}
+
 # PREDICTIONS
 
 # Every figure of the sized front end at one corner of the limits
@@ -940,13 +947,9 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
 
     # Amplifier half circuit, a unit current into in, the load's half at out
     set gload 2e-3
+    set bypass_point [point $n015 [expr {$isink + $iboost}] $wcg]
     foreach cs {1e-12 2e-12} {
-        set elements [list \
-            [list c in 0 [expr {2 * $cs + $cnode}]] \
-            [list gm x in 0 in [dict get $cg gm]] \
-            [list gm x in 0 in [dict get $cg gmb]] \
-            [list g x in [dict get $cg gds]] \
-            [list g in 0 [dict get $sinkp gds]] \
+        set elements [concat [input_elements x $cg [dict get $sinkp gds] [expr {2 * $cs + $cnode}]] [list \
             [list c x 0 $cx] \
             [list g x 0 [expr {[dict get $xsource gds] + [dict get $trimp gds]}]] \
             [list g x y [expr {1 / $r1}]] \
@@ -962,17 +965,12 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
             [list g y 0 [expr {1 / $r2}]] \
             [list c y 0 $cy] \
             [list g out 0 [expr {$gload + [dict get $fixed gds] + [dict get $ocmp gds]}]] \
-            [list c out 0 $cout]]
+            [list c out 0 $cout]]]
         set amplifier [response {in x gate y out} $elements in out $gload]
         set pole [input_pole [expr {[dict get $cg gm] + [dict get $cg gmb]}] $cs $cnode]
-        set bypass_elements [list \
-            [list c in 0 [expr {2 * $cs + $cnode}]] \
-            [list gm out in 0 in [dict get $cg gm]] \
-            [list gm out in 0 in [dict get $cg gmb]] \
-            [list g out in [dict get $cg gds]] \
-            [list g in 0 [dict get $boostp gds]] \
+        set bypass_elements [concat [input_elements out $bypass_point [dict get $boostp gds] [expr {2 * $cs + $cnode}]] [list \
             [list g out 0 [expr {$gload + [dict get $fixed gds] + [dict get $ocmp gds]}]] \
-            [list c out 0 $cout]]
+            [list c out 0 $cout]]]
         set bypass [response {in out} $bypass_elements in out $gload]
         set key [expr {$cs == 1e-12 ? "1p" : "2p"}]
         dict set r ac $key [dict create amplifier $amplifier bypass $bypass input_pole $pole]
@@ -1008,7 +1006,6 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
         lappend grid [expr {$wcg * [interpolate [dict get $table vgs] [dict get $table id_w] $vgs]}]
     }
     set bias [expr {$isink + $iboost}]
-    set bypass_point [point $n015 $bias $wcg]
     set bypass_eta [expr {[dict get $bypass_point gmb] / [dict get $bypass_point gm]}]
     set model [dict create cnode $cnode cs 2e-12 isink $bias vin $vin eta $bypass_eta \
         vcg [expr {[dict get $bypass_point vgs] + $vin * (1 + $bypass_eta)}] grid $grid grid_start $start]
@@ -1103,12 +1100,7 @@ proc logrex::sizing::sizes_text {sizes} {
 
 # Every .param of a sizes file as a dict
 proc logrex::sizing::read_sizes {path} {
-    if {![file readable $path]} {
-        error "logrex: sizing: no sizes file $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [read_text $path "sizes file"]
     set sizes [dict create]
     foreach line [split $text \n] {
         if {$line eq "" || [string index $line 0] eq "*"} {

@@ -58,12 +58,12 @@ stage, the follower into the divider and the output into half of the 1 kΩ load.
 
 | corner | C_s | input pole | loop pole | bandwidth | peaking (dB) | gain | bypass bandwidth | bypass gain |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 pF | 439 MHz | 248 MHz | 201 MHz | 0.25 | 9.781 | 359 MHz | 0.989 |
-| tt | 2 pF | 229 MHz | 248 MHz | 165 MHz | 0.09 | 9.781 | 204 MHz | 0.989 |
-| ss_hot | 1 pF | 314 MHz | 174 MHz | 148 MHz | 0.12 | 9.777 | 281 MHz | 0.990 |
-| ss_hot | 2 pF | 163 MHz | 174 MHz | 120 MHz | 0.01 | 9.777 | 154 MHz | 0.990 |
-| ff_cold | 1 pF | 628 MHz | 357 MHz | 272 MHz | 0.43 | 9.778 | 449 MHz | 0.989 |
-| ff_cold | 2 pF | 327 MHz | 357 MHz | 226 MHz | 0.24 | 9.778 | 266 MHz | 0.989 |
+| tt | 1 pF | 439 MHz | 248 MHz | 201 MHz | 0.25 | 9.781 | 439 MHz | 0.991 |
+| tt | 2 pF | 229 MHz | 248 MHz | 165 MHz | 0.09 | 9.781 | 258 MHz | 0.991 |
+| ss_hot | 1 pF | 314 MHz | 174 MHz | 148 MHz | 0.12 | 9.777 | 361 MHz | 0.991 |
+| ss_hot | 2 pF | 163 MHz | 174 MHz | 120 MHz | 0.01 | 9.777 | 205 MHz | 0.991 |
+| ff_cold | 1 pF | 628 MHz | 357 MHz | 272 MHz | 0.43 | 9.778 | 521 MHz | 0.990 |
+| ff_cold | 2 pF | 327 MHz | 357 MHz | 226 MHz | 0.24 | 9.778 | 322 MHz | 0.990 |
 
 C_node is 169 fF, C_x 238 fF and C_out 299 fF at tt, with junctions estimated from the kit's cj.
 The bandwidth row is 100 MHz at C_s 1 and 2 pF.
@@ -126,11 +126,11 @@ Two faults of the specification move figures that this model predicts. Both are 
 - pass: tt C_s 1p bandwidth 201 MHz, limit 100 MHz
 - pass: tt C_s 1p peaking 0.25 dB, limit 1.0 dB
 - pass: tt C_s 1p gain 9.781
-- pass: tt C_s 1p bypass gain 0.989
+- pass: tt C_s 1p bypass gain 0.991
 - pass: tt C_s 2p bandwidth 165 MHz, limit 100 MHz
 - pass: tt C_s 2p peaking 0.09 dB, limit 1.0 dB
 - pass: tt C_s 2p gain 9.781
-- pass: tt C_s 2p bypass gain 0.989
+- pass: tt C_s 2p bypass gain 0.991
 - pass: tt noise 107 nA, limit 600 nA
 - pass: tt thd_input 600 µA, limit 200 µA
 - pass: tt thd_input_unipolar 367 µA, limit 200 µA
@@ -149,11 +149,11 @@ Two faults of the specification move figures that this model predicts. Both are 
 - pass: ss_hot C_s 1p bandwidth 148 MHz, limit 100 MHz
 - pass: ss_hot C_s 1p peaking 0.12 dB, limit 1.0 dB
 - pass: ss_hot C_s 1p gain 9.777
-- pass: ss_hot C_s 1p bypass gain 0.990
+- pass: ss_hot C_s 1p bypass gain 0.991
 - pass: ss_hot C_s 2p bandwidth 120 MHz, limit 100 MHz
 - pass: ss_hot C_s 2p peaking 0.01 dB, limit 1.0 dB
 - pass: ss_hot C_s 2p gain 9.777
-- pass: ss_hot C_s 2p bypass gain 0.990
+- pass: ss_hot C_s 2p bypass gain 0.991
 - pass: ss_hot noise 110 nA, limit 600 nA
 - pass: ss_hot thd_input 581 µA, limit 200 µA
 - pass: ss_hot thd_input_unipolar 283 µA, limit 200 µA
@@ -172,11 +172,11 @@ Two faults of the specification move figures that this model predicts. Both are 
 - pass: ff_cold C_s 1p bandwidth 272 MHz, limit 100 MHz
 - pass: ff_cold C_s 1p peaking 0.43 dB, limit 1.0 dB
 - pass: ff_cold C_s 1p gain 9.778
-- pass: ff_cold C_s 1p bypass gain 0.989
+- pass: ff_cold C_s 1p bypass gain 0.990
 - pass: ff_cold C_s 2p bandwidth 226 MHz, limit 100 MHz
 - pass: ff_cold C_s 2p peaking 0.24 dB, limit 1.0 dB
 - pass: ff_cold C_s 2p gain 9.778
-- pass: ff_cold C_s 2p bypass gain 0.989
+- pass: ff_cold C_s 2p bypass gain 0.990
 - pass: ff_cold noise 109 nA, limit 600 nA
 - pass: ff_cold thd_input 600 µA, limit 200 µA
 - pass: ff_cold thd_input_unipolar 464 µA, limit 200 µA
