@@ -170,6 +170,7 @@ proc logrex::sizing::read_tables {folder} {
 # Thermal excess factor and flicker of a type at a length, from the noise run
 proc logrex::sizing::noise_model {tables type corner length temperature} {
     variable boltzmann
+    variable table_width
     set name [table_name $type $corner $length]
     set noise [dict get $tables noise_$name]
     set bias [dict get $tables bias_$name]
@@ -181,7 +182,7 @@ proc logrex::sizing::noise_model {tables type corner length temperature} {
     # Gate-referred flicker at 1 kHz times the area of the table's device
     set first [lindex $flicker 0]
     set exponent [expr {log10($first / [lindex $flicker 1]) / log10([lindex $frequencies 1] / [lindex $frequencies 0])}]
-    set area [expr {[set logrex::sizing::table_width] * $length}]
+    set area [expr {$table_width * $length}]
     dict create gamma $gamma flicker_1k [expr {$first / ($gm * $gm) * $area}] exponent $exponent
 }
 
@@ -234,19 +235,15 @@ proc logrex::sizing::spec {limits name bound} {
     error "logrex: sizing: the limits hold no row $name"
 }
 
-# A .param of the kit at corner_factor 1, with other parameters given
-proc logrex::sizing::kit_param {path name {known {}}} {
+# A .param of the kit at corner_factor 1
+proc logrex::sizing::kit_param {path name} {
     set text [read_text $path "kit file"]
     if {![regexp "\\.param\\s+$name\\s*=\\s*\\{(\[^\}\]+)\\}" $text -> expression]} {
         if {![regexp "(?:\\.param|\\+)\\s+$name\\s*=\\s*(\[-+0-9.eE\]+)" $text -> expression]} {
             error "logrex: sizing: $path holds no parameter $name"
         }
     }
-    set expression [string map [list corner_factor 1] $expression]
-    dict for {key value} $known {
-        set expression [string map [list $key ($value)] $expression]
-    }
-    expr $expression
+    expr [string map [list corner_factor 1] $expression]
 }
 
 # Sheet resistances, head factor and MiM density of each corner
@@ -1052,19 +1049,70 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
 # SIZES FILE
 
 namespace eval logrex::sizing {
-    # Sections of the sizes file and the parameters in each
+    # Sections of the sizes file, each parameter with what it sizes
     variable sections {
         "BIAS MIRRORS, FINGERS OF 5 UA AT TT" {
-            unit_n_w unit_n_l unit_p_w unit_p_l unit_cm_w unit_cm_l
-            bias_fingers pbias_fingers sink_fingers boost_fingers xsource_fingers
-            load_fingers source_fingers source_boost_fingers source_cm_fingers
-            tail_fingers cmfb_fingers cg_bias_fingers}
-        "INPUT SWITCH" {cg_w cg_l cg_fingers cg_replica_w rb_w rb_l rb_segments}
-        "AMPLIFIER" {gain_w gain_l gain_fingers trim_w trim_l out_w out_l out_fingers}
-        "FEEDBACK AND COMPENSATION" {fb_w fb_l r2_segments r1_segments cc_w cc_l}
-        "OUTPUT COMMON-MODE LOOP" {cm_w cm_l cm_fingers vref_w vref_l vref_low_segments vref_high_segments}
-        "OUTPUT CURRENT SERVO" {servo_n_w servo_p_w servo_cm_w servo_c_w servo_c_l servo_c_units}
-        "DECODER" {switch_n_w switch_p_w switch_l}
+            unit_n_w "finger width of every nfet mirror on nbias"
+            unit_n_l "their length"
+            unit_p_w "finger width of every pfet source on pbias"
+            unit_p_l "their length"
+            unit_cm_w "finger width of the pfets on the common-mode node cmfb"
+            unit_cm_l "their length"
+            bias_fingers "diode-connected nfet that sinks iref, giving nbias"
+            pbias_fingers "nfet leg on nbias and the pfet diode it feeds, giving pbias"
+            sink_fingers "sink on each input node"
+            boost_fingers "extra sink on each input node, on in bypass only"
+            xsource_fingers "fixed pfet source on each x node, on in amplifier mode only"
+            load_fingers "pfet load of each gain-stage device, on in amplifier mode only"
+            source_fingers "fixed pfet source on each output"
+            source_boost_fingers "extra pfet source on each output, on in bypass only"
+            source_cm_fingers "pfet source on each output driven by cmfb, in cm units"
+            tail_fingers "tail of each common-mode pair"
+            cmfb_fingers "pfet diode on cmfb and the one on the pairs' other side, in cm units"
+            cg_bias_fingers "pfet source of the common-gate bias leg"}
+        "INPUT SWITCH" {
+            cg_w "finger width of M_amp and of M_byp"
+            cg_l "their length"
+            cg_fingers "fingers of each of M_amp and M_byp on each side"
+            cg_replica_w "width of the one-finger replica in the common-gate bias leg"
+            rb_w "segment width of R_b, res_high_po, under the replica"
+            rb_l "its segment length"
+            rb_segments "its segments in series"}
+        "AMPLIFIER" {
+            gain_w "finger width of each common-source gain device"
+            gain_l "its length"
+            gain_fingers "its fingers"
+            trim_w "width of the one-finger pfet trim source on each x node, driven by the servo"
+            trim_l "its length"
+            out_w "finger width of each output device"
+            out_l "its length"
+            out_fingers "its fingers"}
+        "FEEDBACK AND COMPENSATION" {
+            fb_w "segment width of R1 and R2, res_high_po"
+            fb_l "their segment length"
+            r2_segments "segments of R2 in series"
+            r1_segments "segments of R1 in series"
+            cc_w "width of the Miller MiM unit from the gain node to x"
+            cc_l "its length"}
+        "OUTPUT COMMON-MODE LOOP" {
+            cm_w "finger width of the four nfets of the two common-mode pairs"
+            cm_l "their length"
+            cm_fingers "fingers of each"
+            vref_w "segment width of the reference divider, res_xhigh_po"
+            vref_l "its segment length"
+            vref_low_segments "segments from vref to vss"
+            vref_high_segments "segments from vdd to vref"}
+        "OUTPUT CURRENT SERVO" {
+            servo_n_w "width of the nfet diode and of the nfet mirror"
+            servo_p_w "width of the reference pfet on pbias"
+            servo_cm_w "width of the replica pfet on cmfb"
+            servo_c_w "width of a unit of the servo's MiM"
+            servo_c_l "its length"
+            servo_c_units "its units"}
+        "DECODER" {
+            switch_n_w "width of every nfet switch and inverter device"
+            switch_p_w "width of every pfet switch and inverter device"
+            switch_l "their length"}
     }
 }
 
@@ -1076,7 +1124,7 @@ proc logrex::sizing::sizes_text {sizes} {
     foreach {title names} $sections {
         lappend lines "" "* $title"
         set line ".param"
-        foreach name $names {
+        foreach {name about} $names {
             if {![dict exists $sizes $name]} {
                 error "logrex: sizing: the design holds no $name"
             }
@@ -1182,7 +1230,6 @@ proc logrex::sizing::checks {limits results} {
 }
 
 proc logrex::sizing::report_text {sizes limits results checks faults} {
-    variable currents
     set corners {}
     foreach r $results {
         lappend corners [dict get $r name]
@@ -1194,6 +1241,17 @@ proc logrex::sizing::report_text {sizes limits results checks faults} {
     lappend lines "Each corner runs with its own iref, and every mirrored current follows it." \
         "The output current servo holds each output device at the fixed output" \
         "source plus the nominal common-mode part, so it follows iref as well." ""
+
+    # Sizes
+    variable sections
+    lappend lines "## Sizes" "" "Widths and lengths in µm, fingers and segments for each side." "" \
+        [row {parameter value "what it sizes"}] [row {--- --- ---}]
+    foreach {title names} $sections {
+        foreach {name about} $names {
+            lappend lines [row [list $name [format %g [dict get $sizes $name]] $about]]
+        }
+    }
+    lappend lines ""
 
     # Branch currents
     lappend lines "## Supply current" ""

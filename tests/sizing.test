@@ -346,11 +346,11 @@ test sizing-sizes-1.5 {make sizing regenerates the committed sizes file unchange
 test sizing-report-1.1 {the report holds every section and no missed check} -body {
     set text [read_file [file join $root sizing report.md]]
     set found {}
-    foreach section {"Supply current" "Bias and headroom" "Input pole and bandwidth" "Noise"
-            "Largest input at 1% THD and dynamic range" "Common-mode loop and servo" "Checks"} {
+    foreach section {"Sizes" "Supply current" "Bias and headroom" "Input pole and bandwidth" "Noise"
+            "Largest input at 1% THD and dynamic range" "Common-mode loop and servo" "Planned faults" "Checks"} {
         lappend found [string match "*## $section*" $text]
     }
     list $found [string match "*MISS*" $text]
-} -result {{1 1 1 1 1 1 1} 0}
+} -result {{1 1 1 1 1 1 1 1 1} 0}
 
 cleanupTests

@@ -6,6 +6,68 @@ Each corner runs with its own iref, and every mirrored current follows it.
 The output current servo holds each output device at the fixed output
 source plus the nominal common-mode part, so it follows iref as well.
 
+## Sizes
+
+Widths and lengths in µm, fingers and segments for each side.
+
+| parameter | value | what it sizes |
+| --- | --- | --- |
+| unit_n_w | 1.4 | finger width of every nfet mirror on nbias |
+| unit_n_l | 1 | their length |
+| unit_p_w | 3.35 | finger width of every pfet source on pbias |
+| unit_p_l | 1 | their length |
+| unit_cm_w | 1.75 | finger width of the pfets on the common-mode node cmfb |
+| unit_cm_l | 0.5 | their length |
+| bias_fingers | 2 | diode-connected nfet that sinks iref, giving nbias |
+| pbias_fingers | 2 | nfet leg on nbias and the pfet diode it feeds, giving pbias |
+| sink_fingers | 60 | sink on each input node |
+| boost_fingers | 28 | extra sink on each input node, on in bypass only |
+| xsource_fingers | 63 | fixed pfet source on each x node, on in amplifier mode only |
+| load_fingers | 8 | pfet load of each gain-stage device, on in amplifier mode only |
+| source_fingers | 56 | fixed pfet source on each output |
+| source_boost_fingers | 28 | extra pfet source on each output, on in bypass only |
+| source_cm_fingers | 4 | pfet source on each output driven by cmfb, in cm units |
+| tail_fingers | 4 | tail of each common-mode pair |
+| cmfb_fingers | 4 | pfet diode on cmfb and the one on the pairs' other side, in cm units |
+| cg_bias_fingers | 2 | pfet source of the common-gate bias leg |
+| cg_w | 4 | finger width of M_amp and of M_byp |
+| cg_l | 0.15 | their length |
+| cg_fingers | 18 | fingers of each of M_amp and M_byp on each side |
+| cg_replica_w | 2.4 | width of the one-finger replica in the common-gate bias leg |
+| rb_w | 0.69 | segment width of R_b, res_high_po, under the replica |
+| rb_l | 9.5 | its segment length |
+| rb_segments | 6 | its segments in series |
+| gain_w | 4 | finger width of each common-source gain device |
+| gain_l | 0.5 | its length |
+| gain_fingers | 4 | its fingers |
+| trim_w | 2.95 | width of the one-finger pfet trim source on each x node, driven by the servo |
+| trim_l | 1 | its length |
+| out_w | 4 | finger width of each output device |
+| out_l | 0.15 | its length |
+| out_fingers | 5 | its fingers |
+| fb_w | 2.85 | segment width of R1 and R2, res_high_po |
+| fb_l | 4.1 | their segment length |
+| r2_segments | 2 | segments of R2 in series |
+| r1_segments | 18 | segments of R1 in series |
+| cc_w | 4.45 | width of the Miller MiM unit from the gain node to x |
+| cc_l | 4.45 | its length |
+| cm_w | 2.2 | finger width of the four nfets of the two common-mode pairs |
+| cm_l | 0.5 | their length |
+| cm_fingers | 2 | fingers of each |
+| vref_w | 0.69 | segment width of the reference divider, res_xhigh_po |
+| vref_l | 10 | its segment length |
+| vref_low_segments | 6 | segments from vref to vss |
+| vref_high_segments | 5 | segments from vdd to vref |
+| servo_n_w | 0.7 | width of the nfet diode and of the nfet mirror |
+| servo_p_w | 1.7 | width of the reference pfet on pbias |
+| servo_cm_w | 0.9 | width of the replica pfet on cmfb |
+| servo_c_w | 10 | width of a unit of the servo's MiM |
+| servo_c_l | 10 | its length |
+| servo_c_units | 9 | its units |
+| switch_n_w | 1 | width of every nfet switch and inverter device |
+| switch_p_w | 2 | width of every pfet switch and inverter device |
+| switch_l | 0.15 | their length |
+
 ## Supply current
 
 | branch | amplifier tt | amplifier ss_hot | amplifier ff_cold | bypass tt | bypass ss_hot | bypass ff_cold |
