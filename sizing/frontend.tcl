@@ -917,6 +917,13 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
     dict set margins output_device [expr {$ocm - $vy - 2 / [dict get $out gm_id]}]
     dict set margins output_source [expr {$vdd - $ocm - 2 / [dict get $fixed gm_id]}]
     dict set margins cm_tail [expr {$ocm - [dict get $pair vgs] - 2 / [dict get $tail gm_id]}]
+
+    # The common-gate bias stays, so the input nodes sink lower in bypass
+    set bypass_point [point $n015 [expr {$isink + $iboost}] [expr {$cg_fingers * $cg_w}]]
+    set bypass_eta [expr {[dict get $bypass_point gmb] / [dict get $bypass_point gm]}]
+    set vin_bypass [expr {($vcg - [dict get $bypass_point vgs]) / (1 + $bypass_eta)}]
+    dict set margins sink_in_bypass [expr {$vin_bypass - 2 / [dict get $boostp gm_id]}]
+    dict set r vin_bypass $vin_bypass
     dict set r margins $margins
 
     # Node capacitances of one half
@@ -944,7 +951,6 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
 
     # Amplifier half circuit, a unit current into in, the load's half at out
     set gload 2e-3
-    set bypass_point [point $n015 [expr {$isink + $iboost}] $wcg]
     foreach cs {1e-12 2e-12} {
         set elements [concat [input_elements x $cg [dict get $sinkp gds] [expr {2 * $cs + $cnode}]] [list \
             [list c x 0 $cx] \
@@ -1003,9 +1009,8 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
         lappend grid [expr {$wcg * [interpolate [dict get $table vgs] [dict get $table id_w] $vgs]}]
     }
     set bias [expr {$isink + $iboost}]
-    set bypass_eta [expr {[dict get $bypass_point gmb] / [dict get $bypass_point gm]}]
-    set model [dict create cnode $cnode cs 2e-12 isink $bias vin $vin eta $bypass_eta \
-        vcg [expr {[dict get $bypass_point vgs] + $vin * (1 + $bypass_eta)}] grid $grid grid_start $start]
+    set model [dict create cnode $cnode cs 2e-12 isink $bias vin $vin_bypass eta $bypass_eta \
+        vcg $vcg grid $grid grid_start $start]
     set amplitudes {}
     for {set step 4} {$step <= 24} {incr step} {
         lappend amplitudes [expr {$step * 25e-6}]
@@ -1283,7 +1288,8 @@ proc logrex::sizing::report_text {sizes limits results checks faults} {
     # Bias
     lappend lines "## Bias and headroom" "" [row [concat {figure} $corners]] [row [lrepeat [expr {[llength $corners] + 1}] ---]]
     foreach {key label unit} {isink "sink, each side" A iboost "bypass boost, each side" A ioutput "output device, each side" A \
-            ir1 "R1 current" A itrim "x trim current" A vin "input node" V vcg "common-gate bias" V vx "x node" V \
+            ir1 "R1 current" A itrim "x trim current" A vin "input node" V vin_bypass "input node in bypass" V \
+            vcg "common-gate bias" V vx "x node" V \
             vy "y node" V vg "output device gate" V r1 R1 Ω r2 R2 Ω} {
         set cells [list $label]
         foreach r $results {

@@ -95,6 +95,7 @@ The limit is 1.85 mA in each mode. iref itself comes from the bench's source, no
 | R1 current | 27.6 µA | 20.1 µA | 36.1 µA |
 | x trim current | 12.6 µA | 7.39 µA | 18.4 µA |
 | input node | 300 mV | 306 mV | 294 mV |
+| input node in bypass | 281 mV | 284 mV | 278 mV |
 | common-gate bias | 1.05 V | 1.04 V | 1.04 V |
 | x node | 702 mV | 664 mV | 730 mV |
 | y node | 399 mV | 400 mV | 398 mV |
@@ -108,6 +109,7 @@ The limit is 1.85 mA in each mode. iref itself comes from the bench's source, no
 | margin of output device | 424 mV | 403 mV | 448 mV |
 | margin of output source | 597 mV | 572 mV | 614 mV |
 | margin of cm tail | 105 mV | 124 mV | 93.2 mV |
+| margin of sink in bypass | 100 mV | 82.8 mV | 115 mV |
 
 A margin is the device's voltage less 2 / (gm/Id), its saturation voltage in moderate inversion.
 
@@ -185,6 +187,7 @@ Two faults of the specification move figures that this model predicts. Both are 
 - pass: tt output_device saturation margin 424 mV
 - pass: tt output_source saturation margin 597 mV
 - pass: tt cm_tail saturation margin 105 mV
+- pass: tt sink_in_bypass saturation margin 100 mV
 - pass: tt C_s 1p bandwidth 201 MHz, limit 100 MHz
 - pass: tt C_s 1p peaking 0.25 dB, limit 1.0 dB
 - pass: tt C_s 1p gain 9.781
@@ -208,6 +211,7 @@ Two faults of the specification move figures that this model predicts. Both are 
 - pass: ss_hot output_device saturation margin 403 mV
 - pass: ss_hot output_source saturation margin 572 mV
 - pass: ss_hot cm_tail saturation margin 124 mV
+- pass: ss_hot sink_in_bypass saturation margin 82.8 mV
 - pass: ss_hot C_s 1p bandwidth 148 MHz, limit 100 MHz
 - pass: ss_hot C_s 1p peaking 0.12 dB, limit 1.0 dB
 - pass: ss_hot C_s 1p gain 9.777
@@ -231,6 +235,7 @@ Two faults of the specification move figures that this model predicts. Both are 
 - pass: ff_cold output_device saturation margin 448 mV
 - pass: ff_cold output_source saturation margin 614 mV
 - pass: ff_cold cm_tail saturation margin 93.2 mV
+- pass: ff_cold sink_in_bypass saturation margin 115 mV
 - pass: ff_cold C_s 1p bandwidth 272 MHz, limit 100 MHz
 - pass: ff_cold C_s 1p peaking 0.43 dB, limit 1.0 dB
 - pass: ff_cold C_s 1p gain 9.778
