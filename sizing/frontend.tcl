@@ -1200,9 +1200,9 @@ proc logrex::sizing::checks {limits results} {
     set reserve [spec $limits supply_reserve max]
     foreach r $results {
         set name [dict get $r name]
-        dict for {mode total} [dict get $r totals] {
-            lappend checks [list "$name $mode mode draws [si $total A], limit [si $reserve A]" [expr {$total <= $reserve}]]
-        }
+        set budget [budget_check [dict get $r totals] $reserve]
+        lappend checks [list "$name [dict get $budget mode] mode, the larger, draws [si [dict get $budget total] A], limit [si $reserve A]" \
+            [dict get $budget pass]]
         set trim [dict get $r itrim]
         lappend checks [list "$name x trim current [si $trim A], above zero" [expr {$trim > 0}]]
         dict for {device margin} [dict get $r margins] {

@@ -251,6 +251,58 @@ test sizing-thd-1.4 {the pair's bypass THD against an ngspice transient within 2
     list [near $predicted $simulated 0.25] [expr {$simulated > 0.3}]
 } -result {1 1}
 
+# CHECKS OF MAKE SIZING
+
+set limits [logrex::sizing::read_limits [file join $root signoff frontend.limits.toml]]
+set ac {amplifier {gain 9.8 bandwidth 2e8 peaking 0.2} bypass {gain 0.99 bandwidth 4e8 peaking 0}}
+set good [dict create name tt itrim 1e-5 margins {sink 0.1} totals {amplifier 1.4e-3 bypass 0.9e-3} \
+    ac [dict create 1p $ac 2p $ac] noise {total 1.1e-7} thd_input {value 5e-4 bound none} \
+    thd_unipolar {value 3e-4 bound none} thd_amplifier {value 3e-5 bound none} bypass_bias 4e-4]
+
+# The texts of the missed checks of one result with some figures changed
+proc missed {changes} {
+    global limits good
+    set result $good
+    foreach {path value} $changes {
+        dict set result {*}$path $value
+    }
+    set texts {}
+    foreach check [logrex::sizing::checks $limits [list $result]] {
+        lassign $check text pass
+        if {!$pass} {
+            lappend texts $text
+        }
+    }
+    return $texts
+}
+
+test sizing-checks-1.1 {a result inside every row misses nothing} -body {
+    missed {}
+} -result {}
+
+test sizing-checks-1.2 {figures on their limits pass} -body {
+    missed {{totals amplifier} 1.85e-3 {ac 2p amplifier bandwidth} 100e6 {ac 1p amplifier peaking} 1.0
+        {ac 1p amplifier gain} 11 {ac 2p amplifier gain} 9 {ac 1p bypass gain} 0.9 {noise total} 600e-9
+        {thd_input value} 200e-6 {thd_unipolar value} 200e-6 {thd_amplifier value} 20e-6}
+} -result {}
+
+test sizing-checks-1.3 {each figure just past its limit is missed alone} -body {
+    set counts {}
+    foreach change {
+        {{totals amplifier} 1.8501e-3} {{totals bypass} 1.8501e-3} {{ac 2p amplifier bandwidth} 99.9e6}
+        {{ac 1p amplifier peaking} 1.01} {{ac 1p amplifier gain} 11.01} {{ac 2p amplifier gain} 8.99}
+        {{ac 2p bypass gain} 0.899} {{noise total} 600.1e-9} {{thd_input value} 199.9e-6}
+        {{thd_unipolar value} 199.9e-6} {{thd_amplifier value} 19.99e-6} {bypass_bias 200e-6}
+        {{margins sink} -1e-3} {itrim 0}} {
+        lappend counts [llength [missed $change]]
+    }
+    set counts
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test sizing-checks-1.4 {the supply check names the larger mode, in either order} -body {
+    list [missed {totals {bypass 1.9e-3 amplifier 1.4e-3}}] [missed {totals {amplifier 1.4e-3 bypass 1.9e-3}}]
+} -result {{{tt bypass mode, the larger, draws 1.90 mA, limit 1.85 mA}} {{tt bypass mode, the larger, draws 1.90 mA, limit 1.85 mA}}}
+
 # KIT AND LIMITS
 
 test sizing-kit-1.1 {a high_po segment of 1.41 by 7 um at tt against the model's numbers} -body {

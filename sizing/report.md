@@ -177,8 +177,7 @@ Two faults of the specification move figures that this model predicts. Both are 
 
 ## Checks
 
-- pass: tt amplifier mode draws 1.40 mA, limit 1.85 mA
-- pass: tt bypass mode draws 950 µA, limit 1.85 mA
+- pass: tt amplifier mode, the larger, draws 1.40 mA, limit 1.85 mA
 - pass: tt x trim current 12.6 µA, above zero
 - pass: tt sink saturation margin 119 mV
 - pass: tt common_gate saturation margin 285 mV
@@ -201,8 +200,7 @@ Two faults of the specification move figures that this model predicts. Both are 
 - pass: tt thd_input_unipolar 367 µA, limit 200 µA
 - pass: tt thd_amplifier 31.0 µA, limit 20.0 µA
 - pass: tt bypass sink bias 440 µA over a one-way peak of 200 µA
-- pass: ss_hot amplifier mode draws 1.19 mA, limit 1.85 mA
-- pass: ss_hot bypass mode draws 809 µA, limit 1.85 mA
+- pass: ss_hot amplifier mode, the larger, draws 1.19 mA, limit 1.85 mA
 - pass: ss_hot x trim current 7.39 µA, above zero
 - pass: ss_hot sink saturation margin 106 mV
 - pass: ss_hot common_gate saturation margin 216 mV
@@ -225,8 +223,7 @@ Two faults of the specification move figures that this model predicts. Both are 
 - pass: ss_hot thd_input_unipolar 283 µA, limit 200 µA
 - pass: ss_hot thd_amplifier 26.0 µA, limit 20.0 µA
 - pass: ss_hot bypass sink bias 374 µA over a one-way peak of 200 µA
-- pass: ff_cold amplifier mode draws 1.66 mA, limit 1.85 mA
-- pass: ff_cold bypass mode draws 1.12 mA, limit 1.85 mA
+- pass: ff_cold amplifier mode, the larger, draws 1.66 mA, limit 1.85 mA
 - pass: ff_cold x trim current 18.4 µA, above zero
 - pass: ff_cold sink saturation margin 131 mV
 - pass: ff_cold common_gate saturation margin 340 mV
