@@ -418,7 +418,9 @@ datasheet exists.
 ## CI
 
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
-On a clean clone of commit 7befc28,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 163 s of
+`make test` runs `make sizing` too, and `tests/sizing.test` fails when the
+sizes file it writes differs from the committed one. On a clean clone of
+commit a43bb3b beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 301 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-273 passed, 0 failed.
+318 passed, 0 failed. The sizing study adds about 140 s of it.
