@@ -1224,8 +1224,9 @@ proc logrex::sizing::checks {limits results} {
         lappend checks [list "$name noise [si $noise A], limit [si [spec $limits noise max] A]" [expr {$noise <= [spec $limits noise max]}]]
         foreach {key row} {thd_input thd_input thd_unipolar thd_input_unipolar thd_amplifier thd_amplifier} {
             set value [dict get $r $key value]
+            set mark [expr {[dict get $r $key bound] eq "above" ? "at least " : ""}]
             set minimum [spec $limits $row min]
-            lappend checks [list "$name $row [si $value A], limit [si $minimum A]" [expr {$value >= $minimum}]]
+            lappend checks [list "$name $row $mark[si $value A], limit [si $minimum A]" [expr {$value >= $minimum}]]
         }
         set bias [dict get $r bypass_bias]
         set peak [spec $limits thd_input_unipolar min]
@@ -1376,10 +1377,10 @@ proc logrex::sizing::report_text {sizes limits results checks faults} {
             "≤ [si [spec $limits supply_current max] A]"]] ""
 
     # Checks
-    lappend lines "## Checks" ""
+    lappend lines "## Checks" "" [row {check result}] [row {--- ---}]
     foreach check $checks {
         lassign $check text pass
-        lappend lines "- [expr {$pass ? "pass" : "MISS"}]: $text"
+        lappend lines [row [list $text [expr {$pass ? "pass" : "MISS"}]]]
     }
     return "[join $lines \n]\n"
 }

@@ -177,72 +177,74 @@ Two faults of the specification move figures that this model predicts. Both are 
 
 ## Checks
 
-- pass: tt amplifier mode, the larger, draws 1.40 mA, limit 1.85 mA
-- pass: tt x trim current 12.6 µA, above zero
-- pass: tt sink saturation margin 119 mV
-- pass: tt common_gate saturation margin 285 mV
-- pass: tt x_source saturation margin 877 mV
-- pass: tt gain_load saturation margin 328 mV
-- pass: tt output_device saturation margin 424 mV
-- pass: tt output_source saturation margin 597 mV
-- pass: tt cm_tail saturation margin 105 mV
-- pass: tt sink_in_bypass saturation margin 100 mV
-- pass: tt C_s 1p bandwidth 201 MHz, limit 100 MHz
-- pass: tt C_s 1p peaking 0.25 dB, limit 1.0 dB
-- pass: tt C_s 1p gain 9.781
-- pass: tt C_s 1p bypass gain 0.991
-- pass: tt C_s 2p bandwidth 165 MHz, limit 100 MHz
-- pass: tt C_s 2p peaking 0.09 dB, limit 1.0 dB
-- pass: tt C_s 2p gain 9.781
-- pass: tt C_s 2p bypass gain 0.991
-- pass: tt noise 107 nA, limit 600 nA
-- pass: tt thd_input 600 µA, limit 200 µA
-- pass: tt thd_input_unipolar 367 µA, limit 200 µA
-- pass: tt thd_amplifier 31.0 µA, limit 20.0 µA
-- pass: tt bypass sink bias 440 µA over a one-way peak of 200 µA
-- pass: ss_hot amplifier mode, the larger, draws 1.19 mA, limit 1.85 mA
-- pass: ss_hot x trim current 7.39 µA, above zero
-- pass: ss_hot sink saturation margin 106 mV
-- pass: ss_hot common_gate saturation margin 216 mV
-- pass: ss_hot x_source saturation margin 889 mV
-- pass: ss_hot gain_load saturation margin 305 mV
-- pass: ss_hot output_device saturation margin 403 mV
-- pass: ss_hot output_source saturation margin 572 mV
-- pass: ss_hot cm_tail saturation margin 124 mV
-- pass: ss_hot sink_in_bypass saturation margin 82.8 mV
-- pass: ss_hot C_s 1p bandwidth 148 MHz, limit 100 MHz
-- pass: ss_hot C_s 1p peaking 0.12 dB, limit 1.0 dB
-- pass: ss_hot C_s 1p gain 9.777
-- pass: ss_hot C_s 1p bypass gain 0.991
-- pass: ss_hot C_s 2p bandwidth 120 MHz, limit 100 MHz
-- pass: ss_hot C_s 2p peaking 0.01 dB, limit 1.0 dB
-- pass: ss_hot C_s 2p gain 9.777
-- pass: ss_hot C_s 2p bypass gain 0.991
-- pass: ss_hot noise 110 nA, limit 600 nA
-- pass: ss_hot thd_input 581 µA, limit 200 µA
-- pass: ss_hot thd_input_unipolar 283 µA, limit 200 µA
-- pass: ss_hot thd_amplifier 26.0 µA, limit 20.0 µA
-- pass: ss_hot bypass sink bias 374 µA over a one-way peak of 200 µA
-- pass: ff_cold amplifier mode, the larger, draws 1.66 mA, limit 1.85 mA
-- pass: ff_cold x trim current 18.4 µA, above zero
-- pass: ff_cold sink saturation margin 131 mV
-- pass: ff_cold common_gate saturation margin 340 mV
-- pass: ff_cold x_source saturation margin 865 mV
-- pass: ff_cold gain_load saturation margin 370 mV
-- pass: ff_cold output_device saturation margin 448 mV
-- pass: ff_cold output_source saturation margin 614 mV
-- pass: ff_cold cm_tail saturation margin 93.2 mV
-- pass: ff_cold sink_in_bypass saturation margin 115 mV
-- pass: ff_cold C_s 1p bandwidth 272 MHz, limit 100 MHz
-- pass: ff_cold C_s 1p peaking 0.43 dB, limit 1.0 dB
-- pass: ff_cold C_s 1p gain 9.778
-- pass: ff_cold C_s 1p bypass gain 0.990
-- pass: ff_cold C_s 2p bandwidth 226 MHz, limit 100 MHz
-- pass: ff_cold C_s 2p peaking 0.24 dB, limit 1.0 dB
-- pass: ff_cold C_s 2p gain 9.778
-- pass: ff_cold C_s 2p bypass gain 0.990
-- pass: ff_cold noise 109 nA, limit 600 nA
-- pass: ff_cold thd_input 600 µA, limit 200 µA
-- pass: ff_cold thd_input_unipolar 464 µA, limit 200 µA
-- pass: ff_cold thd_amplifier 36.4 µA, limit 20.0 µA
-- pass: ff_cold bypass sink bias 519 µA over a one-way peak of 200 µA
+| check | result |
+| --- | --- |
+| tt amplifier mode, the larger, draws 1.40 mA, limit 1.85 mA | pass |
+| tt x trim current 12.6 µA, above zero | pass |
+| tt sink saturation margin 119 mV | pass |
+| tt common_gate saturation margin 285 mV | pass |
+| tt x_source saturation margin 877 mV | pass |
+| tt gain_load saturation margin 328 mV | pass |
+| tt output_device saturation margin 424 mV | pass |
+| tt output_source saturation margin 597 mV | pass |
+| tt cm_tail saturation margin 105 mV | pass |
+| tt sink_in_bypass saturation margin 100 mV | pass |
+| tt C_s 1p bandwidth 201 MHz, limit 100 MHz | pass |
+| tt C_s 1p peaking 0.25 dB, limit 1.0 dB | pass |
+| tt C_s 1p gain 9.781 | pass |
+| tt C_s 1p bypass gain 0.991 | pass |
+| tt C_s 2p bandwidth 165 MHz, limit 100 MHz | pass |
+| tt C_s 2p peaking 0.09 dB, limit 1.0 dB | pass |
+| tt C_s 2p gain 9.781 | pass |
+| tt C_s 2p bypass gain 0.991 | pass |
+| tt noise 107 nA, limit 600 nA | pass |
+| tt thd_input at least 600 µA, limit 200 µA | pass |
+| tt thd_input_unipolar 367 µA, limit 200 µA | pass |
+| tt thd_amplifier 31.0 µA, limit 20.0 µA | pass |
+| tt bypass sink bias 440 µA over a one-way peak of 200 µA | pass |
+| ss_hot amplifier mode, the larger, draws 1.19 mA, limit 1.85 mA | pass |
+| ss_hot x trim current 7.39 µA, above zero | pass |
+| ss_hot sink saturation margin 106 mV | pass |
+| ss_hot common_gate saturation margin 216 mV | pass |
+| ss_hot x_source saturation margin 889 mV | pass |
+| ss_hot gain_load saturation margin 305 mV | pass |
+| ss_hot output_device saturation margin 403 mV | pass |
+| ss_hot output_source saturation margin 572 mV | pass |
+| ss_hot cm_tail saturation margin 124 mV | pass |
+| ss_hot sink_in_bypass saturation margin 82.8 mV | pass |
+| ss_hot C_s 1p bandwidth 148 MHz, limit 100 MHz | pass |
+| ss_hot C_s 1p peaking 0.12 dB, limit 1.0 dB | pass |
+| ss_hot C_s 1p gain 9.777 | pass |
+| ss_hot C_s 1p bypass gain 0.991 | pass |
+| ss_hot C_s 2p bandwidth 120 MHz, limit 100 MHz | pass |
+| ss_hot C_s 2p peaking 0.01 dB, limit 1.0 dB | pass |
+| ss_hot C_s 2p gain 9.777 | pass |
+| ss_hot C_s 2p bypass gain 0.991 | pass |
+| ss_hot noise 110 nA, limit 600 nA | pass |
+| ss_hot thd_input 581 µA, limit 200 µA | pass |
+| ss_hot thd_input_unipolar 283 µA, limit 200 µA | pass |
+| ss_hot thd_amplifier 26.0 µA, limit 20.0 µA | pass |
+| ss_hot bypass sink bias 374 µA over a one-way peak of 200 µA | pass |
+| ff_cold amplifier mode, the larger, draws 1.66 mA, limit 1.85 mA | pass |
+| ff_cold x trim current 18.4 µA, above zero | pass |
+| ff_cold sink saturation margin 131 mV | pass |
+| ff_cold common_gate saturation margin 340 mV | pass |
+| ff_cold x_source saturation margin 865 mV | pass |
+| ff_cold gain_load saturation margin 370 mV | pass |
+| ff_cold output_device saturation margin 448 mV | pass |
+| ff_cold output_source saturation margin 614 mV | pass |
+| ff_cold cm_tail saturation margin 93.2 mV | pass |
+| ff_cold sink_in_bypass saturation margin 115 mV | pass |
+| ff_cold C_s 1p bandwidth 272 MHz, limit 100 MHz | pass |
+| ff_cold C_s 1p peaking 0.43 dB, limit 1.0 dB | pass |
+| ff_cold C_s 1p gain 9.778 | pass |
+| ff_cold C_s 1p bypass gain 0.990 | pass |
+| ff_cold C_s 2p bandwidth 226 MHz, limit 100 MHz | pass |
+| ff_cold C_s 2p peaking 0.24 dB, limit 1.0 dB | pass |
+| ff_cold C_s 2p gain 9.778 | pass |
+| ff_cold C_s 2p bypass gain 0.990 | pass |
+| ff_cold noise 109 nA, limit 600 nA | pass |
+| ff_cold thd_input at least 600 µA, limit 200 µA | pass |
+| ff_cold thd_input_unipolar 464 µA, limit 200 µA | pass |
+| ff_cold thd_amplifier 36.4 µA, limit 20.0 µA | pass |
+| ff_cold bypass sink bias 519 µA over a one-way peak of 200 µA | pass |
