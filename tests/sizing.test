@@ -177,6 +177,14 @@ test sizing-response-1.2 {a second-order section of Q 2} -body {
     list [near [dict get $result bandwidth] $corner 0.01] [near [dict get $result peaking] $peak 0.01]
 } -result {1 1}
 
+test sizing-response-1.3 {a network with no pole below 10 GHz fails} -body {
+    logrex::sizing::response {a} {{g a 0 1e-3}} a a 1e-3
+} -returnCodes error -result {logrex: sizing: the response stays within 3 dB up to 10 GHz}
+
+test sizing-response-1.4 {a node with no path to ground fails} -body {
+    logrex::sizing::solve_ac {a b} {{g a 0 1e-3}} 1e6 a
+} -returnCodes error -result {logrex: sizing: the network is singular at node b}
+
 test sizing-pole-1.1 {a floating 2 pF between two 1/g_m resistors against g_m/(4 pi C_s)} -body {
     set output [run_case floating_pole {}]
     set pole [dict get [bench_figures $output pole] pole]
