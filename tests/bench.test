@@ -22,10 +22,6 @@ proc run_bench {array schematic {include keep}} {
     return [bench_figures $output id_error_pct]
 }
 
-proc near {value expected} {
-    expr {abs($value - $expected) < 1e-3 * abs($expected)}
-}
-
 test bench_low "an array 2% weaker reads 2%" -body {
     near [dict get [run_bench 1020.408163 1000] id_error_pct] 2.0
 } -result 1

@@ -50,3 +50,23 @@ proc bench_figures {output wanted} {
     }
     return $figures
 }
+
+# Equal to a part in a thousand
+proc near {value expected} {
+    expr {abs($value - $expected) < 1e-3 * abs($expected)}
+}
+
+proc within {value expected fraction} {
+    expr {abs($value / $expected - 1) < $fraction}
+}
+
+# ngspice's output of a deck written into a folder of its own
+proc run_ngspice {folder name text} {
+    file mkdir $folder
+    set deck [file join $folder $name.spice]
+    set out [open $deck w]
+    puts $out $text
+    close $out
+    catch {exec ngspice -b $deck 2>@1} output
+    return $output
+}

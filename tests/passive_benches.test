@@ -81,14 +81,6 @@ proc run_mim {values {include drop}} {
     run_deck mim $text capacitance_error_pct
 }
 
-proc near {value expected} {
-    expr {abs($value - $expected) < 1e-3 * abs($expected)}
-}
-
-proc within {value expected fraction} {
-    expr {abs($value / $expected - 1) < $fraction}
-}
-
 proc size {type size option} {
     dict get $logrex::sizes::cells $type $size -$option
 }

@@ -14,22 +14,11 @@ proc write_file {name text} {
     return $path
 }
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
-# An ngspice deck of tests/cases with its words replaced, run in its own folder
+# An ngspice deck of tests/cases with its words replaced
 proc run_case {name replacements} {
     global cases root
-    set folder [file join $root build run sizing_$name]
-    file mkdir $folder
     set text [string map $replacements [read_file [file join $cases $name.spice]]]
-    set deck [file join $folder $name.spice]
-    set out [open $deck w]
-    puts $out $text
-    close $out
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    return $output
+    run_ngspice [file join $root build run sizing_$name] $name $text
 }
 
 # TABLES
@@ -149,8 +138,8 @@ test sizing-noise-1.1 {the noise expression matches a hand calculation} -body {
     set resistors [expr {$four_kt / 10e3 * (1e8 - 1e3)}]
     set output [expr {$four_kt * 3e-3 * (1e8 - 1e3) / 100}]
     set total [expr {sqrt(($cg + $sources + $resistors + $output) / 2)}]
-    list [near [dict get $result total] $total 1e-9] [near [dict get $result common_gate] [expr {sqrt($cg / 2)}] 1e-9] \
-        [near [dict get $result sources] [expr {sqrt($sources / 2)}] 1e-9] [format %.1f [expr {$total * 1e9}]]
+    list [within [dict get $result total] $total 1e-9] [within [dict get $result common_gate] [expr {sqrt($cg / 2)}] 1e-9] \
+        [within [dict get $result sources] [expr {sqrt($sources / 2)}] 1e-9] [format %.1f [expr {$total * 1e9}]]
 } -result {1 1 1 83.4}
 
 test sizing-noise-1.2 {flicker of a slope other than 1/f integrates as a power} -body {
@@ -161,7 +150,7 @@ test sizing-noise-1.2 {flicker of a slope other than 1/f integrates as a power} 
 
 test sizing-response-1.1 {one RC pole of 1 kohm and 1 pF} -body {
     set result [logrex::sizing::response {a} {{g a 0 1e-3} {c a 0 1e-12}} a a 1e-3]
-    list [near [dict get $result bandwidth] [expr {1 / (2 * acos(-1) * 1e-9)}] 0.01] \
+    list [within [dict get $result bandwidth] [expr {1 / (2 * acos(-1) * 1e-9)}] 0.01] \
         [format %.4f [dict get $result gain]] [format %.3f [dict get $result peaking]]
 } -result {1 1.0000 0.000}
 
@@ -174,7 +163,7 @@ test sizing-response-1.2 {a second-order section of Q 2} -body {
     set peak [expr {20 * log10(2 / sqrt(1 - 1 / 16.0))}]
     set inner [expr {1 - 1 / 8.0}]
     set corner [expr {$f0 * sqrt($inner + sqrt($inner ** 2 + 1))}]
-    list [near [dict get $result bandwidth] $corner 0.01] [near [dict get $result peaking] $peak 0.01]
+    list [within [dict get $result bandwidth] $corner 0.01] [within [dict get $result peaking] $peak 0.01]
 } -result {1 1}
 
 test sizing-response-1.3 {a network with no pole below 10 GHz fails} -body {
@@ -190,7 +179,7 @@ test sizing-pole-1.1 {a floating 2 pF between two 1/g_m resistors against g_m/(4
     set pole [dict get [bench_figures $output pole] pole]
     puts "sizing: floating pole .ac $pole Hz"
     set formula [expr {4e-3 / (4 * acos(-1) * 2e-12)}]
-    list [near $pole $formula 0.05] [near [logrex::sizing::input_pole 4e-3 2e-12 0] $formula 1e-12]
+    list [within $pole $formula 0.05] [within [logrex::sizing::input_pole 4e-3 2e-12 0] $formula 1e-12]
 } -result {1 1}
 
 # The bare pair at tt with the sizes file, ideal sinks and drains held
@@ -213,7 +202,7 @@ test sizing-pole-1.2 {the bare pair's input pole against .ac within 10% at C_s 1
     foreach cs {1p 2p} capacitance {1e-12 2e-12} {
         set predicted [logrex::sizing::input_pole $gm $capacitance [dict get $point cgg]]
         puts "sizing: bare pair pole at $cs predicted [format %.4g $predicted] Hz, .ac [dict get $figures pole_$cs] Hz"
-        lappend result [near $predicted [dict get $figures pole_$cs] 0.10]
+        lappend result [within $predicted [dict get $figures pole_$cs] 0.10]
     }
     set result
 } -result {1 1}
@@ -256,7 +245,7 @@ test sizing-thd-1.4 {the pair's bypass THD against an ngspice transient within 2
         vcg $gate grid $grid grid_start $start]
     set predicted [logrex::sizing::bypass_thd $model 1 400e-6]
     puts "sizing: bare pair THD at 400 uA one way predicted [format %.3g $predicted]%, transient $simulated%"
-    list [near $predicted $simulated 0.25] [expr {$simulated > 0.3}]
+    list [within $predicted $simulated 0.25] [expr {$simulated > 0.3}]
 } -result {1 1}
 
 # CHECKS OF MAKE SIZING
@@ -316,7 +305,7 @@ test sizing-checks-1.4 {the supply check names the larger mode, in either order}
 test sizing-kit-1.1 {a high_po segment of 1.41 by 7 um at tt against the model's numbers} -body {
     set values [logrex::sizing::kit_values [file join $env(PDK_ROOT) sky130A] {res nominal cap nominal}]
     set hand [expr {325 * 7.247 / 1.409 * (1 + 0.514e-3 * -3 + 0.122e-5 * 9) + 345.8312 / 1.5648}]
-    near [logrex::sizing::segment $values high_po 1.41 7 27] $hand 1e-3
+    within [logrex::sizing::segment $values high_po 1.41 7 27] $hand 1e-3
 } -result 1
 
 test sizing-kit-1.2 {a MiM unit of 6 um} -body {

@@ -16,14 +16,7 @@ proc bench_text {deck include} {
 # Batch run and its figures
 proc run_deck {name text figure} {
     global root
-    set folder [file join $root build test value_benches]
-    file mkdir $folder
-    set deck [file join $folder $name.spice]
-    set out [open $deck w]
-    puts $out $text
-    close $out
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    return [bench_figures $output $figure]
+    bench_figures [run_ngspice [file join $root build test value_benches] $name $text] $figure
 }
 
 # Mirror bench on resistors
@@ -41,10 +34,6 @@ proc run_pair {interdigitated_a interdigitated_b centroid_a centroid_b {include 
     regsub -line {^Xcentroid .*$} $text \
         "Rcentroid_a centroid_a 0 $centroid_a\nRcentroid_b centroid_b 0 $centroid_b" text
     run_deck pair $text offset_interdigitated
-}
-
-proc near {value expected} {
-    expr {abs($value - $expected) < 1e-3 * abs($expected)}
 }
 
 test mirror_low "a ratio of 3.92 reads 2% off and -2% deviation" -body {
