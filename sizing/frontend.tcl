@@ -622,6 +622,16 @@ proc logrex::sizing::bypass_thd {model unipolar amplitude} {
     thd $samples
 }
 
+# Currents of a device of width um on a 1 mV grid of V_GS, from its table
+proc logrex::sizing::current_grid {table width} {
+    set grid {}
+    set start [lindex [dict get $table vgs] 0]
+    for {set vgs $start} {$vgs <= [lindex [dict get $table vgs] end]} {set vgs [expr {$vgs + 1e-3}]} {
+        lappend grid [expr {$width * [interpolate [dict get $table vgs] [dict get $table id_w] $vgs]}]
+    }
+    dict create grid $grid grid_start $start
+}
+
 # Pair current at a source voltage and its slope, from a 1 mV grid
 proc logrex::sizing::lookup_current {model source} {
     set rise [expr {1 + [dict get $model eta]}]
@@ -832,8 +842,9 @@ proc logrex::sizing::input_elements {drain point sink capacitance} {
 
 # PREDICTIONS
 
-# Every figure of the sized front end at one corner of the limits
-proc logrex::sizing::evaluate {sizes tables kit corner} {
+# Every figure of the sized front end at one corner of the limits, the
+# distortion figures only when asked
+proc logrex::sizing::evaluate {sizes tables kit corner {distortion 1}} {
     variable currents
     variable targets
     variable junction
@@ -999,31 +1010,6 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
         output [list [apply $device $fixed $np1 1] [apply $device $ocmp $np05 0.5]]]
     dict set r noise [noise $terms]
 
-    # Largest inputs at 1% THD, bypass from the pair and amplifier mode
-    # from the output devices' bias
-    set grid {}
-    set table [dict get $tables [table_name nfet $name 0.15]]
-    set start [lindex [dict get $table vgs] 0]
-    set stop [lindex [dict get $table vgs] end]
-    for {set vgs $start} {$vgs <= $stop} {set vgs [expr {$vgs + 1e-3}]} {
-        lappend grid [expr {$wcg * [interpolate [dict get $table vgs] [dict get $table id_w] $vgs]}]
-    }
-    set bias [expr {$isink + $iboost}]
-    set model [dict create cnode $cnode cs 2e-12 isink $bias vin $vin_bypass eta $bypass_eta \
-        vcg $vcg grid $grid grid_start $start]
-    set amplitudes {}
-    for {set step 4} {$step <= 24} {incr step} {
-        lappend amplitudes [expr {$step * 25e-6}]
-    }
-    dict set r thd_input [crossing $amplitudes [list logrex::sizing::bypass_thd $model 0]]
-    dict set r thd_unipolar [crossing $amplitudes [list logrex::sizing::bypass_thd $model 1]]
-    set amplitudes {}
-    for {set step 4} {$step <= 24} {incr step} {
-        lappend amplitudes [expr {$step * 2.5e-6}]
-    }
-    dict set r thd_amplifier [crossing $amplitudes [list logrex::sizing::amplifier_thd $ioutput 10]]
-    dict set r bypass_bias $bias
-
     # Supply current of each branch in each mode
     set amplifier [dict create input [expr {2 * $ixsource}] trim [expr {2 * max($itrim, 0)}] \
         output [expr {2 * $ioutput}] gain [expr {2 * $igain}] cm_loop [expr {2 * $itail}] \
@@ -1048,6 +1034,27 @@ proc logrex::sizing::evaluate {sizes tables kit corner} {
     dict set r cm_pole [expr {[dict get $cmd gm] / (2 * acos(-1) * $ccmfb)}]
     set cservo [expr {$servo_c_units * [mim $values $servo_c_w $servo_c_l]}]
     dict set r servo_crossover [expr {10 * $iservo / $iocm * [dict get $trimp gm] / (2 * acos(-1) * $cservo)}]
+    # Largest inputs at 1% THD, bypass from the pair and amplifier mode
+    # from the output devices' bias
+    set bias [expr {$isink + $iboost}]
+    dict set r bypass_bias $bias
+    if {!$distortion} {
+        return $r
+    }
+    set model [dict merge [current_grid $n015 $wcg] [dict create cnode $cnode cs 2e-12 isink $bias \
+        vin $vin_bypass eta $bypass_eta vcg $vcg]]
+    set amplitudes {}
+    for {set step 4} {$step <= 24} {incr step} {
+        lappend amplitudes [expr {$step * 25e-6}]
+    }
+    dict set r thd_input [crossing $amplitudes [list logrex::sizing::bypass_thd $model 0]]
+    dict set r thd_unipolar [crossing $amplitudes [list logrex::sizing::bypass_thd $model 1]]
+    set amplitudes {}
+    for {set step 4} {$step <= 24} {incr step} {
+        lappend amplitudes [expr {$step * 2.5e-6}]
+    }
+    dict set r thd_amplifier [crossing $amplitudes [list logrex::sizing::amplifier_thd $ioutput 10]]
+
     return $r
 }
 
@@ -1390,7 +1397,7 @@ proc logrex::sizing::report_text {sizes limits results checks faults} {
 proc logrex::sizing::faults {sizes tables kit corner} {
     set larger [dict replace $sizes cc_w [expr {2 * [dict get $sizes cc_w]}] cc_l [expr {2 * [dict get $sizes cc_l]}]]
     set doubled [dict replace $corner iref [expr {2 * [dict get $corner iref]}]]
-    dict create mim [evaluate $larger $tables $kit $corner] mirror [evaluate $sizes $tables $kit $doubled]
+    dict create mim [evaluate $larger $tables $kit $corner 0] mirror [evaluate $sizes $tables $kit $doubled 0]
 }
 
 # MAIN

@@ -236,13 +236,8 @@ test sizing-thd-1.3 {the amplifier-mode figure starts where the output device ru
 
 test sizing-thd-1.4 {the pair's bypass THD against an ngspice transient within 25%} -body {
     regexp {THD: ([0-9.eE+-]+) %} $pair_output -> simulated
-    set grid {}
-    set start [lindex [dict get $table vgs] 0]
-    for {set vgs $start} {$vgs <= [lindex [dict get $table vgs] end]} {set vgs [expr {$vgs + 1e-3}]} {
-        lappend grid [expr {$width * [logrex::sizing::interpolate [dict get $table vgs] [dict get $table id_w] $vgs]}]
-    }
-    set model [dict create cnode [dict get $bypass_point cgg] cs 2e-12 isink $bypass_bias vin 0.3 eta $eta \
-        vcg $gate grid $grid grid_start $start]
+    set model [dict merge [logrex::sizing::current_grid $table $width] [dict create cnode [dict get $bypass_point cgg] \
+        cs 2e-12 isink $bypass_bias vin 0.3 eta $eta vcg $gate]]
     set predicted [logrex::sizing::bypass_thd $model 1 400e-6]
     puts "sizing: bare pair THD at 400 uA one way predicted [format %.3g $predicted]%, transient $simulated%"
     list [within $predicted $simulated 0.25] [expr {$simulated > 0.3}]
