@@ -295,8 +295,7 @@ bias. `sizing/frontend.tcl` reads them with the corners and rows of
 `signoff/frontend.limits.toml` and the kit's resistor and MiM parameters,
 and writes `sizing/frontend_sizes.spice`, the one source of sizes for the
 schematic and the layout, and `sizing/report.md`. It fails when a
-prediction misses its row at any of the three corners, and the run takes
-about 100 s.
+prediction misses its row at any of the three corners.
 
 ### Design
 
