@@ -25,8 +25,8 @@ First review
        gives about 146 MHz at ss and 125 °C.
      - ``sizing/frontend.tcl`` computes the input pole from 2·C_s + C_node
        with the pair's gm + gmb. Run in weak to moderate inversion, the pair
-       gives 163 MHz at ss_hot with 255 µA per side, which ``sizing/report.md``
-       lists with the other corners.
+       gives 163 MHz at ss_hot with 255 µA per side in ``make sizing`` at
+       commit 46fba16, and ``sizing/report.md`` lists the other corners.
      - ``tests/sizing.test``: sizing-pole-1.2 holds the bare pair's predicted
        pole within 10% of ``.ac`` at C_s 1 and 2 pF, sizing-pole-1.3 shows
        the pole halving from 1 to 2 pF, and sizing-pole-1.1 holds a floating
@@ -179,12 +179,12 @@ R4 stand on the list under ``logrex:review2:``.
        200 µA. The bipolar THD sine peaks at only 100 µA and hides this.
      - A bypass THD row with a 200 µA pp sine on 100 µA DC at every corner,
        and a bypass sink bias sized for a 200 µA peak.
-     - ``sizing/report.md``: in bypass the decoder adds 140 µA to each
-       sink, which gives 374 µA at ss_hot, and the predicted one-way input
-       at 1% THD is 283 µA there. ``make sizing`` fails when the bypass
-       sink bias at any corner is not above 200 µA. sizing-thd-1.4 holds
-       the prediction's method within 25% of an ngspice transient of the
-       bare pair. *Planned*: row thd_input_unipolar at every corner.
+     - In ``sizing/report.md`` from ``make sizing`` at commit 46fba16, in
+       bypass the decoder adds 140 µA to each sink, which gives 374 µA at
+       ss_hot, and the predicted one-way input at 1% THD is 283 µA there.
+       ``make sizing`` fails when the bypass sink bias at any corner is not
+       above 200 µA. sizing-thd-1.4 holds the prediction's method within 25%
+       of an ngspice transient of the bare pair. *Planned*: row thd_input_unipolar at every corner.
    * - R2
      - No row checks that amplifier mode carries a large signal. Output
        devices biased at 20 µA clip near 2 µA of input, and the switch
@@ -192,9 +192,10 @@ R4 stand on the list under ``logrex:review2:``.
      - An amplifier-mode row for 1% THD at 10 MHz with at least 20 µA pp,
        and a check that the switch bench's amplifier-mode ``.op`` output is
        90 to 110 µA.
-     - ``sizing/report.md``: each output device carries 300 µA at tt and
-       255 µA at ss_hot, held by a servo to its fixed source, and the
-       predicted one-way input at 1% THD is 26 µA at ss_hot. *Planned*:
+     - In ``sizing/report.md`` from ``make sizing`` at commit 46fba16, each
+       output device carries 300 µA at tt and 255 µA at ss_hot, held by a
+       servo to its fixed source, and the predicted one-way input at 1% THD
+       is 26 µA at ss_hot. *Planned*:
        rows thd_amplifier and switch_level.
    * - R3
      - The common-mode step is applied in one mode only, and the overshoot
@@ -219,6 +220,6 @@ R4 stand on the list under ``logrex:review2:``.
        corner, which keeps 150 µA for the bandgap.
      - ``sizing/report.md`` adds up every branch in each mode at tt,
        ss_hot and ff_cold, the largest being 1.66 mA in amplifier mode at
-       ff_cold, and ``make sizing`` fails on a total over 1.85 mA. The
-       check itself is tested just over and under the limit in either mode
-       by sizing-budget-1.1 to 1.6. *Planned*: row supply_reserve.
+       ff_cold in ``make sizing`` at commit 46fba16, and ``make sizing``
+       fails on a total over 1.85 mA. The check itself is tested just over
+       and under the limit in either mode by sizing-budget-1.1 to 1.6. *Planned*: row supply_reserve.

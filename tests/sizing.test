@@ -332,6 +332,10 @@ test sizing-limits-1.2 {a garbled line in the limits fails} -body {
     logrex::sizing::read_limits [write_file limits.toml "\[\[spec\]\]\nname = \"noise\"\nmax 600e-9\n"]
 } -returnCodes error -match glob -result {logrex: sizing: *limits.toml has an unparsed line: max 600e-9}
 
+test sizing-limits-1.4 {a missing limits file fails} -body {
+    logrex::sizing::read_limits [file join $scratch nothing.toml]
+} -returnCodes error -match glob -result {logrex: sizing: no limits file *nothing.toml}
+
 test sizing-limits-1.3 {a row the limits do not hold fails} -body {
     logrex::sizing::spec [logrex::sizing::read_limits [file join $root signoff frontend.limits.toml]] nokit_row max
 } -returnCodes error -result {logrex: sizing: the limits hold no row nokit_row}
@@ -382,6 +386,10 @@ test sizing-sizes-1.3 {R1 is nine times R2 in the same segments} -body {
 test sizing-sizes-1.4 {a garbled sizes file fails} -body {
     logrex::sizing::read_sizes [write_file sizes.spice "* sizes\n.param cg_w=4 cg_l=0.15u\n"]
 } -returnCodes error -match glob -result {logrex: sizing: *sizes.spice has an unparsed parameter: cg_l=0.15u}
+
+test sizing-sizes-1.6 {a missing sizes file fails} -body {
+    logrex::sizing::read_sizes [file join $scratch nothing.spice]
+} -returnCodes error -match glob -result {logrex: sizing: no sizes file *nothing.spice}
 
 test sizing-sizes-1.5 {make sizing regenerates the committed sizes file unchanged} -body {
     exec git -C $root status --porcelain -- sizing/frontend_sizes.spice

@@ -323,6 +323,8 @@ output device carries the fixed source plus the nominal common-mode part,
 300 µA at tt, following iref. The servo integrates on 1.85 pF and holds its
 value in bypass.
 
+The sizes and currents below come from `make sizing` at commit 46fba16.
+
 | role | primitive | size | current at tt |
 |---|---|---|---|
 | M_amp and M_byp | pair_interdigitated, nfet | 18 fingers of 4 × 0.15 µm each | 300 µA, 440 µA in bypass |
