@@ -421,7 +421,7 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` too, and `tests/sizing.test` fails when the
 sizes file it writes differs from the committed one. On a clean clone of
-commit 4da33ca beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 242 s of
+commit b006466 beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 294 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-324 passed, 0 failed. Before the sizing study, commit 9b2c0a7 took 168 s.
+326 passed, 0 failed. Before the sizing study, commit 9b2c0a7 took 168 s.
