@@ -320,6 +320,9 @@ proc logrex::match::pair {cell patterns name arguments} {
     lassign [sizes $cell $o] polarity w l units multiplier
     set pattern [logrex::paint::choice $cell pattern [dict get $o pattern] $patterns]
     set dummies [logrex::paint::choice $cell dummies [dict get $o dummies] {0 1}]
+    if {!$dummies} {
+        error "logrex: $cell: dummies 0 is refused, because a matched pair always has its end dummies"
+    }
     if {[catch {logrex::pattern::pair $pattern $units $multiplier} rows]} {
         error "logrex: $cell: $rows"
     }

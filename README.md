@@ -52,7 +52,7 @@ that their part is not built yet.
 |---|---|---|
 | nfet_array, pfet_array | `-w` per finger, `-l`, `-fingers`, `-multiplier` (rows), `-dummies` 0 or 1, `-strap` top or bottom | D G S B |
 | mirror | `-polarity` n or p, `-w`, `-l`, `-fingers` (reference), `-ratio` (output fingers per reference finger), `-multiplier` (rows) | IN OUT S B |
-| pair_interdigitated | `-polarity`, `-w`, `-l`, `-fingers` (each device, each row), `-multiplier`, `-pattern` ABAB or AABB, `-dummies` 0 or 1 | DA DB GA GB S B |
+| pair_interdigitated | `-polarity`, `-w`, `-l`, `-fingers` (each device, each row), `-multiplier`, `-pattern` ABAB or AABB, `-dummies` 1 (0 is refused) | DA DB GA GB S B |
 | pair_common_centroid | the same, with `-pattern` ABBA or ABBA/BAAB | DA DB GA GB S B |
 | ptap_ring | `-inner_width`, `-inner_height`, `-ring_width` (tap width) | B |
 | nwell_ring | `-inner_width`, `-inner_height`, `-ring_width` (well width) | W |
@@ -81,7 +81,8 @@ interconnect at the first level above the row and device B's at the
 second, and each drain rises in metal1 to its device's metal2 bus. A
 mirror has one gate level, tied to the reference drain IN, and spreads its
 reference units symmetrically among the output units (BBABB for mirror_m).
-Every row of a mirror has end dummies. A pair has a contacted tap ring
+Every row of a mirror has end dummies, and so does every row of a pair,
+whose generator refuses `-dummies 0`. A pair has a contacted tap ring
 around everything, p-tap for nfets and n-tap inside the n-well for pfets,
 which the body tap strips of its rows reach. ABBA/BAAB alternates a row and
 its complement, so both devices share one centroid in both directions, and
