@@ -31,14 +31,23 @@ test: signoff sizing
 		test "$$(cat build/signoff-$$config.status)" = 0 || { echo "signoff $$config failed"; exit 1; }; \
 	done
 
-# The kit's models once for every table, then the sizes and the report
+# The kit's models once for the gm/Id tables and once for each corner's
+# drain tables, two runs at a time, then the sizes and the report
+KIT_LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 sizing:
-	@mkdir -p build/run/gmid build/gmid
-	cd build/run/gmid && ngspice -b -D kit=$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
-		-D tables=$(CURDIR)/build/gmid $(CURDIR)/sizing/gmid.spice > gmid.log 2>&1 \
-		|| { cat gmid.log; exit 1; }
-	@grep -q '^gmid = done' build/run/gmid/gmid.log || { cat build/run/gmid/gmid.log; echo "gmid.spice did not finish"; exit 1; }
-	tclsh sizing/frontend.tcl build/gmid
+	@rm -rf build/drain build/run/drain_*
+	@mkdir -p build/run/gmid build/gmid build/drain
+	tclsh sizing/frontend.tcl corners > build/drain-corners.txt
+	( cd build/run/gmid && ngspice -b -D kit=$(KIT_LIBRARY) -D tables=$(CURDIR)/build/gmid \
+		$(CURDIR)/sizing/gmid.spice > gmid.log 2>&1 ) & gmid=$$!; \
+	xargs -P 2 -L 1 sh -c 'mkdir -p build/run/drain_$$0_$$1 && cd build/run/drain_$$0_$$1 && \
+		ngspice -b -D kit=$(KIT_LIBRARY) -D tables=$(CURDIR)/build/drain -D process=$$0 \
+		-D temperature=$$1 $(CURDIR)/sizing/drain.spice > drain.log 2>&1 && grep -q "^drain = done" drain.log \
+		|| { cat drain.log; echo "drain.spice did not finish at $$0 $$1"; exit 255; }' < build/drain-corners.txt; \
+	drain=$$?; wait $$gmid; status=$$?; \
+	test $$status = 0 && grep -q '^gmid = done' build/run/gmid/gmid.log || { cat build/run/gmid/gmid.log; echo "gmid.spice did not finish"; exit 1; }; \
+	test $$drain = 0
+	tclsh sizing/frontend.tcl build/gmid build/drain
 
 views datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -56,6 +56,68 @@ test sizing-table-1.7 {an empty folder of tables fails} -body {
     logrex::sizing::read_tables [file join $scratch empty]
 } -returnCodes error -match glob -result {logrex: sizing: no table *nfet_tt_0.15.txt}
 
+# DRAIN TABLES
+
+set drain_header "v-sweep vgs vds id_w gm_id gmb_id"
+
+# A drain table over two V_GS and two V_DS, the current rising tenfold
+# from one V_GS to the next
+proc drain_text {rows} {
+    global drain_header
+    set lines [list $drain_header]
+    foreach row $rows {
+        lappend lines "[lindex $row 0] $row"
+    }
+    return "[join $lines \n]\n"
+}
+set drain_rows {{0.5 0.1 1e-7 20 4} {0.5 0.2 1.1e-7 20 4} {0.6 0.1 1e-6 15 3} {0.6 0.2 1.1e-6 15 3}}
+
+test sizing-drain-1.1 {a drain table reads as a grid and interpolates the current in its logarithm} -body {
+    set table [logrex::sizing::read_drain_table [write_file drain.txt [drain_text $drain_rows]]]
+    list [dict get $table vgs] [dict get $table vds] [format %.4g [logrex::sizing::drain_lookup $table id_w 0.55 0.1]] \
+        [format %.4g [logrex::sizing::drain_lookup $table id_w 0.6 0.15]] [format %.4g [logrex::sizing::drain_lookup $table gm_id 0.55 0.2]]
+} -result {{0.5 0.6} {0.1 0.2} 3.162e-07 1.049e-06 17.5}
+
+test sizing-drain-1.2 {the V_GS for a density is found at a V_DS and on the diode} -body {
+    set table [logrex::sizing::read_drain_table [write_file drain.txt [drain_text $drain_rows]]]
+    list [format %.4f [logrex::sizing::drain_vgs $table 3.162278e-7 0.1]] [format %.4f [logrex::sizing::drain_vgs $table 1e-6 0.1]]
+} -result {0.5500 0.6000}
+
+test sizing-drain-1.3 {a missing drain table fails} -body {
+    logrex::sizing::read_drain_table [file join $scratch nothing.txt]
+} -returnCodes error -match glob -result {logrex: sizing: no table *nothing.txt}
+
+test sizing-drain-1.4 {a drain table without its V_DS column fails} -body {
+    logrex::sizing::read_drain_table [write_file drain.txt "v-sweep vgs id_w gm_id gmb_id\n0.5 0.5 1e-7 20 4\n0.6 0.6 1e-6 15 3\n0.7 0.7 1e-5 10 2\n0.8 0.8 1e-4 5 1\n"]
+} -returnCodes error -match glob -result {*has no column vds}
+
+test sizing-drain-1.5 {a drain table with a word for a number fails} -body {
+    logrex::sizing::read_drain_table [write_file drain.txt [drain_text {{0.5 0.1 1e-7 20 4} {0.5 0.2 x 20 4} {0.6 0.1 1e-6 15 3} {0.6 0.2 1.1e-6 15 3}}]]
+} -returnCodes error -match glob -result {*line 3 holds 'x', not a number}
+
+test sizing-drain-1.6 {a drain table missing a point of its grid fails} -body {
+    logrex::sizing::read_drain_table [write_file drain.txt [drain_text {{0.5 0.1 1e-7 20 4} {0.5 0.2 1.1e-7 20 4} {0.6 0.1 1e-6 15 3} {0.7 0.2 1.1e-6 15 3}}]]
+} -returnCodes error -match glob -result {*is no full grid: 4 rows over 3 V_GS and 2 V_DS}
+
+test sizing-drain-1.7 {a drain table with a point twice fails} -body {
+    logrex::sizing::read_drain_table [write_file drain.txt [drain_text {{0.5 0.1 1e-7 20 4} {0.5 0.1 1.1e-7 20 4} {0.6 0.2 1e-6 15 3} {0.6 0.2 1.1e-6 15 3}}]]
+} -returnCodes error -match glob -result {*holds V_GS 0.5 and V_DS 0.1 twice}
+
+test sizing-drain-1.8 {a V_DS outside the table fails} -body {
+    set table [logrex::sizing::read_drain_table [write_file drain.txt [drain_text $drain_rows]]]
+    logrex::sizing::drain_lookup $table id_w 0.55 0.25
+} -returnCodes error -match glob -result {logrex: sizing: V_DS 0.25 lies outside 0.1 to 0.2 of *}
+
+test sizing-drain-1.9 {a density outside the table fails} -body {
+    set table [logrex::sizing::read_drain_table [write_file drain.txt [drain_text $drain_rows]]]
+    logrex::sizing::drain_vgs $table 1e-5 0.1
+} -returnCodes error -match glob -result {*a density of 1e-05 A/um lies outside 1e-07 to 1e-06 of *}
+
+test sizing-drain-1.10 {an empty folder of drain tables fails} -body {
+    set corner {name tt process tt temp 27}
+    logrex::sizing::read_drain_tables [file join $scratch empty] [list $corner]
+} -returnCodes error -match glob -result {logrex: sizing: no table *drain_nfet_tt_27_0.15.txt}
+
 # INTERPOLATION
 
 test sizing-interpolate-1.1 {rising points give the value between the right neighbours} -body {
@@ -145,6 +207,14 @@ test sizing-noise-1.1 {the noise expression matches a hand calculation} -body {
 test sizing-noise-1.2 {flicker of a slope other than 1/f integrates as a power} -body {
     expr {[logrex::sizing::power_integral 0.5 0 1e3 1e5] / (pow(1e3, 0.5) * (pow(1e5, 0.5) - pow(1e3, 0.5)) / 0.5)}
 } -result 1.0
+
+test sizing-noise-1.3 {a source that reaches the node with half its noise current counts a quarter} -body {
+    set base [dict create temperature 26.85 low 1e3 high 1e8 gain 10 capacitance 4e-12 \
+        common_gate {5e-3 1 0 1 10} resistors {} output {}]
+    set whole [dict get [logrex::sizing::noise [dict merge $base {sources {{4e-3 1.5 1e-12 1 60}}}]] sources]
+    set half [dict get [logrex::sizing::noise [dict merge $base {sources {{4e-3 1.5 1e-12 1 60 0.5}}}]] sources]
+    format %.6f [expr {$half / $whole}]
+} -result 0.500000
 
 # SMALL CIRCUITS
 
@@ -247,19 +317,28 @@ test sizing-thd-1.4 {the pair's bypass THD against an ngspice transient within 2
 
 set limits [logrex::sizing::read_limits [file join $root signoff frontend.limits.toml]]
 set ac {amplifier {gain 9.8 bandwidth 2e8 peaking 0.2} bypass {gain 0.99 bandwidth 4e8 peaking 0}}
-set good [dict create name tt itrim 1e-5 margins {sink 0.1} totals {amplifier 1.4e-3 bypass 0.9e-3} \
+set good [dict create name tt margins {sink 0.1} totals {amplifier 1.4e-3 bypass 0.9e-3} \
     ac [dict create 1p $ac 2p $ac] noise {total 1.1e-7} thd_input {value 5e-4 bound none} \
     thd_unipolar {value 3e-4 bound none} thd_amplifier {value 3e-5 bound none} bypass_bias 4e-4]
 
-# The texts of the missed checks of one result with some figures changed
-proc missed {changes} {
-    global limits good
+# A balance whose needs and loop sit well inside their ranges
+set mode {need 1e-6 sigma 5e-6 low -40e-6 high 100e-6 loop {current 45e-6 maximum 80e-6 below 10e-6 above 20e-6}}
+set balance [dict create name tt amplifier $mode bypass $mode setpoint_sigma 4e-6]
+
+# The texts of the missed checks of one result and one balance with some
+# figures changed
+proc missed {changes {balance_changes {}}} {
+    global limits good balance
     set result $good
     foreach {path value} $changes {
         dict set result {*}$path $value
     }
+    set b $balance
+    foreach {path value} $balance_changes {
+        dict set b {*}$path $value
+    }
     set texts {}
-    foreach check [logrex::sizing::checks $limits [list $result]] {
+    foreach check [logrex::sizing::checks $limits [list $result] [list $b]] {
         lassign $check text pass
         if {!$pass} {
             lappend texts $text
@@ -275,7 +354,8 @@ test sizing-checks-1.1 {a result inside every row misses nothing} -body {
 test sizing-checks-1.2 {figures on their limits pass} -body {
     missed {{totals amplifier} 1.85e-3 {ac 2p amplifier bandwidth} 100e6 {ac 1p amplifier peaking} 1.0
         {ac 1p amplifier gain} 11 {ac 2p amplifier gain} 9 {ac 1p bypass gain} 0.9 {noise total} 600e-9
-        {thd_input value} 200e-6 {thd_unipolar value} 200e-6 {thd_amplifier value} 20e-6}
+        {thd_input value} 200e-6 {thd_unipolar value} 200e-6 {thd_amplifier value} 20e-6} \
+        {{amplifier need} -24.999e-6 {bypass need} 84.999e-6 {amplifier loop below} 0 {bypass loop above} 0}
 } -result {}
 
 test sizing-checks-1.3 {each figure just past its limit is missed alone} -body {
@@ -285,15 +365,55 @@ test sizing-checks-1.3 {each figure just past its limit is missed alone} -body {
         {{ac 1p amplifier peaking} 1.01} {{ac 1p amplifier gain} 11.01} {{ac 2p amplifier gain} 8.99}
         {{ac 2p bypass gain} 0.899} {{noise total} 600.1e-9} {{thd_input value} 199.9e-6}
         {{thd_unipolar value} 199.9e-6} {{thd_amplifier value} 19.99e-6} {bypass_bias 200e-6}
-        {{margins sink} -1e-3} {itrim 0}} {
+        {{margins sink} -1e-3}} {
         lappend counts [llength [missed $change]]
     }
     set counts
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test sizing-checks-1.4 {the supply check names the larger mode, in either order} -body {
     list [missed {totals {bypass 1.9e-3 amplifier 1.4e-3}}] [missed {totals {amplifier 1.4e-3 bypass 1.9e-3}}]
 } -result {{{tt bypass mode, the larger, draws 1.90 mA, limit 1.85 mA}} {{tt bypass mode, the larger, draws 1.90 mA, limit 1.85 mA}}}
+
+# TRIM AND LOOP RANGES
+
+test sizing-range-1.1 {a need with three sigma just inside either end of its range passes} -body {
+    lmap margins [list [logrex::sizing::need_margins -24.9e-6 5e-6 -40e-6 100e-6] [logrex::sizing::need_margins 84.9e-6 5e-6 -40e-6 100e-6]] {
+        lmap margin $margins {format %.4g $margin}
+    }
+} -result {{1e-07 0.0001099} {0.0001099 1e-07}}
+
+test sizing-range-1.2 {a need just past the low end and just past the high end each fail its check} -body {
+    list [missed {} {{amplifier need} -25.1e-6}] [missed {} {{bypass need} 85.1e-6}]
+} -result {{{amplifier trim need with three sigma inside its range at 1 corners, least margin -100.0 nA at tt, below}} {{bypass trim need with three sigma inside its range at 1 corners, least margin -100.0 nA at tt, above}}}
+
+test sizing-range-1.3 {a loop just short of room above or below fails its check} -body {
+    list [missed {} {{amplifier loop below} -1e-9}] [missed {} {{bypass loop above} -1e-9}]
+} -result {{{amplifier common-mode loop room for the 20.0 µA step with three sigma at 1 corners, least -1.00 nA at tt, below}} {{bypass common-mode loop room for the 20.0 µA step with three sigma at 1 corners, least -1.00 nA at tt, above}}}
+
+test sizing-range-1.4 {the worst corner is picked from unequal margins in either order} -body {
+    set low [dict replace $balance name ss_hot]
+    dict set low amplifier need -20e-6
+    set checks [list [logrex::sizing::range_checks [list $balance $low]] [logrex::sizing::range_checks [list $low $balance]]]
+    lmap pair $checks {lindex $pair 0 0}
+} -result {{amplifier trim need with three sigma inside its range at 2 corners, least margin 5.00 µA at ss_hot, below} {amplifier trim need with three sigma inside its range at 2 corners, least margin 5.00 µA at ss_hot, below}}
+
+test sizing-range-1.5 {worst picks the least of unequal values in both orders} -body {
+    list [logrex::sizing::worst {{a 3} {b -1} {c 2}}] [logrex::sizing::worst {{c 2} {b -1} {a 3}}]
+} -result {{b -1} {b -1}}
+
+test sizing-range-1.6 {a garbled or empty entry list fails} -body {
+    list [catch {logrex::sizing::worst {{a 3} {b 1uA}}} one] $one [catch {logrex::sizing::worst {}} two] $two
+} -result {1 {logrex: sizing: b has '1uA', not a number} 1 {logrex: sizing: no entry to pick the worst from}}
+
+test sizing-range-1.7 {a garbled need or an empty range fails} -body {
+    list [catch {logrex::sizing::need_margins 1e-6 5uA -40e-6 100e-6} one] $one \
+        [catch {logrex::sizing::need_margins 1e-6 5e-6 40e-6 40e-6} two] $two
+} -result {1 {logrex: sizing: trim figure '5uA' is not a number} 1 {logrex: sizing: trim range 4e-05 to 4e-05 is empty}}
+
+test sizing-range-1.8 {a balance missing its loop fails rather than passes} -body {
+    logrex::sizing::range_checks [list [dict remove $balance bypass]]
+} -returnCodes error -match glob -result {key "bypass" not known in dictionary}
 
 # KIT AND LIMITS
 
@@ -344,13 +464,13 @@ test sizing-limits-1.3 {a row the limits do not hold fails} -body {
 
 set needed {
     unit_n_w unit_n_l unit_p_w unit_p_l unit_cm_w unit_cm_l bias_fingers pbias_fingers
-    sink_fingers boost_fingers xsource_fingers load_fingers source_fingers
-    source_boost_fingers source_cm_fingers tail_fingers cmfb_fingers cg_bias_fingers
-    cg_w cg_l cg_fingers cg_replica_w rb_w rb_l rb_segments gain_w gain_l gain_fingers
-    trim_w trim_l out_w out_l out_fingers fb_w fb_l r2_segments r1_segments cc_w cc_l
-    cm_w cm_l cm_fingers vref_w vref_l vref_low_segments vref_high_segments
-    servo_n_w servo_p_w servo_cm_w servo_c_w servo_c_l servo_c_units
-    switch_n_w switch_p_w switch_l
+    xbias_fingers obias_fingers sink_fingers boost_fingers xsource_fingers load_fingers
+    source_fingers source_boost_fingers source_cm_fingers tail_fingers cmfb_fingers
+    cg_bias_fingers cg_w cg_l cg_fingers cg_replica_w rb_w rb_l rb_segments gain_w
+    gain_l gain_fingers out_w out_l out_fingers fb_w fb_l r2_segments r1_segments cc_w
+    cc_l cm_w cm_l cm_fingers vref_w vref_l vref_low_segments vref_high_segments
+    servo_fingers servo_cm_fingers trim_w trim_l trim_fingers out_trim_fingers servo_c_w
+    servo_c_l servo_c_units switch_n_w switch_p_w switch_l
 }
 
 test sizing-sizes-1.1 {the sizes file names its generator and holds every parameter} -body {
@@ -399,10 +519,55 @@ test sizing-report-1.1 {the report holds every section and no missed check} -bod
     set text [read_file [file join $root sizing report.md]]
     set found {}
     foreach section {"Sizes" "Supply current" "Bias and headroom" "Input pole and bandwidth" "Noise"
-            "Largest input at 1% THD and dynamic range" "Common-mode loop and servo" "Planned faults" "Checks"} {
+            "Largest input at 1% THD and dynamic range" "Common-mode loop and servo"
+            "Trims and common-mode loop at every corner" "Mirrors at their drain voltages" "Planned faults" "Checks"} {
         lappend found [string match "*## $section*" $text]
     }
     list $found [string match "*MISS*" $text]
-} -result {{1 1 1 1 1 1 1 1 1} 0}
+} -result {{1 1 1 1 1 1 1 1 1 1 1} 0}
+
+# BIAS CHAIN AGAINST NGSPICE
+
+# R1, R2 and R_b as series segments of the kit's res_high_po
+proc chain {name top bottom segments w l} {
+    set lines {}
+    for {set index 1} {$index <= $segments} {incr index} {
+        set from [expr {$index == 1 ? $top : "${name}_$index"}]
+        set to [expr {$index == $segments ? $bottom : "${name}_[expr {$index + 1}]"}]
+        lappend lines "X${name}$index $from $to 0 sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] l=$l"
+    }
+    join $lines \n
+}
+
+test sizing-bias-1.1 {one half's bias chain at tt agrees with the model, each current within 2% and the need within 2 uA} -body {
+    dict with sizes {}
+    set output [run_case bias_chain [list LIBRARY [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
+        SIZES [file join $root sizing frontend_sizes.spice] \
+        R1_CHAIN [chain r1 r1_top y $r1_segments $fb_w $fb_l] R2_CHAIN [chain r2 y 0 $r2_segments $fb_w $fb_l] \
+        RB_CHAIN [chain rb rb 0 $rb_segments $rb_w $rb_l]]]
+    set deck [bench_figures $output {isink ixsource ioutput ir1 ifixed iocm iload trim centre xdiode odiode cmloop servo_error}]
+    set limits [logrex::sizing::read_limits [file join $root signoff frontend.limits.toml]]
+    set corner [lindex [dict get $limits corners] 0]
+    set kit [file join $env(PDK_ROOT) sky130A]
+    set drain [logrex::sizing::read_drain_tables [file join $root build drain] [list $corner]]
+    set model [logrex::sizing::bias $sizes [dict get $drain tt] $corner [logrex::sizing::kit_values $kit {res nominal cap nominal}] \
+        [logrex::sizing::kit_mismatch $kit]]
+    set a [dict get $model amplifier]
+    set result {}
+    foreach name {isink ixsource ioutput ir1 ifixed iocm iload} {
+        puts "sizing: bias chain $name model [format %.4g [dict get $a $name]] A, ngspice [dict get $deck $name] A"
+        lappend result [within [dict get $a $name] [dict get $deck $name] 0.02]
+    }
+
+    # The deck's need is its trim's step from the centre through the same
+    # ratio of source currents to diode currents as the model's
+    set share [expr {[dict get $model r2] / ([dict get $model r1] + [dict get $model r2])}]
+    set ratio [expr {[dict get $deck ixsource] / [dict get $deck xdiode] + $share * [dict get $deck ifixed] / [dict get $deck odiode] \
+        * double($out_trim_fingers) / $trim_fingers}]
+    set need [expr {$ratio * ([dict get $deck trim] - [dict get $deck centre])}]
+    puts "sizing: bias chain need model [format %.4g [dict get $a need]] A, ngspice [format %.4g $need] A"
+    lappend result [expr {abs([dict get $a need] - $need) < 2e-6}]
+    lappend result [expr {abs([dict get $deck cmloop]) < 1e-8 && abs([dict get $deck servo_error]) < 1e-8}]
+} -result {1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -1,0 +1,372 @@
+# DESIGN
+
+namespace eval logrex::sizing {
+    # Currents at tt with 10 uA of iref, per side where a side has one
+    variable currents {
+        iref 10e-6 unit 5e-6 sink 300e-6 boost 140e-6 output 300e-6
+        output_cm 45e-6 gain 40e-6 tail 20e-6 cg_bias 10e-6 pbias 10e-6
+        xbias 40e-6 obias 40e-6 vref 5e-6 servo 5e-6
+    }
+
+    # Inversion levels and targets that the sizes follow
+    variable targets {
+        cg_gm_id 17 sink_gm_id 11 pfet_gm_id 9 output_gm_id 12 gain_gm_id 15
+        cm_gm_id 14 vy 0.4 vin 0.3 loop_pole 250e6
+        output_cm 1.0 vdd 1.8
+    }
+
+    # Room the design leaves beyond each trim's need and three sigma
+    variable trim_room 1.1
+}
+
+proc logrex::sizing::grid {value step} {
+    expr {round(ceil($value / $step - 1e-9) * $step * 1000) / 1000.0}
+}
+
+proc logrex::sizing::even {value} {
+    set count [expr {int(ceil($value - 1e-9))}]
+    expr {$count % 2 ? $count + 1 : $count}
+}
+
+# Every size of the front end: the devices at tt, then the x sources, the
+# output boost and both trims so that each trim's need, with three sigma of
+# mismatch, lies inside its range at every corner
+proc logrex::sizing::design {tables drain kit corners slopes} {
+    set s [design_tt $tables $kit]
+    for {set round 0} {$round < 12} {incr round} {
+        set previous $s
+        set s [centre_trims $s $drain $kit $corners $slopes]
+        if {$s eq $previous} {
+            return $s
+        }
+    }
+    error "logrex: sizing: the trims found no stable size in 12 rounds"
+}
+
+# One round: shift the x sources and the output boost by whole fingers to
+# centre each need, then give each trim tail the fingers its widest need
+# asks for
+proc logrex::sizing::centre_trims {sizes drain kit corners slopes} {
+    variable trim_span
+    variable trim_room
+    set needs {amplifier {} bypass {}}
+    foreach corner $corners {
+        set values [kit_values $kit [corner_values $corner]]
+        set b [bias $sizes [dict get $drain [dict get $corner name]] $corner $values $slopes]
+        foreach {mode key} {amplifier xcentre bypass ocentre} {
+            set need [dict get $b $mode need]
+            set spread [expr {3 * [dict get $b $mode sigma]}]
+            set ratio [dict get $b $mode ratio]
+            dict lappend needs $mode [list $need $spread [dict get $b $mode low] $ratio [dict get $b $key trim]]
+        }
+        if {![info exists finger]} {
+            # A finger's current at the first corner steps the centring
+            set finger [expr {[dict get $b amplifier ixsource] / [dict get $sizes xsource_fingers]}]
+            set boost_finger [expr {[dict get $b isboost] / [dict get $sizes source_boost_fingers]}]
+        }
+    }
+    foreach {mode sources trim_key} {amplifier xsource_fingers trim_fingers bypass source_boost_fingers out_trim_fingers} {
+        set step [expr {$mode eq "amplifier" ? $finger : $boost_finger}]
+        set entries [dict get $needs $mode]
+        set centre [needs_centre $entries]
+        set fingers [dict get $sizes $trim_key]
+        set widest 0.0
+        foreach entry $entries {
+            lassign $entry need spread low
+            set wanted [expr {$trim_room * (abs($need - $centre) + $spread)}]
+            set widest [expr {max($widest, $wanted / -$low * $fingers)}]
+        }
+        set wider [expr {max(1, int(ceil($widest - 1e-9)))}]
+
+        # A wider trim raises the sources by its added centre current
+        set moved {}
+        foreach entry $entries {
+            lassign $entry need spread low ratio current
+            lappend moved [list [expr {$need - $ratio * ($wider - $fingers) * $current / $fingers}] $spread]
+        }
+        set shift [expr {round([needs_centre $moved] / $step)}]
+        dict set sizes $sources [expr {[dict get $sizes $sources] + $shift}]
+        dict set sizes $trim_key $wider
+    }
+    return $sizes
+}
+
+# Middle of the span of needs with their three sigma, each {need spread tail}
+proc logrex::sizing::needs_centre {entries} {
+    set low Inf
+    set high -Inf
+    foreach entry $entries {
+        lassign $entry need spread
+        set low [expr {min($low, $need - $spread)}]
+        set high [expr {max($high, $need + $spread)}]
+    }
+    expr {($low + $high) / 2}
+}
+
+# Resistor and capacitor corners of a corner, nominal where it names none
+proc logrex::sizing::corner_values {corner} {
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "nominal"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "nominal"}]
+    dict create res $res cap $cap
+}
+
+# The devices at tt from the gm/Id tables
+proc logrex::sizing::design_tt {tables kit} {
+    variable currents
+    variable targets
+    variable table_width
+    dict with currents {}
+    set values [kit_values $kit {res nominal cap nominal}]
+    set n1 [dict get $tables [table_name nfet tt 1]]
+    set n05 [dict get $tables [table_name nfet tt 0.5]]
+    set n015 [dict get $tables [table_name nfet tt 0.15]]
+    set p1 [dict get $tables [table_name pfet tt 1]]
+    set p05 [dict get $tables [table_name pfet tt 0.5]]
+    set s [dict create]
+
+    # Mirror units of 5 uA a finger
+    dict set s unit_n_w [grid [expr {$unit / [density_at $n1 [dict get $targets sink_gm_id]]}] 0.05]
+    dict set s unit_n_l 1
+    dict set s unit_p_w [grid [expr {$unit / [density_at $p1 [dict get $targets pfet_gm_id]]}] 0.05]
+    dict set s unit_p_l 1
+    dict set s unit_cm_w [grid [expr {$unit / [density_at $p05 [dict get $targets pfet_gm_id]]}] 0.05]
+    dict set s unit_cm_l 0.5
+    dict set s bias_fingers [even [expr {$iref / $unit}]]
+    dict set s sink_fingers [expr {round($sink / $unit)}]
+    dict set s boost_fingers [expr {round($boost / $unit)}]
+    dict set s pbias_fingers [even [expr {$pbias / $unit}]]
+
+    # Common-gate pair
+    dict set s cg_w $table_width
+    dict set s cg_l 0.15
+    set width [expr {$sink / [density_at $n015 [dict get $targets cg_gm_id]]}]
+    dict set s cg_fingers [even [expr {$width / $table_width}]]
+
+    # Gain stage and its loads
+    dict set s gain_w $table_width
+    dict set s gain_l 0.5
+    set width [expr {$gain / [density_at $n05 [dict get $targets gain_gm_id]]}]
+    dict set s gain_fingers [even [expr {$width / $table_width}]]
+    dict set s load_fingers [expr {round($gain / $unit)}]
+
+    # Output devices and sources
+    dict set s out_w $table_width
+    dict set s out_l 0.15
+    set width [expr {$output / [density_at $n015 [dict get $targets output_gm_id]]}]
+    dict set s out_fingers [expr {int(ceil($width / $table_width - 1e-9))}]
+    dict set s source_fingers [expr {round(($output - $output_cm) / $unit)}]
+    dict set s source_boost_fingers [expr {round($boost / $unit)}]
+    dict set s source_cm_fingers [expr {round($output_cm / $unit)}]
+
+    # Feedback divider, R2 of two segments from the bias at y
+    set point [point $n05 $gain [expr {[dict get $s gain_fingers] * $table_width}]]
+    set vx [dict get $point vgs]
+    set r2 [expr {([dict get $targets vy] - 0.1 * $vx) / (0.9 * $output)}]
+    dict set s fb_w 2.85
+    dict set s fb_l [fit_length $values high_po 2.85 [expr {$r2 / 2}] 27]
+    dict set s r2_segments 2
+    dict set s r1_segments 18
+
+    # x sources, the trim pairs at the centre of their range
+    set r1 [expr {18 * [segment $values high_po 2.85 [dict get $s fb_l] 27]}]
+    set r2 [expr {2 * [segment $values high_po 2.85 [dict get $s fb_l] 27]}]
+    set vy [expr {($r1 * $r2 * $output + $r2 * $vx) / ($r1 + $r2)}]
+    set ir1 [expr {($vx - $vy) / $r1}]
+    dict set s xbias_fingers [expr {round($xbias / $unit)}]
+    dict set s obias_fingers [expr {round($obias / $unit)}]
+    dict set s xsource_fingers [expr {round(($sink + $ir1) / $unit)}]
+    dict set s trim_w [dict get $s unit_n_w]
+    dict set s trim_l 1
+    dict set s trim_fingers 1
+    dict set s out_trim_fingers 1
+
+    # Miller capacitor for the loop's closed-loop pole
+    set out [point $n015 $output [expr {[dict get $s out_fingers] * $table_width}]]
+    set follower [follower $out $r2]
+    set cc [expr {$follower / (2 * acos(-1) * $r1 * [dict get $targets loop_pole])}]
+    dict set s cc_w [fit_mim $values $cc]
+    dict set s cc_l [dict get $s cc_w]
+
+    # Common-gate bias, a replica at the pair's density over R_b
+    dict set s cg_bias_fingers [even [expr {$cg_bias / $unit}]]
+    dict set s cg_replica_w [grid [expr {[dict get $s cg_fingers] * $table_width * $cg_bias / $sink}] 0.05]
+    dict set s rb_w 0.69
+    set rb [expr {[dict get $targets vin] / $cg_bias}]
+    set ten [segment $values high_po 0.69 10 27]
+    dict set s rb_segments [expr {int(ceil($rb / $ten))}]
+    dict set s rb_l [fit_length $values high_po 0.69 [expr {$rb / [dict get $s rb_segments]}] 27]
+
+    # Output common-mode loop, whose cm sources are more than twice its cmfb
+    # diode, so that the set point stands 20 uA and three sigma above the
+    # bottom of the loop's range at every corner
+    dict set s cm_w [grid [expr {$tail / 2 / [density_at $n05 [dict get $targets cm_gm_id]] / 2}] 0.05]
+    dict set s cm_l 0.5
+    dict set s cm_fingers 2
+    dict set s tail_fingers [expr {round($tail / $unit)}]
+    dict set s cmfb_fingers [expr {round($tail / $unit)}]
+    dict set s vref_w 0.69
+    dict set s vref_l 10
+    set total [expr {[dict get $targets vdd] / $vref}]
+    set segments [expr {round($total / [segment $values xhigh_po 0.69 10 27])}]
+    dict set s vref_low_segments [expr {round($segments * [dict get $targets output_cm] / [dict get $targets vdd])}]
+    dict set s vref_high_segments [expr {$segments - [dict get $s vref_low_segments]}]
+
+    # Servo of the output current
+    dict set s servo_fingers [expr {round($servo / $unit)}]
+    dict set s servo_cm_fingers [expr {round($servo / $unit)}]
+    dict set s servo_c_w 10
+    dict set s servo_c_l 10
+    dict set s servo_c_units 18
+
+    # Decoder switches and inverters
+    dict set s switch_n_w 1
+    dict set s switch_p_w 2
+    dict set s switch_l 0.15
+    return $s
+}
+
+# Segment length on a 0.05 um grid giving a resistance
+proc logrex::sizing::fit_length {values model w resistance temperature} {
+    set low 0.5
+    set high 200.0
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
+        set middle [expr {($low + $high) / 2}]
+        if {[segment $values $model $w $middle $temperature] < $resistance} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {round($low / 0.05) * 0.05}
+}
+
+# Square MiM unit side on a 0.05 um grid giving a capacitance
+proc logrex::sizing::fit_mim {values capacitance} {
+    set dw [expr {[dict get $values mim_dw] * 1e6}]
+    set side [expr {sqrt($capacitance / [dict get $values mim_ca]) - $dw}]
+    expr {round($side / 0.05) * 0.05}
+}
+
+# SIZES FILE
+
+namespace eval logrex::sizing {
+    # Sections of the sizes file, each parameter with what it sizes
+    variable sections {
+        "BIAS MIRRORS, FINGERS OF 5 UA AT TT" {
+            unit_n_w "finger width of every nfet mirror on nbias"
+            unit_n_l "their length"
+            unit_p_w "finger width of every pfet source on pbias"
+            unit_p_l "their length"
+            unit_cm_w "finger width of the pfets on the common-mode node cmfb"
+            unit_cm_l "their length"
+            bias_fingers "diode-connected nfet that sinks iref, giving nbias"
+            pbias_fingers "nfet leg on nbias and the pfet diode it feeds, giving pbias"
+            xbias_fingers "nfet leg on nbias and the pfet diode it feeds, giving xbias, which the servo trims"
+            obias_fingers "nfet leg on nbias and the pfet diode it feeds, giving obias, which the servo trims"
+            sink_fingers "sink on each input node"
+            boost_fingers "extra sink on each input node, on in bypass only"
+            xsource_fingers "pfet source on xbias on each x node, on in amplifier mode only, centring the x trim"
+            load_fingers "pfet load of each gain-stage device, on in amplifier mode only"
+            source_fingers "pfet source on obias on each output"
+            source_boost_fingers "extra pfet source on obias on each output, on in bypass only, centring the output trim"
+            source_cm_fingers "pfet source on each output driven by cmfb, in cm units, twice cmfb_fingers"
+            tail_fingers "tail of each common-mode pair"
+            cmfb_fingers "pfet diode on cmfb and the one on the pairs' other side, in cm units"
+            cg_bias_fingers "pfet source of the common-gate bias leg"}
+        "INPUT SWITCH" {
+            cg_w "finger width of M_amp and of M_byp"
+            cg_l "their length"
+            cg_fingers "fingers of each of M_amp and M_byp on each side"
+            cg_replica_w "width of the one-finger replica in the common-gate bias leg"
+            rb_w "segment width of R_b, res_high_po, under the replica"
+            rb_l "its segment length"
+            rb_segments "its segments in series"}
+        "AMPLIFIER" {
+            gain_w "finger width of each common-source gain device"
+            gain_l "its length"
+            gain_fingers "its fingers"
+            out_w "finger width of each output device"
+            out_l "its length"
+            out_fingers "its fingers"}
+        "FEEDBACK AND COMPENSATION" {
+            fb_w "segment width of R1 and R2, res_high_po"
+            fb_l "their segment length"
+            r2_segments "segments of R2 in series"
+            r1_segments "segments of R1 in series"
+            cc_w "width of the Miller MiM unit from the gain node to x"
+            cc_l "its length"}
+        "OUTPUT COMMON-MODE LOOP" {
+            cm_w "finger width of the four nfets of the two common-mode pairs"
+            cm_l "their length"
+            cm_fingers "fingers of each"
+            vref_w "segment width of the reference divider, res_xhigh_po"
+            vref_l "its segment length"
+            vref_low_segments "segments from vref to vss"
+            vref_high_segments "segments from vdd to vref"}
+        "OUTPUT CURRENT SERVO" {
+            servo_fingers "pfet reference on pbias in p units, and the nfet diode and mirror that sink it from the servo node in n units"
+            servo_cm_fingers "replica pfet on cmfb that sources into the servo node, in cm units"
+            trim_w "finger width of the nfet trims, gate at the servo node, beside the legs of xbias and obias"
+            trim_l "their length"
+            trim_fingers "fingers of the trim on xbias"
+            out_trim_fingers "fingers of the trim on obias"
+            servo_c_w "width of a unit of the servo's MiM"
+            servo_c_l "its length"
+            servo_c_units "its units"}
+        "DECODER" {
+            switch_n_w "width of every nfet switch and inverter device"
+            switch_p_w "width of every pfet switch and inverter device"
+            switch_l "their length"}
+    }
+}
+
+proc logrex::sizing::sizes_text {sizes} {
+    variable sections
+    set lines [list "* generated by make sizing, sizing/frontend.tcl over the tables of sizing/gmid.spice" \
+        "* sizes of the front end in um, fingers and segments for each side"]
+    set written {}
+    foreach {title names} $sections {
+        lappend lines "" "* $title"
+        set line ".param"
+        foreach {name about} $names {
+            if {![dict exists $sizes $name]} {
+                error "logrex: sizing: the design holds no $name"
+            }
+            set item "$name=[format %g [dict get $sizes $name]]"
+            if {[string length "$line $item"] > 78} {
+                lappend lines $line
+                set line ".param"
+            }
+            append line " $item"
+            lappend written $name
+        }
+        lappend lines $line
+    }
+    foreach name [dict keys $sizes] {
+        if {$name ni $written} {
+            error "logrex: sizing: $name has no section in the sizes file"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# Every .param of a sizes file as a dict
+proc logrex::sizing::read_sizes {path} {
+    set text [read_text $path "sizes file"]
+    set sizes [dict create]
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![string match ".param *" $line]} {
+            error "logrex: sizing: $path has an unparsed line: $line"
+        }
+        foreach item [lrange $line 1 end] {
+            if {![regexp {^(\w+)=([-+0-9.eE]+)$} $item -> name value] || ![string is double -strict $value]} {
+                error "logrex: sizing: $path has an unparsed parameter: $item"
+            }
+            dict set sizes $name $value
+        }
+    }
+    return $sizes
+}

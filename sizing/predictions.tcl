@@ -1,0 +1,245 @@
+namespace eval logrex::sizing {
+    # Junction capacitance a finger's width adds to a node, from the kit's cj
+    # and cjswg over a 0.29 um diffusion shared by two fingers, at zero bias
+    variable junction {n 0.43e-15 p 0.35e-15}
+
+    # Gate overlap a finger's width adds between gate and drain
+    variable overlap 0.3e-15
+}
+
+# PREDICTIONS
+
+# Every figure of the sized front end at one corner of the limits, the
+# distortion figures only when asked
+proc logrex::sizing::evaluate {sizes tables drain kit corner slopes {distortion 1}} {
+    set name [dict get $corner name]
+    set values [kit_values $kit [corner_values $corner]]
+    set b [bias $sizes [dict get $drain $name] $corner $values $slopes]
+    set p [operating_points $sizes $tables $b $name]
+    set r [dict create name $name temperature [dict get $corner temp] bias $b]
+    foreach key {r1 r2 rb vcg vocm} {
+        dict set r $key [dict get $b $key]
+    }
+    foreach key {vx vy vg vin ir1 isink ioutput} {
+        dict set r $key [dict get $b amplifier $key]
+    }
+    dict set r iboost [dict get $b bypass iboost]
+    dict set r vin_bypass [dict get $b bypass vin]
+    dict set r margins [headroom $sizes $b $p]
+    set r [dict merge $r [capacitances $sizes $p $values] [branches $b]]
+    set r [dict merge $r [small_signal $sizes $p $r]]
+    dict set r noise [noise [noise_terms $sizes $tables $p $r]]
+    set r [dict merge $r [loops $sizes $tables $p $r $values]]
+    set bias [expr {[dict get $b bypass isink] + [dict get $b bypass iboost]}]
+    dict set r bypass_bias $bias
+    if {$distortion} {
+        set r [dict merge $r [distortion $sizes $tables $p $r]]
+    }
+    return $r
+}
+
+# Small-signal points of every device from the gm/Id tables at the
+# currents of the operating point
+proc logrex::sizing::operating_points {sizes tables b name} {
+    dict with sizes {}
+    set n1 [dict get $tables [table_name nfet $name 1]]
+    set n05 [dict get $tables [table_name nfet $name 0.5]]
+    set n015 [dict get $tables [table_name nfet $name 0.15]]
+    set p1 [dict get $tables [table_name pfet $name 1]]
+    set p05 [dict get $tables [table_name pfet $name 0.5]]
+    set a [dict get $b amplifier]
+    set y [dict get $b bypass]
+    set bypass_current [expr {[dict get $y isink] + [dict get $y iboost]}]
+    set itail [dict get $b itail]
+    dict create \
+        gain [point $n05 [dict get $a iload] [expr {$gain_fingers * $gain_w}]] \
+        cg [point $n015 [dict get $a isink] [expr {$cg_fingers * $cg_w}]] \
+        sink [point $n1 [dict get $a isink] [expr {$sink_fingers * $unit_n_w}]] \
+        x_source [point $p1 [dict get $a ixsource] [expr {$xsource_fingers * $unit_p_w}]] \
+        out [point $n015 [dict get $a ioutput] [expr {$out_fingers * $out_w}]] \
+        load [point $p1 [dict get $a iload] [expr {$load_fingers * $unit_p_w}]] \
+        fixed [point $p1 [dict get $a ifixed] [expr {$source_fingers * $unit_p_w}]] \
+        cm_source [point $p05 [dict get $a iocm] [expr {$source_cm_fingers * $unit_cm_w}]] \
+        pair [point $n05 [expr {$itail / 2}] [expr {$cm_fingers * $cm_w}]] \
+        tail [point $n1 $itail [expr {$tail_fingers * $unit_n_w}]] \
+        cmfb [point $p05 $itail [expr {$cmfb_fingers * $unit_cm_w}]] \
+        replica [point $p05 [dict get $a isref] [expr {$servo_cm_fingers * $unit_cm_w}]] \
+        servo_mirror [point $n1 [dict get $a isref] [expr {$servo_fingers * $unit_n_w}]] \
+        boost [point $n1 $bypass_current [expr {($sink_fingers + $boost_fingers) * $unit_n_w}]] \
+        bypass [point $n015 $bypass_current [expr {$cg_fingers * $cg_w}]]
+}
+
+# Headroom over 2 / (gm/Id) of each device that must stay saturated
+proc logrex::sizing::headroom {sizes b p} {
+    set vdd 1.8
+    set a [dict get $b amplifier]
+    set y [dict get $b bypass]
+    set vocm [dict get $b vocm]
+    set saturation {{device} {upvar p p; expr {2 / [dict get $p $device gm_id]}}}
+    set low_servo [expr {min([dict get $a vservo], [dict get $y vservo])}]
+    set high_servo [expr {max([dict get $a vservo], [dict get $y vservo])}]
+    dict create \
+        sink [expr {[dict get $a vin] - [apply $saturation sink]}] \
+        common_gate [expr {[dict get $a vx] - [dict get $a vin] - [apply $saturation cg]}] \
+        x_source [expr {$vdd - [dict get $a vx] - [apply $saturation x_source]}] \
+        gain_load [expr {$vdd - [dict get $a vg] - [apply $saturation load]}] \
+        output_device [expr {$vocm - [dict get $a vy] - [apply $saturation out]}] \
+        output_source [expr {$vdd - $vocm - [apply $saturation fixed]}] \
+        cm_tail [expr {[dict get $b vtail] - [apply $saturation tail]}] \
+        sink_in_bypass [expr {[dict get $y vin] - [apply $saturation boost]}] \
+        xbias_leg [expr {[dict get $b xcentre node] - 2 / [dict get $b xcentre leg_gm_id]}] \
+        obias_leg [expr {[dict get $b ocentre node] - 2 / [dict get $b ocentre leg_gm_id]}] \
+        servo_mirror [expr {$low_servo - [apply $saturation servo_mirror]}] \
+        servo_replica [expr {$vdd - $high_servo - [apply $saturation replica]}]
+}
+
+# Node capacitances of one half
+proc logrex::sizing::capacitances {sizes p values} {
+    variable junction
+    variable overlap
+    dict with sizes {}
+    set jn [dict get $junction n]
+    set jp [dict get $junction p]
+    set wcg [expr {$cg_fingers * $cg_w}]
+    set wsink [expr {$sink_fingers * $unit_n_w}]
+    set wboost [expr {$boost_fingers * $unit_n_w}]
+    set wx [expr {$xsource_fingers * $unit_p_w}]
+    set wload [expr {$load_fingers * $unit_p_w}]
+    set wg [expr {$gain_fingers * $gain_w}]
+    set wout [expr {$out_fingers * $out_w}]
+    set wsources [expr {($source_fingers + $source_boost_fingers) * $unit_p_w + $source_cm_fingers * $unit_cm_w}]
+    set poly 0.106e-15
+    set cr1 [expr {$poly * $r1_segments * $fb_w * $fb_l}]
+    set cr2 [expr {$poly * $r2_segments * $fb_w * $fb_l}]
+    # M_byp's gate overlap stands in for the C_gd inside M_amp's C_gg
+    set cnode [expr {[dict get $p cg cgg] + $jn * $wcg + ($jn + $overlap) * ($wsink + $wboost)}]
+    set cx [expr {($overlap + $jn) * $wcg + ($jp + $overlap) * $wx + [dict get $p gain cgg] - $overlap * $wg + $cr1 / 2}]
+    set cgate [expr {$jn * $wg + ($jp + $overlap) * $wload}]
+    set cy [expr {$jn * $wout + $cr1 / 2 + $cr2}]
+    set cout [expr {$jn * ($wout + $wcg) + ($jp + $overlap) * $wsources + 2 * [dict get $p pair cgg] + 50e-15}]
+    dict create cnode $cnode cx $cx cgate $cgate cy $cy cout $cout cc [mim $values $cc_w $cc_l]
+}
+
+# Amplifier and bypass response of one half at C_s 1 and 2 pF, a unit
+# current into in, the load's half at out
+proc logrex::sizing::small_signal {sizes p r} {
+    variable overlap
+    dict with sizes {}
+    dict with r {}
+    set wg [expr {$gain_fingers * $gain_w}]
+    set wout [expr {$out_fingers * $out_w}]
+    set gload 2e-3
+    set goutput [expr {$gload + [dict get $p fixed gds] + [dict get $p cm_source gds]}]
+    set result [dict create]
+    foreach cs {1e-12 2e-12} {
+        set elements [concat [input_elements x [dict get $p cg] [dict get $p sink gds] [expr {2 * $cs + $cnode}]] [list \
+            [list c x 0 $cx] \
+            [list g x 0 [dict get $p x_source gds]] \
+            [list g x y [expr {1 / $r1}]] \
+            [list c x gate [expr {$cc + $overlap * $wg}]] \
+            [list gm gate 0 x 0 [dict get $p gain gm]] \
+            [list g gate 0 [expr {[dict get $p gain gds] + [dict get $p load gds]}]] \
+            [list c gate 0 $cgate] \
+            [list gm out y gate y [dict get $p out gm]] \
+            [list gm out y 0 y [dict get $p out gmb]] \
+            [list g out y [dict get $p out gds]] \
+            [list c gate y [expr {[dict get $p out cgg] - 2 * $overlap * $wout}]] \
+            [list c gate out [expr {$overlap * $wout}]] \
+            [list g y 0 [expr {1 / $r2}]] \
+            [list c y 0 $cy] \
+            [list g out 0 $goutput] \
+            [list c out 0 $cout]]]
+        set amplifier [response {in x gate y out} $elements in out $gload]
+        set pole [input_pole [expr {[dict get $p cg gm] + [dict get $p cg gmb]}] $cs $cnode]
+        set bypass_elements [concat [input_elements out [dict get $p bypass] [dict get $p boost gds] [expr {2 * $cs + $cnode}]] [list \
+            [list g out 0 $goutput] \
+            [list c out 0 $cout]]]
+        set bypass [response {in out} $bypass_elements in out $gload]
+        set key [expr {$cs == 1e-12 ? "1p" : "2p"}]
+        dict set result ac $key [dict create amplifier $amplifier bypass $bypass input_pole $pole]
+    }
+    set follower [follower [dict get $p out] $r2]
+    dict set result loop_pole [expr {$follower / (2 * acos(-1) * $r1 * $cc)}]
+    dict set result follower $follower
+    return $result
+}
+
+# Noise terms of amplifier mode at C_s 2 pF
+proc logrex::sizing::noise_terms {sizes tables p r} {
+    dict with sizes {}
+    set name [dict get $r name]
+    set temperature [dict get $r temperature]
+    set nn015 [noise_model $tables nfet $name 0.15 $temperature]
+    set nn1 [noise_model $tables nfet $name 1 $temperature]
+    set np1 [noise_model $tables pfet $name 1 $temperature]
+    set np05 [noise_model $tables pfet $name 0.5 $temperature]
+    set device {{point model length {share 1}} {
+        list [dict get $point gm] [dict get $model gamma] [dict get $model flicker_1k] \
+            [dict get $model exponent] [expr {[dict get $point w] * $length}] $share
+    }}
+    # xbias and obias and their trims feed both halves alike, so their
+    # noise is common mode and leaves the differential output
+    dict create temperature $temperature low 1e3 high 100e6 gain 10 \
+        capacitance [expr {4e-12 + [dict get $r cnode]}] \
+        common_gate [apply $device [dict get $p cg] $nn015 $cg_l] \
+        sources [list [apply $device [dict get $p sink] $nn1 1] [apply $device [dict get $p x_source] $np1 1]] \
+        resistors [list [dict get $r r1]] \
+        output [list [apply $device [dict get $p fixed] $np1 1] [apply $device [dict get $p cm_source] $np05 0.5]]
+}
+
+# Common-mode loop and servo
+proc logrex::sizing::loops {sizes tables p r values} {
+    dict with sizes {}
+    set pi [expr {acos(-1)}]
+    set kc [expr {double($source_cm_fingers) / $cmfb_fingers}]
+    set result [dict create cm_crossover [expr {$kc * [dict get $p pair gm] / (2 * $pi * [dict get $r cout])}]]
+    set ccmfb [expr {[dict get $p cmfb cgg] + 2 * [dict get $p cm_source cgg] + [dict get $p replica cgg]}]
+    dict set result cm_pole [expr {[dict get $p cmfb gm] / (2 * $pi * $ccmfb)}]
+    set cservo [expr {$servo_c_units * [mim $values $servo_c_w $servo_c_l]}]
+    set sense [expr {double($servo_cm_fingers) / $source_cm_fingers}]
+    # The servo node moves the x sources and, ten times weaker through R1,
+    # the output sources; in bypass only the output sources
+    set b [dict get $r bias]
+    set n1 [dict get $tables [table_name nfet [dict get $r name] 1]]
+    foreach {mode bias fingers gain} [list amplifier trim $trim_fingers 10 bypass trim $out_trim_fingers 1] {
+        set state [dict get $b $mode $bias]
+        set gm [expr {[dict get [point $n1 [dict get $state trim] [expr {$fingers * $trim_w}]] gm]}]
+        set steer [expr {[dict get $b $mode ratio] * $gm}]
+        dict set result servo_crossover $mode [expr {$gain * $sense * $steer / (2 * $pi * $cservo)}]
+    }
+    return $result
+}
+
+# Largest inputs at 1% THD, bypass from the pair and amplifier mode from
+# the output devices' bias
+proc logrex::sizing::distortion {sizes tables p r} {
+    dict with sizes {}
+    set name [dict get $r name]
+    set n015 [dict get $tables [table_name nfet $name 0.15]]
+    set bypass [dict get $p bypass]
+    set eta [expr {[dict get $bypass gmb] / [dict get $bypass gm]}]
+    set model [dict merge [current_grid $n015 [expr {$cg_fingers * $cg_w}]] [dict create cnode [dict get $r cnode] \
+        cs 2e-12 isink [dict get $r bypass_bias] vin [dict get $r vin_bypass] eta $eta vcg [dict get $r vcg]]]
+    set amplitudes {}
+    for {set step 4} {$step <= 24} {incr step} {
+        lappend amplitudes [expr {$step * 25e-6}]
+    }
+    set result [dict create]
+    dict set result thd_input [crossing $amplitudes [list logrex::sizing::bypass_thd $model 0]]
+    dict set result thd_unipolar [crossing $amplitudes [list logrex::sizing::bypass_thd $model 1]]
+    set amplitudes {}
+    for {set step 4} {$step <= 24} {incr step} {
+        lappend amplitudes [expr {$step * 2.5e-6}]
+    }
+    dict set result thd_amplifier [crossing $amplitudes [list logrex::sizing::amplifier_thd [dict get $r ioutput] 10]]
+    return $result
+}
+
+# The front end at tt with the compensation MiM four times larger, and
+# with every mirrored current doubled
+proc logrex::sizing::faults {sizes tables drain kit corner slopes} {
+    set larger [dict replace $sizes cc_w [expr {2 * [dict get $sizes cc_w]}] cc_l [expr {2 * [dict get $sizes cc_l]}]]
+    set doubled [dict replace $corner iref [expr {2 * [dict get $corner iref]}]]
+    dict create mim [evaluate $larger $tables $drain $kit $corner $slopes 0] \
+        mirror [evaluate $sizes $tables $drain $kit $doubled $slopes 0]
+}
