@@ -203,8 +203,6 @@ proc logrex::sizing::bias {sizes drain corner values slopes} {
     for {set iteration 0} {$iteration < 20} {incr iteration} {
         set ocentre [trimmed_bias $r $sizes $obias_fingers $out_trim_fingers [trim_current $r $sizes $out_trim_fingers $vn [dict get $ocentre node]]]
     }
-    set low [expr {2 / [drain_gm_id $n1 [expr {$servo_fingers * 5e-6 * [dict get $corner iref] / 10e-6}] $servo_width 0.6]}]
-    set high [expr {$vdd - 2 / [drain_gm_id $p05 [expr {$servo_fingers * 5e-6 * [dict get $corner iref] / 10e-6}] $replica_width 0.6]}]
     set ifixed [trimmed_current $r $ocentre $source_fingers $vocm]
     set isboost [trimmed_current $r $ocentre $source_boost_fingers $vocm]
     set oratio [expr {($ifixed + $isboost) / [dict get $ocentre diode]}]
@@ -245,6 +243,8 @@ proc logrex::sizing::bias {sizes drain corner values slopes} {
         set vservo [dict get $xbias servo]
         if {[converged $previous [list $need $vx $vin $vservo]]} break
     }
+    set low [expr {2 / [drain_gm_id $n1 $isref $servo_width $vservo]}]
+    set high [expr {$vdd - 2 / [drain_gm_id $p05 $isref $replica_width [expr {$vdd - $vservo}]]}]
     set centre [dict get $xcentre trim]
     set node [dict get $xcentre node]
     set amplifier [dict create vx $vx vy $vy vg $vg vin $vin vcm $vcm vservo $vservo \

@@ -190,28 +190,28 @@ from the need with three sigma to the nearer end of the range.
 
 | corner | mode | need | 3 sigma | range | margin | loop current | loop maximum | room below | room above |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | amplifier | 2.39 µA | 16.9 µA | -37.0 µA to 856 µA | 22.4 µA | 43.5 µA | 79.9 µA | 9.77 µA | 22.8 µA |
-| tt | bypass | -3.66 µA | 23.8 µA | -41.5 µA to 961 µA | 14.0 µA | 43.4 µA | 79.9 µA | 9.67 µA | 22.9 µA |
-| ss_hot | amplifier | -5.10 µA | 13.2 µA | -31.9 µA to 627 µA | 13.7 µA | 37.4 µA | 68.9 µA | 6.86 µA | 21.0 µA |
-| ss_hot | bypass | -8.29 µA | 18.4 µA | -35.8 µA to 704 µA | 9.11 µA | 37.4 µA | 68.9 µA | 6.81 µA | 21.0 µA |
-| ff_cold | amplifier | 10.6 µA | 21.5 µA | -43.0 µA to 1.12 mA | 32.1 µA | 50.7 µA | 91.8 µA | 13.3 µA | 23.7 µA |
-| ff_cold | bypass | 860 nA | 30.4 µA | -48.3 µA to 1.26 mA | 18.8 µA | 50.6 µA | 91.8 µA | 13.1 µA | 23.8 µA |
+| tt | amplifier | 2.39 µA | 16.9 µA | -37.0 µA to 861 µA | 22.4 µA | 43.5 µA | 79.9 µA | 9.77 µA | 22.8 µA |
+| tt | bypass | -3.66 µA | 23.8 µA | -41.5 µA to 967 µA | 14.0 µA | 43.4 µA | 79.9 µA | 9.67 µA | 22.9 µA |
+| ss_hot | amplifier | -5.10 µA | 13.2 µA | -31.9 µA to 630 µA | 13.7 µA | 37.4 µA | 68.9 µA | 6.86 µA | 21.0 µA |
+| ss_hot | bypass | -8.29 µA | 18.4 µA | -35.8 µA to 707 µA | 9.11 µA | 37.4 µA | 68.9 µA | 6.81 µA | 21.0 µA |
+| ff_cold | amplifier | 10.6 µA | 21.5 µA | -43.0 µA to 1.13 mA | 32.1 µA | 50.7 µA | 91.8 µA | 13.3 µA | 23.7 µA |
+| ff_cold | bypass | 860 nA | 30.4 µA | -48.3 µA to 1.27 mA | 18.8 µA | 50.6 µA | 91.8 µA | 13.1 µA | 23.8 µA |
 | tt_cold | amplifier | 10.4 µA | 19.4 µA | -36.4 µA to 1.09 mA | 27.4 µA | 43.0 µA | 77.2 µA | 7.27 µA | 18.5 µA |
 | tt_cold | bypass | 119 nA | 27.4 µA | -40.9 µA to 1.22 mA | 13.7 µA | 42.8 µA | 77.2 µA | 7.12 µA | 18.7 µA |
-| tt_hot | amplifier | -7.68 µA | 14.6 µA | -37.6 µA to 642 µA | 15.3 µA | 43.9 µA | 80.9 µA | 12.2 µA | 25.2 µA |
-| tt_hot | bypass | -7.81 µA | 20.5 µA | -42.1 µA to 720 µA | 13.8 µA | 44.0 µA | 80.9 µA | 12.2 µA | 25.2 µA |
+| tt_hot | amplifier | -7.68 µA | 14.6 µA | -37.6 µA to 646 µA | 15.3 µA | 43.9 µA | 80.9 µA | 12.2 µA | 25.2 µA |
+| tt_hot | bypass | -7.81 µA | 20.5 µA | -42.1 µA to 724 µA | 13.8 µA | 44.0 µA | 80.9 µA | 12.2 µA | 25.2 µA |
 | ss_cold | amplifier | 11.1 µA | 17.4 µA | -30.9 µA to 1.04 mA | 24.5 µA | 36.5 µA | 65.2 µA | 2.41 µA | 14.5 µA |
 | ss_cold | bypass | -913 nA | 24.6 µA | -34.7 µA to 1.17 mA | 9.21 µA | 36.4 µA | 65.2 µA | 2.24 µA | 14.7 µA |
-| ff_hot | amplifier | -11.3 µA | 16.3 µA | -44.3 µA to 654 µA | 16.8 µA | 51.7 µA | 95.1 µA | 18.6 µA | 30.3 µA |
-| ff_hot | bypass | -8.41 µA | 22.8 µA | -49.7 µA to 734 µA | 18.4 µA | 51.8 µA | 95.1 µA | 18.7 µA | 30.2 µA |
+| ff_hot | amplifier | -11.3 µA | 16.3 µA | -44.3 µA to 659 µA | 16.8 µA | 51.7 µA | 95.1 µA | 18.6 µA | 30.3 µA |
+| ff_hot | bypass | -8.41 µA | 22.8 µA | -49.7 µA to 739 µA | 18.4 µA | 51.8 µA | 95.1 µA | 18.7 µA | 30.2 µA |
 | sf_cold | amplifier | 9.45 µA | 19.3 µA | -36.3 µA to 1.09 mA | 26.5 µA | 42.7 µA | 79.4 µA | 7.12 µA | 21.0 µA |
 | sf_cold | bypass | 2.86 µA | 27.2 µA | -40.8 µA to 1.22 mA | 16.4 µA | 42.6 µA | 79.4 µA | 7.02 µA | 21.1 µA |
-| sf_hot | amplifier | -8.94 µA | 14.6 µA | -37.5 µA to 658 µA | 13.9 µA | 43.7 µA | 82.0 µA | 12.0 µA | 26.5 µA |
-| sf_hot | bypass | -5.47 µA | 20.5 µA | -42.0 µA to 738 µA | 16.1 µA | 43.8 µA | 82.0 µA | 12.1 µA | 26.4 µA |
+| sf_hot | amplifier | -8.94 µA | 14.6 µA | -37.5 µA to 662 µA | 13.9 µA | 43.7 µA | 82.0 µA | 12.0 µA | 26.5 µA |
+| sf_hot | bypass | -5.47 µA | 20.5 µA | -42.0 µA to 742 µA | 16.1 µA | 43.8 µA | 82.0 µA | 12.1 µA | 26.4 µA |
 | fs_cold | amplifier | 11.6 µA | 19.5 µA | -36.5 µA to 1.06 mA | 28.6 µA | 43.2 µA | 74.5 µA | 7.43 µA | 15.6 µA |
 | fs_cold | bypass | -2.40 µA | 27.5 µA | -41.0 µA to 1.20 mA | 11.2 µA | 43.0 µA | 74.5 µA | 7.22 µA | 15.8 µA |
-| fs_hot | amplifier | -6.36 µA | 14.7 µA | -37.6 µA to 619 µA | 16.6 µA | 44.1 µA | 79.9 µA | 12.3 µA | 23.9 µA |
-| fs_hot | bypass | -10.1 µA | 20.6 µA | -42.3 µA to 694 µA | 11.6 µA | 44.1 µA | 79.9 µA | 12.2 µA | 24.0 µA |
+| fs_hot | amplifier | -6.36 µA | 14.7 µA | -37.6 µA to 622 µA | 16.6 µA | 44.1 µA | 79.9 µA | 12.3 µA | 23.9 µA |
+| fs_hot | bypass | -10.1 µA | 20.6 µA | -42.3 µA to 698 µA | 11.6 µA | 44.1 µA | 79.9 µA | 12.2 µA | 24.0 µA |
 
 The loop's room is the distance from its current, less three sigma of the servo's set point
 (13.7 µA at tt), to either end of its range, less the
