@@ -23,10 +23,10 @@ First review
      - C_s floats across the inputs, so each half sees 2·C_s. A pole written
        with C_s alone is twice too high, and an input pair sized for 200 MHz
        gives about 146 MHz at ss and 125 °C.
-     - ``sizing/frontend.tcl`` computes the input pole from 2·C_s + C_node
+     - ``sizing/circuits.tcl`` computes the input pole from 2·C_s + C_node
        with the pair's gm + gmb. Run in weak to moderate inversion, the pair
-       gives 163 MHz at ss_hot with 255 µA per side in ``make sizing`` at
-       commit 46fba16, and ``sizing/report.md`` lists the other corners.
+       gives 155 MHz at ss_hot with 241 µA per side in ``make sizing`` at
+       commit d45bf03, and ``sizing/report.md`` lists the other corners.
      - ``tests/sizing.test``: sizing-pole-1.2 holds the bare pair's predicted
        pole within 10% of ``.ac`` at C_s 1 and 2 pF, sizing-pole-1.3 shows
        the pole halving from 1 to 2 pF, and sizing-pole-1.1 holds a floating
@@ -179,9 +179,10 @@ R4 stand on the list under ``logrex:review2:``.
        200 µA. The bipolar THD sine peaks at only 100 µA and hides this.
      - A bypass THD row with a 200 µA pp sine on 100 µA DC at every corner,
        and a bypass sink bias sized for a 200 µA peak.
-     - In ``sizing/report.md`` from ``make sizing`` at commit 46fba16, in
-       bypass the decoder adds 140 µA to each sink, which gives 374 µA at
-       ss_hot, and the predicted one-way input at 1% THD is 283 µA there.
+     - In ``sizing/report.md`` from ``make sizing`` at commit d45bf03, in
+       bypass the decoder adds 28 fingers to each sink, which gives 352 µA
+       at ss_hot with each current at its drain voltage, and the predicted
+       one-way input at 1% THD is 262 µA there.
        ``make sizing`` fails when the bypass sink bias at any corner is not
        above 200 µA. sizing-thd-1.4 holds the prediction's method within 25%
        of an ngspice transient of the bare pair. *Planned*: row thd_input_unipolar at every corner.
@@ -192,10 +193,10 @@ R4 stand on the list under ``logrex:review2:``.
      - An amplifier-mode row for 1% THD at 10 MHz with at least 20 µA pp,
        and a check that the switch bench's amplifier-mode ``.op`` output is
        90 to 110 µA.
-     - In ``sizing/report.md`` from ``make sizing`` at commit 46fba16, each
-       output device carries 300 µA at tt and 255 µA at ss_hot, held by a
-       servo to its fixed source, and the predicted one-way input at 1% THD
-       is 26 µA at ss_hot. *Planned*:
+     - In ``sizing/report.md`` from ``make sizing`` at commit d45bf03, each
+       output device carries 326 µA at tt and 275 µA at ss_hot, held by a
+       servo to the output sources plus the loop's set point, and the
+       predicted one-way input at 1% THD is 28.4 µA at ss_hot. *Planned*:
        rows thd_amplifier and switch_level.
    * - R3
      - The common-mode step is applied in one mode only, and the overshoot
@@ -219,7 +220,70 @@ R4 stand on the list under ``logrex:review2:``.
      - A row holding the front end to 1.85 mA in both modes at every
        corner, which keeps 150 µA for the bandgap.
      - ``sizing/report.md`` adds up every branch in each mode at tt,
-       ss_hot and ff_cold, the largest being 1.66 mA in amplifier mode at
-       ff_cold in ``make sizing`` at commit 46fba16, and ``make sizing``
+       ss_hot and ff_cold, the largest being 1.76 mA in amplifier mode at
+       ff_cold in ``make sizing`` at commit d45bf03, and ``make sizing``
        fails on a total over 1.85 mA. The check itself is tested just over
        and under the limit in either mode by sizing-budget-1.1 to 1.6. *Planned*: row supply_reserve.
+
+Review of the output-current servo
+----------------------------------
+
+A reviewer ran one half's bias chain on the kit's models at the eleven
+corners and found that the sizing study's servo could not hold the output
+current. The sizing study now carries each fix, from commit d45bf03.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - high
+     - Every mirrored current was taken as fingers times 5 µA at
+       V_DS = 0.9 V. The sink at 0.28 V carries about 279 µA, the surplus at
+       x then needs a trim below zero, which a pfet trim cannot give, and
+       output_cm and gain fail at tt and ss_hot.
+     - ``sizing/drain.spice`` writes drain tables over V_GS and V_DS at all
+       eleven corners, and ``sizing/bias.tcl`` takes every mirrored current
+       at its own drain voltage. The servo now drives two nfet trims beside
+       the legs of xbias and obias, which bias the x sources and the output
+       sources. Each works in both directions from its centre, and the
+       design centres the x sources on the need over the eleven corners.
+     - ``make sizing`` fails when the need of a trim with three sigma of the
+       bias chains' mismatch leaves its range at any of the eleven corners
+       in either mode. ``tests/sizing.test``: sizing-bias-1.1 runs one
+       half's bias chain at tt as an ngspice deck of kit devices and holds
+       each current within 2% and the need within 2 µA of the model,
+       sizing-range-1.1 to 1.8 put a need just past each end, pick the worst
+       corner from unequal margins in both orders and fail garbled input,
+       and sizing-drain-1.1 to 1.10 read, interpolate and refuse drain
+       tables. *Planned*: rows output_cm and gain at every corner on the
+       schematic.
+   * - S2
+     - high
+     - In bypass the common-mode loop's current is the sinks less the
+       output sources, which fell below zero at every 125 °C corner, and the
+       held servo could not correct it.
+     - The servo trims the output sources through obias in both modes, so
+       in bypass it sets the loop's current to its set point. The cm sources
+       are 9 units against a cmfb diode of 4, so the set point of 45 µA at
+       tt stands above the bottom of the loop's range by the 20 µA step and
+       three sigma of the set point.
+     - ``make sizing`` fails when the loop's room below its current, less
+       the step and three sigma, or above it, less three sigma, is below
+       zero at any of the eleven corners in either mode, and
+       sizing-range-1.3 puts each just past. *Planned*: rows output_cm and
+       cm_overshoot in bypass.
+   * - S3
+     - medium
+     - A servo node held through bypass leaks away in about a microsecond
+       at 125 °C and re-acquires from a rail in 0.9 to 1.0 µs at ss_hot.
+     - Both trims stay on in both modes and the servo stays closed, so no
+       value is held across a mode change.
+     - *Planned*: the switch bench's case at ss_hot with the servo node
+       started at each rail, on ``signoff/pending`` as
+       ``logrex:servo:switch_from_rails``, and row mode_switch.

@@ -25,7 +25,7 @@ and every subcircuit is written apart from the layout by
 | res_high_po_array | drawn at s, m and l, DRC, LVS and extraction pass, value and divider benches met |
 | mim_array | drawn at s, m and l, DRC, LVS and extraction pass, its value row reads over its limit under signoff's extraction and stands open (see Results) |
 | pnp_array | not drawn yet |
-| sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md`, every prediction within its row at tt, ss_hot and ff_cold (see Sizing study) |
+| sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md`, every prediction within its row at tt, ss_hot and ff_cold, and the servo's trims and the common-mode loop within their ranges at all eleven corners (see Sizing study) |
 | front end, views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
@@ -292,61 +292,150 @@ drawn. `sizing/gmid.spice` loads the kit's models once for each of tt at
 pfet_01v8, 4 µm wide, at V_DS = 0.9 V and L of 0.15, 0.3, 0.5 and 1 µm. It
 writes tables of I_D/W, g_m/I_D, f_T, g_ds/I_D, C_gg/W and g_mb/I_D into
 `build/gmid/`, and for each device the channel and flicker noise at one
-bias. `sizing/frontend.tcl` reads them with the corners and rows of
-`signoff/frontend.limits.toml` and the kit's resistor and MiM parameters,
-and writes `sizing/frontend_sizes.spice`, the one source of sizes for the
-schematic and the layout, and `sizing/report.md`. It fails when a
-prediction misses its row at any of the three corners.
+bias. `sizing/drain.spice` runs once for each of the eleven corners of
+`signoff/frontend.limits.toml` and `signoff/frontend.corners-full.toml`,
+two runs at a time, and writes drain tables of both types at L of 0.15, 0.5
+and 1 µm over V_GS from 0.3 to 1.6 V and V_DS from 0.1 to 1.8 V into
+`build/drain/`. Each corner has a run of its own, because every further
+corner loaded into one ngspice took longer than the last.
+
+`sizing/frontend.tcl` reads the tables with the corners and rows of the
+limits and the kit's resistor, MiM and mismatch parameters, and writes
+`sizing/frontend_sizes.spice`, the one source of sizes for the schematic
+and the layout, and `sizing/report.md`. It fails when a prediction misses
+its row at any of the three CI corners, or when a trim or the common-mode
+loop leaves its range at any of the eleven. The model lives in files named
+after its parts.
+
+| file | part |
+|---|---|
+| `sizing/tables.tcl` | gm/Id and drain tables, interpolation |
+| `sizing/kit.tcl` | limits, resistor, MiM and mismatch parameters of the kit |
+| `sizing/circuits.tcl` | input pole, nodal solver, bandwidth and peaking |
+| `sizing/bias.tcl` | mirrors at their drain voltages, the operating point of one half, the trims, mismatch and range checks |
+| `sizing/design.tcl` | the sizes and the sizes file |
+| `sizing/predictions.tcl` | every figure at a corner, in parts |
+| `sizing/noise.tcl`, `sizing/distortion.tcl`, `sizing/budget.tcl` | the seed's expression (4), THD, the supply current |
+| `sizing/report.tcl` | checks and report |
 
 ### Design
 
-Each input node is the common source of M_amp and M_byp. A sink of 300 µA
-at tt sets the input pair's g_m, and in bypass the decoder adds 140 µA so
-that a one-way 200 µA peak leaves margin at ss_hot. The pair runs in weak to
-moderate inversion (g_m/I_D of 17 at tt), where the pole g_m/(2π(2C_s +
-C_node)) gets the most from its current. Its gate sits at the V_GS of a
-replica at the same current density over a 30 kΩ res_high_po, which puts
-the input nodes at 0.3 V.
+Each input node is the common source of M_amp and M_byp. A sink of 60
+fingers of 5 µA at tt sets the input pair's g_m, and in bypass the decoder
+adds 28 fingers so that a one-way 200 µA peak leaves margin at ss_hot. The
+pair runs in weak to moderate inversion (g_m/I_D of 17 at tt), where the
+pole g_m/(2π(2C_s + C_node)) gets the most from its current. Its gate sits
+at the V_GS of a replica at the same current density over a 30 kΩ
+res_high_po, which puts the input nodes near 0.28 V.
 
 The x node drives the gate of a common-source nfet whose pfet load drives
 the output device, a follower into R2. R1 = 9·R2 returns to x, and a MiM
 from the gain node to x sets the closed loop's pole at A_f/(2π·R1·C_c),
-where A_f is the follower's gain. The outputs are pulled up by pfet sources
-of 280 µA, a further 140 µA in bypass, and a part of 20 µA that the output
-common-mode loop drives. That loop compares outp and outn with 0.98 V from
-a res_xhigh_po divider in two nfet pairs.
+where A_f is the follower's gain. The outputs are pulled up by pfet
+sources, a further boost in bypass, and a part that the output common-mode
+loop drives from cmfb. That loop compares outp and outn with 0.98 V from a
+res_xhigh_po divider in two nfet pairs.
 
-Left alone, the output device's current would be V_x/R2 − 10·I_R1, set by
-the gain stage's V_GS, the resistor corner and the difference of the x
-source and the sink. A slow servo therefore compares a replica of the
-common-mode part with a reference and drives a trim source on x, so the
-output device carries the fixed source plus the nominal common-mode part,
-300 µA at tt, following iref. The servo integrates on 1.85 pF and holds its
-value in bypass.
+Every mirrored current is taken at its own drain voltage from the drain
+tables. The sink at 0.28 V carries 282 µA where its fingers would give
+300 µA at the diode's voltage, and the balance at x and at the outputs is
+worked from the currents that flow.
 
-The sizes and currents below come from `make sizing` at commit 46fba16.
+The output device's current is V_x/R2 − 10·I_R1, a small difference of
+large mirrored currents, so a servo sets it. A replica of one cm unit on
+cmfb and a reference of one 5 µA finger meet at the servo node on an
+18-unit MiM of 3.7 pF, which therefore holds the common-mode loop's current
+at nine times the reference, 45 µA at tt. The servo node drives two nfet
+trims of one unit finger each. One sits beside the 8-finger leg of the pfet
+diode xbias, which biases the x sources, and one beside the leg of obias,
+which biases the output sources. Each trim carries 5 µA with its gate at
+nbias, its centre, and can go down to nothing or up by far more, so it
+works in both directions. Both trims stay on in both modes, so no value is
+held across a mode change. In amplifier mode the xbias trim acts ten times
+more strongly on the output current than the obias trim, and in bypass,
+where the x sources are off, the obias trim alone sets the outputs. xbias
+and obias feed both halves, so the servo acts on common mode only and its
+noise leaves the differential output.
+
+The x sources' fingers are shifted until the need of the x trim is centred
+over the eleven corners, and the output boost's until the obias trim's is,
+and each trim gets the fingers that its widest need with three sigma of
+mismatch asks for, with a tenth to spare. Sigma is each device's share of
+the bias chain scaled by g_m/I_D over the square root of its area from
+mirror_ratio_sigma of mirror_m, and for pfets by the kit's ratio of pfet to
+nfet threshold mismatch, 5.856 to 3.356 mV·µm. The cm sources are 9 cm
+units against a cmfb diode of 4, so the loop spans about 80 µA at tt and
+its set point stands the 20 µA step of the cm_overshoot testbench and three
+sigma above the bottom of its range.
+
+The sizes and currents below come from `make sizing` at commit d45bf03.
 
 | role | primitive | size | current at tt |
 |---|---|---|---|
-| M_amp and M_byp | pair_interdigitated, nfet | 18 fingers of 4 × 0.15 µm each | 300 µA, 440 µA in bypass |
-| sink, bypass boost | nfet_array | 60 and 28 fingers of 1.4 × 1 µm | 300 µA, 140 µA |
-| x source, x trim | pfet_array | 63 fingers of 3.35 × 1 µm, one of 2.95 × 1 µm | 315 µA, 13 µA |
-| gain stage, its load | pair_common_centroid, pfet_array | 4 fingers of 4 × 0.5 µm, 8 fingers of 3.35 × 1 µm | 40 µA |
-| output device | nfet_array | 5 fingers of 4 × 0.15 µm | 300 µA |
-| output sources | pfet_array | 56 and 28 fingers of 3.35 × 1 µm, 4 of 1.75 × 0.5 µm | 280, 140 and 20 µA |
+| M_amp and M_byp | pair_interdigitated, nfet | 18 fingers of 4 × 0.15 µm each | 282 µA, 413 µA in bypass |
+| sink, bypass boost | nfet_array | 60 and 28 fingers of 1.4 × 1 µm | 282 µA, 131 µA |
+| xbias and obias legs and diodes | nfet_array, pfet_array | 8 fingers of 1.4 × 1 µm and of 3.35 × 1 µm each | 45 µA each with its trim |
+| x sources | pfet_array | 55 fingers of 3.35 × 1 µm on xbias | 305 µA |
+| trims | nfet_array | one finger of 1.4 × 1 µm each, gate at the servo node | 5 µA |
+| gain stage, its load | pair_common_centroid, pfet_array | 4 fingers of 4 × 0.5 µm, 8 fingers of 3.35 × 1 µm | 39 µA |
+| output device | nfet_array | 5 fingers of 4 × 0.15 µm | 326 µA |
+| output sources | pfet_array | 51 and 17 fingers of 3.35 × 1 µm on obias, 9 of 1.75 × 0.5 µm on cmfb | 282, 94 and 43 µA |
 | R2, R1 | res_high_po_array | 2 and 18 segments of 2.85 × 4.1 µm | 1.22 kΩ, 11.0 kΩ |
 | C_c | mim_array | one 4.45 µm unit | 42 fF |
-| common-mode pairs, tails | pair_common_centroid, nfet_array | 2 fingers of 2.2 × 0.5 µm, 4 of 1.4 × 1 µm | 20 µA a pair |
-| servo capacitor | mim_array | 3 × 3 units of 10 µm | 1.85 pF |
+| common-mode pairs, tails | pair_common_centroid, nfet_array | 2 fingers of 1.4 × 0.5 µm, 4 of 1.4 × 1 µm | 18.5 µA a pair |
+| servo | mirror, mim_array | one finger each of reference, diode, mirror and replica, 18 units of 10 µm | 5 µA |
 
-Every mirror finger carries 5 µA at tt from iref, and every mirrored
-current follows the corner's iref. `sizing/frontend_sizes.spice` lists the
-bias legs, the common-gate bias, the divider, the servo and the decoder's
-switches as well.
+`sizing/frontend_sizes.spice` lists the bias legs, the common-gate bias,
+the divider and the decoder's switches as well, and `sizing/report.md`
+says what each parameter sizes.
+
+### Trims and the common-mode loop
+
+`make sizing` at commit d45bf03 gave these least margins over the eleven
+corners, among the per-corner tables of `sizing/report.md`. A trim's
+margin is the distance from its need with three sigma to the nearer end of
+its range, and the loop's room is the distance from its current, less three
+sigma of the set point, to the bottom of its range less the 20 µA step and
+to its top.
+
+| mode | trim need at tt | its three sigma | least trim margin | least room of the loop |
+|---|---|---|---|---|
+| amplifier | 2.39 µA | 16.9 µA | 13.7 µA at ss_hot | 2.41 µA at ss_cold |
+| bypass | −3.66 µA | 23.8 µA | 9.11 µA at ss_hot | 2.24 µA at ss_cold |
+
+The loop's room is thin at ss_cold, where the set point follows the 8.5 µA
+iref down to 36 µA while the step stays 20 µA. The servo crosses over at
+12 to 33 MHz in amplifier mode and 1.3 to 3.3 MHz in bypass, five to seven
+times below the common-mode loop's 134 to 236 MHz, whose cmfb pole lies
+1.3 to 1.6 times above it. Both loops are estimates from formulas that
+only the switch bench will check, and the step from each rail of the servo
+node at ss_hot stands on `signoff/pending` for it.
+
+`tests/sizing.test` runs one half's bias chain at tt as an ngspice deck of
+kit devices with the sizes file's values (`tests/cases/bias_chain.spice`),
+with test elements standing in for the two loops. In `make test` at commit
+d45bf03 it printed these.
+
+| figure | model | ngspice |
+|---|---|---|
+| sink | 282.2 µA | 279.4 µA |
+| x source | 304.6 µA | 304.2 µA |
+| output device | 325.6 µA | 323.1 µA |
+| R1 | 24.55 µA | 24.80 µA |
+| output source | 282.2 µA | 279.7 µA |
+| cm source | 43.46 µA | 43.38 µA |
+| gain load | 38.56 µA | 38.46 µA |
+| x trim need | 2.39 µA | 0.64 µA |
+
+Each current agrees within 2% and the need within 2 µA, the test's bounds.
+A first try sized the trims at 0.42 µm, where the kit's narrow-width
+threshold gave the deck's trim 6% more current than the 4 µm table, and
+the needs differed by 4.4 µA. Trims of one unit finger, which match the
+legs beside them, brought it within bounds.
 
 ### Predictions
 
-`make sizing` at commit 46fba16 gave these, among the tables of
+`make sizing` at commit d45bf03 gave these, among the tables of
 `sizing/report.md`. Bandwidth, peaking and gain come from a nodal model of
 one half with the operating points of the tables and junction capacitances
 from the kit's cj. Noise is the seed's expression (4) in MOS form, with the
@@ -359,27 +448,25 @@ the weaker output device runs out of bias.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| supply current, amplifier mode | 1.40 mA | 1.19 mA | 1.66 mA | ≤ 1.85 mA |
-| supply current, bypass mode | 950 µA | 809 µA | 1.12 mA | ≤ 1.85 mA |
-| input pole at C_s 2 pF | 229 MHz | 163 MHz | 327 MHz | |
-| bandwidth at C_s 1 pF | 201 MHz | 148 MHz | 272 MHz | ≥ 100 MHz |
-| bandwidth at C_s 2 pF | 165 MHz | 120 MHz | 226 MHz | ≥ 100 MHz |
-| gain | 9.78 | 9.78 | 9.78 | 9 to 11 |
-| noise, 1 kHz to 100 MHz | 107 nA | 110 nA | 109 nA | ≤ 600 nA |
-| bypass one-way input at 1% THD | 367 µA | 283 µA | 464 µA | ≥ 200 µA |
-| amplifier one-way input at 1% THD | 31.0 µA | 26.0 µA | 36.4 µA | ≥ 20 µA |
-| dynamic range | 61.6 dB | 59.2 dB | 63.6 dB | goal 50 dB |
+| supply current, amplifier mode | 1.50 mA | 1.28 mA | 1.76 mA | ≤ 1.85 mA |
+| supply current, bypass mode | 986 µA | 841 µA | 1.16 mA | ≤ 1.85 mA |
+| input pole at C_s 2 pF | 217 MHz | 155 MHz | 310 MHz | |
+| bandwidth at C_s 1 pF | 202 MHz | 148 MHz | 273 MHz | ≥ 100 MHz |
+| bandwidth at C_s 2 pF | 163 MHz | 118 MHz | 224 MHz | ≥ 100 MHz |
+| gain | 9.77 | 9.77 | 9.77 | 9 to 11 |
+| noise, 1 kHz to 100 MHz | 105 nA | 108 nA | 106 nA | ≤ 600 nA |
+| bypass one-way input at 1% THD | 340 µA | 262 µA | 430 µA | ≥ 200 µA |
+| amplifier one-way input at 1% THD | 33.6 µA | 28.4 µA | 39.9 µA | ≥ 20 µA |
+| dynamic range | 61.2 dB | 58.7 dB | 63.2 dB | goal 50 dB |
 
-Peaking stays at or below 0.43 dB. The common-mode loop crosses over at
-63 to 113 MHz with the pole of its mirror node 5.3 to 6.5 times higher, and
-the servo at 4.4 to 12 MHz. With the compensation MiM four times larger
-the model gives 61 MHz at tt, and with every mirror doubled 2.75 mA, so
-both planned faults should fail their rows. None of these has been
-compared with `.ac` or `.noise` on the front end, which waits for the
+Peaking stays at or below 0.38 dB. With the compensation MiM four times
+larger the model gives 61 MHz at tt, and with every mirror doubled
+2.82 mA, so both planned faults should fail their rows. None of these has
+been compared with `.ac` or `.noise` on the front end, which waits for the
 schematic on `signoff/pending`.
 
 `tests/sizing.test` checks each method on a small circuit. In `make test`
-at commit 46fba16 it printed these.
+at commit 46fba16 it printed these, and at commit d45bf03 the same.
 
 | method | circuit | prediction | second simulation or hand calculation |
 |---|---|---|---|
@@ -390,9 +477,12 @@ at commit 46fba16 it printed these.
 | bandwidth, peaking | one RC pole, a second-order section of Q 2 | | within 1% of the closed forms |
 | noise | one case written out in the test | 83.4 nA | 83.4 nA |
 
-The table reader fails on a missing, short or garbled table, the
-interpolation is tested on rising and falling points, and the budget check
-just over and under 1.85 mA in either mode with the modes in both orders.
+The table readers fail on a missing, short or garbled table, and the drain
+table reader on a grid with a point missing or twice. The interpolation is
+tested on rising and falling points, the budget check just over and under
+1.85 mA in either mode with the modes in both orders, each trim and loop
+check just past each end of its range, and the pick of the worst corner on
+unequal margins in both orders.
 
 ## Tools
 
