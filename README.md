@@ -293,11 +293,12 @@ pfet_01v8, 4 µm wide, at V_DS = 0.9 V and L of 0.15, 0.3, 0.5 and 1 µm. It
 writes tables of I_D/W, g_m/I_D, f_T, g_ds/I_D, C_gg/W and g_mb/I_D into
 `build/gmid/`, and for each device the channel and flicker noise at one
 bias. `sizing/drain.spice` runs once for each of the eleven corners of
-`signoff/frontend.limits.toml` and `signoff/frontend.corners-full.toml`,
-two runs at a time, and writes drain tables of both types at L of 0.15, 0.5
+`signoff/frontend.limits.toml` and `signoff/frontend.corners-full.toml`
+and writes drain tables of both types at L of 0.15, 0.5
 and 1 µm over V_GS from 0.3 to 1.6 V and V_DS from 0.1 to 1.8 V into
-`build/drain/`. Each corner has a run of its own, because every further
-corner loaded into one ngspice took longer than the last.
+`build/drain/`, two runs at a time beside `sizing/gmid.spice`. Each corner
+has a run of its own, because every further corner loaded into one ngspice
+took longer than the last.
 
 `sizing/frontend.tcl` reads the tables with the corners and rows of the
 limits and the kit's resistor, MiM and mismatch parameters, and writes
@@ -405,8 +406,8 @@ to its top.
 
 The loop's room is thin at ss_cold, where the set point follows the 8.5 µA
 iref down to 36 µA while the step stays 20 µA. The servo crosses over at
-12 to 33 MHz in amplifier mode and 1.3 to 3.3 MHz in bypass, five to seven
-times below the common-mode loop's 134 to 236 MHz, whose cmfb pole lies
+12 to 33 MHz in amplifier mode and 1.3 to 3.3 MHz in bypass, seven to
+eleven times below the common-mode loop's 134 to 236 MHz, whose cmfb pole lies
 1.3 to 1.6 times above it. Both loops are estimates from formulas that
 only the switch bench will check, and the step from each rail of the servo
 node at ss_hot stands on `signoff/pending` for it.
@@ -428,9 +429,10 @@ d45bf03 it printed these.
 | x trim need | 2.39 µA | 0.64 µA |
 
 Each current agrees within 2% and the need within 2 µA, the test's bounds.
-A first try sized the trims at 0.42 µm, where the kit's narrow-width
-threshold gave the deck's trim 6% more current than the 4 µm table, and
-the needs differed by 4.4 µA. Trims of one unit finger, which match the
+A first try, on trial sizes that are not committed, drew each trim as four
+fingers of 0.42 µm, where the kit's narrow-width threshold gave the deck's
+trim 6% more current than the 4 µm table, and the needs differed by
+4.4 µA. Trims of one unit finger, which match the
 legs beside them, brought it within bounds.
 
 ### Predictions
@@ -512,7 +514,10 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` too, and `tests/sizing.test` fails when the
 sizes file it writes differs from the committed one. On a clean clone of
-commit b006466 beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 294 s of
+commit eedacac beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 251 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-326 passed, 0 failed. Before the sizing study, commit 9b2c0a7 took 168 s.
+347 passed, 0 failed. In the same clone `taskset -c 0,1 make sizing`, with
+its drain tables at all eleven corners, took 144 s, so the eleven corners
+stay in `make sizing`. Commit b006466, before the drain tables, took 294 s
+for the whole run.
