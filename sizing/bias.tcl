@@ -3,10 +3,6 @@ namespace eval logrex::sizing {
     # reference and 8 output fingers of 2 by 1 um at gm/Id 12.5 /V
     variable measured_mirror {sigma 0.0281 gm_id 12.5 reference 4 output 16}
 
-    # Share of its tail that a trim pair steers at the ends of its range,
-    # 5% to 95%, since the last few percent need a large swing of the servo
-    variable trim_span 0.9
-
     # Current the cm_overshoot testbench injects into each output, which
     # the common-mode loop takes off its sources
     variable cm_step 20e-6
@@ -39,7 +35,7 @@ proc logrex::sizing::references {sizes drain corner} {
         set vp [drain_vgs $p1 [expr {$leg / ($pbias_fingers * $unit_p_w)}] diode]
         if {abs($vp - $previous) < 1e-9} break
     }
-    dict create n1 $n1 p1 $p1 p05 [dict get $drain pfet 0.5] vn $vn vp $vp leg $leg \
+    dict create n1 $n1 p1 $p1 vn $vn vp $vp leg $leg \
         unit_n_w $unit_n_w unit_p_w $unit_p_w vdd $vdd
 }
 
@@ -52,12 +48,17 @@ proc logrex::sizing::sink_current {references fingers vds} {
     expr {$fingers * [dict get $references unit_n_w] * [drain_lookup $table id_w [dict get $references vn] $vds]}
 }
 
-# Current of a pfet source on pbias, fingers with its drain at a voltage,
-# held to the table as a sink is
-proc logrex::sizing::source_current {references fingers drain} {
+# Current of a pfet source of some fingers at a V_SG, its drain at a
+# voltage held to the table as a sink's is
+proc logrex::sizing::pfet_current {references vsg fingers drain} {
     set table [dict get $references p1]
     set vsd [expr {max([lindex [dict get $table vds] 0], [dict get $references vdd] - $drain)}]
-    expr {$fingers * [dict get $references unit_p_w] * [drain_lookup $table id_w [dict get $references vp] $vsd]}
+    expr {$fingers * [dict get $references unit_p_w] * [drain_lookup $table id_w $vsg $vsd]}
+}
+
+# Current of a pfet source on pbias
+proc logrex::sizing::source_current {references fingers drain} {
+    pfet_current $references [dict get $references vp] $fingers $drain
 }
 
 # V_GS of a device carrying a current at V_DS with its source V_SB above
@@ -117,11 +118,31 @@ proc logrex::sizing::trim_current {references sizes fingers vservo node} {
     expr {$fingers * [dict get $sizes trim_w] * [drain_lookup $n1 id_w $vgs $node]}
 }
 
-# Current of a pfet source of some fingers on a trimmed bias, its drain at
-# a voltage
+# Current of a pfet source on a trimmed bias
 proc logrex::sizing::trimmed_current {references bias fingers drain} {
-    set vsd [expr {[dict get $references vdd] - $drain}]
-    expr {$fingers * [dict get $references unit_p_w] * [drain_lookup [dict get $references p1] id_w [dict get $bias vsg] $vsd]}
+    pfet_current $references [dict get $bias vsg] $fingers $drain
+}
+
+# A trimmed bias with its trim's gate at nbias, its centre
+proc logrex::sizing::trim_centre {references sizes leg_fingers fingers} {
+    set vn [dict get $references vn]
+    set node 0.6
+    for {set iteration 0} {$iteration < 20} {incr iteration} {
+        set centre [trimmed_bias $references $sizes $leg_fingers $fingers [trim_current $references $sizes $fingers $vn $node]]
+        set node [dict get $centre node]
+    }
+    return $centre
+}
+
+# The servo's reference current at the servo node, the cmfb voltage at
+# which the replica carries it, and the cm sources' current there
+proc logrex::sizing::servo_setpoint {references sizes drain vsd vservo vocm} {
+    dict with sizes {}
+    set vdd [dict get $references vdd]
+    set p05 [dict get $drain pfet 0.5]
+    set isref [expr {$servo_fingers * $unit_n_w * [drain_lookup [dict get $references n1] id_w $vsd $vservo]}]
+    set vcm [drain_vgs $p05 [expr {$isref / ($servo_cm_fingers * $unit_cm_w)}] [expr {$vdd - $vservo}]]
+    list $isref $vcm [expr {$source_cm_fingers * $unit_cm_w * [drain_lookup $p05 id_w $vcm [expr {$vdd - $vocm}]]}]
 }
 
 # OPERATING POINT OF ONE HALF
@@ -130,7 +151,6 @@ proc logrex::sizing::trimmed_current {references bias fingers drain} {
 # mirrored current at its own drain voltage, and the servo's trim need in
 # each mode with its mismatch
 proc logrex::sizing::bias {sizes drain corner values slopes} {
-    variable trim_span
     variable cm_step
     dict with sizes {}
     set temperature [dict get $corner temp]
@@ -195,14 +215,8 @@ proc logrex::sizing::bias {sizes drain corner values slopes} {
     # node swings between the saturation edges of the mirror that sinks
     # into it and of the replica that sources into it.
     set vn [dict get $r vn]
-    set xcentre [trimmed_bias $r $sizes $xbias_fingers $trim_fingers [trim_current $r $sizes $trim_fingers $vn 0.6]]
-    for {set iteration 0} {$iteration < 20} {incr iteration} {
-        set xcentre [trimmed_bias $r $sizes $xbias_fingers $trim_fingers [trim_current $r $sizes $trim_fingers $vn [dict get $xcentre node]]]
-    }
-    set ocentre [trimmed_bias $r $sizes $obias_fingers $out_trim_fingers [trim_current $r $sizes $out_trim_fingers $vn 0.6]]
-    for {set iteration 0} {$iteration < 20} {incr iteration} {
-        set ocentre [trimmed_bias $r $sizes $obias_fingers $out_trim_fingers [trim_current $r $sizes $out_trim_fingers $vn [dict get $ocentre node]]]
-    }
+    set xcentre [trim_centre $r $sizes $xbias_fingers $trim_fingers]
+    set ocentre [trim_centre $r $sizes $obias_fingers $out_trim_fingers]
     set ifixed [trimmed_current $r $ocentre $source_fingers $vocm]
     set isboost [trimmed_current $r $ocentre $source_boost_fingers $vocm]
     set oratio [expr {($ifixed + $isboost) / [dict get $ocentre diode]}]
@@ -220,9 +234,7 @@ proc logrex::sizing::bias {sizes drain corner values slopes} {
     set need 0.0
     for {set iteration 0} {$iteration < 40} {incr iteration} {
         set previous [list $need $vx $vin $vservo]
-        set isref [expr {$servo_width * [drain_lookup $n1 id_w $vsd $vservo]}]
-        set vcm [drain_vgs $p05 [expr {$isref / $replica_width}] [expr {$vdd - $vservo}]]
-        set iocm [expr {$cm_width * [drain_lookup $p05 id_w $vcm [expr {$vdd - $vocm}]]}]
+        lassign [servo_setpoint $r $sizes $drain $vsd $vservo $vocm] isref vcm iocm
         set ixsource [trimmed_current $r $xcentre $xsource_fingers $vx]
         set xratio [expr {$ixsource / [dict get $xcentre diode]}]
         set ratio [expr {$xratio + $share * $fixed_ratio * $ofingers}]
@@ -263,9 +275,7 @@ proc logrex::sizing::bias {sizes drain corner values slopes} {
     set isources [expr {$ifixed + $isboost}]
     for {set iteration 0} {$iteration < 40} {incr iteration} {
         set previous [list $need $vin_bypass $vservo]
-        set isref [expr {$servo_width * [drain_lookup $n1 id_w $vsd $vservo]}]
-        set vcm [drain_vgs $p05 [expr {$isref / $replica_width}] [expr {$vdd - $vservo}]]
-        set iocm [expr {$cm_width * [drain_lookup $p05 id_w $vcm [expr {$vdd - $vocm}]]}]
+        lassign [servo_setpoint $r $sizes $drain $vsd $vservo $vocm] isref vcm iocm
         set isink [sink_current $r $sink_fingers $vin_bypass]
         set iboost [sink_current $r $boost_fingers $vin_bypass]
         set vgs [gate_voltage $n015 [expr {$isink + $iboost}] [expr {$cg_fingers * $cg_w}] [expr {$vocm - $vin_bypass}] $vin_bypass]

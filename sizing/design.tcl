@@ -47,7 +47,6 @@ proc logrex::sizing::design {tables drain kit corners slopes} {
 # centre each need, then give each trim tail the fingers its widest need
 # asks for
 proc logrex::sizing::centre_trims {sizes drain kit corners slopes} {
-    variable trim_span
     variable trim_room
     set needs {amplifier {} bypass {}}
     foreach corner $corners {
