@@ -514,10 +514,10 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` too, and `tests/sizing.test` fails when the
 sizes file it writes differs from the committed one. On a clean clone of
-commit eedacac beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 251 s of
+commit ac5ca08 beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 309 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-347 passed, 0 failed. In the same clone `taskset -c 0,1 make sizing`, with
-its drain tables at all eleven corners, took 144 s, so the eleven corners
-stay in `make sizing`. Commit b006466, before the drain tables, took 294 s
+347 passed, 0 failed. Commit eedacac took 251 s the same way, and in its
+clone `taskset -c 0,1 make sizing`, with its drain tables at all eleven
+corners, took 144 s, so the eleven corners stay in `make sizing`. Commit b006466, before the drain tables, took 294 s
 for the whole run.
