@@ -3,7 +3,7 @@ $(error PDK_ROOT is not set; it names the folder that holds sky130A)
 endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS := primitives
+CONFIGS := primitives frontend
 
 .PHONY: all test layout netlist sizing signoff views datasheet check-layout clean
 
@@ -12,8 +12,19 @@ all: layout netlist sizing signoff
 layout:
 	$(MAGIC) layout/build.tcl < /dev/null
 
+# The cell with lvs_netlist set, or xschem comments out its .subckt line,
+# and the testbenches without it
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
+BENCHES := tb_ac tb_op tb_noise
 netlist:
 	tclsh netlist/primitives.tcl
+	@mkdir -p build/netlist
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist -N frontend.spice xschem/frontend.sch > build/netlist/frontend.xschem.txt 2>&1
+	@for bench in $(BENCHES); do \
+		echo "$(XSCHEM) -o build/netlist -N $$bench.spice xschem/$$bench.sch"; \
+		$(XSCHEM) --tcl 'set undo_type memory' -o build/netlist -N $$bench.spice xschem/$$bench.sch > build/netlist/$$bench.xschem.txt 2>&1 || exit 1; \
+	done
+	tclsh tools/check_netlist.tcl build/netlist/frontend.spice $(BENCHES:%=build/netlist/%.spice)
 
 # Each configuration's output and exit status are kept for the test suite's
 # closing line to come last; a FAIL or ERROR verdict still fails the target.

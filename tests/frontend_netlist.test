@@ -1,0 +1,190 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root tools check_netlist.tcl]
+source [file join $root sizing frontend.tcl]
+
+set netlist [file join $root build netlist frontend.spice]
+set sizes [logrex::sizing::read_sizes [file join $root sizing frontend_sizes.spice]]
+set scratch [file join $root build test frontend_netlist]
+file mkdir $scratch
+
+proc write_case {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+# Devices of a netlist as name, nets and parameters, continuation lines joined
+proc devices {path} {
+    set text [string map [list "\n+" ""] [read_file $path]]
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
+        set nets {}
+        set parameters [dict create]
+        foreach word [regexp -all -inline {\S+='[^']*'|\S+} $rest] {
+            if {[regexp {^(\w+)=(.*)$} $word -> key value]} {
+                dict set parameters $key $value
+            } else {
+                lappend nets $word
+            }
+        }
+        dict set result $name [dict create nets $nets parameters $parameters]
+    }
+    return $result
+}
+
+# NETLIST CHECK
+
+set device "XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=2 m=2"
+
+test netlist-check-1.1 {a clean netlist passes} -body {
+    logrex::check_netlist [write_case clean.spice "* title\n$device\n.end\n"]
+} -result ok
+
+test netlist-check-1.2 {a value that xschem could not resolve fails} -body {
+    logrex::check_netlist [write_case unresolved.spice "* title\nXM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=?\n+ m=?\n.end\n"]
+} -returnCodes error -match glob -result {*:2: unresolved value: XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=?*}
+
+test netlist-check-1.3 {an attribute left as tcleval fails} -body {
+    logrex::check_netlist [write_case tcleval.spice "* title\nXM1 d g s b sky130_fd_pr__nfet_01v8 L=tcleval(\[logrex::size cg_l\])\n.end\n"]
+} -returnCodes error -match glob -result {*:2: unresolved value: *}
+
+test netlist-check-1.4 {a pin without a label fails} -body {
+    logrex::check_netlist [write_case unlabelled.spice "* title\nXM1 d g net3 b sky130_fd_pr__nfet_01v8 L=1 W=1.4\n.end\n"]
+} -returnCodes error -match glob -result {*:2: unlabelled net net3: *}
+
+test netlist-check-1.5 {a missing netlist fails} -body {
+    logrex::check_netlist [file join $scratch nothing.spice]
+} -returnCodes error -match glob -result {logrex: check_netlist: *nothing.spice is missing}
+
+test netlist-check-1.6 {an empty netlist fails} -body {
+    logrex::check_netlist [write_case empty.spice "\n"]
+} -returnCodes error -match glob -result {logrex: check_netlist: *empty.spice is empty}
+
+test netlist-check-1.7 {the command line fails on a bad netlist and passes a good one} -body {
+    set script [file join $root tools check_netlist.tcl]
+    list [catch {exec tclsh $script [file join $scratch unresolved.spice] 2>@1}] \
+        [catch {exec tclsh $script [file join $scratch clean.spice] 2>@1}]
+} -result {1 0}
+
+# THE CELL'S NETLIST
+
+test frontend-netlist-1.1 {the netlist holds the front end's .subckt line in the port order} -body {
+    regexp -inline -line {^\.subckt frontend .*$} [read_file $netlist]
+} -result {{.subckt frontend inp inn outp outn mode iref vdd vss}}
+
+test frontend-netlist-1.2 {every device carries mult for the kit's mismatch and m for the count, equal} -body {
+    set wrong {}
+    dict for {name device} [devices $netlist] {
+        set parameters [dict get $device parameters]
+        set count [expr {[dict exists $parameters MF] ? [dict get $parameters MF] : [dict get $parameters mult]}]
+        if {![dict exists $parameters m] || [dict get $parameters m] != $count} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
+
+# Each role's W, L and count from the sizes file: name, width, length, count
+set roles {
+    Mbias unit_n_w unit_n_l bias_fingers
+    Mpleg unit_n_w unit_n_l pbias_fingers
+    Mpbias unit_p_w unit_p_l pbias_fingers
+    Mxleg unit_n_w unit_n_l xbias_fingers
+    Mxbias unit_p_w unit_p_l xbias_fingers
+    Mxtrim trim_w trim_l trim_fingers
+    Moleg unit_n_w unit_n_l obias_fingers
+    Mobias unit_p_w unit_p_l obias_fingers
+    Motrim trim_w trim_l out_trim_fingers
+    Mcgbias unit_p_w unit_p_l cg_bias_fingers
+    Mreplica cg_replica_w cg_l 1
+    Mamp_p cg_w cg_l cg_fingers
+    Mbyp_n cg_w cg_l cg_fingers
+    Msink_p unit_n_w unit_n_l sink_fingers
+    Mboost_n unit_n_w unit_n_l boost_fingers
+    Mxsource_p unit_p_w unit_p_l xsource_fingers
+    Mgain_n gain_w gain_l gain_fingers
+    Mload_p unit_p_w unit_p_l load_fingers
+    Mout_n out_w out_l out_fingers
+    Mfixed_p unit_p_w unit_p_l source_fingers
+    Msource_boost_n unit_p_w unit_p_l source_boost_fingers
+    Mcm_p unit_cm_w unit_cm_l source_cm_fingers
+    Mcmfb unit_cm_w unit_cm_l cmfb_fingers
+    Mcm_other unit_cm_w unit_cm_l cmfb_fingers
+    Mcm_ref_p cm_w cm_l cm_fingers
+    Mcm_out_n cm_w cm_l cm_fingers
+    Mtail_p unit_n_w unit_n_l tail_fingers
+    Mservo_ref unit_p_w unit_p_l servo_fingers
+    Mservo_diode unit_n_w unit_n_l servo_fingers
+    Mservo_mirror unit_n_w unit_n_l servo_fingers
+    Mservo_replica unit_cm_w unit_cm_l servo_cm_fingers
+    Mpass_n_gate_amp switch_n_w switch_l 1
+    Mpass_p_gate_xsource switch_p_w switch_l 1
+    Cc_p cc_w cc_l 1
+    Cservo servo_c_w servo_c_l servo_c_units
+}
+
+test frontend-netlist-1.3 {each role's width, length and count are the sizes file's} -body {
+    set all [devices $netlist]
+    set wrong {}
+    foreach {name width length count} $roles {
+        set parameters [dict get $all $name parameters]
+        set expected [list [dict get $sizes $width] [dict get $sizes $length] \
+            [expr {[string is integer $count] ? $count : [dict get $sizes $count]}]]
+        set found [list [dict get $parameters W] [dict get $parameters L] \
+            [expr {[dict exists $parameters MF] ? [dict get $parameters MF] : [dict get $parameters mult]}]]
+        foreach a $expected b $found {
+            if {$a != $b} {
+                lappend wrong "$name $found, not $expected"
+                break
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# The schematic draws each resistor segment, so its count is tested here
+test frontend-netlist-1.4 {the resistor strings have the sizes file's segments and lengths} -body {
+    set all [devices $netlist]
+    set result {}
+    foreach {prefix count length} {
+        1_p r1_segments fb_l 1_n r1_segments fb_l 2_p r2_segments fb_l 2_n r2_segments fb_l
+        b rb_segments rb_l vref_high vref_high_segments vref_l vref_low vref_low_segments vref_l
+    } {
+        set names [dict keys $all "R${prefix}\\\[*\\\]"]
+        set lengths {}
+        foreach name $names {
+            lappend lengths [dict get $all $name parameters L]
+        }
+        lappend result [expr {[llength $names] == [dict get $sizes $count] \
+            && [lsort -unique $lengths] == [dict get $sizes $length]}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1}
+
+test frontend-netlist-1.5 {R1 runs from x to y and R2 from y to vss in one string each} -body {
+    set all [devices $netlist]
+    set result {}
+    foreach side {p n} {
+        foreach {prefix from to} [list 1_$side x_$side y_$side 2_$side y_$side vss] {
+            set ends {}
+            dict for {name device} $all {
+                if {![string match "R${prefix}\\\[*\\\]" $name]} continue
+                foreach net [lrange [dict get $device nets] 0 1] {
+                    if {[dict exists $ends $net]} {
+                        dict unset ends $net
+                    } else {
+                        dict set ends $net 1
+                    }
+                }
+            }
+            lappend result [lsort [dict keys $ends]]
+        }
+    }
+    set result
+} -result {{x_p y_p} {vss y_p} {x_n y_n} {vss y_n}}
+
+cleanupTests

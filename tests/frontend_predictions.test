@@ -1,0 +1,103 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root sizing frontend.tcl]
+package require csv
+
+# Values of the schematic at one corner from signoff's values.csv, keyed
+# by row and place such as "bandwidth" "tt cs=2p"
+proc schematic_values {path} {
+    if {![file readable $path]} {
+        error "logrex: predictions: no values file $path, make signoff writes it"
+    }
+    set lines [split [string trim [read_file $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "logrex: predictions: $path starts with '[lindex $lines 0]'"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            error "logrex: predictions: $path has an unparsed line: $line"
+        }
+        lassign $fields row where value unit netlist
+        if {$netlist eq "schematic"} {
+            dict set values $row $where $value
+        }
+    }
+    return $values
+}
+
+proc schematic_value {values row where} {
+    if {![dict exists $values $row $where]} {
+        error "logrex: predictions: the schematic has no $row at $where"
+    }
+    dict get $values $row $where
+}
+
+# Within a factor, in either direction
+proc factor {a b limit} {
+    expr {$a > 0 && $b > 0 && max($a / $b, $b / $a) <= $limit}
+}
+
+set scratch [file join $root build test predictions]
+file mkdir $scratch
+
+test predictions-values-1.1 {a values file with a garbled line fails} -body {
+    set path [file join $scratch garbled.csv]
+    set out [open $path w]
+    puts $out "row,where,value,unit,netlist\nnoise,tt,1e-7,A,schematic\nnoise,ss_hot,none,A,schematic"
+    close $out
+    schematic_values $path
+} -returnCodes error -match glob -result {*has an unparsed line: noise,ss_hot,none,A,schematic}
+
+test predictions-values-1.2 {a missing values file fails} -body {
+    schematic_values [file join $scratch nothing.csv]
+} -returnCodes error -match glob -result {logrex: predictions: no values file *}
+
+test predictions-values-1.3 {a row missing from the values fails} -body {
+    schematic_value [dict create noise [dict create tt 1e-7]] noise ss_hot
+} -returnCodes error -result {logrex: predictions: the schematic has no noise at ss_hot}
+
+test predictions-factor-1.1 {the factor check holds a ratio of 2 and fails past it either way} -body {
+    list [factor 2.0 1.0 2] [factor 1.0 2.0 2] [factor 2.01 1.0 2] [factor 1.0 2.01 2] [factor -1 1 2]
+} -result {1 1 0 0 0}
+
+# The sizing model against the schematic at tt
+set limits [logrex::sizing::read_limits [file join $root signoff frontend.limits.toml]]
+set tt [lindex [dict get $limits corners] 0]
+set kit [file join $env(PDK_ROOT) sky130A]
+set prediction [logrex::sizing::evaluate \
+    [logrex::sizing::read_sizes [file join $root sizing frontend_sizes.spice]] \
+    [logrex::sizing::read_tables [file join $root build gmid]] \
+    [logrex::sizing::read_drain_tables [file join $root build drain] [list $tt]] \
+    $kit $tt [logrex::sizing::kit_mismatch $kit] 0]
+set values [schematic_values [file join $root build signoff frontend spec values.csv]]
+
+test predictions-schematic-1.1 {bandwidth at C_s 1 and 2 pF and noise agree with .ac and .noise at tt within a factor of 2} -body {
+    set result {}
+    foreach cs {1p 2p} {
+        set model [dict get $prediction ac $cs amplifier bandwidth]
+        set schematic [schematic_value $values bandwidth "tt cs=$cs"]
+        puts "predictions: bandwidth at C_s $cs model [format %.4g $model] Hz, schematic $schematic Hz"
+        lappend result [factor $model $schematic 2]
+    }
+    set model [dict get $prediction noise total]
+    set schematic [schematic_value $values noise tt]
+    puts "predictions: noise model [format %.4g $model] A, schematic $schematic A"
+    lappend result [factor $model $schematic 2]
+} -result {1 1 1}
+
+test predictions-schematic-1.2 {gain in both modes within 3% and supply current in both modes within 5% at tt} -body {
+    set result {}
+    foreach {row key model} [list \
+            gain "tt cs=2p" [dict get $prediction ac 2p amplifier gain] \
+            gain_bypass "tt cs=2p" [dict get $prediction ac 2p bypass gain] \
+            supply_current "tt mode=0" [dict get $prediction totals amplifier] \
+            supply_current "tt mode=1" [dict get $prediction totals bypass]] {
+        set schematic [schematic_value $values $row $key]
+        puts "predictions: $row at $key model [format %.4g $model], schematic $schematic"
+        lappend result [factor $model $schematic [expr {$row eq "supply_current" ? 1.05 : 1.03}]]
+    }
+    set result
+} -result {1 1 1 1}
+
+cleanupTests

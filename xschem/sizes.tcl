@@ -1,0 +1,28 @@
+namespace eval logrex {
+    variable sizes_file [file normalize [file join [file dirname [info script]] .. sizing frontend_sizes.spice]]
+}
+
+# Value of a parameter of sizing/frontend_sizes.spice
+proc logrex::size {name} {
+    variable sizes
+    variable sizes_file
+    if {![info exists sizes]} {
+        set sizes [dict create]
+        set channel [open $sizes_file]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {![regexp {^\.param\s+(.*)$} $line -> assignments]} continue
+            foreach assignment $assignments {
+                if {![regexp {^(\w+)=([0-9.]+)$} $assignment -> key value]} {
+                    error "logrex: sizes: cannot read '$assignment' in $sizes_file"
+                }
+                dict set sizes $key $value
+            }
+        }
+    }
+    if {![dict exists $sizes $name]} {
+        error "logrex: sizes: $sizes_file has no $name"
+    }
+    dict get $sizes $name
+}
