@@ -70,6 +70,34 @@ test netlist-check-1.7 {the command line fails on a bad netlist and passes a goo
         [catch {exec tclsh $script [file join $scratch clean.spice] 2>@1}]
 } -result {1 0}
 
+# SIZES IN XSCHEM
+
+source [file join $root xschem sizes.tcl]
+
+proc size_from {text name} {
+    set logrex::sizes_file [write_case sizes.spice $text]
+    unset -nocomplain logrex::sizes
+    logrex::size $name
+}
+
+test xschem-size-1.1 {a parameter of the sizes file is read as written} -body {
+    size_from "* sizes\n.param cg_w=4 cg_l=0.15\n.param sink_fingers=60\n" cg_l
+} -result 0.15
+
+test xschem-size-1.2 {a name the sizes file lacks fails} -body {
+    size_from "* sizes\n.param cg_w=4\n" cg_fingers
+} -returnCodes error -match glob -result {logrex: sizes: *sizes.spice has no cg_fingers}
+
+test xschem-size-1.3 {a garbled parameter fails} -body {
+    size_from "* sizes\n.param cg_w=4u\n" cg_w
+} -returnCodes error -match glob -result {logrex: sizes: cannot read 'cg_w=4u' in *}
+
+test xschem-size-1.4 {a missing sizes file fails} -body {
+    set logrex::sizes_file [file join $scratch nothing.spice]
+    unset -nocomplain logrex::sizes
+    logrex::size cg_w
+} -returnCodes error -match glob -result {couldn't open *nothing.spice*}
+
 # THE CELL'S NETLIST
 
 test frontend-netlist-1.1 {the netlist holds the front end's .subckt line in the port order} -body {
