@@ -4,7 +4,8 @@ Design review findings and what covers them
 Three reviewers read the specification and the first plan. Each finding
 below is in our words, with the fix the plan took and the test or run that
 covers it. A cover marked *planned* does not exist yet, and its part stands
-on ``signoff/pending``.
+on ``signoff/pending``. Figures of the front end's schematic come from
+``make test`` at commit bb736bc.
 
 First review
 ------------
@@ -31,7 +32,11 @@ First review
        pole within 10% of ``.ac`` at C_s 1 and 2 pF, sizing-pole-1.3 shows
        the pole halving from 1 to 2 pF, and sizing-pole-1.1 holds a floating
        2 pF between two 1/g_m resistors within 5% of g_m/(4π·C_s).
-       *Planned*: row bandwidth at ss_hot with 2 pF.
+       Row bandwidth on the schematic in ``signoff run
+       signoff/frontend.toml`` reads 123 MHz at ss_hot with 2 pF, and
+       predictions-schematic-1.1 in ``tests/frontend_predictions.test``
+       holds the study's bandwidth within a factor of 2 of it at tt.
+       *Planned*: the same row on the extraction.
    * - 2
      - high
      - A bench that feeds the outputs from an ideal 0.9 V source hides the
@@ -40,9 +45,15 @@ First review
      - A floating 1 kΩ load between ``outp`` and ``outn``, pfet output
        sources and a common-mode loop in the block, so I(vdd) is all its
        current.
-     - *Planned*: rows supply_current and output_cm in both modes, and a
-       test that the load is one 1 kΩ between the outputs with no source on
-       them.
+     - Rows supply_current, supply_reserve and output_cm in both modes on
+       the schematic in ``signoff run signoff/frontend.toml``. The op
+       bench feeds ``iref`` from a supply of its own, so −i(vdd) is the
+       block's current alone. ``tests/frontend_benches.test``:
+       frontend-bench-6.1 finds one 1 kΩ between the outputs and nothing
+       else on them in each deck, and frontend-bench-6.2 to 6.4 show the
+       check failing on a source or a second resistor on an output and on
+       a load of another value. *Planned*: the same rows on the
+       extraction.
    * - 3
      - high
      - signoff drops shorted dummies and treats taps as wires, so it cannot
@@ -57,14 +68,23 @@ First review
        ``tests/faults/pair_ring_removed.patch`` and
        ``tests/faults/pair_dummies_removed.patch``, which must fail
        ``make check-layout``, and ``tests/faults/pair_spacing_cut.patch``,
-       which must fail drc. *Planned*: the front end's faults.
+       which must fail drc. The faults check of ``signoff run
+       signoff/frontend.toml`` catches the decoder swap on the gain row,
+       the MiM four times larger on the bandwidth row and the master
+       mirror doubled on the supply_current row, each on the schematic.
+       *Planned*: the R2 segment short and the removed input ring, which
+       need the layout.
    * - 4
      - high
      - xschem 3.4.7 with the kit's rc comments out the top ``.subckt`` line,
        which loses the cell in LVS and every bench.
      - Cells are netlisted with ``set lvs_netlist 1``, testbenches without.
-     - *Planned*: a test that ``build/netlist/frontend.spice`` holds
-       ``.subckt frontend inp inn outp outn mode iref vdd vss``.
+     - ``tests/frontend_netlist.test``: frontend-netlist-1.1 finds
+       ``.subckt frontend inp inn outp outn mode iref vdd vss`` in
+       ``build/netlist/frontend.spice``. ``make netlist`` runs
+       ``tools/check_netlist.tcl``, which fails on a value xschem left as
+       ``?`` and on a pin without a label, tested by netlist-check-1.1 to
+       1.7.
    * - 5
      - high
      - With no stated source of sizes for the layout, a fault edited into
@@ -78,7 +98,14 @@ First review
        the schematic will need in the sizes file, and sizing-sizes-1.5 finds
        the file that ``make sizing`` regenerates equal to the committed one.
        LVS of every primitive in ``signoff run signoff/primitives.toml``.
-       *Planned*: LVS of the front end and the faults check.
+       The schematic reads every size from the sizes file through
+       ``xschem/sizes.tcl`` at netlisting. ``tests/frontend_netlist.test``:
+       frontend-netlist-1.3 holds each role's width, length and count to
+       the sizes file, frontend-netlist-1.4 the segments of each resistor
+       string, and xschem-size-1.1 to 1.4 the reader. The faults
+       mim_times_four and master_mirror_doubled edit only the sizes file,
+       rebuild with ``make netlist`` and fail their rows. *Planned*: LVS
+       of the front end and the layout's faults.
    * - 6
      - high
      - Eleven corners with a 13-step THD sweep and 9 s of model loading per
@@ -87,7 +114,9 @@ First review
        eight corners run with ``-D corners=full`` before a release, and each
        testbench loads the models once.
      - ``.ci/run`` timed on two cores with ``taskset -c 0,1``, the time in
-       the README. *Planned*: the same timing once the front end is in CI.
+       the README, now with the front end's schematic benches and faults
+       in CI. *Planned*: the front end's part timed again with its layout
+       and extraction.
    * - 7
      - medium
      - Stretch rows that must be empty at release, and a bounded
@@ -95,9 +124,13 @@ First review
        block every release.
      - Stretch rows carry ``stretch = true``, the goal has no bound, and
        each unmet stretch row stands as ``logrex:stretch:frontend.ROW``.
-     - The stretch rows stand on ``signoff/pending`` now. *Planned*: a tool
-       test that reads ``report.json`` and fails when a missed stretch row
-       has no pending row or a met one still has one.
+     - ``tools/stretch_rows.tcl`` reads the spec check's notes and the
+       goal in ``build/signoff/frontend/report.json`` and fails when a
+       stretch row or the goal that is not met has no pending row, or a
+       met one still has one. ``tests/stretch_rows.test`` runs it on a
+       case of each kind, on an unknown note, a missing note, a report
+       without the spec check and a missing or garbled report, and on the
+       real report of each ``make test``.
    * - 8
      - medium
      - A slow 5% tail after a mode change read as settled, because the
@@ -116,20 +149,29 @@ First review
        and 11.8 µA at ff, in the locked limits.
      - ``sizing/report.md`` evaluates the sizes at tt, ss_hot and ff_cold,
        each with its own ``iref`` and resistor corner read from the locked
-       limits. *Planned*: every row at ss_hot and ff_cold.
+       limits. Every row that the ac, op and noise benches measure holds
+       on the schematic at ss_hot and ff_cold in ``signoff run
+       signoff/frontend.toml``. *Planned*: the thd and switch rows and the
+       extraction.
    * - 10
      - medium
      - Output offset from mismatch is about 23 µA (σ) against the 1 µA
        stretch row.
      - A slow differential offset loop on the ``x`` sources, or an
        out-of-reach record with this analysis.
-     - *Planned*: row offset_sigma over 30 samples.
+     - Row offset_sigma over 30 samples on the schematic reads a sigma of
+       13.2 µA, against the 1 µA stretch row, and stands on
+       ``signoff/pending`` as ``logrex:stretch:frontend.offset_sigma``. No
+       offset loop is built yet.
    * - 11
      - low
      - No testbench excited the output common-mode loop, so a ringing loop
        would pass every differential row.
      - Row cm_overshoot after a 20 µA common-mode step.
-     - *Planned*: row cm_overshoot, with the second review's case 3.
+     - *Planned*: row cm_overshoot on the switch bench, with the second
+       review's case 3. The op bench holds output_cm in both modes on the
+       schematic, which shows the loop's operating point but does not
+       excite it.
    * - 12
      - low
      - In Tcl ``fmod(0.15, 0.005)`` is 0.005 and ``int()`` truncates 0.29 um
@@ -147,8 +189,12 @@ First review
      - Schematics use the device form of the extraction. The primitives'
        subcircuits already write one device per finger, resistor segment
        and MiM unit, as Magic extracts them.
-     - ``tests/netlist.test`` for the device form. *Planned*: Monte Carlo
-       of gain on schematic and extraction compared once.
+     - ``tests/netlist.test`` for the primitives' device form. The front
+       end's schematic gives every MOS instance ``mult`` and ``m`` equal,
+       and every MiM ``MF`` and ``m``, which frontend-netlist-1.2 in
+       ``tests/frontend_netlist.test`` checks. Row gain_mismatch on the
+       schematic, 30 samples at tt, reads 9.549 to 9.696. *Planned*: Monte
+       Carlo of gain on schematic and extraction compared once.
    * - 14
      - low
      - The ac bench ran at one C_s yet was to print the change between two.
@@ -159,11 +205,12 @@ Second review
 -------------
 
 These cases came from a second reading of the plan. Each holds for the
-plan and touches the front end, which is sized but not drawn yet. Cases R1,
-R2 and R5 are rows of the locked ``signoff/frontend.limits.toml``, and each
-of those rows stands on ``signoff/pending`` as ``frontend:spec:ROW`` until
-the front end meets it. The sizing study covers their bias. Cases R3 and
-R4 stand on the list under ``logrex:review2:``.
+plan and touches the front end. Cases R1, R2 and R5 are rows of the
+locked ``signoff/frontend.limits.toml``, and each of those rows stands on
+``signoff/pending`` as ``frontend:spec:ROW`` until the front end meets it
+on the extraction. The sizing study covers their bias. Cases R3 and R4
+stand on the list under ``logrex:review2:`` for their parts not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +260,12 @@ R4 stand on the list under ``logrex:review2:``.
        than pass, but a small true drop would fail too.
      - ``bw_change_pct`` as 100·\|bw(2 pF) − bw(1 pF)\| / bw(1 pF), and
        ``idd`` as −i(vdd), each with a test of both signs.
-     - *Planned*: the cs and op benches and their tests.
+     - The op bench prints ``idd`` as −i(vdd), and
+       ``tests/frontend_benches.test`` runs it on a resistor that draws
+       from vdd (frontend-bench-5.1, positive) and a source that pushes
+       into it (frontend-bench-5.2, negative). frontend-bench-3.1 and 3.2
+       hold the sign of the gain on a case of each sign. *Planned*: the cs
+       bench and its test of a rise and a fall.
    * - R5
      - The front end may use the whole 2 mA that ``rx`` later shares with
        the bandgap.
@@ -223,7 +275,10 @@ R4 stand on the list under ``logrex:review2:``.
        ss_hot and ff_cold, the largest being 1.76 mA in amplifier mode at
        ff_cold in ``make sizing`` at commit d45bf03, and ``make sizing``
        fails on a total over 1.85 mA. The check itself is tested just over
-       and under the limit in either mode by sizing-budget-1.1 to 1.6. *Planned*: row supply_reserve.
+       and under the limit in either mode by sizing-budget-1.1 to 1.6. Row
+       supply_reserve holds on the schematic, 1.768 mA at ff_cold in
+       amplifier mode the largest. *Planned*: the same row on the
+       extraction.
 
 Review of the output-current servo
 ----------------------------------
@@ -261,8 +316,10 @@ current. The sizing study now carries each fix, from commit d45bf03.
        sizing-range-1.1 to 1.8 put a need just past each end, pick the worst
        corner from unequal margins in both orders and fail garbled input,
        and sizing-drain-1.1 to 1.10 read, interpolate and refuse drain
-       tables. *Planned*: rows output_cm and gain at every corner on the
-       schematic.
+       tables. Rows output_cm and gain hold on the schematic at tt,
+       ss_hot and ff_cold, 0.966 to 0.968 V and 9.59 to 9.65, in
+       ``signoff run signoff/frontend.toml``. *Planned*: the eight full
+       corners and the extraction.
    * - S2
      - high
      - In bypass the common-mode loop's current is the sinks less the
@@ -276,7 +333,8 @@ current. The sizing study now carries each fix, from commit d45bf03.
      - ``make sizing`` fails when the loop's room below its current, less
        the step and three sigma, or above it, less three sigma, is below
        zero at any of the eleven corners in either mode, and
-       sizing-range-1.3 puts each just past. *Planned*: rows output_cm and
+       sizing-range-1.3 puts each just past. Row output_cm in bypass
+       holds on the schematic at the three CI corners. *Planned*: row
        cm_overshoot in bypass.
    * - S3
      - medium

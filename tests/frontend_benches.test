@@ -121,6 +121,7 @@ proc load_problems {text} {
 
 test frontend-bench-1.1 {a single pole at 150 MHz reads as bw_amp, no peaking and a gain of 10} -body {
     set figures [run_bench tb_ac pole [fake pole {GAIN 10 POLE 150e6}] {gain_amp bw_amp peaking_amp}]
+    puts "benches: one pole at 150 MHz reads [dict get $figures bw_amp] Hz and [dict get $figures peaking_amp] dB"
     list [within [dict get $figures bw_amp] 150e6 0.01] [expr {abs([dict get $figures peaking_amp]) < 0.01}] \
         [within [dict get $figures gain_amp] 10 0.01]
 } -result {1 1 1}
@@ -138,6 +139,8 @@ foreach {number quality} {2.1 2 2.2 0.9} {
         set figures [run_bench tb_ac second_order_$quality [fake second_order [list QUALITY $quality FREQUENCY 100e6]] \
             {gain_amp bw_amp peaking_amp}]
         lassign [second_order 100e6 $quality] bandwidth peaking
+        puts "benches: Q $quality reads [dict get $figures bw_amp] Hz and [dict get $figures peaking_amp] dB,\
+            closed form [format %.6g $bandwidth] Hz and [format %.6g $peaking] dB"
         list [within [dict get $figures bw_amp] $bandwidth 0.01] [within [dict get $figures peaking_amp] $peaking 0.01] \
             [within [dict get $figures gain_amp] 10 0.01]
     } -result {1 1 1}
@@ -172,10 +175,13 @@ test frontend-bench-4.1 {the noise bench runs at 27 C} -body {
 } -result {{TEMP = 27.000000}}
 
 test frontend-bench-4.2 {10 kohm across the inputs reads 4kT/R as in_density_10meg} -body {
+    puts "benches: 10 kohm reads [dict get [bench_figures $noise_output {in_density_10meg in_rms}] in_density_10meg] A/rtHz\
+        and [dict get [bench_figures $noise_output in_rms] in_rms] A, by hand [format %.6g [expr {sqrt($white_noise)}]]\
+        and [format %.6g [expr {sqrt($white_noise * (1e8 - 1e3))}]]"
     within [dict get [bench_figures $noise_output in_density_10meg] in_density_10meg] [expr {sqrt($white_noise)}] 0.02
 } -result 1
 
-# Biased high by inoise_total
+# The 10 kohm and C_s put a pole at 8 MHz inside the band
 test frontend-bench-4.3 {10 kohm across the inputs reads 4kT/R from 1 kHz to 100 MHz as in_rms} -body {
     within [dict get [bench_figures $noise_output in_rms] in_rms] [expr {sqrt($white_noise * (1e8 - 1e3))}] 0.02
 } -result 1

@@ -26,7 +26,9 @@ and every subcircuit is written apart from the layout by
 | mim_array | drawn at s, m and l, DRC, LVS and extraction pass, its value row reads over its limit under signoff's extraction and stands open (see Results) |
 | pnp_array | not drawn yet |
 | sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md`, every prediction within its row at tt, ss_hot and ff_cold, and the servo's trims and the common-mode loop within their ranges at all eleven corners (see Sizing study) |
-| front end, views, bandgap | not built yet |
+| front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held by `signoff run signoff/frontend.toml` to every row that the ac, op and noise testbenches measure at tt, ss_hot and ff_cold, all met (see Front end) |
+| front-end testbenches | ac, op and noise drawn, thd, switch and cs not yet |
+| front-end layout, views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
 each, and CI prints it. signoff's lvs fails a cell of kind analog whose
@@ -43,8 +45,10 @@ each ring with Magic and finds its one port and no device.
 ERROR. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`. Other targets are `layout`, `netlist`, `signoff`,
-`sizing`, `check-layout` and `clean`. `views` and `datasheet` fail, saying
-that their part is not built yet.
+`sizing`, `check-layout` and `clean`. `make netlist` writes the
+primitives' subcircuits and netlists the front end and its testbenches
+with xschem. `views` and `datasheet` fail, saying that their part is not
+built yet.
 
 ## Primitives
 
@@ -463,9 +467,11 @@ the weaker output device runs out of bias.
 
 Peaking stays at or below 0.38 dB. With the compensation MiM four times
 larger the model gives 61 MHz at tt, and with every mirror doubled
-2.82 mA, so both planned faults should fail their rows. None of these has
-been compared with `.ac` or `.noise` on the front end, which waits for the
-schematic on `signoff/pending`.
+2.82 mA, so both planned faults should fail their rows, and on the
+schematic both do (see Front end). Bandwidth, noise, gain and supply
+current are compared with the schematic's benches under Front end. THD,
+the trims' operating points and the loops' crossovers wait for the thd and
+switch benches on `signoff/pending`.
 
 `tests/sizing.test` checks each method on a small circuit. In `make test`
 at commit 46fba16 it printed these, and at commit d45bf03 the same.
@@ -486,6 +492,193 @@ tested on rising and falling points, the budget check just over and under
 check just past each end of its range, and the pick of the worst corner on
 unequal margins in both orders.
 
+## Front end
+
+### Schematic
+
+`xschem/frontend.sch` draws the front end from the kit's sky130_fd_pr
+symbols, 40 nfets, 29 pfets, 57 resistor segments and 3 MiMs, every pin on
+a labelled net. `xschem/frontend.sym` carries the ports in the
+subcircuit's order.
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | in | differential input current |
+| outp, outn | out | differential output current into a floating load, common mode near 0.97 V |
+| mode | in | 0 for amplifier mode, vdd for bypass |
+| iref | in | reference current sunk by the block, 10 µA nominal, and the gate of every nfet mirror |
+| vdd | supply | 1.8 V |
+| vss | ground | the one ground |
+
+The schematic's sections follow the sizing study.
+
+- Bias mirrors. iref is the drain of the diode Mbias, so it is the nbias
+  of the sizing study. Legs on it feed the pfet diodes pbias, xbias and
+  obias, and the two trims sit beside the legs of xbias and obias with
+  their gates on the servo node.
+- Input switch and sinks. M_amp carries each input to its `x` node and
+  M_byp to its output, each 18 fingers, over a sink of 60 fingers and a
+  bypass boost of 28.
+- Amplifier. The gain device drives the output device, a follower into
+  R2. R1 of 18 segments returns to `x`, and C_c runs from the gain node to
+  `x`.
+- Output sources and the common-mode loop. Each output has its fixed
+  sources on obias, the bypass boost on obias and the cm sources on cmfb.
+  The two pairs compare the outputs with vref from a res_xhigh_po divider.
+- Servo. The replica on cmfb and the reference leg meet on the servo node
+  and its MiM of 18 units.
+- Mode decoder. Two inverters give `amplifier`, high in amplifier mode,
+  and `bypass`. Each switched gate has a transmission gate from its bias
+  and a device that turns it off. The gates of M_amp and M_byp take vcg or
+  vss, the boost sinks iref or vss, the x sources and gain loads their bias
+  or vdd, and the source boost obias or vdd. An nfet on each gain node
+  turns the output device off in bypass.
+
+`xschem/xschemrc` sources the kit's xschemrc, adds `xschem/` to the
+symbol path and loads `xschem/sizes.tcl`. Every width, length and count
+of the schematic is an attribute such as `tcleval([logrex::size
+sink_fingers])`, which reads `sizing/frontend_sizes.spice` at netlisting,
+so an edit of the sizes file moves the schematic at the next
+`make netlist`. Open it with
+
+    xschem --rcfile xschem/xschemrc xschem/frontend.sch
+
+The resistor strings are vectored instances such as `R1_p[17:0]`, whose
+counts are drawn, because xschem cannot take an instance's width from
+Tcl. `tests/frontend_netlist.test` holds each string to the sizes file's
+segments and length, and each role's width, length and count to its
+parameters.
+
+Each MOS instance carries `mult` and `m` of equal value, and each MiM
+`MF` and `m`. The kit divides mismatch by the square root of `mult`, and
+`m` multiplies the device, so a 60-finger sink has the spread of 60
+fingers, as in the extraction. The kit's symbols write only `m` into an
+LVS netlist, so every instance overrides `lvs_format` with the kit's full
+format.
+
+`make netlist` writes `build/netlist/frontend.spice` with
+`set lvs_netlist 1`, without which xschem comments out the `.subckt` line,
+and the testbenches without it. xschem writes `?` for an attribute it
+cannot evaluate and still exits 0, so `tools/check_netlist.tcl` then
+fails on any `?`, any `tcleval` left in a line and any net that xschem
+named itself, which is a pin without a label.
+
+### Testbenches
+
+Each testbench drives the inputs from a floating current source `Iin`
+from `inn` to `inp` with C_s = {cs} across them, loads the outputs with one
+1 kΩ between `outp` and `outn` and nothing else, and sinks {iref} into
+`iref` from a supply of its own, so that −i(vdd) counts only the block's
+current. Each runs one ngspice with one thread and prints its figures in
+base SI units.
+
+| testbench | what it runs | prints |
+|---|---|---|
+| `xschem/tb_ac.sch` | `.ac` from 100 kHz to 10 GHz at 40 points a decade, at mode 0 and then with `mode` at vdd | gain_amp, bw_amp, peaking_amp, gain_byp |
+| `xschem/tb_op.sch` | `.op` at mode {mode} | idd, vocm, iout_off |
+| `xschem/tb_noise.sch` | `.noise` of v(outp, outn) from `Iin`, 1 kHz to 100 MHz at 100 points a decade, amplifier mode | in_rms, in_density_10meg |
+
+Gain is v(outp, outn) / (1 kΩ · I_in), the real part at 100 kHz, so a
+gain that inverts prints negative. bw_amp is the first frequency where the
+magnitude falls to 1/√2 of its 100 kHz value, and peaking_amp is the
+largest magnitude over that value in dB. iout_off is v(outp, outn) / 1 kΩ.
+
+in_rms is the square root of the input-referred density squared,
+integrated over the sweep. ngspice's own `inoise_total` divides each
+step's output noise by the gain at one end of the step, and on a 10 kΩ
+across the inputs, whose pole with C_s lies at 8 MHz, it read 5.2% high at
+20 points a decade. On the front end at tt the two differ by 0.07%.
+
+### Results on the schematic
+
+`signoff run signoff/frontend.toml` holds the schematic's netlist to
+every row that these benches measure, at tt, ss_hot and ff_cold, and ends
+in `SIGNOFF OPEN`. Each row stands on `signoff/pending` for its
+extraction, which waits for the layout. These figures come from
+`make test` at commit bb736bc.
+
+| row | where | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| gain | C_s 1 and 2 pF | 9.637 | 9.594 | 9.648 | 9 to 11 |
+| gain_bypass | C_s 1 and 2 pF | 0.972 | 0.967 | 0.974 | 0.9 to 1.1 |
+| bandwidth | C_s 1 pF | 204 MHz | 154 MHz | 263 MHz | ≥ 100 MHz |
+| bandwidth | C_s 2 pF | 162 MHz | 123 MHz | 207 MHz | ≥ 100 MHz |
+| peaking | C_s 1 pF | 0.57 dB | 0.44 dB | 0.73 dB | ≤ 1 dB |
+| peaking | C_s 2 pF | 0.30 dB | 0.17 dB | 0.47 dB | ≤ 1 dB |
+| noise | | 100.3 nA | 102.8 nA | 102.7 nA | ≤ 600 nA |
+| supply_current, supply_reserve | amplifier mode | 1.491 mA | 1.260 mA | 1.768 mA | ≤ 2 mA, ≤ 1.85 mA |
+| supply_current, supply_reserve | bypass | 0.976 mA | 0.830 mA | 1.151 mA | ≤ 2 mA, ≤ 1.85 mA |
+| output_cm | amplifier mode | 0.967 V | 0.966 V | 0.967 V | 0.7 to 1.1 V |
+| output_cm | bypass | 0.967 V | 0.966 V | 0.968 V | 0.7 to 1.1 V |
+
+In 30 mismatch samples at tt the gain ran from 9.549 to 9.696, which
+meets gain_mismatch. The stretch rows miss. bandwidth_220 reads 123 MHz at
+ss_hot with 2 pF, and offset_sigma reads a sigma of 13.2 µA, since the
+block has no offset loop. Both stand on `signoff/pending` with their
+figures. The thd, switch and cs testbenches are not drawn yet, so their
+rows stand open, and the dynamic-range goal cannot be computed.
+
+The thinnest margins are the peaking at ff_cold with 1 pF, 0.27 dB under
+its limit, and the supply current at ff_cold, 82 µA under 1.85 mA. The
+extraction adds capacitance at `x` and at the gain node, which may raise
+the peaking.
+
+`tests/frontend_predictions.test` compares the sizing study with these
+figures at tt. Bandwidth and noise must agree within a factor of 2, gain
+within 3% and supply current within 5%, and all agree far closer.
+
+| figure | sizing study | schematic |
+|---|---|---|
+| bandwidth at C_s 1 pF | 201.7 MHz | 204.1 MHz |
+| bandwidth at C_s 2 pF | 163.0 MHz | 161.6 MHz |
+| noise | 104.7 nA | 100.3 nA |
+| gain | 9.773 | 9.637 |
+| bypass gain | 0.990 | 0.972 |
+| supply current, amplifier mode | 1.498 mA | 1.491 mA |
+| supply current, bypass | 0.986 mA | 0.976 mA |
+
+The study's nodal model gives less peaking than the schematic, 0.20 dB
+against 0.57 dB at tt with 1 pF, and no test holds it.
+
+### Faults of the schematic
+
+`signoff/frontend.toml` plants three faults, each a patch in
+`tests/faults/` rebuilt by `make netlist`. All three are caught, in the
+same run.
+
+| fault | patch | row | figure under the fault |
+|---|---|---|---|
+| decoder outputs swapped | `decoder_swapped.patch`, on the schematic | gain | 0.967 at ss_hot |
+| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 46.1 MHz at ss_hot with 2 pF |
+| master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.24 mA at ff_cold in amplifier mode |
+
+### Tests of the benches
+
+`tests/frontend_benches.test` runs each testbench's deck as xschem wrote
+it with the `frontend` subcircuit replaced by a small circuit of known
+answer from `tests/cases/frontend_*.spice`. Run on the decks of commit
+bb736bc, it printed these.
+
+| method | circuit | closed form | testbench |
+|---|---|---|---|
+| bandwidth, peaking | one pole at 150 MHz | 150 MHz, 0 dB | 150.005 MHz, 0 dB |
+| bandwidth, peaking | second-order section of Q 2 at 100 MHz | 148.45 MHz, 6.301 dB | 148.58 MHz, 6.296 dB |
+| bandwidth, peaking | the same of Q 0.9 | 120.56 MHz, 0.688 dB | 120.60 MHz, 0.687 dB |
+| noise integration | 10 kΩ across the inputs at 27 °C | 1.28748 pA/√Hz, 12.8747 nA | 1.28748 pA/√Hz, 12.8747 nA |
+
+Further cases hold the sign of gain_amp and gain_byp on a gain of each
+sign and on a circuit whose gain follows `mode`, idd on a resistor that
+draws from vdd and a source that pushes into it, vocm and iout_off on
+outputs held at known voltages, and the load check on all three decks and
+on copies with a source or a second resistor on an output. A deck without
+its `.control` block or its `frontend` subcircuit fails.
+
+`tools/stretch_rows.tcl` reads `build/signoff/frontend/report.json` and
+fails when a stretch row or the dynamic-range goal that is not met has no
+`logrex:stretch:frontend.ROW` row on `signoff/pending`, or a met one still
+has one. `tests/stretch_rows.test` runs it on its own cases of each kind
+and on the real report.
+
 ## Tools
 
 The project needs these, used where they lie. `.ci/run` checks each one,
@@ -500,7 +693,7 @@ prints its version and stops with a message when one is missing.
 | xschem | 3.4.7 |
 | openvaf | OpenVAF-reloaded |
 | klayout | 0.30.8 |
-| tclsh | 8.6.16 with tcllib 2.0 (json, tcltest) |
+| tclsh | 8.6.16 with tcllib 2.0 (json, csv, tcltest) |
 | make | 4.4.1 |
 | patch | GNU patch 2.8 |
 
@@ -514,10 +707,12 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` too, and `tests/sizing.test` fails when the
 sizes file it writes differs from the committed one. On a clean clone of
-commit ac5ca08 beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 309 s of
+commit bb736bc beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 393 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-347 passed, 0 failed. Commit eedacac took 251 s the same way, and in its
+414 passed, 0 failed. That run holds the front end's schematic benches
+and faults. Commit ac5ca08, before them, took 309 s the same way. Commit
+eedacac took 251 s, and in its
 clone `taskset -c 0,1 make sizing`, with its drain tables at all eleven
 corners, took 144 s, so the eleven corners stay in `make sizing`. Commit b006466, before the drain tables, took 294 s
 for the whole run.
