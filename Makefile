@@ -19,6 +19,7 @@ BENCHES := tb_ac tb_op tb_noise
 netlist:
 	tclsh netlist/primitives.tcl
 	@mkdir -p build/netlist
+	@rm -f build/netlist/frontend.spice $(BENCHES:%=build/netlist/%.spice)
 	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist -N frontend.spice xschem/frontend.sch > build/netlist/frontend.xschem.txt 2>&1
 	@for bench in $(BENCHES); do \
 		echo "$(XSCHEM) -o build/netlist -N $$bench.spice xschem/$$bench.sch"; \

@@ -318,8 +318,10 @@ current. The sizing study now carries each fix, from commit d45bf03.
        and sizing-drain-1.1 to 1.10 read, interpolate and refuse drain
        tables. Rows output_cm and gain hold on the schematic at tt,
        ss_hot and ff_cold, 0.966 to 0.968 V and 9.59 to 9.65, in
-       ``signoff run signoff/frontend.toml``. *Planned*: the eight full
-       corners and the extraction.
+       ``signoff run signoff/frontend.toml``, and 0.960 to 0.971 V and
+       9.52 to 9.69 over all eleven corners in one run with
+       ``-D corners=full`` on the files of commit e105bd3, outside CI.
+       *Planned*: the extraction.
    * - S2
      - high
      - In bypass the common-mode loop's current is the sinks less the

@@ -96,7 +96,7 @@ test xschem-size-1.4 {a missing sizes file fails} -body {
     set logrex::sizes_file [file join $scratch nothing.spice]
     unset -nocomplain logrex::sizes
     logrex::size cg_w
-} -returnCodes error -match glob -result {couldn't open *nothing.spice*}
+} -returnCodes error -match glob -result {logrex: sizes: no sizes file *nothing.spice}
 
 # THE CELL'S NETLIST
 

@@ -7,6 +7,9 @@ proc logrex::size {name} {
     variable sizes
     variable sizes_file
     if {![info exists sizes]} {
+        if {![file readable $sizes_file]} {
+            error "logrex: sizes: no sizes file $sizes_file"
+        }
         set sizes [dict create]
         set channel [open $sizes_file]
         set text [read $channel]

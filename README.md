@@ -619,9 +619,27 @@ figures. The thd, switch and cs testbenches are not drawn yet, so their
 rows stand open, and the dynamic-range goal cannot be computed.
 
 The thinnest margins are the peaking at ff_cold with 1 pF, 0.27 dB under
-its limit, and the supply current at ff_cold, 82 µA under 1.85 mA. The
+its limit, and the supply current at ff_cold, 82 µA under 1.85 mA.
+
+We ran the same configuration once at all eleven corners,
+`signoff run signoff/frontend.toml -D corners=full` on the files of commit
+e105bd3, outside CI. Every row that these benches measure holds on the
+schematic at every corner.
+
+| row | least | most | limit |
+|---|---|---|---|
+| gain | 9.517 at ff_hot | 9.693 at ss_cold | 9 to 11 |
+| gain_bypass | 0.962 at ff_hot | 0.977 at ss_cold | 0.9 to 1.1 |
+| bandwidth | 123 MHz at ss_hot, 2 pF | 263 MHz at ff_cold, 1 pF | ≥ 100 MHz |
+| peaking | 0.14 dB at ss_cold, 2 pF | 0.92 dB at ff_hot, 1 pF | ≤ 1 dB |
+| noise | 90.6 nA at ss_cold | 113.8 nA at ff_hot | ≤ 600 nA |
+| supply current | 0.820 mA at ss_cold, bypass | 1.768 mA at ff_cold, amplifier mode | ≤ 1.85 mA |
+| output_cm | 0.960 V at fs_hot | 0.971 V at sf_cold | 0.7 to 1.1 V |
+
+The peaking at ff_hot with 1 pF lies only 0.08 dB under its limit. The
 extraction adds capacitance at `x` and at the gain node, which may raise
-the peaking.
+it, so the layout's first extracted run must show whether the
+compensation MiM needs to grow.
 
 `tests/frontend_predictions.test` compares the sizing study with these
 figures at tt. Bandwidth and noise must agree within a factor of 2, gain
