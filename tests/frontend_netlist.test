@@ -116,7 +116,9 @@ test frontend-netlist-1.2 {every device carries mult for the kit's mismatch and 
     set wrong
 } -result {}
 
-# Each role's W, L and count from the sizes file: name, width, length, count
+# Each role's width, length and count in the sizes file, as a pattern of
+# device names, width, length and count; a switch takes switch_n_w or
+# switch_p_w by its type
 set roles {
     Mbias unit_n_w unit_n_l bias_fingers
     Mpleg unit_n_w unit_n_l pbias_fingers
@@ -129,50 +131,82 @@ set roles {
     Motrim trim_w trim_l out_trim_fingers
     Mcgbias unit_p_w unit_p_l cg_bias_fingers
     Mreplica cg_replica_w cg_l 1
-    Mamp_p cg_w cg_l cg_fingers
-    Mbyp_n cg_w cg_l cg_fingers
-    Msink_p unit_n_w unit_n_l sink_fingers
-    Mboost_n unit_n_w unit_n_l boost_fingers
-    Mxsource_p unit_p_w unit_p_l xsource_fingers
-    Mgain_n gain_w gain_l gain_fingers
-    Mload_p unit_p_w unit_p_l load_fingers
-    Mout_n out_w out_l out_fingers
-    Mfixed_p unit_p_w unit_p_l source_fingers
-    Msource_boost_n unit_p_w unit_p_l source_boost_fingers
-    Mcm_p unit_cm_w unit_cm_l source_cm_fingers
+    Mamp_? cg_w cg_l cg_fingers
+    Mbyp_? cg_w cg_l cg_fingers
+    Msink_? unit_n_w unit_n_l sink_fingers
+    Mboost_? unit_n_w unit_n_l boost_fingers
+    Mxsource_? unit_p_w unit_p_l xsource_fingers
+    Mgain_? gain_w gain_l gain_fingers
+    Mload_? unit_p_w unit_p_l load_fingers
+    Mout_? out_w out_l out_fingers
+    Mfixed_? unit_p_w unit_p_l source_fingers
+    Msource_boost_? unit_p_w unit_p_l source_boost_fingers
+    Mcm_? unit_cm_w unit_cm_l source_cm_fingers
     Mcmfb unit_cm_w unit_cm_l cmfb_fingers
     Mcm_other unit_cm_w unit_cm_l cmfb_fingers
-    Mcm_ref_p cm_w cm_l cm_fingers
-    Mcm_out_n cm_w cm_l cm_fingers
-    Mtail_p unit_n_w unit_n_l tail_fingers
+    Mcm_ref_? cm_w cm_l cm_fingers
+    Mcm_out_? cm_w cm_l cm_fingers
+    Mtail_? unit_n_w unit_n_l tail_fingers
     Mservo_ref unit_p_w unit_p_l servo_fingers
     Mservo_diode unit_n_w unit_n_l servo_fingers
     Mservo_mirror unit_n_w unit_n_l servo_fingers
     Mservo_replica unit_cm_w unit_cm_l servo_cm_fingers
-    Mpass_n_gate_amp switch_n_w switch_l 1
-    Mpass_p_gate_xsource switch_p_w switch_l 1
-    Cc_p cc_w cc_l 1
+    Mgain_off_? switch switch_l 1
+    Minvert_? switch switch_l 1
+    Mbuffer_? switch switch_l 1
+    Mpass_?_gate_* switch switch_l 1
+    Moff_gate_* switch switch_l 1
+    Cc_? cc_w cc_l 1
     Cservo servo_c_w servo_c_l servo_c_units
 }
 
-test frontend-netlist-1.3 {each role's width, length and count are the sizes file's} -body {
-    set all [devices $netlist]
-    set wrong {}
-    foreach {name width length count} $roles {
-        set parameters [dict get $all $name parameters]
+# Devices matched by no role or by two, and devices whose sizes differ
+proc size_problems {all roles sizes} {
+    set problems {}
+    dict for {name device} $all {
+        if {[string match {R*} $name]} continue
+        set matched {}
+        foreach {pattern width length count} $roles {
+            if {[string match $pattern $name]} {
+                lappend matched [list $width $length $count]
+            }
+        }
+        if {[llength $matched] != 1} {
+            lappend problems "$name matches [llength $matched] roles"
+            continue
+        }
+        lassign [lindex $matched 0] width length count
+        set parameters [dict get $device parameters]
+        if {$width eq "switch"} {
+            set width [expr {[string match *pfet* [lindex [dict get $device nets] end]] ? "switch_p_w" : "switch_n_w"}]
+        }
         set expected [list [dict get $sizes $width] [dict get $sizes $length] \
             [expr {[string is integer $count] ? $count : [dict get $sizes $count]}]]
         set found [list [dict get $parameters W] [dict get $parameters L] \
             [expr {[dict exists $parameters MF] ? [dict get $parameters MF] : [dict get $parameters mult]}]]
         foreach a $expected b $found {
             if {$a != $b} {
-                lappend wrong "$name $found, not $expected"
+                lappend problems "$name $found, not $expected"
                 break
             }
         }
     }
-    set wrong
+    return $problems
+}
+
+test frontend-netlist-1.3 {every device's width, length and count are its role's in the sizes file} -body {
+    size_problems [devices $netlist] $roles $sizes
 } -result {}
+
+test frontend-netlist-1.6 {a device of no role and one of a wrong count are named} -body {
+    set all [devices [write_case roles.spice "* title
+XMsink_p inp iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=59 m=59
+XMspare_p a b vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=1 m=1
+XMpass_n_gate_amp vcg amplifier gate_amp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
+.end
+"]]
+    size_problems $all $roles $sizes
+} -result {{Msink_p 1.4 1 59, not 1.4 1 60} {Mspare_p matches 0 roles} {Mpass_n_gate_amp 2 0.15 1, not 1 0.15 1}}
 
 # The schematic draws each resistor segment, so its count is tested here
 test frontend-netlist-1.4 {the resistor strings have the sizes file's segments and lengths} -body {
