@@ -92,6 +92,12 @@ test xschem-size-1.3 {a garbled parameter fails} -body {
     size_from "* sizes\n.param cg_w=4u\n" cg_w
 } -returnCodes error -match glob -result {logrex: sizes: cannot read 'cg_w=4u' in *}
 
+test xschem-size-1.5 {a garbled file keeps failing rather than answer from what it read before the fault} -body {
+    set logrex::sizes_file [write_case sizes.spice "* sizes\n.param cg_w=4\n.param cg_l=0.15u\n"]
+    unset -nocomplain logrex::sizes
+    list [catch {logrex::size cg_w}] [catch {logrex::size cg_w}]
+} -result {1 1}
+
 test xschem-size-1.4 {a missing sizes file fails} -body {
     set logrex::sizes_file [file join $scratch nothing.spice]
     unset -nocomplain logrex::sizes

@@ -10,19 +10,20 @@ proc logrex::size {name} {
         if {![file readable $sizes_file]} {
             error "logrex: sizes: no sizes file $sizes_file"
         }
-        set sizes [dict create]
         set channel [open $sizes_file]
         set text [read $channel]
         close $channel
+        set read [dict create]
         foreach line [split $text \n] {
             if {![regexp {^\.param\s+(.*)$} $line -> assignments]} continue
             foreach assignment $assignments {
                 if {![regexp {^(\w+)=([0-9.]+)$} $assignment -> key value]} {
                     error "logrex: sizes: cannot read '$assignment' in $sizes_file"
                 }
-                dict set sizes $key $value
+                dict set read $key $value
             }
         }
+        set sizes $read
     }
     if {![dict exists $sizes $name]} {
         error "logrex: sizes: $sizes_file has no $name"
