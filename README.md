@@ -725,11 +725,12 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` too, and `tests/sizing.test` fails when the
 sizes file it writes differs from the committed one. On a clean clone of
-commit bb736bc beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 393 s of
+commit ddf58cb beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 386 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-414 passed, 0 failed. That run holds the front end's schematic benches
-and faults. Commit ac5ca08, before them, took 309 s the same way. Commit
+416 passed, 0 failed. That run holds the front end's schematic benches
+and faults. Commit bb736bc took 393 s the same way, and commit ac5ca08,
+before the front end, 309 s. Commit
 eedacac took 251 s, and in its
 clone `taskset -c 0,1 make sizing`, with its drain tables at all eleven
 corners, took 144 s, so the eleven corners stay in `make sizing`. Commit b006466, before the drain tables, took 294 s
