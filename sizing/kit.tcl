@@ -32,6 +32,9 @@ proc logrex::sizing::read_limits {path} {
         if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
             error "logrex: sizing: $path has an unparsed line: $line"
         }
+        # A comment after the value, outside any quotes
+        regexp {^((?:[^"#]|"[^"]*")*)#} $value -> value
+        set value [string trim $value]
         if {$key eq "params"} {
             foreach {-> name number} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+)} $value] {
                 dict set entry $name $number

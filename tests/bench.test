@@ -38,4 +38,9 @@ test bench_missing_include "a missing schematic include prints no figure" -body 
     run_bench 1000 1000 drop
 } -returnCodes error -match glob -result {the bench printed no id_error_pct*}
 
+test bench_figures_forms "an echoed figure and a padded meas line both read, a garbled one does not" -body {
+    set output "gain_amp = 9.6\nbw_amp              =  1.6e+08\npeaking_amp=0.3\n"
+    list [bench_figures $output {gain_amp bw_amp}] [catch {bench_figures $output peaking_amp}]
+} -result {{gain_amp 9.6 bw_amp 1.6e+08} 1}
+
 cleanupTests

@@ -40,7 +40,8 @@ proc read_file {path} {
 # Figures a bench printed as "name = value", each wanted one required
 proc bench_figures {output wanted} {
     set figures [dict create]
-    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+    # ngspice's meas pads the name, as in "bw_amp      =  1.5e+08"
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) +=  ?(\S+)$} $output] {
         dict set figures $name $value
     }
     foreach name $wanted {
@@ -69,4 +70,14 @@ proc run_ngspice {folder name text} {
     close $out
     catch {exec ngspice -b $deck 2>@1} output
     return $output
+}
+
+# Text written into the test file's scratch folder, its path returned
+proc write_file {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
 }

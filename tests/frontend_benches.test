@@ -36,11 +36,8 @@ proc bench_output {bench name fake} {
     run_ngspice [file join $root build run frontend_benches_$name] $name [swap_frontend [bench_deck $bench] $fake]
 }
 
-# Figures of a run, meas lines included
 proc run_bench {bench name fake wanted} {
-    set output [bench_output $bench $name $fake]
-    regsub -all -line {^(\w+) *= +(\S+)$} $output {\1 = \2} output
-    bench_figures $output $wanted
+    bench_figures [bench_output $bench $name $fake] $wanted
 }
 
 proc spice_number {word} {

@@ -7,15 +7,6 @@ set sizes [logrex::sizing::read_sizes [file join $root sizing frontend_sizes.spi
 set scratch [file join $root build test frontend_netlist]
 file mkdir $scratch
 
-proc write_case {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
-    return $path
-}
-
 # Devices of a netlist as name, nets and parameters, continuation lines joined
 proc devices {path} {
     set text [string map [list "\n+" ""] [read_file $path]]
@@ -41,19 +32,19 @@ proc devices {path} {
 set device "XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=2 m=2"
 
 test netlist-check-1.1 {a clean netlist passes} -body {
-    logrex::check_netlist [write_case clean.spice "* title\n$device\n.end\n"]
+    logrex::check_netlist [write_file clean.spice "* title\n$device\n.end\n"]
 } -result ok
 
 test netlist-check-1.2 {a value that xschem could not resolve fails} -body {
-    logrex::check_netlist [write_case unresolved.spice "* title\nXM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=?\n+ m=?\n.end\n"]
+    logrex::check_netlist [write_file unresolved.spice "* title\nXM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=?\n+ m=?\n.end\n"]
 } -returnCodes error -match glob -result {*:2: unresolved value: XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=?*}
 
 test netlist-check-1.3 {an attribute left as tcleval fails} -body {
-    logrex::check_netlist [write_case tcleval.spice "* title\nXM1 d g s b sky130_fd_pr__nfet_01v8 L=tcleval(\[logrex::size cg_l\])\n.end\n"]
+    logrex::check_netlist [write_file tcleval.spice "* title\nXM1 d g s b sky130_fd_pr__nfet_01v8 L=tcleval(\[logrex::size cg_l\])\n.end\n"]
 } -returnCodes error -match glob -result {*:2: unresolved value: *}
 
 test netlist-check-1.4 {a pin without a label fails} -body {
-    logrex::check_netlist [write_case unlabelled.spice "* title\nXM1 d g net3 b sky130_fd_pr__nfet_01v8 L=1 W=1.4\n.end\n"]
+    logrex::check_netlist [write_file unlabelled.spice "* title\nXM1 d g net3 b sky130_fd_pr__nfet_01v8 L=1 W=1.4\n.end\n"]
 } -returnCodes error -match glob -result {*:2: unlabelled net net3: *}
 
 test netlist-check-1.5 {a missing netlist fails} -body {
@@ -61,7 +52,7 @@ test netlist-check-1.5 {a missing netlist fails} -body {
 } -returnCodes error -match glob -result {logrex: check_netlist: *nothing.spice is missing}
 
 test netlist-check-1.6 {an empty netlist fails} -body {
-    logrex::check_netlist [write_case empty.spice "\n"]
+    logrex::check_netlist [write_file empty.spice "\n"]
 } -returnCodes error -match glob -result {logrex: check_netlist: *empty.spice is empty}
 
 test netlist-check-1.7 {the command line fails on a bad netlist and passes a good one} -body {
@@ -75,7 +66,7 @@ test netlist-check-1.7 {the command line fails on a bad netlist and passes a goo
 source [file join $root xschem sizes.tcl]
 
 proc size_from {text name} {
-    set logrex::sizes_file [write_case sizes.spice $text]
+    set logrex::sizes_file [write_file sizes.spice $text]
     unset -nocomplain logrex::sizes
     logrex::size $name
 }
@@ -90,10 +81,10 @@ test xschem-size-1.2 {a name the sizes file lacks fails} -body {
 
 test xschem-size-1.3 {a garbled parameter fails} -body {
     size_from "* sizes\n.param cg_w=4u\n" cg_w
-} -returnCodes error -match glob -result {logrex: sizes: cannot read 'cg_w=4u' in *}
+} -returnCodes error -match glob -result {logrex: sizing: *sizes.spice has an unparsed parameter: cg_w=4u}
 
 test xschem-size-1.5 {a garbled file keeps failing rather than answer from what it read before the fault} -body {
-    set logrex::sizes_file [write_case sizes.spice "* sizes\n.param cg_w=4\n.param cg_l=0.15u\n"]
+    set logrex::sizes_file [write_file sizes.spice "* sizes\n.param cg_w=4\n.param cg_l=0.15u\n"]
     unset -nocomplain logrex::sizes
     list [catch {logrex::size cg_w}] [catch {logrex::size cg_w}]
 } -result {1 1}
@@ -102,7 +93,7 @@ test xschem-size-1.4 {a missing sizes file fails} -body {
     set logrex::sizes_file [file join $scratch nothing.spice]
     unset -nocomplain logrex::sizes
     logrex::size cg_w
-} -returnCodes error -match glob -result {logrex: sizes: no sizes file *nothing.spice}
+} -returnCodes error -match glob -result {logrex: sizing: no sizes file *nothing.spice}
 
 # THE CELL'S NETLIST
 
@@ -205,7 +196,7 @@ test frontend-netlist-1.3 {every device's width, length and count are its role's
 } -result {}
 
 test frontend-netlist-1.6 {a device of no role and one of a wrong count are named} -body {
-    set all [devices [write_case roles.spice "* title
+    set all [devices [write_file roles.spice "* title
 XMsink_p inp iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=59 m=59
 XMspare_p a b vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=1 m=1
 XMpass_n_gate_amp vcg amplifier gate_amp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1

@@ -42,11 +42,7 @@ set scratch [file join $root build test predictions]
 file mkdir $scratch
 
 test predictions-values-1.1 {a values file with a garbled line fails} -body {
-    set path [file join $scratch garbled.csv]
-    set out [open $path w]
-    puts $out "row,where,value,unit,netlist\nnoise,tt,1e-7,A,schematic\nnoise,ss_hot,none,A,schematic"
-    close $out
-    schematic_values $path
+    schematic_values [write_file garbled.csv "row,where,value,unit,netlist\nnoise,tt,1e-7,A,schematic\nnoise,ss_hot,none,A,schematic\n"]
 } -returnCodes error -match glob -result {*has an unparsed line: noise,ss_hot,none,A,schematic}
 
 test predictions-values-1.2 {a missing values file fails} -body {

@@ -5,15 +5,6 @@ set cases [file join $root tests cases]
 set scratch [file join $root build test sizing]
 file mkdir $scratch
 
-proc write_file {name text} {
-    global scratch
-    set path [file join $scratch $name]
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
-    return $path
-}
-
 # An ngspice deck of tests/cases with its words replaced
 proc run_case {name replacements} {
     global cases root
@@ -451,6 +442,13 @@ test sizing-limits-1.1 {the locked limits give the CI corners and the reserve} -
 test sizing-limits-1.2 {a garbled line in the limits fails} -body {
     logrex::sizing::read_limits [write_file limits.toml "\[\[spec\]\]\nname = \"noise\"\nmax 600e-9\n"]
 } -returnCodes error -match glob -result {logrex: sizing: *limits.toml has an unparsed line: max 600e-9}
+
+test sizing-limits-1.5 {a comment after a value is dropped and a # inside quotes is kept} -body {
+    set limits [logrex::sizing::read_limits [write_file comment.toml \
+        "\[\[spec\]\]\nname = \"noise\"  # the row\nabout = \"the # sign\"\nstretch = true # stretch\n"]]
+    set entry [lindex [dict get $limits specs] 0]
+    list [dict get $entry name] [dict get $entry about] [dict get $entry stretch]
+} -result {noise {the # sign} true}
 
 test sizing-limits-1.4 {a missing limits file fails} -body {
     logrex::sizing::read_limits [file join $scratch nothing.toml]

@@ -76,7 +76,7 @@ test stretch_missing_pending "a missing pending file fails" -body {
 } -returnCodes error -match glob -result {logrex: stretch_rows: the pending file *stretch_pending_nothing.txt is missing}
 test stretch_missing_limits "a missing limits file fails" -body {
     logrex::stretch_rows [file join $cases stretch_report_missed.json] [file join $cases stretch_pending.txt] [file join $cases stretch_nothing.toml]
-} -returnCodes error -match glob -result {logrex: stretch_rows: the limits file *stretch_nothing.toml is missing}
+} -returnCodes error -match glob -result {logrex: stretch_rows: the limits file *stretch_nothing.toml: logrex: sizing: no limits file *}
 test stretch_command_clean "the command exits 0 and prints nothing when all agree" -body {
     stretch_command stretch_report_missed.json stretch_pending.txt
 } -result {0 {}}

@@ -1,4 +1,7 @@
 package require json
+foreach part {tables kit} {
+    source [file join [file dirname [file normalize [info script]]] .. sizing $part.tcl]
+}
 
 namespace eval logrex {
     variable stretch_prefix logrex:stretch:frontend.
@@ -21,40 +24,23 @@ proc logrex::stretch_text {path what} {
     return $text
 }
 
-# Names of the [[spec]] rows with stretch = true
+# Names of the [[spec]] rows with stretch = true, by the sizing study's
+# reader of the limits
 proc logrex::stretch_limits {path} {
-    set text [stretch_text $path "limits file"]
-    set names {}
-    set table ""
-    set specs 0
-    set lines [split $text \n]
-    # A last header closes the last table
-    lappend lines {[[end]]}
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp {^\[\[?\s*([\w.-]+)\s*\]\]?\s*(#.*)?$} $line -> header]} {
-            if {$table eq "spec" && $stretch} {
-                if {$name eq ""} {
-                    error "logrex: stretch_rows: $path has a stretch row with no name"
-                }
-                lappend names $name
-            }
-            set table $header
-            set name ""
-            set stretch 0
-            if {$table eq "spec"} {
-                incr specs
-            }
-            continue
-        }
-        if {$table ne "spec"} continue
-        regexp {^name\s*=\s*"([^"]*)"} $line -> name
-        if {[regexp {^stretch\s*=\s*(\w+)} $line -> flag]} {
-            set stretch [expr {$flag eq "true"}]
-        }
+    if {[catch {logrex::sizing::read_limits $path} limits]} {
+        error "logrex: stretch_rows: the limits file $path: $limits"
     }
-    if {$specs == 0} {
+    if {[llength [dict get $limits specs]] == 0} {
         error "logrex: stretch_rows: $path has no \[\[spec\]\] row"
+    }
+    set names {}
+    foreach entry [dict get $limits specs] {
+        if {[dict exists $entry stretch] && [dict get $entry stretch] eq "true"} {
+            if {![dict exists $entry name]} {
+                error "logrex: stretch_rows: $path has a stretch row with no name"
+            }
+            lappend names [dict get $entry name]
+        }
     }
     return $names
 }

@@ -1,29 +1,17 @@
 namespace eval logrex {
-    variable sizes_file [file normalize [file join [file dirname [info script]] .. sizing frontend_sizes.spice]]
+    variable sizing_folder [file normalize [file join [file dirname [info script]] .. sizing]]
+    variable sizes_file [file join $sizing_folder frontend_sizes.spice]
 }
+source [file join $logrex::sizing_folder tables.tcl]
+source [file join $logrex::sizing_folder design.tcl]
 
-# Value of a parameter of sizing/frontend_sizes.spice
+# Value of a parameter of sizing/frontend_sizes.spice, read by the sizing
+# study's own reader
 proc logrex::size {name} {
     variable sizes
     variable sizes_file
     if {![info exists sizes]} {
-        if {![file readable $sizes_file]} {
-            error "logrex: sizes: no sizes file $sizes_file"
-        }
-        set channel [open $sizes_file]
-        set text [read $channel]
-        close $channel
-        set read [dict create]
-        foreach line [split $text \n] {
-            if {![regexp {^\.param\s+(.*)$} $line -> assignments]} continue
-            foreach assignment $assignments {
-                if {![regexp {^(\w+)=([0-9.]+)$} $assignment -> key value]} {
-                    error "logrex: sizes: cannot read '$assignment' in $sizes_file"
-                }
-                dict set read $key $value
-            }
-        }
-        set sizes $read
+        set sizes [logrex::sizing::read_sizes $sizes_file]
     }
     if {![dict exists $sizes $name]} {
         error "logrex: sizes: $sizes_file has no $name"
