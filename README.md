@@ -595,7 +595,8 @@ across the inputs, whose pole with C_s lies at 8 MHz, it read 5.2% high at
 every row that these benches measure, at tt, ss_hot and ff_cold, and ends
 in `SIGNOFF OPEN`. Each row stands on `signoff/pending` for its
 extraction, which waits for the layout. These figures come from
-`make test` at commit bb736bc.
+`make test` at commit bb736bc, and `make test` at commit 4da044c gave the
+same.
 
 | row | where | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -643,7 +644,8 @@ compensation MiM needs to grow.
 
 `tests/frontend_predictions.test` compares the sizing study with these
 figures at tt. Bandwidth and noise must agree within a factor of 2, gain
-within 3% and supply current within 5%, and all agree far closer.
+within 3% and supply current within 5%, and all agree far closer. In
+`make test` at commit 4da044c it printed these.
 
 | figure | sizing study | schematic |
 |---|---|---|
@@ -661,8 +663,8 @@ against 0.57 dB at tt with 1 pF, and no test holds it.
 ### Faults of the schematic
 
 `signoff/frontend.toml` plants three faults, each a patch in
-`tests/faults/` rebuilt by `make netlist`. All three are caught, in the
-same run.
+`tests/faults/` rebuilt by `make netlist`. All three are caught in
+`make test` at commit 4da044c.
 
 | fault | patch | row | figure under the fault |
 |---|---|---|---|
@@ -674,8 +676,8 @@ same run.
 
 `tests/frontend_benches.test` runs each testbench's deck as xschem wrote
 it with the `frontend` subcircuit replaced by a small circuit of known
-answer from `tests/cases/frontend_*.spice`. Run on the decks of commit
-bb736bc, it printed these.
+answer from `tests/cases/frontend_*.spice`. In `make test` at commit
+4da044c it printed these.
 
 | method | circuit | closed form | testbench |
 |---|---|---|---|
@@ -725,10 +727,10 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` too, and `tests/sizing.test` fails when the
 sizes file it writes differs from the committed one. On a clean clone of
-commit ddf58cb beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 386 s of
+commit 4da044c beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 420 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-416 passed, 0 failed. That run holds the front end's schematic benches
+418 passed, 0 failed. That run holds the front end's schematic benches
 and faults. Commit bb736bc took 393 s the same way, and commit ac5ca08,
 before the front end, 309 s. Commit
 eedacac took 251 s, and in its
