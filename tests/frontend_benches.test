@@ -212,8 +212,8 @@ test frontend-bench-5.3 {outputs at 1.0 and 0.9 V through 500 ohm and 1.5 kohm i
 # LOAD
 
 test frontend-bench-6.1 {each deck has one 1k load across outp and outn and nothing else on them} -body {
-    lmap bench {tb_ac tb_op tb_noise} {load_problems [bench_deck $bench]}
-} -result {{} {} {}}
+    lmap bench {tb_ac tb_op tb_noise tb_cs} {load_problems [bench_deck $bench]}
+} -result {{} {} {} {}}
 
 test frontend-bench-6.2 {a source on an output fails the load check} -body {
     load_problems [string map {"Rload outp outn 1k m=1\n" "Rload outp outn 1k m=1\nVcm outp 0 0.9\n"} [bench_deck tb_ac]]
@@ -255,5 +255,36 @@ test frontend-bench-7.4 {the swap keeps the deck's sources, load, parameters and
         [llength [lsearch -all -regexp [split $swapped \n] {^\.subckt }]] \
         [lmap line [split $swapped \n] {if {[regexp {^(x1|Vdd|Vreference|Iref|Vmode|Iin|Cs|Rload|\.param) } $line]} {set line} continue}]
 } -result {1 0 0 1 {{x1 inp inn outp outn mode iref vdd 0 frontend} {Vdd vdd 0 {vdd}} {Vreference reference 0 {vdd}} {Iref reference iref {iref}} {Vmode mode 0 0} {Iin inn inp dc 0 ac 1} {Cs inp inn {cs} m=1} {Rload outp outn 1k m=1} {.param vdd=1.8 iref=10u cs=2p}}}
+
+# SOURCE CAPACITANCE
+
+test frontend-bench-8.1 {500 ohm across C_s halves the bandwidth from 1 to 2 pF and reads a change of 50%} -body {
+    set figures [run_bench tb_cs input_resistor [fake input_resistor {RESISTANCE 500}] {bw_1p bw_2p bw_change_pct}]
+    set pole [expr {1 / (2 * acos(-1) * 500 * 1e-12)}]
+    list [within [dict get $figures bw_1p] $pole 0.01] [within [dict get $figures bw_2p] [expr {$pole / 2}] 0.01] \
+        [within [dict get $figures bw_change_pct] 50 0.01]
+} -result {1 1 1}
+
+test frontend-bench-8.2 {a bandwidth that rises from 100 to 130 MHz reads a change of 30%} -body {
+    set figures [run_bench tb_cs cs_rise [fake cs_pole {LOW 100e6 HIGH 130e6}] {bw_1p bw_2p bw_change_pct}]
+    list [within [dict get $figures bw_1p] 100e6 0.01] [within [dict get $figures bw_2p] 130e6 0.01] \
+        [within [dict get $figures bw_change_pct] 30 0.02]
+} -result {1 1 1}
+
+test frontend-bench-8.3 {a bandwidth that falls from 130 to 100 MHz reads a positive change of 23.1%} -body {
+    set figures [run_bench tb_cs cs_fall [fake cs_pole {LOW 130e6 HIGH 100e6}] {bw_1p bw_2p bw_change_pct}]
+    list [within [dict get $figures bw_1p] 130e6 0.01] [within [dict get $figures bw_2p] 100e6 0.01] \
+        [within [dict get $figures bw_change_pct] [expr {100 * 30 / 130.0}] 0.02]
+} -result {1 1 1}
+
+test frontend-bench-8.4 {a bandwidth that does not move with C_s reads no change} -body {
+    set figures [run_bench tb_cs cs_still [fake cs_pole {LOW 150e6 HIGH 150e6}] bw_change_pct]
+    expr {abs([dict get $figures bw_change_pct]) < 0.2}
+} -result 1
+
+test frontend-bench-8.5 {a pole above the sweep prints no bandwidth and no change} -body {
+    set output [bench_output tb_cs cs_beyond [fake cs_pole {LOW 20e9 HIGH 20e9}]]
+    list [catch {bench_figures $output bw_1p}] [catch {bench_figures $output bw_change_pct}]
+} -result {1 1}
 
 cleanupTests
