@@ -15,6 +15,7 @@ proc logrex::sizing::read_limits {path} {
     set text [read_text $path "limits file"]
     set corners {}
     set specs {}
+    set goals {}
     set block ""
     set entry {}
     foreach line [split $text \n] {
@@ -25,6 +26,7 @@ proc logrex::sizing::read_limits {path} {
         if {[regexp {^\[\[(\w+)\]\]$} $line -> name]} {
             if {$block eq "corner"} {lappend corners $entry}
             if {$block eq "spec"} {lappend specs $entry}
+            if {$block eq "goal"} {lappend goals $entry}
             set block $name
             set entry {}
             continue
@@ -45,7 +47,8 @@ proc logrex::sizing::read_limits {path} {
     }
     if {$block eq "corner"} {lappend corners $entry}
     if {$block eq "spec"} {lappend specs $entry}
-    return [dict create corners $corners specs $specs]
+    if {$block eq "goal"} {lappend goals $entry}
+    return [dict create corners $corners specs $specs goals $goals]
 }
 
 proc logrex::sizing::spec {limits name bound} {

@@ -2,6 +2,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tools stretch_rows.tcl]
 
 set cases [file join $root tests cases]
+set scratch [file join $root build test stretch_rows]
+file mkdir $scratch
 
 # Problems of a case, its folder left out
 proc stretch_case {report pending} {
@@ -86,6 +88,42 @@ test stretch_command_problem "the command prints each problem and exits 1" -body
 test stretch_command_error "the command prints an error and exits 1" -body {
     stretch_command stretch_report_garbled.json stretch_pending.txt
 } -match glob -result {1 {logrex: stretch_rows: the report stretch_report_garbled.json is not JSON: *}}
+
+# GOAL FROM THE SCHEMATIC'S FIGURES
+
+test stretch_schematic_goal_met "the goal from the schematic's worst figures at 1202 needs no pending row" -body {
+    list [stretch_case stretch_report_schematic_goal_met.json stretch_pending_none.txt] \
+        [stretch_case stretch_report_schematic_goal_met.json stretch_pending_goal.txt]
+} -match glob -result {{} {{stretch_pending_goal.txt holds logrex:stretch:frontend.dynamic_range, and the goal dynamic_range is 1202.0*, at least 316.23}}}
+
+test stretch_schematic_goal_least "the smaller of the two bypass inputs counts, in either order" -body {
+    list [stretch_case stretch_report_schematic_goal_bipolar_low.json stretch_pending_none.txt] \
+        [stretch_case stretch_report_schematic_goal_unipolar_low.json stretch_pending_none.txt]
+} -match glob -result {{{stretch_pending_none.txt has no row logrex:stretch:frontend.dynamic_range, and the goal dynamic_range is 176.7*, under 316.23}} {{stretch_pending_none.txt has no row logrex:stretch:frontend.dynamic_range, and the goal dynamic_range is 176.7*, under 316.23}}}
+
+test stretch_schematic_goal_edge "a goal just over 316.23 is met and one just under is not" -body {
+    list [stretch_case stretch_report_schematic_goal_just_over.json stretch_pending_none.txt] \
+        [stretch_case stretch_report_schematic_goal_just_under.json stretch_pending_goal.txt] \
+        [stretch_case stretch_report_schematic_goal_just_under.json stretch_pending_none.txt]
+} -match glob -result {{} {} {{stretch_pending_none.txt has no row logrex:stretch:frontend.dynamic_range, and the goal dynamic_range is 316.2*, under 316.23}}}
+
+test stretch_schematic_goal_missing "a missing schematic figure leaves the goal not computed" -body {
+    stretch_case stretch_report_schematic_goal_no_noise.json stretch_pending_none.txt
+} -result {{stretch_pending_none.txt has no row logrex:stretch:frontend.dynamic_range, and the goal dynamic_range was not computed}}
+
+test stretch_schematic_goal_garbled "a schematic figure that is not a number fails" -body {
+    stretch_case stretch_report_schematic_goal_garbled.json stretch_pending_none.txt
+} -returnCodes error -result {logrex: stretch_rows: the figure spec.thd_input_unipolar.schematic is not a number: lots}
+
+test stretch_schematic_goal_expression "a goal that is not arithmetic on spec figures fails" -body {
+    set limits [write_file goal_expression.toml "\[\[goal\]\]\nfigure = \"dynamic_range\"\nvalue = \"exec(spec.noise)\"\n"]
+    logrex::stretch_goal_schematic [dict create figures {spec.noise.schematic 1e-7}] $limits
+} -returnCodes error -result {logrex: stretch_rows: the goal dynamic_range reads exec(spec.noise), which is not arithmetic on spec figures}
+
+test stretch_schematic_goal_absent "limits without the goal fail" -body {
+    set limits [write_file goal_absent.toml "\[\[spec\]\]\nname = \"noise\"\nfigure = \"noise.in_rms\"\n"]
+    logrex::stretch_goal_schematic [dict create figures {spec.noise.schematic 1e-7}] $limits
+} -returnCodes error -match glob -result {logrex: stretch_rows: *goal_absent.toml has no goal dynamic_range with a value}
 
 # No constraint: make test runs signoff first, so a missing report fails here
 test stretch_frontend "the front end's stretch rows and signoff/pending agree" -body {

@@ -106,7 +106,7 @@ proc logrex::stretch_number {text} {
 }
 
 # The goal's computed value, or "" while it is not computed
-proc logrex::stretch_goal_value {report} {
+proc logrex::stretch_goal_value {report limits_path} {
     variable stretch_goal
     set places [list [list figures $stretch_goal] [list checks goals figures $stretch_goal value]]
     foreach place $places {
@@ -129,7 +129,48 @@ proc logrex::stretch_goal_value {report} {
             }
         }
     }
-    return ""
+    return [stretch_goal_schematic $report $limits_path]
+}
+
+# The goal's expression on the schematic's worst figures, because signoff
+# computes it only from figures of the extraction
+proc logrex::stretch_goal_schematic {report limits_path} {
+    variable stretch_goal
+    if {[catch {logrex::sizing::read_limits $limits_path} limits]} {
+        error "logrex: stretch_rows: the limits file $limits_path: $limits"
+    }
+    set expression ""
+    foreach entry [dict get $limits goals] {
+        if {[dict exists $entry figure] && [dict get $entry figure] eq $stretch_goal && [dict exists $entry value]} {
+            set expression [dict get $entry value]
+        }
+    }
+    if {$expression eq ""} {
+        error "logrex: stretch_rows: $limits_path has no goal $stretch_goal with a value"
+    }
+
+    # Longest names first, as spec.thd_input begins spec.thd_input_unipolar
+    set names [lsort -unique [regexp -all -inline {spec\.\w+} $expression]]
+    set names [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} $names]
+    set replacements {}
+    foreach name $names {
+        if {[catch {dict get $report figures $name.schematic} value]} {
+            return ""
+        }
+        set number [stretch_number $value]
+        if {$number eq ""} {
+            error "logrex: stretch_rows: the figure $name.schematic is not a number: $value"
+        }
+        lappend replacements $name "double($number)"
+    }
+    set arithmetic [string map $replacements $expression]
+    if {![regexp {^[-+*/(), .0-9eE]*(?:(?:min|max|double)[-+*/(), .0-9eE]*)*$} $arithmetic]} {
+        error "logrex: stretch_rows: the goal $stretch_goal reads $expression, which is not arithmetic on spec figures"
+    }
+    if {[catch {expr $arithmetic} value]} {
+        error "logrex: stretch_rows: the goal $stretch_goal reads $expression: $value"
+    }
+    return $value
 }
 
 proc logrex::stretch_rows {report_path pending_path limits_path} {
@@ -152,7 +193,7 @@ proc logrex::stretch_rows {report_path pending_path limits_path} {
         }
     }
     set key $stretch_prefix$stretch_goal
-    set value [stretch_goal_value $report]
+    set value [stretch_goal_value $report $limits_path]
     if {$value eq ""} {
         set met 0
         set reading "was not computed"

@@ -23,4 +23,4 @@ stretch = true  # a comment after the value
 
 [[goal]]
 figure = "dynamic_range"
-value = "spec.thd_input / (2.8284271 * spec.noise)"
+value = "min(spec.thd_input, spec.thd_input_unipolar) / (2.8284271 * spec.noise)"
