@@ -81,3 +81,32 @@ proc write_file {name text} {
     close $out
     return $path
 }
+
+# Netlisted testbench from build/netlist
+proc bench_deck {bench} {
+    global root
+    set path [file join $root build netlist $bench.spice]
+    if {![file exists $path]} {
+        error "no deck $path"
+    }
+    read_file $path
+}
+
+# Deck with a fake frontend, no kit models
+proc swap_frontend {text fake} {
+    if {![regexp -lineanchor {^\.control\s.*^\.endc} $text]} {
+        error "the deck has no .control block"
+    }
+    if {![regexp -indices -lineanchor {^\.subckt frontend .*?^\.ends\M} $text range]} {
+        error "the deck has no .subckt frontend block"
+    }
+    set text [string replace $text {*}$range [string trim $fake]]
+    regsub -all -line {^\.lib .*$} $text "" text
+    return $text
+}
+
+# Fake frontend from tests/cases
+proc fake {case replacements} {
+    global root
+    string map $replacements [read_file [file join $root tests cases frontend_$case.spice]]
+}

@@ -1,36 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set cases [file join $root tests cases]
-set netlist [file join $root build netlist]
-
-proc bench_deck {bench} {
-    global netlist
-    set path [file join $netlist $bench.spice]
-    if {![file exists $path]} {
-        error "no deck $path"
-    }
-    read_file $path
-}
-
-# Deck with a fake frontend, no kit models
-proc swap_frontend {text fake} {
-    if {![regexp -lineanchor {^\.control\s.*^\.endc} $text]} {
-        error "the deck has no .control block"
-    }
-    if {![regexp -indices -lineanchor {^\.subckt frontend .*?^\.ends\M} $text range]} {
-        error "the deck has no .subckt frontend block"
-    }
-    set text [string replace $text {*}$range [string trim $fake]]
-    regsub -all -line {^\.lib .*$} $text "" text
-    return $text
-}
-
-# Fake frontend from tests/cases
-proc fake {case replacements} {
-    global cases
-    string map $replacements [read_file [file join $cases frontend_$case.spice]]
-}
-
 proc bench_output {bench name fake} {
     global root
     run_ngspice [file join $root build run frontend_benches_$name] $name [swap_frontend [bench_deck $bench] $fake]
@@ -82,14 +51,24 @@ proc element_nodes {words} {
     return $plain
 }
 
-# Problems of the output load
+# Problems of the output load and of the injection sources
 proc load_problems {text} {
     set problems {}
     set loads 0
+    set injections [dict create]
     foreach words [deck_elements $text] {
         set name [lindex $words 0]
         set nodes [element_nodes $words]
         if {[string tolower $name] eq "x1" || ("outp" ni $nodes && "outn" ni $nodes)} {
+            continue
+        }
+        if {[string tolower [string index $name 0]] eq "i" && [lindex $nodes 0] eq "0" && [lindex $nodes 1] in {outp outn}} {
+            set output [lindex $nodes 1]
+            if {[dict exists $injections $output]} {
+                lappend problems "$name is a second source into $output"
+            } else {
+                dict set injections $output [list $name [lrange $words 3 end]]
+            }
             continue
         }
         if {[string tolower [string index $name 0]] ne "r" || [lsort $nodes] ne {outn outp}} {
@@ -110,6 +89,46 @@ proc load_problems {text} {
     }
     if {$loads == 0} {
         lappend problems "no 1k load across outp and outn"
+    }
+    lappend problems {*}[injection_problems $injections]
+    return $problems
+}
+
+# None or one pulse from ground into each output, 0 at DC, both equal
+proc injection_problems {injections} {
+    if {[dict size $injections] == 0} {
+        return {}
+    }
+    foreach output {outp outn} other {outn outp} {
+        if {![dict exists $injections $output]} {
+            return [list "no source into $output beside [lindex [dict get $injections $other] 0]"]
+        }
+    }
+    set problems {}
+    set pulses {}
+    foreach output {outp outn} {
+        lassign [dict get $injections $output] name words
+        set value [string tolower [join $words]]
+        if {![regexp {^(?:dc\s+(\S+)\s+)?pulse\s*\(([^)]*)\)$} $value -> dc arguments]} {
+            lappend problems "$name holds $value, not a pulse"
+            continue
+        }
+        set numbers [lmap word [regexp -all -inline {[^\s,]+} $arguments] {spice_number $word}]
+        if {"" in $numbers || [llength $numbers] < 2} {
+            lappend problems "$name holds $value, not a pulse"
+            continue
+        }
+        # Both the dc value, which .op takes, and the pulse's first, where a transient starts
+        foreach start [list [expr {$dc eq "" ? 0 : [spice_number $dc]}] [lindex $numbers 0]] {
+            if {$start eq "" || $start != 0} {
+                lappend problems "$name holds $value, not 0 at DC"
+                break
+            }
+        }
+        lappend pulses $name $numbers
+    }
+    if {[llength $pulses] == 4 && [lindex $pulses 1] ne [lindex $pulses 3]} {
+        lappend problems "[lindex $pulses 0] and [lindex $pulses 2] step unequally"
     }
     return $problems
 }
@@ -211,9 +230,9 @@ test frontend-bench-5.3 {outputs at 1.0 and 0.9 V through 500 ohm and 1.5 kohm i
 
 # LOAD
 
-test frontend-bench-6.1 {each deck has one 1k load across outp and outn and nothing else on them} -body {
-    lmap bench {tb_ac tb_op tb_noise} {load_problems [bench_deck $bench]}
-} -result {{} {} {}}
+test frontend-bench-6.1 {each deck has one 1k load across outp and outn and nothing else on them but the switch bench's steps} -body {
+    lmap bench {tb_ac tb_op tb_noise tb_switch tb_servo} {load_problems [bench_deck $bench]}
+} -result {{} {} {} {} {}}
 
 test frontend-bench-6.2 {a source on an output fails the load check} -body {
     load_problems [string map {"Rload outp outn 1k m=1\n" "Rload outp outn 1k m=1\nVcm outp 0 0.9\n"} [bench_deck tb_ac]]
@@ -230,6 +249,36 @@ test frontend-bench-6.4 {a load of other value or multiplier, or none, fails the
         [load_problems [string map {"Rload outp outn 1k m=1" "Rload outp outn 2k m=1"} $text]] \
         [load_problems [string map {"Rload outp outn 1k m=1" ""} $text]]
 } -result {{{Rload has m=2}} {{Rload holds 2k, not 1k}} {{no 1k load across outp and outn}}}
+
+test frontend-bench-6.5 {an injection source that is not 0 at DC fails the load check} -body {
+    set text [bench_deck tb_switch]
+    list [load_problems [string map {"Iinjectp 0 outp pulse(0 20u" "Iinjectp 0 outp pulse(1u 20u"} $text]] \
+        [load_problems [string map {"Iinjectn 0 outn pulse(" "Iinjectn 0 outn dc 1u pulse("} $text]]
+} -result {{{Iinjectp holds pulse(1u 20u 10n 100p 100p 1 2), not 0 at DC} {Iinjectp and Iinjectn step unequally}}\
+    {{Iinjectn holds dc 1u pulse(0 20u 10n 100p 100p 1 2), not 0 at DC}}}
+
+test frontend-bench-6.6 {unequal steps into the outputs fail the load check} -body {
+    set text [bench_deck tb_switch]
+    list [load_problems [string map {"Iinjectn 0 outn pulse(0 20u" "Iinjectn 0 outn pulse(0 10u"} $text]] \
+        [load_problems [string map {"Iinjectp 0 outp pulse(0 20u 10n" "Iinjectp 0 outp pulse(0 20u 20n"} $text]]
+} -result {{{Iinjectp and Iinjectn step unequally}} {{Iinjectp and Iinjectn step unequally}}}
+
+test frontend-bench-6.7 {a third source, a lone one or one out of an output fails the load check} -body {
+    set text [bench_deck tb_switch]
+    set third "Iinjectn 0 outn pulse(0 20u 10n 100p 100p 1 2)\nIextra 0 outp pulse(0 20u 10n 100p 100p 1 2)"
+    list [load_problems [string map [list "Iinjectn 0 outn pulse(0 20u 10n 100p 100p 1 2)" $third] $text]] \
+        [load_problems [regsub -line {^Iinjectn .*$} $text ""]] \
+        [load_problems [string map {"Iinjectn 0 outn" "Iinjectn outn 0"} $text]]
+} -result {{{Iextra is a second source into outp}} {{no source into outn beside Iinjectp}}\
+    {{Iinjectn touches outp or outn} {no source into outn beside Iinjectp}}}
+
+test frontend-bench-6.8 {a voltage source on an output of the switch bench fails the load check} -body {
+    load_problems [string map {"Rload outp outn 1k m=1\n" "Rload outp outn 1k m=1\nVcm outn 0 0.9\n"} [bench_deck tb_switch]]
+} -result {{Vcm touches outp or outn}}
+
+test frontend-bench-6.9 {an injection that is no pulse fails the load check} -body {
+    load_problems [string map {"Iinjectp 0 outp pulse(0 20u 10n 100p 100p 1 2)" "Iinjectp 0 outp 0"} [bench_deck tb_switch]]
+} -result {{Iinjectp holds 0, not a pulse}}
 
 # DECKS
 
