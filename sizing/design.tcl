@@ -12,7 +12,7 @@ namespace eval logrex::sizing {
     variable targets {
         cg_gm_id 17 sink_gm_id 11 pfet_gm_id 9 output_gm_id 12 gain_gm_id 15
         cm_gm_id 14 vy 0.4 vin 0.3 loop_pole 250e6
-        output_cm 1.0 vdd 1.8
+        output_cm 1.0 vdd 1.8 servo_zero 20e6
     }
 
     # Room the design leaves beyond each trim's need and three sigma
@@ -210,12 +210,19 @@ proc logrex::sizing::design_tt {tables kit} {
     dict set s vref_low_segments [expr {round($segments * [dict get $targets output_cm] / [dict get $targets vdd])}]
     dict set s vref_high_segments [expr {$segments - [dict get $s vref_low_segments]}]
 
-    # Servo of the output current
+    # Servo of the output current. Its MiM sits in series with R_z, whose
+    # zero damps the servo against the pole of the xbias node in amplifier
+    # mode, where the servo crosses over ten times higher than in bypass.
     dict set s servo_fingers [expr {round($servo / $unit)}]
     dict set s servo_cm_fingers [expr {round($servo / $unit)}]
     dict set s servo_c_w 10
     dict set s servo_c_l 10
-    dict set s servo_c_units 18
+    dict set s servo_c_units 12
+    set cservo [expr {[dict get $s servo_c_units] * [mim $values 10 10]}]
+    set zero [expr {1 / (2 * acos(-1) * [dict get $targets servo_zero] * $cservo)}]
+    dict set s servo_zero_w 0.69
+    dict set s servo_zero_segments [expr {int(ceil($zero / $ten))}]
+    dict set s servo_zero_l [fit_length $values high_po 0.69 [expr {$zero / [dict get $s servo_zero_segments]}] 27]
 
     # Decoder switches and inverters
     dict set s switch_n_w 1
@@ -311,7 +318,10 @@ namespace eval logrex::sizing {
             out_trim_fingers "fingers of the trim on obias"
             servo_c_w "width of a unit of the servo's MiM"
             servo_c_l "its length"
-            servo_c_units "its units"}
+            servo_c_units "its units"
+            servo_zero_w "segment width of R_z, res_high_po, in series with the servo's MiM"
+            servo_zero_l "its segment length"
+            servo_zero_segments "its segments in series"}
         "DECODER" {
             switch_n_w "width of every nfet switch and inverter device"
             switch_p_w "width of every pfet switch and inverter device"

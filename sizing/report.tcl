@@ -214,11 +214,12 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults} {
     lappend lines "## Common-mode loop and servo" "" \
         "The servo's crossover is its loop gain from the servo node through the trims, the output" \
         "currents and the replica on cmfb over the servo's MiM. A trim moves the output current ten" \
-        "times as much in amplifier mode as in bypass." "" \
-        [row {corner "loop crossover" "cmfb pole" "servo crossover, amplifier" "servo crossover, bypass"}] [row [lrepeat 5 ---]]
+        "times as much in amplifier mode as in bypass. R_z in series with the MiM puts a zero near" \
+        "the amplifier-mode crossover, which damps the servo against the pole of the xbias node." "" \
+        [row {corner "loop crossover" "cmfb pole" "servo crossover, amplifier" "servo crossover, bypass" "servo zero"}] [row [lrepeat 6 ---]]
     foreach r $results {
         lappend lines [row [list [dict get $r name] [si [dict get $r cm_crossover] Hz] [si [dict get $r cm_pole] Hz] \
-            [si [dict get $r servo_crossover amplifier] Hz] [si [dict get $r servo_crossover bypass] Hz]]]
+            [si [dict get $r servo_crossover amplifier] Hz] [si [dict get $r servo_crossover bypass] Hz] [si [dict get $r servo_zero] Hz]]]
     }
     lappend lines ""
 

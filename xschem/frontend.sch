@@ -343,7 +343,11 @@ C {lab_pin.sym} 300 2790 0 1 {name=l212 lab=servo}
 C {lab_pin.sym} 300 2760 0 1 {name=l213 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2860 0 0 {name=Cservo model=cap_mim_m3_1 W="tcleval([logrex::size servo_c_w])" L="tcleval([logrex::size servo_c_l])" MF="tcleval([logrex::size servo_c_units])" spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF"}
-C {lab_pin.sym} 520 2830 0 1 {name=l214 lab=servo}
+C {lab_pin.sym} 520 2830 0 1 {name=l214 lab=servo_zero}
+C {sky130_fd_pr/res_high_po_0p69.sym} 640 2860 0 0 {name=Rzero[0:0] L="tcleval([logrex::size servo_zero_l])" model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 640 2830 0 1 {name=l900 lab=servo}
+C {lab_pin.sym} 640 2890 0 1 {name=l901 lab=servo_zero}
+C {lab_pin.sym} 620 2860 0 0 {name=l902 lab=vss}
 C {lab_pin.sym} 520 2890 0 1 {name=l215 lab=vss}
 T {MODE DECODER} 1000 2600 0 0 0.5 0.5 {}
 T {amplifier is high in amplifier mode and bypass in bypass, each gate either passed its bias or turned off} 1000 2640 0 0 0.3 0.3 {}

@@ -67,7 +67,10 @@ Widths and lengths in µm, fingers and segments for each side.
 | out_trim_fingers | 1 | fingers of the trim on obias |
 | servo_c_w | 10 | width of a unit of the servo's MiM |
 | servo_c_l | 10 | its length |
-| servo_c_units | 18 | its units |
+| servo_c_units | 12 | its units |
+| servo_zero_w | 0.69 | segment width of R_z, res_high_po, in series with the servo's MiM |
+| servo_zero_l | 5.7 | its segment length |
+| servo_zero_segments | 1 | its segments in series |
 | switch_n_w | 1 | width of every nfet switch and inverter device |
 | switch_p_w | 2 | width of every pfet switch and inverter device |
 | switch_l | 0.15 | their length |
@@ -169,13 +172,14 @@ The rows are 200 µA, 200 µA and 20.0 µA. The dynamic-range goal is 316.23 (50
 
 The servo's crossover is its loop gain from the servo node through the trims, the output
 currents and the replica on cmfb over the servo's MiM. A trim moves the output current ten
-times as much in amplifier mode as in bypass.
+times as much in amplifier mode as in bypass. R_z in series with the MiM puts a zero near
+the amplifier-mode crossover, which damps the servo against the pole of the xbias node.
 
-| corner | loop crossover | cmfb pole | servo crossover, amplifier | servo crossover, bypass |
-| --- | --- | --- | --- | --- |
-| tt | 182 MHz | 255 MHz | 20.4 MHz | 2.09 MHz |
-| ss_hot | 135 MHz | 210 MHz | 12.0 MHz | 1.27 MHz |
-| ff_cold | 236 MHz | 306 MHz | 32.8 MHz | 3.29 MHz |
+| corner | loop crossover | cmfb pole | servo crossover, amplifier | servo crossover, bypass | servo zero |
+| --- | --- | --- | --- | --- | --- |
+| tt | 182 MHz | 255 MHz | 30.5 MHz | 3.13 MHz | 20.1 MHz |
+| ss_hot | 135 MHz | 210 MHz | 18.0 MHz | 1.91 MHz | 14.7 MHz |
+| ff_cold | 236 MHz | 306 MHz | 49.2 MHz | 4.93 MHz | 27.5 MHz |
 
 ## Trims and common-mode loop at every corner
 
