@@ -81,3 +81,16 @@ proc write_file {name text} {
     close $out
     return $path
 }
+
+# Deck with a fake frontend, no kit models
+proc swap_frontend {text fake} {
+    if {![regexp -lineanchor {^\.control\s.*^\.endc} $text]} {
+        error "the deck has no .control block"
+    }
+    if {![regexp -indices -lineanchor {^\.subckt frontend .*?^\.ends\M} $text range]} {
+        error "the deck has no .subckt frontend block"
+    }
+    set text [string replace $text {*}$range [string trim $fake]]
+    regsub -all -line {^\.lib .*$} $text "" text
+    return $text
+}

@@ -12,19 +12,6 @@ proc bench_deck {bench} {
     read_file $path
 }
 
-# Deck with a fake frontend, no kit models
-proc swap_frontend {text fake} {
-    if {![regexp -lineanchor {^\.control\s.*^\.endc} $text]} {
-        error "the deck has no .control block"
-    }
-    if {![regexp -indices -lineanchor {^\.subckt frontend .*?^\.ends\M} $text range]} {
-        error "the deck has no .subckt frontend block"
-    }
-    set text [string replace $text {*}$range [string trim $fake]]
-    regsub -all -line {^\.lib .*$} $text "" text
-    return $text
-}
-
 # Fake frontend from tests/cases
 proc fake {case replacements} {
     global cases
