@@ -15,7 +15,7 @@ layout:
 # The cell with lvs_netlist set, or xschem comments out its .subckt line,
 # and the testbenches without it
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
-BENCHES := tb_ac tb_op tb_noise
+BENCHES := tb_ac tb_op tb_noise tb_thd
 netlist:
 	tclsh netlist/primitives.tcl
 	@mkdir -p build/netlist

@@ -199,8 +199,8 @@ test frontend-bench-5.3 {outputs at 1.0 and 0.9 V through 500 ohm and 1.5 kohm i
 # LOAD
 
 test frontend-bench-6.1 {each deck has one 1k load across outp and outn and nothing else on them} -body {
-    lmap bench {tb_ac tb_op tb_noise} {load_problems [bench_deck $bench]}
-} -result {{} {} {}}
+    lmap bench {tb_ac tb_op tb_noise tb_thd} {load_problems [bench_deck $bench]}
+} -result {{} {} {} {}}
 
 test frontend-bench-6.2 {a source on an output fails the load check} -body {
     load_problems [string map {"Rload outp outn 1k m=1\n" "Rload outp outn 1k m=1\nVcm outp 0 0.9\n"} [bench_deck tb_ac]]
