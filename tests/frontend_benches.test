@@ -231,8 +231,8 @@ test frontend-bench-5.3 {outputs at 1.0 and 0.9 V through 500 ohm and 1.5 kohm i
 # LOAD
 
 test frontend-bench-6.1 {each deck has one 1k load across outp and outn and nothing else on them but the switch bench's steps} -body {
-    lmap bench {tb_ac tb_op tb_noise tb_cs tb_switch tb_servo} {load_problems [bench_deck $bench]}
-} -result {{} {} {} {} {} {}}
+    lmap bench {tb_ac tb_op tb_noise tb_cs tb_thd tb_switch tb_servo} {load_problems [bench_deck $bench]}
+} -result {{} {} {} {} {} {} {}}
 
 test frontend-bench-6.2 {a source on an output fails the load check} -body {
     load_problems [string map {"Rload outp outn 1k m=1\n" "Rload outp outn 1k m=1\nVcm outp 0 0.9\n"} [bench_deck tb_ac]]
