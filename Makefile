@@ -13,19 +13,21 @@ layout:
 	$(MAGIC) layout/build.tcl < /dev/null
 
 # The cell with lvs_netlist set, or xschem comments out its .subckt line,
-# and the testbenches without it
+# and the testbenches without it. The THD deck of the datasheet's lists,
+# tb_thd_full, differs from tb_thd in its lists alone.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 BENCHES := tb_ac tb_op tb_noise tb_cs tb_thd tb_switch tb_servo
 netlist:
 	tclsh netlist/primitives.tcl
 	@mkdir -p build/netlist
-	@rm -f build/netlist/frontend.spice $(BENCHES:%=build/netlist/%.spice)
+	@rm -f build/netlist/frontend.spice $(BENCHES:%=build/netlist/%.spice) build/netlist/tb_thd_full.spice
 	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist -N frontend.spice xschem/frontend.sch > build/netlist/frontend.xschem.txt 2>&1
 	@for bench in $(BENCHES); do \
 		echo "$(XSCHEM) -o build/netlist -N $$bench.spice xschem/$$bench.sch"; \
 		$(XSCHEM) --tcl 'set undo_type memory' -o build/netlist -N $$bench.spice xschem/$$bench.sch > build/netlist/$$bench.xschem.txt 2>&1 || exit 1; \
 	done
 	tclsh tools/check_netlist.tcl build/netlist/frontend.spice $(BENCHES:%=build/netlist/%.spice)
+	tclsh tools/thd_full.tcl build/netlist/tb_thd.spice build/netlist/tb_thd_full.spice
 
 # Each configuration's output and exit status are kept for the test suite's
 # closing line to come last; a FAIL or ERROR verdict still fails the target.

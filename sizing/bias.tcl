@@ -267,6 +267,24 @@ proc logrex::sizing::bias {sizes drain corner values slopes} {
         low [expr {$ratio * ([trim_current $r $sizes $trim_fingers $low $node] - $centre)}] \
         high [expr {$ratio * ([trim_current $r $sizes $trim_fingers $high $node] - $centre)}]]
 
+    # The heavy side's ceiling, the output device current at which the gain
+    # node meets the load's saturation edge and the loop loses its gain
+    set edge [expr {$vdd - 2 / [drain_gm_id $p1 $iload [expr {$load_fingers * $unit_p_w}] [expr {$vdd - $vg}]]}]
+    set below $ioutput
+    set above [expr {4 * $ioutput}]
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        set current [expr {($below + $above) / 2}]
+        set y [expr {($r1 * $r2 * $current + $r2 * $vx) / ($r1 + $r2)}]
+        set gate [expr {$y + [gate_voltage $n015 $current [expr {$out_fingers * $out_w}] [expr {max(0.1, $vocm - $y)}] $y]}]
+        if {$gate < $edge} {
+            set below $current
+        } else {
+            set above $current
+        }
+    }
+    dict set amplifier edge $edge
+    dict set amplifier ceiling $below
+
     # Bypass: M_byp carries the sinks to the outputs, the x sources are off
     # and the obias trim alone sets the outputs' current
     set vin_bypass 0.3

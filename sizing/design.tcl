@@ -11,8 +11,8 @@ namespace eval logrex::sizing {
     # Inversion levels and targets that the sizes follow
     variable targets {
         cg_gm_id 17 sink_gm_id 11 pfet_gm_id 9 output_gm_id 12 gain_gm_id 15
-        cm_gm_id 14 vy 0.4 vin 0.3 loop_pole 250e6
-        output_cm 1.0 vdd 1.8 servo_zero 20e6
+        cm_gm_id 14 vy 0.33 vin 0.3 loop_pole 250e6
+        output_cm 1.0 vdd 1.8 servo_zero 17e6
     }
 
     # Room the design leaves beyond each trim's need and three sigma
@@ -217,7 +217,7 @@ proc logrex::sizing::design_tt {tables kit} {
     dict set s servo_cm_fingers [expr {round($servo / $unit)}]
     dict set s servo_c_w 10
     dict set s servo_c_l 10
-    dict set s servo_c_units 12
+    dict set s servo_c_units 14
     set cservo [expr {[dict get $s servo_c_units] * [mim $values 10 10]}]
     set zero [expr {1 / (2 * acos(-1) * [dict get $targets servo_zero] * $cservo)}]
     dict set s servo_zero_w 0.69

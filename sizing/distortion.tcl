@@ -130,13 +130,14 @@ proc logrex::sizing::lookup_current {model source} {
 }
 
 # Amplifier-mode THD with the loop holding the output current at ten
-# times the input until the weaker output device runs out of bias
-proc logrex::sizing::amplifier_thd {bias gain amplitude} {
+# times the input until the weaker output device runs out of bias or the
+# stronger one reaches its ceiling
+proc logrex::sizing::amplifier_thd {bias ceiling gain amplitude} {
     set samples {}
     set pi [expr {acos(-1)}]
     for {set step 0} {$step < 400} {incr step} {
         set input [expr {$amplitude / 2.0 * (1 + sin(2 * $pi * $step / 400))}]
-        set up [expr {$bias + $gain * $input}]
+        set up [expr {min($ceiling, $bias + $gain * $input)}]
         set down [expr {max(0.0, $bias - $gain * $input)}]
         lappend samples [expr {$up - $down}]
     }

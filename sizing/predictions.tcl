@@ -20,7 +20,7 @@ proc logrex::sizing::evaluate {sizes tables drain kit corner slopes {distortion 
     foreach key {r1 r2 rb vcg vocm} {
         dict set r $key [dict get $b $key]
     }
-    foreach key {vx vy vg vin ir1 isink ioutput} {
+    foreach key {vx vy vg vin ir1 isink ioutput ceiling} {
         dict set r $key [dict get $b amplifier $key]
     }
     dict set r iboost [dict get $b bypass iboost]
@@ -233,7 +233,7 @@ proc logrex::sizing::distortion {sizes tables p r} {
     for {set step 4} {$step <= 24} {incr step} {
         lappend amplitudes [expr {$step * 2.5e-6}]
     }
-    dict set result thd_amplifier [crossing $amplitudes [list logrex::sizing::amplifier_thd [dict get $r ioutput] 10]]
+    dict set result thd_amplifier [crossing $amplitudes [list logrex::sizing::amplifier_thd [dict get $r ioutput] [dict get $r ceiling] 10]]
     return $result
 }
 

@@ -194,10 +194,12 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults} {
     lappend lines "## Largest input at 1% THD and dynamic range" "" \
         "Bypass mode integrates both input nodes at 10 MHz with the pair's current from the table, C_s 2 pF." \
         "Amplifier mode takes the output current as ten times the input until the weaker output device" \
-        "runs out of bias. A figure marked ≥ is the largest amplitude tried." "" \
-        [row {corner "bypass sink bias" "bypass, bipolar" "bypass, one way" "amplifier, one way" "dynamic range"}] [row [lrepeat 6 ---]]
+        "runs out of bias or the stronger one reaches its ceiling, where its gate needs the gain node" \
+        "above the load's saturation edge, 2 / (gm/Id) under vdd. A figure marked ≥ is the largest" \
+        "amplitude tried." "" \
+        [row {corner "bypass sink bias" "output device ceiling" "bypass, bipolar" "bypass, one way" "amplifier, one way" "dynamic range"}] [row [lrepeat 7 ---]]
     foreach r $results {
-        set cells [list [dict get $r name] [si [dict get $r bypass_bias] A]]
+        set cells [list [dict get $r name] [si [dict get $r bypass_bias] A] [si [dict get $r ceiling] A]]
         foreach key {thd_input thd_unipolar thd_amplifier} {
             set figure [dict get $r $key]
             set mark [expr {[dict get $figure bound] eq "above" ? "≥ " : ""}]
@@ -214,8 +216,8 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults} {
     lappend lines "## Common-mode loop and servo" "" \
         "The servo's crossover is its loop gain from the servo node through the trims, the output" \
         "currents and the replica on cmfb over the servo's MiM. A trim moves the output current ten" \
-        "times as much in amplifier mode as in bypass. R_z in series with the MiM puts a zero near" \
-        "the amplifier-mode crossover, which damps the servo against the pole of the xbias node." "" \
+        "times as much in amplifier mode as in bypass. R_z in series with the MiM puts a zero below" \
+        "the amplifier-mode crossover, whose phase lead damps the servo against the pole of the xbias node." "" \
         [row {corner "loop crossover" "cmfb pole" "servo crossover, amplifier" "servo crossover, bypass" "servo zero"}] [row [lrepeat 6 ---]]
     foreach r $results {
         lappend lines [row [list [dict get $r name] [si [dict get $r cm_crossover] Hz] [si [dict get $r cm_pole] Hz] \

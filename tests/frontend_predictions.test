@@ -61,9 +61,9 @@ test predictions-factor-1.1 {the factor check holds a ratio of 2 and fails past 
 set limits [logrex::sizing::read_limits [file join $root signoff frontend.limits.toml]]
 set tt [lindex [dict get $limits corners] 0]
 set kit [file join $env(PDK_ROOT) sky130A]
-set prediction [logrex::sizing::evaluate \
-    [logrex::sizing::read_sizes [file join $root sizing frontend_sizes.spice]] \
-    [logrex::sizing::read_tables [file join $root build gmid]] \
+set sizes [logrex::sizing::read_sizes [file join $root sizing frontend_sizes.spice]]
+set tables [logrex::sizing::read_tables [file join $root build gmid]]
+set prediction [logrex::sizing::evaluate $sizes $tables \
     [logrex::sizing::read_drain_tables [file join $root build drain] [list $tt]] \
     $kit $tt [logrex::sizing::kit_mismatch $kit] 0]
 set values [schematic_values [file join $root build signoff frontend spec values.csv]]
@@ -95,5 +95,20 @@ test predictions-schematic-1.2 {gain in both modes within 3% and supply current 
     }
     set result
 } -result {1 1 1 1}
+
+# The amplifier-mode model clips hard at the load's saturation edge, where
+# the schematic only starts to compress, so it reads low
+test predictions-schematic-1.3 {the one-way inputs at 1% THD in bypass and amplifier mode within a factor of 1.5 at tt} -body {
+    set points [logrex::sizing::operating_points $sizes $tables [dict get $prediction bias] tt]
+    set distortion [logrex::sizing::distortion $sizes $tables $points $prediction]
+    set result {}
+    foreach {row key} {thd_input_unipolar thd_unipolar thd_amplifier thd_amplifier} {
+        set model [dict get $distortion $key value]
+        set schematic [schematic_value $values $row tt]
+        puts "predictions: $row model [format %.4g $model] A, schematic $schematic A"
+        lappend result [expr {[dict get $distortion $key bound] eq "none" && [factor $model $schematic 1.5]}]
+    }
+    set result
+} -result {1 1}
 
 cleanupTests

@@ -291,8 +291,13 @@ test sizing-thd-1.2 {the crossing lies between the two amplitudes around 1%} -bo
 } -result {2.5 {value 1 bound below} {value 3 bound above}}
 
 test sizing-thd-1.3 {the amplifier-mode figure starts where the output device runs out} -body {
-    list [expr {[logrex::sizing::amplifier_thd 300e-6 10 29e-6] < 1e-6}] \
-        [expr {[logrex::sizing::amplifier_thd 300e-6 10 34e-6] > 1}]
+    list [expr {[logrex::sizing::amplifier_thd 300e-6 1 10 29e-6] < 1e-6}] \
+        [expr {[logrex::sizing::amplifier_thd 300e-6 1 10 34e-6] > 1}]
+} -result {1 1}
+
+test sizing-thd-1.5 {the amplifier-mode figure starts where the stronger output device meets its ceiling} -body {
+    list [expr {[logrex::sizing::amplifier_thd 300e-6 500e-6 10 19e-6] < 1e-6}] \
+        [expr {[logrex::sizing::amplifier_thd 300e-6 500e-6 10 24e-6] > 1}]
 } -result {1 1}
 
 test sizing-thd-1.4 {the pair's bypass THD against an ngspice transient within 25%} -body {

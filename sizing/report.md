@@ -25,7 +25,7 @@ Widths and lengths in µm, fingers and segments for each side.
 | obias_fingers | 8 | nfet leg on nbias and the pfet diode it feeds, giving obias, which the servo trims |
 | sink_fingers | 60 | sink on each input node |
 | boost_fingers | 28 | extra sink on each input node, on in bypass only |
-| xsource_fingers | 55 | pfet source on xbias on each x node, on in amplifier mode only, centring the x trim |
+| xsource_fingers | 52 | pfet source on xbias on each x node, on in amplifier mode only, centring the x trim |
 | load_fingers | 8 | pfet load of each gain-stage device, on in amplifier mode only |
 | source_fingers | 51 | pfet source on obias on each output |
 | source_boost_fingers | 17 | extra pfet source on obias on each output, on in bypass only, centring the output trim |
@@ -47,11 +47,11 @@ Widths and lengths in µm, fingers and segments for each side.
 | out_l | 0.15 | its length |
 | out_fingers | 5 | its fingers |
 | fb_w | 2.85 | segment width of R1 and R2, res_high_po |
-| fb_l | 4.1 | their segment length |
+| fb_l | 2.95 | their segment length |
 | r2_segments | 2 | segments of R2 in series |
 | r1_segments | 18 | segments of R1 in series |
-| cc_w | 4.45 | width of the Miller MiM unit from the gain node to x |
-| cc_l | 4.45 | its length |
+| cc_w | 4.9 | width of the Miller MiM unit from the gain node to x |
+| cc_l | 4.9 | its length |
 | cm_w | 1.4 | finger width of the four nfets of the two common-mode pairs |
 | cm_l | 0.5 | their length |
 | cm_fingers | 2 | fingers of each |
@@ -63,13 +63,13 @@ Widths and lengths in µm, fingers and segments for each side.
 | servo_cm_fingers | 1 | replica pfet on cmfb that sources into the servo node, in cm units |
 | trim_w | 1.4 | finger width of the nfet trims, gate at the servo node, beside the legs of xbias and obias |
 | trim_l | 1 | their length |
-| trim_fingers | 1 | fingers of the trim on xbias |
+| trim_fingers | 2 | fingers of the trim on xbias |
 | out_trim_fingers | 1 | fingers of the trim on obias |
 | servo_c_w | 10 | width of a unit of the servo's MiM |
 | servo_c_l | 10 | its length |
-| servo_c_units | 12 | its units |
+| servo_c_units | 14 | its units |
 | servo_zero_w | 0.69 | segment width of R_z, res_high_po, in series with the servo's MiM |
-| servo_zero_l | 5.7 | its segment length |
+| servo_zero_l | 5.75 | its segment length |
 | servo_zero_segments | 1 | its segments in series |
 | switch_n_w | 1 | width of every nfet switch and inverter device |
 | switch_p_w | 2 | width of every pfet switch and inverter device |
@@ -79,16 +79,16 @@ Widths and lengths in µm, fingers and segments for each side.
 
 | branch | amplifier tt | amplifier ss_hot | amplifier ff_cold | bypass tt | bypass ss_hot | bypass ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| x sources | 609 µA | 527 µA | 709 µA | 0 A | 0 A | 0 A |
-| output sources | 651 µA | 551 µA | 772 µA | 826 µA | 704 µA | 973 µA |
-| gain | 77.1 µA | 66.7 µA | 89.9 µA | 0 A | 0 A | 0 A |
-| trimmed bias | 89.4 µA | 75.2 µA | 106 µA | 88.0 µA | 74.6 µA | 104 µA |
-| servo | 9.85 µA | 8.51 µA | 11.5 µA | 9.84 µA | 8.51 µA | 11.5 µA |
+| x sources | 639 µA | 553 µA | 743 µA | 0 A | 0 A | 0 A |
+| output sources | 650 µA | 554 µA | 765 µA | 826 µA | 704 µA | 973 µA |
+| gain | 77.5 µA | 67.0 µA | 90.3 µA | 0 A | 0 A | 0 A |
+| trimmed bias | 94.4 µA | 79.6 µA | 112 µA | 92.4 µA | 77.8 µA | 110 µA |
+| servo | 9.85 µA | 8.52 µA | 11.5 µA | 9.84 µA | 8.51 µA | 11.5 µA |
 | cm loop | 36.7 µA | 31.3 µA | 42.5 µA | 36.7 µA | 31.3 µA | 42.5 µA |
 | cg bias | 9.76 µA | 8.44 µA | 11.4 µA | 9.76 µA | 8.44 µA | 11.4 µA |
 | pbias | 9.88 µA | 8.51 µA | 11.5 µA | 9.88 µA | 8.51 µA | 11.5 µA |
 | vref | 5.21 µA | 5.89 µA | 5.26 µA | 5.21 µA | 5.89 µA | 5.26 µA |
-| total | **1.50 mA** | **1.28 mA** | **1.76 mA** | **986 µA** | **841 µA** | **1.16 mA** |
+| total | **1.53 mA** | **1.32 mA** | **1.79 mA** | **990 µA** | **845 µA** | **1.16 mA** |
 
 The limit is 1.85 mA in each mode. iref itself comes from the bench's source, not from vdd.
 
@@ -98,28 +98,28 @@ The limit is 1.85 mA in each mode. iref itself comes from the bench's source, no
 | --- | --- | --- | --- |
 | sink, each side | 282 µA | 241 µA | 332 µA |
 | bypass boost, each side | 131 µA | 112 µA | 155 µA |
-| output device, each side | 326 µA | 275 µA | 386 µA |
-| R1 current | 24.6 µA | 17.8 µA | 32.4 µA |
+| output device, each side | 325 µA | 277 µA | 383 µA |
+| R1 current | 40.3 µA | 30.3 µA | 51.9 µA |
 | input node | 279 mV | 294 mV | 270 mV |
 | input node in bypass | 275 mV | 285 mV | 269 mV |
 | common-gate bias | 1.05 V | 1.05 V | 1.03 V |
-| x node | 697 mV | 660 mV | 725 mV |
-| y node | 427 mV | 427 mV | 427 mV |
-| output device gate | 1.31 V | 1.30 V | 1.29 V |
-| R1 | 11.0 kΩ | 13.1 kΩ | 9.19 kΩ |
-| R2 | 1.22 kΩ | 1.46 kΩ | 1.02 kΩ |
-| margin of sink | 103 mV | 97.2 mV | 110 mV |
-| margin of common gate | 302 mV | 225 mV | 360 mV |
-| margin of x source | 872 mV | 882 mV | 862 mV |
-| margin of gain load | 272 mV | 254 mV | 309 mV |
-| margin of output device | 392 mV | 373 mV | 415 mV |
-| margin of output source | 587 mV | 563 mV | 603 mV |
+| x node | 698 mV | 661 mV | 726 mV |
+| y node | 350 mV | 350 mV | 350 mV |
+| output device gate | 1.22 V | 1.21 V | 1.19 V |
+| R1 | 8.63 kΩ | 10.3 kΩ | 7.24 kΩ |
+| R2 | 958 Ω | 1.14 kΩ | 804 Ω |
+| margin of sink | 103 mV | 97.3 mV | 110 mV |
+| margin of common gate | 302 mV | 226 mV | 361 mV |
+| margin of x source | 860 mV | 870 mV | 851 mV |
+| margin of gain load | 366 mV | 347 mV | 405 mV |
+| margin of output device | 469 mV | 449 mV | 492 mV |
+| margin of output source | 587 mV | 562 mV | 604 mV |
 | margin of cm tail | 37.6 mV | 47.7 mV | 33.2 mV |
 | margin of sink in bypass | 99.4 mV | 89.2 mV | 109 mV |
-| margin of xbias leg | 414 mV | 525 mV | 345 mV |
+| margin of xbias leg | 402 mV | 511 mV | 334 mV |
 | margin of obias leg | 414 mV | 525 mV | 345 mV |
 | margin of servo mirror | 561 mV | 493 mV | 609 mV |
-| margin of servo replica | 826 mV | 853 mV | 808 mV |
+| margin of servo replica | 827 mV | 846 mV | 814 mV |
 
 A margin is the device's voltage less 2 / (gm/Id), its saturation voltage in moderate inversion.
 
@@ -132,14 +132,14 @@ stage, the follower into the divider and the output into half of the 1 kΩ load.
 
 | corner | C_s | input pole | loop pole | bandwidth | peaking (dB) | gain | bypass bandwidth | bypass gain |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 pF | 418 MHz | 250 MHz | 202 MHz | 0.20 | 9.773 | 440 MHz | 0.990 |
-| tt | 2 pF | 217 MHz | 250 MHz | 163 MHz | 0.05 | 9.773 | 253 MHz | 0.990 |
-| ss_hot | 1 pF | 299 MHz | 176 MHz | 148 MHz | 0.07 | 9.770 | 356 MHz | 0.990 |
-| ss_hot | 2 pF | 155 MHz | 176 MHz | 118 MHz | 0.00 | 9.770 | 198 MHz | 0.990 |
-| ff_cold | 1 pF | 596 MHz | 360 MHz | 273 MHz | 0.38 | 9.767 | 533 MHz | 0.988 |
-| ff_cold | 2 pF | 310 MHz | 360 MHz | 224 MHz | 0.18 | 9.767 | 320 MHz | 0.988 |
+| tt | 1 pF | 418 MHz | 254 MHz | 204 MHz | 0.09 | 9.769 | 440 MHz | 0.990 |
+| tt | 2 pF | 217 MHz | 254 MHz | 164 MHz | 0.00 | 9.769 | 253 MHz | 0.990 |
+| ss_hot | 1 pF | 299 MHz | 179 MHz | 149 MHz | 0.01 | 9.766 | 356 MHz | 0.990 |
+| ss_hot | 2 pF | 155 MHz | 179 MHz | 118 MHz | 0.00 | 9.766 | 198 MHz | 0.990 |
+| ff_cold | 1 pF | 596 MHz | 364 MHz | 278 MHz | 0.22 | 9.765 | 533 MHz | 0.988 |
+| ff_cold | 2 pF | 310 MHz | 364 MHz | 226 MHz | 0.08 | 9.765 | 320 MHz | 0.988 |
 
-C_node is 169 fF, C_x 219 fF and C_out 262 fF at tt, with junctions estimated from the kit's cj.
+C_node is 169 fF, C_x 209 fF and C_out 262 fF at tt, with junctions estimated from the kit's cj.
 The bandwidth row is 100 MHz at C_s 1 and 2 pF.
 
 ## Noise
@@ -148,9 +148,9 @@ Input-referred from 1 kHz to 100 MHz in amplifier mode at C_s 2 pF, by the seed'
 
 | corner | common-gate pair | sink and x sources | R1 | output sources | total |
 | --- | --- | --- | --- | --- | --- |
-| tt | 31.5 nA | 99.4 nA | 8.69 nA | 4.92 nA | **105 nA** |
-| ss_hot | 39.9 nA | 99.7 nA | 9.16 nA | 5.13 nA | **108 nA** |
-| ff_cold | 27.9 nA | 101 nA | 8.37 nA | 4.63 nA | **106 nA** |
+| tt | 31.5 nA | 99.4 nA | 9.80 nA | 4.92 nA | **105 nA** |
+| ss_hot | 39.9 nA | 99.8 nA | 10.4 nA | 5.14 nA | **108 nA** |
+| ff_cold | 27.9 nA | 101 nA | 9.43 nA | 4.62 nA | **106 nA** |
 
 The noise row is 600 nA.
 
@@ -158,13 +158,15 @@ The noise row is 600 nA.
 
 Bypass mode integrates both input nodes at 10 MHz with the pair's current from the table, C_s 2 pF.
 Amplifier mode takes the output current as ten times the input until the weaker output device
-runs out of bias. A figure marked ≥ is the largest amplitude tried.
+runs out of bias or the stronger one reaches its ceiling, where its gate needs the gain node
+above the load's saturation edge, 2 / (gm/Id) under vdd. A figure marked ≥ is the largest
+amplitude tried.
 
-| corner | bypass sink bias | bypass, bipolar | bypass, one way | amplifier, one way | dynamic range |
-| --- | --- | --- | --- | --- | --- |
-| tt | 413 µA | ≥ 600 µA | 340 µA | 33.6 µA | 1147 (61.2 dB) |
-| ss_hot | 352 µA | 539 µA | 262 µA | 28.4 µA | 859 (58.7 dB) |
-| ff_cold | 486 µA | ≥ 600 µA | 430 µA | 39.9 µA | 1440 (63.2 dB) |
+| corner | bypass sink bias | output device ceiling | bypass, bipolar | bypass, one way | amplifier, one way | dynamic range |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 413 µA | 609 µA | ≥ 600 µA | 340 µA | 29.0 µA | 1145 (61.2 dB) |
+| ss_hot | 352 µA | 502 µA | 539 µA | 262 µA | 23.2 µA | 858 (58.7 dB) |
+| ff_cold | 486 µA | 759 µA | ≥ 600 µA | 430 µA | 38.3 µA | 1438 (63.2 dB) |
 
 The rows are 200 µA, 200 µA and 20.0 µA. The dynamic-range goal is 316.23 (50 dB).
 
@@ -172,14 +174,14 @@ The rows are 200 µA, 200 µA and 20.0 µA. The dynamic-range goal is 316.23 (50
 
 The servo's crossover is its loop gain from the servo node through the trims, the output
 currents and the replica on cmfb over the servo's MiM. A trim moves the output current ten
-times as much in amplifier mode as in bypass. R_z in series with the MiM puts a zero near
-the amplifier-mode crossover, which damps the servo against the pole of the xbias node.
+times as much in amplifier mode as in bypass. R_z in series with the MiM puts a zero below
+the amplifier-mode crossover, whose phase lead damps the servo against the pole of the xbias node.
 
 | corner | loop crossover | cmfb pole | servo crossover, amplifier | servo crossover, bypass | servo zero |
 | --- | --- | --- | --- | --- | --- |
-| tt | 182 MHz | 255 MHz | 30.5 MHz | 3.13 MHz | 20.1 MHz |
-| ss_hot | 135 MHz | 210 MHz | 18.0 MHz | 1.91 MHz | 14.7 MHz |
-| ff_cold | 236 MHz | 306 MHz | 49.2 MHz | 4.93 MHz | 27.5 MHz |
+| tt | 182 MHz | 255 MHz | 47.0 MHz | 2.69 MHz | 17.1 MHz |
+| ss_hot | 135 MHz | 210 MHz | 29.4 MHz | 1.64 MHz | 12.5 MHz |
+| ff_cold | 236 MHz | 306 MHz | 73.6 MHz | 4.23 MHz | 23.4 MHz |
 
 ## Trims and common-mode loop at every corner
 
@@ -194,27 +196,27 @@ from the need with three sigma to the nearer end of the range.
 
 | corner | mode | need | 3 sigma | range | margin | loop current | loop maximum | room below | room above |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | amplifier | 2.39 µA | 16.9 µA | -37.0 µA to 861 µA | 22.4 µA | 43.5 µA | 79.9 µA | 9.77 µA | 22.8 µA |
+| tt | amplifier | 3.21 µA | 17.3 µA | -67.0 µA to 1.54 mA | 52.9 µA | 43.4 µA | 79.9 µA | 9.76 µA | 22.8 µA |
 | tt | bypass | -3.66 µA | 23.8 µA | -41.5 µA to 967 µA | 14.0 µA | 43.4 µA | 79.9 µA | 9.67 µA | 22.9 µA |
-| ss_hot | amplifier | -5.10 µA | 13.2 µA | -31.9 µA to 630 µA | 13.7 µA | 37.4 µA | 68.9 µA | 6.86 µA | 21.0 µA |
-| ss_hot | bypass | -8.29 µA | 18.4 µA | -35.8 µA to 707 µA | 9.11 µA | 37.4 µA | 68.9 µA | 6.81 µA | 21.0 µA |
-| ff_cold | amplifier | 10.6 µA | 21.5 µA | -43.0 µA to 1.13 mA | 32.1 µA | 50.7 µA | 91.8 µA | 13.3 µA | 23.7 µA |
+| ss_hot | amplifier | -5.33 µA | 13.5 µA | -57.9 µA to 1.14 mA | 39.1 µA | 37.5 µA | 68.9 µA | 6.89 µA | 20.9 µA |
+| ss_hot | bypass | -8.29 µA | 18.4 µA | -35.8 µA to 707 µA | 9.11 µA | 37.4 µA | 68.9 µA | 6.80 µA | 21.0 µA |
+| ff_cold | amplifier | 12.5 µA | 21.9 µA | -78.0 µA to 2.03 mA | 68.5 µA | 50.7 µA | 91.8 µA | 13.2 µA | 23.7 µA |
 | ff_cold | bypass | 860 nA | 30.4 µA | -48.3 µA to 1.27 mA | 18.8 µA | 50.6 µA | 91.8 µA | 13.1 µA | 23.8 µA |
-| tt_cold | amplifier | 10.4 µA | 19.4 µA | -36.4 µA to 1.09 mA | 27.4 µA | 43.0 µA | 77.2 µA | 7.27 µA | 18.5 µA |
-| tt_cold | bypass | 119 nA | 27.4 µA | -40.9 µA to 1.22 mA | 13.7 µA | 42.8 µA | 77.2 µA | 7.12 µA | 18.7 µA |
-| tt_hot | amplifier | -7.68 µA | 14.6 µA | -37.6 µA to 646 µA | 15.3 µA | 43.9 µA | 80.9 µA | 12.2 µA | 25.2 µA |
+| tt_cold | amplifier | 12.5 µA | 19.7 µA | -66.0 µA to 1.96 mA | 58.8 µA | 42.9 µA | 77.2 µA | 7.24 µA | 18.6 µA |
+| tt_cold | bypass | 119 nA | 27.4 µA | -40.9 µA to 1.22 mA | 13.7 µA | 42.8 µA | 77.2 µA | 7.13 µA | 18.7 µA |
+| tt_hot | amplifier | -8.64 µA | 14.9 µA | -68.1 µA to 1.17 mA | 44.5 µA | 44.0 µA | 80.9 µA | 12.2 µA | 25.1 µA |
 | tt_hot | bypass | -7.81 µA | 20.5 µA | -42.1 µA to 724 µA | 13.8 µA | 44.0 µA | 80.9 µA | 12.2 µA | 25.2 µA |
-| ss_cold | amplifier | 11.1 µA | 17.4 µA | -30.9 µA to 1.04 mA | 24.5 µA | 36.5 µA | 65.2 µA | 2.41 µA | 14.5 µA |
-| ss_cold | bypass | -913 nA | 24.6 µA | -34.7 µA to 1.17 mA | 9.21 µA | 36.4 µA | 65.2 µA | 2.24 µA | 14.7 µA |
-| ff_hot | amplifier | -11.3 µA | 16.3 µA | -44.3 µA to 659 µA | 16.8 µA | 51.7 µA | 95.1 µA | 18.6 µA | 30.3 µA |
+| ss_cold | amplifier | 13.6 µA | 17.8 µA | -56.0 µA to 1.87 mA | 51.9 µA | 36.5 µA | 65.2 µA | 2.38 µA | 14.6 µA |
+| ss_cold | bypass | -913 nA | 24.6 µA | -34.7 µA to 1.17 mA | 9.21 µA | 36.4 µA | 65.2 µA | 2.26 µA | 14.7 µA |
+| ff_hot | amplifier | -12.8 µA | 16.6 µA | -80.3 µA to 1.19 mA | 50.9 µA | 51.8 µA | 95.1 µA | 18.7 µA | 30.2 µA |
 | ff_hot | bypass | -8.41 µA | 22.8 µA | -49.7 µA to 739 µA | 18.4 µA | 51.8 µA | 95.1 µA | 18.7 µA | 30.2 µA |
-| sf_cold | amplifier | 9.45 µA | 19.3 µA | -36.3 µA to 1.09 mA | 26.5 µA | 42.7 µA | 79.4 µA | 7.12 µA | 21.0 µA |
-| sf_cold | bypass | 2.86 µA | 27.2 µA | -40.8 µA to 1.22 mA | 16.4 µA | 42.6 µA | 79.4 µA | 7.02 µA | 21.1 µA |
-| sf_hot | amplifier | -8.94 µA | 14.6 µA | -37.5 µA to 662 µA | 13.9 µA | 43.7 µA | 82.0 µA | 12.0 µA | 26.5 µA |
+| sf_cold | amplifier | 10.9 µA | 19.6 µA | -65.8 µA to 1.94 mA | 57.1 µA | 42.7 µA | 79.4 µA | 7.09 µA | 21.1 µA |
+| sf_cold | bypass | 2.86 µA | 27.2 µA | -40.8 µA to 1.22 mA | 16.4 µA | 42.6 µA | 79.4 µA | 7.03 µA | 21.2 µA |
+| sf_hot | amplifier | -10.5 µA | 14.9 µA | -67.9 µA to 1.19 mA | 42.5 µA | 43.8 µA | 82.0 µA | 12.1 µA | 26.4 µA |
 | sf_hot | bypass | -5.47 µA | 20.5 µA | -42.0 µA to 742 µA | 16.1 µA | 43.8 µA | 82.0 µA | 12.1 µA | 26.4 µA |
-| fs_cold | amplifier | 11.6 µA | 19.5 µA | -36.5 µA to 1.06 mA | 28.6 µA | 43.2 µA | 74.5 µA | 7.43 µA | 15.6 µA |
-| fs_cold | bypass | -2.40 µA | 27.5 µA | -41.0 µA to 1.20 mA | 11.2 µA | 43.0 µA | 74.5 µA | 7.22 µA | 15.8 µA |
-| fs_hot | amplifier | -6.36 µA | 14.7 µA | -37.6 µA to 622 µA | 16.6 µA | 44.1 µA | 79.9 µA | 12.3 µA | 23.9 µA |
+| fs_cold | amplifier | 14.4 µA | 19.8 µA | -66.2 µA to 1.92 mA | 60.7 µA | 43.2 µA | 74.5 µA | 7.39 µA | 15.6 µA |
+| fs_cold | bypass | -2.40 µA | 27.5 µA | -41.0 µA to 1.20 mA | 11.2 µA | 43.0 µA | 74.5 µA | 7.24 µA | 15.8 µA |
+| fs_hot | amplifier | -6.66 µA | 15.0 µA | -68.2 µA to 1.12 mA | 46.6 µA | 44.2 µA | 79.9 µA | 12.3 µA | 23.8 µA |
 | fs_hot | bypass | -10.1 µA | 20.6 µA | -42.3 µA to 698 µA | 11.6 µA | 44.1 µA | 79.9 µA | 12.2 µA | 24.0 µA |
 
 The loop's room is the distance from its current, less three sigma of the servo's set point
@@ -229,7 +231,7 @@ diode that each mirrors.
 | device | drain voltage | fingers times the diode's finger | current |
 | --- | --- | --- | --- |
 | sink | 279 mV | 300 µA | 282 µA |
-| x source | 697 mV | 305 µA | 305 µA |
+| x source | 698 mV | 320 µA | 319 µA |
 | output source | 982 mV | 283 µA | 280 µA |
 
 ## Planned faults
@@ -238,92 +240,92 @@ Two faults of the specification move figures that this model predicts. Both are 
 
 | fault | figure | predicted | row |
 | --- | --- | --- | --- |
-| compensation MiM four times larger | bandwidth at C_s 2 pF | 60.9 MHz | ≥ 100 MHz |
-| master bias mirror doubled | amplifier-mode supply current | 2.82 mA | ≤ 2.00 mA |
+| compensation MiM four times larger | bandwidth at C_s 2 pF | 60.3 MHz | ≥ 100 MHz |
+| master bias mirror doubled | amplifier-mode supply current | 2.94 mA | ≤ 2.00 mA |
 
 ## Checks
 
 | check | result |
 | --- | --- |
-| tt amplifier mode, the larger, draws 1.50 mA, limit 1.85 mA | pass |
+| tt amplifier mode, the larger, draws 1.53 mA, limit 1.85 mA | pass |
 | tt sink saturation margin 103 mV | pass |
 | tt common_gate saturation margin 302 mV | pass |
-| tt x_source saturation margin 872 mV | pass |
-| tt gain_load saturation margin 272 mV | pass |
-| tt output_device saturation margin 392 mV | pass |
+| tt x_source saturation margin 860 mV | pass |
+| tt gain_load saturation margin 366 mV | pass |
+| tt output_device saturation margin 469 mV | pass |
 | tt output_source saturation margin 587 mV | pass |
 | tt cm_tail saturation margin 37.6 mV | pass |
 | tt sink_in_bypass saturation margin 99.4 mV | pass |
-| tt xbias_leg saturation margin 414 mV | pass |
+| tt xbias_leg saturation margin 402 mV | pass |
 | tt obias_leg saturation margin 414 mV | pass |
 | tt servo_mirror saturation margin 561 mV | pass |
-| tt servo_replica saturation margin 826 mV | pass |
-| tt C_s 1p bandwidth 202 MHz, limit 100 MHz | pass |
-| tt C_s 1p peaking 0.20 dB, limit 1.0 dB | pass |
-| tt C_s 1p gain 9.773 | pass |
+| tt servo_replica saturation margin 827 mV | pass |
+| tt C_s 1p bandwidth 204 MHz, limit 100 MHz | pass |
+| tt C_s 1p peaking 0.09 dB, limit 1.0 dB | pass |
+| tt C_s 1p gain 9.769 | pass |
 | tt C_s 1p bypass gain 0.990 | pass |
-| tt C_s 2p bandwidth 163 MHz, limit 100 MHz | pass |
-| tt C_s 2p peaking 0.05 dB, limit 1.0 dB | pass |
-| tt C_s 2p gain 9.773 | pass |
+| tt C_s 2p bandwidth 164 MHz, limit 100 MHz | pass |
+| tt C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
+| tt C_s 2p gain 9.769 | pass |
 | tt C_s 2p bypass gain 0.990 | pass |
 | tt noise 105 nA, limit 600 nA | pass |
 | tt thd_input at least 600 µA, limit 200 µA | pass |
 | tt thd_input_unipolar 340 µA, limit 200 µA | pass |
-| tt thd_amplifier 33.6 µA, limit 20.0 µA | pass |
+| tt thd_amplifier 29.0 µA, limit 20.0 µA | pass |
 | tt bypass sink bias 413 µA over a one-way peak of 200 µA | pass |
-| ss_hot amplifier mode, the larger, draws 1.28 mA, limit 1.85 mA | pass |
-| ss_hot sink saturation margin 97.2 mV | pass |
-| ss_hot common_gate saturation margin 225 mV | pass |
-| ss_hot x_source saturation margin 882 mV | pass |
-| ss_hot gain_load saturation margin 254 mV | pass |
-| ss_hot output_device saturation margin 373 mV | pass |
-| ss_hot output_source saturation margin 563 mV | pass |
+| ss_hot amplifier mode, the larger, draws 1.32 mA, limit 1.85 mA | pass |
+| ss_hot sink saturation margin 97.3 mV | pass |
+| ss_hot common_gate saturation margin 226 mV | pass |
+| ss_hot x_source saturation margin 870 mV | pass |
+| ss_hot gain_load saturation margin 347 mV | pass |
+| ss_hot output_device saturation margin 449 mV | pass |
+| ss_hot output_source saturation margin 562 mV | pass |
 | ss_hot cm_tail saturation margin 47.7 mV | pass |
 | ss_hot sink_in_bypass saturation margin 89.2 mV | pass |
-| ss_hot xbias_leg saturation margin 525 mV | pass |
+| ss_hot xbias_leg saturation margin 511 mV | pass |
 | ss_hot obias_leg saturation margin 525 mV | pass |
 | ss_hot servo_mirror saturation margin 493 mV | pass |
-| ss_hot servo_replica saturation margin 853 mV | pass |
-| ss_hot C_s 1p bandwidth 148 MHz, limit 100 MHz | pass |
-| ss_hot C_s 1p peaking 0.07 dB, limit 1.0 dB | pass |
-| ss_hot C_s 1p gain 9.770 | pass |
+| ss_hot servo_replica saturation margin 846 mV | pass |
+| ss_hot C_s 1p bandwidth 149 MHz, limit 100 MHz | pass |
+| ss_hot C_s 1p peaking 0.01 dB, limit 1.0 dB | pass |
+| ss_hot C_s 1p gain 9.766 | pass |
 | ss_hot C_s 1p bypass gain 0.990 | pass |
 | ss_hot C_s 2p bandwidth 118 MHz, limit 100 MHz | pass |
 | ss_hot C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
-| ss_hot C_s 2p gain 9.770 | pass |
+| ss_hot C_s 2p gain 9.766 | pass |
 | ss_hot C_s 2p bypass gain 0.990 | pass |
 | ss_hot noise 108 nA, limit 600 nA | pass |
 | ss_hot thd_input 539 µA, limit 200 µA | pass |
 | ss_hot thd_input_unipolar 262 µA, limit 200 µA | pass |
-| ss_hot thd_amplifier 28.4 µA, limit 20.0 µA | pass |
+| ss_hot thd_amplifier 23.2 µA, limit 20.0 µA | pass |
 | ss_hot bypass sink bias 352 µA over a one-way peak of 200 µA | pass |
-| ff_cold amplifier mode, the larger, draws 1.76 mA, limit 1.85 mA | pass |
+| ff_cold amplifier mode, the larger, draws 1.79 mA, limit 1.85 mA | pass |
 | ff_cold sink saturation margin 110 mV | pass |
-| ff_cold common_gate saturation margin 360 mV | pass |
-| ff_cold x_source saturation margin 862 mV | pass |
-| ff_cold gain_load saturation margin 309 mV | pass |
-| ff_cold output_device saturation margin 415 mV | pass |
-| ff_cold output_source saturation margin 603 mV | pass |
+| ff_cold common_gate saturation margin 361 mV | pass |
+| ff_cold x_source saturation margin 851 mV | pass |
+| ff_cold gain_load saturation margin 405 mV | pass |
+| ff_cold output_device saturation margin 492 mV | pass |
+| ff_cold output_source saturation margin 604 mV | pass |
 | ff_cold cm_tail saturation margin 33.2 mV | pass |
 | ff_cold sink_in_bypass saturation margin 109 mV | pass |
-| ff_cold xbias_leg saturation margin 345 mV | pass |
+| ff_cold xbias_leg saturation margin 334 mV | pass |
 | ff_cold obias_leg saturation margin 345 mV | pass |
 | ff_cold servo_mirror saturation margin 609 mV | pass |
-| ff_cold servo_replica saturation margin 808 mV | pass |
-| ff_cold C_s 1p bandwidth 273 MHz, limit 100 MHz | pass |
-| ff_cold C_s 1p peaking 0.38 dB, limit 1.0 dB | pass |
-| ff_cold C_s 1p gain 9.767 | pass |
+| ff_cold servo_replica saturation margin 814 mV | pass |
+| ff_cold C_s 1p bandwidth 278 MHz, limit 100 MHz | pass |
+| ff_cold C_s 1p peaking 0.22 dB, limit 1.0 dB | pass |
+| ff_cold C_s 1p gain 9.765 | pass |
 | ff_cold C_s 1p bypass gain 0.988 | pass |
-| ff_cold C_s 2p bandwidth 224 MHz, limit 100 MHz | pass |
-| ff_cold C_s 2p peaking 0.18 dB, limit 1.0 dB | pass |
-| ff_cold C_s 2p gain 9.767 | pass |
+| ff_cold C_s 2p bandwidth 226 MHz, limit 100 MHz | pass |
+| ff_cold C_s 2p peaking 0.08 dB, limit 1.0 dB | pass |
+| ff_cold C_s 2p gain 9.765 | pass |
 | ff_cold C_s 2p bypass gain 0.988 | pass |
 | ff_cold noise 106 nA, limit 600 nA | pass |
 | ff_cold thd_input at least 600 µA, limit 200 µA | pass |
 | ff_cold thd_input_unipolar 430 µA, limit 200 µA | pass |
-| ff_cold thd_amplifier 39.9 µA, limit 20.0 µA | pass |
+| ff_cold thd_amplifier 38.3 µA, limit 20.0 µA | pass |
 | ff_cold bypass sink bias 486 µA over a one-way peak of 200 µA | pass |
-| amplifier trim need with three sigma inside its range at 11 corners, least margin 13.7 µA at ss_hot, below | pass |
-| amplifier common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.41 µA at ss_cold, below | pass |
+| amplifier trim need with three sigma inside its range at 11 corners, least margin 39.1 µA at ss_hot, below | pass |
+| amplifier common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.38 µA at ss_cold, below | pass |
 | bypass trim need with three sigma inside its range at 11 corners, least margin 9.11 µA at ss_hot, below | pass |
-| bypass common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.24 µA at ss_cold, below | pass |
+| bypass common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.26 µA at ss_cold, below | pass |
