@@ -5,7 +5,8 @@ Three reviewers read the specification and the first plan. Each finding
 below is in our words, with the fix the plan took and the test or run that
 covers it. A cover marked *planned* does not exist yet, and its part stands
 on ``signoff/pending``. Figures of the front end's schematic come from
-``make test`` at commit bb736bc.
+``make test`` at commit 09cfb70, and those at all eleven corners and at
+the crossings from the runs that ``doc/corners.md`` names.
 
 First review
 ------------
@@ -33,7 +34,7 @@ First review
        the pole halving from 1 to 2 pF, and sizing-pole-1.1 holds a floating
        2 pF between two 1/g_m resistors within 5% of g_m/(4π·C_s).
        Row bandwidth on the schematic in ``signoff run
-       signoff/frontend.toml`` reads 123 MHz at ss_hot with 2 pF, and
+       signoff/frontend.toml`` reads 122 MHz at ss_hot with 2 pF, and
        predictions-schematic-1.1 in ``tests/frontend_predictions.test``
        holds the study's bandwidth within a factor of 2 of it at tt.
        *Planned*: the same row on the extraction.
@@ -138,8 +139,13 @@ First review
      - The final value comes from a ``.op`` in each mode, and ``settle_s``
        is printed only when the last 10% of the transient lies within 0.2%
        of it.
-     - *Planned*: a hand check on an RC with a slow second time constant,
-       which must fail.
+     - ``tests/frontend_switch.test`` runs the switch bench on fakes.
+       frontend-switch-1.3 adds a 5% second component of 5 µs to an RC
+       step, and the bench prints no ``settle_s`` and says why.
+       frontend-switch-1.4 and 1.5 leave a tail of 0.19% and 0.21% of the
+       ``.op`` level, and only the first prints. frontend-switch-1.1 and
+       1.2 read τ·ln(100) within 5% with the worse direction either way.
+       Row mode_switch on the schematic reads at most 160 ns, at ss_hot.
    * - 9
      - medium
      - The bandgap's current moves −13% to +18% with res_xhigh_po, so a
@@ -151,8 +157,8 @@ First review
        each with its own ``iref`` and resistor corner read from the locked
        limits. Every row that the ac, op and noise benches measure holds
        on the schematic at ss_hot and ff_cold in ``signoff run
-       signoff/frontend.toml``. *Planned*: the thd and switch rows and the
-       extraction.
+       signoff/frontend.toml``, and so does every row of the cs, thd,
+       switch and servo benches. *Planned*: the extraction.
    * - 10
      - medium
      - Output offset from mismatch is about 23 µA (σ) against the 1 µA
@@ -160,7 +166,7 @@ First review
      - A slow differential offset loop on the ``x`` sources, or an
        out-of-reach record with this analysis.
      - Row offset_sigma over 30 samples on the schematic reads a sigma of
-       13.2 µA, against the 1 µA stretch row, and stands on
+       13.5 µA, against the 1 µA stretch row, and stands on
        ``signoff/pending`` as ``logrex:stretch:frontend.offset_sigma``. No
        offset loop is built yet.
    * - 11
@@ -168,10 +174,13 @@ First review
      - No testbench excited the output common-mode loop, so a ringing loop
        would pass every differential row.
      - Row cm_overshoot after a 20 µA common-mode step.
-     - *Planned*: row cm_overshoot on the switch bench, with the second
-       review's case 3. The op bench holds output_cm in both modes on the
-       schematic, which shows the loop's operating point but does not
-       excite it.
+     - Row cm_overshoot on the switch bench steps 20 µA into both outputs
+       in each mode. Its first run on the schematic read 29 to 45%, all
+       in amplifier mode, where the servo crossed over near the pole of
+       the xbias node and rang at about 30 MHz. A resistor in series with
+       the servo's MiM now puts a zero below that crossover, and the row
+       reads at most 14.7% at the CI corners, at ff_cold, and 18.0% over
+       all eleven, at sf_cold.
    * - 12
      - low
      - In Tcl ``fmod(0.15, 0.005)`` is 0.005 and ``int()`` truncates 0.29 um
@@ -193,13 +202,18 @@ First review
        end's schematic gives every MOS instance ``mult`` and ``m`` equal,
        and every MiM ``MF`` and ``m``, which frontend-netlist-1.2 in
        ``tests/frontend_netlist.test`` checks. Row gain_mismatch on the
-       schematic, 30 samples at tt, reads 9.549 to 9.696. *Planned*: Monte
+       schematic, 30 samples at tt, reads 9.541 to 9.706. *Planned*: Monte
        Carlo of gain on schematic and extraction compared once.
    * - 14
      - low
      - The ac bench ran at one C_s yet was to print the change between two.
      - A separate ``cs`` testbench runs both in one deck.
-     - *Planned*: row bw_change.
+     - ``xschem/tb_cs.sch`` runs ``.ac`` at C_s 1 and 2 pF in one deck and
+       prints ``bw_change_pct``. ``tests/frontend_benches.test``:
+       frontend-bench-8.1 halves a physical pole and reads 50%, and 8.2 to
+       8.5 cover a rise, a fall, no change and a pole beyond the sweep.
+       The stretch row reads 20.9 to 22.0% at the CI corners and stands on
+       ``signoff/pending`` as ``logrex:stretch:frontend.bw_change``.
 
 Second review
 -------------
@@ -232,7 +246,11 @@ yet.
        one-way input at 1% THD is 262 µA there.
        ``make sizing`` fails when the bypass sink bias at any corner is not
        above 200 µA. sizing-thd-1.4 holds the prediction's method within 25%
-       of an ngspice transient of the bare pair. *Planned*: row thd_input_unipolar at every corner.
+       of an ngspice transient of the bare pair. Row thd_input_unipolar on
+       the schematic reads 273 µA at ss_hot, the least of the CI corners.
+       ``tests/frontend_thd.test`` holds the bench's THD and its 1%
+       crossing to the closed form of a cubic source within 5%, for a
+       sine on a DC of half its peak-to-peak as well as a bipolar one.
    * - R2
      - No row checks that amplifier mode carries a large signal. Output
        devices biased at 20 µA clip near 2 µA of input, and the switch
@@ -243,16 +261,25 @@ yet.
      - In ``sizing/report.md`` from ``make sizing`` at commit d45bf03, each
        output device carries 326 µA at tt and 275 µA at ss_hot, held by a
        servo to the output sources plus the loop's set point, and the
-       predicted one-way input at 1% THD is 28.4 µA at ss_hot. *Planned*:
-       rows thd_amplifier and switch_level.
+       predicted one-way input at 1% THD was 28.4 µA at ss_hot. The
+       schematic read 18.5 µA there, because the stronger side's gain
+       node rose to the load's saturation edge, which that model left out.
+       The model now clips the stronger output device at that ceiling, and
+       the design puts y at 0.33 V with R2 and R1 a quarter smaller. Row
+       thd_amplifier reads 24.7 µA at ss_hot and row switch_level 96.0 µA,
+       both the least of the CI corners.
    * - R3
      - The common-mode step is applied in one mode only, and the overshoot
        percentage has no stated base.
      - The step in each mode with the worse printed, and overshoot as the
        swing past the final value divided by the first peak's deviation
        from it.
-     - *Planned*: the switch bench, row cm_overshoot and the hand check of
-       a second-order step.
+     - The switch bench steps the common mode in each mode and prints the
+       worse. ``tests/frontend_switch.test``: frontend-switch-3.1 to 3.3
+       read 100·exp(−πζ/√(1−ζ²)) within 5% for ζ of 0.3 and 0.6 with the
+       worse mode either way, 3.4 reads no overshoot on a first-order
+       step, and 3.5 reads a bump that returns to its start as its
+       undershoot over its peak.
    * - R4
      - A signed bw_change_pct of −33% meets a lone maximum of 10, and
        ngspice reports I(vdd) as negative. signoff fails a figure that meets
@@ -264,19 +291,20 @@ yet.
        ``tests/frontend_benches.test`` runs it on a resistor that draws
        from vdd (frontend-bench-5.1, positive) and a source that pushes
        into it (frontend-bench-5.2, negative). frontend-bench-3.1 and 3.2
-       hold the sign of the gain on a case of each sign. *Planned*: the cs
-       bench and its test of a rise and a fall.
+       hold the sign of the gain on a case of each sign.
+       frontend-bench-8.2 and 8.3 read a rise from 100 to 130 MHz as 30%
+       and a fall from 130 to 100 MHz as 23.1%, both positive.
    * - R5
      - The front end may use the whole 2 mA that ``rx`` later shares with
        the bandgap.
      - A row holding the front end to 1.85 mA in both modes at every
        corner, which keeps 150 µA for the bandgap.
      - ``sizing/report.md`` adds up every branch in each mode at tt,
-       ss_hot and ff_cold, the largest being 1.76 mA in amplifier mode at
-       ff_cold in ``make sizing`` at commit d45bf03, and ``make sizing``
+       ss_hot and ff_cold, the largest being 1.79 mA in amplifier mode at
+       ff_cold in ``make sizing`` at commit 09cfb70, and ``make sizing``
        fails on a total over 1.85 mA. The check itself is tested just over
        and under the limit in either mode by sizing-budget-1.1 to 1.6. Row
-       supply_reserve holds on the schematic, 1.768 mA at ff_cold in
+       supply_reserve holds on the schematic, 1.807 mA at ff_cold in
        amplifier mode the largest. *Planned*: the same row on the
        extraction.
 
@@ -335,15 +363,19 @@ current. The sizing study now carries each fix, from commit d45bf03.
      - ``make sizing`` fails when the loop's room below its current, less
        the step and three sigma, or above it, less three sigma, is below
        zero at any of the eleven corners in either mode, and
-       sizing-range-1.3 puts each just past. Row output_cm in bypass
-       holds on the schematic at the three CI corners. *Planned*: row
-       cm_overshoot in bypass.
+       sizing-range-1.3 puts each just past. Rows output_cm and
+       cm_overshoot in bypass hold on the schematic at the three CI
+       corners.
    * - S3
      - medium
      - A servo node held through bypass leaks away in about a microsecond
        at 125 °C and re-acquires from a rail in 0.9 to 1.0 µs at ss_hot.
      - Both trims stay on in both modes and the servo stays closed, so no
        value is held across a mode change.
-     - *Planned*: the switch bench's case at ss_hot with the servo node
-       started at each rail, on ``signoff/pending`` as
-       ``logrex:servo:switch_from_rails``, and row mode_switch.
+     - ``xschem/tb_servo.sch`` starts the servo node at vss and at vdd in
+       each mode and prints the worst settling, held to 1 µs by our own
+       row servo_from_rails in ``signoff/frontend.toml``. The first run
+       read 1.12 µs at ss_hot from vdd. With the servo's MiM at 14 units
+       in place of 18 it reads 835 ns there, the worst of all eleven
+       corners. ``tests/frontend_switch.test`` runs the bench on a fake
+       whose settling from each rail is known.

@@ -26,8 +26,8 @@ and every subcircuit is written apart from the layout by
 | mim_array | drawn at s, m and l, DRC, LVS and extraction pass, its value row reads over its limit under signoff's extraction and stands open (see Results) |
 | pnp_array | not drawn yet |
 | sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md`, every prediction within its row at tt, ss_hot and ff_cold, and the servo's trims and the common-mode loop within their ranges at all eleven corners (see Sizing study) |
-| front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held by `signoff run signoff/frontend.toml` to every row that the ac, op and noise testbenches measure at tt, ss_hot and ff_cold, all met (see Front end) |
-| front-end testbenches | ac, op and noise drawn, thd, switch and cs not yet |
+| front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held by `signoff run signoff/frontend.toml` to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met and three stretch rows missed, and run outside CI at all eleven corners and at the crossings of the ranges (see Front end and `doc/corners.md`) |
+| front-end testbenches | ac, op, noise, cs, thd, switch and servo drawn |
 | front-end layout, views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
@@ -47,7 +47,11 @@ ERROR. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `signoff/pending`. Other targets are `layout`, `netlist`, `signoff`,
 `sizing`, `check-layout` and `clean`. `make netlist` writes the
 primitives' subcircuits and netlists the front end and its testbenches
-with xschem. `views` and `datasheet` fail, saying that their part is not
+with xschem. Outside CI, `signoff run signoff/frontend.toml -D
+corners=full` adds the eight further corners of the specification,
+`-D corners=crossings` the crossings of its ranges from
+`signoff/frontend.corners-crossings.toml`, and `-D thd=tb_thd_full` the
+THD amplitude lists of the datasheet. `views` and `datasheet` fail, saying that their part is not
 built yet.
 
 ## Primitives
@@ -348,19 +352,30 @@ worked from the currents that flow.
 
 The output device's current is V_x/R2 − 10·I_R1, a small difference of
 large mirrored currents, so a servo sets it. A replica of one cm unit on
-cmfb and a reference of one 5 µA finger meet at the servo node on an
-18-unit MiM of 3.7 pF, which therefore holds the common-mode loop's current
-at nine times the reference, 45 µA at tt. The servo node drives two nfet
-trims of one unit finger each. One sits beside the 8-finger leg of the pfet
-diode xbias, which biases the x sources, and one beside the leg of obias,
-which biases the output sources. Each trim carries 5 µA with its gate at
-nbias, its centre, and can go down to nothing or up by far more, so it
-works in both directions. Both trims stay on in both modes, so no value is
+cmfb and a reference of one 5 µA finger meet at the servo node on a
+14-unit MiM of 2.9 pF in series with R_z of 3.2 kΩ, which therefore holds
+the common-mode loop's current at nine times the reference, 45 µA at tt.
+The servo node drives two nfet trims of unit fingers, two beside the
+8-finger leg of the pfet diode xbias, which biases the x sources, and one
+beside the leg of obias, which biases the output sources. Each trim finger
+carries 5 µA with its gate at nbias, its centre, and can go down to
+nothing or up by far more, so it works in both directions. Both trims stay on in both modes, so no value is
 held across a mode change. In amplifier mode the xbias trim acts ten times
 more strongly on the output current than the obias trim, and in bypass,
 where the x sources are off, the obias trim alone sets the outputs. xbias
 and obias feed both halves, so the servo acts on common mode only and its
-noise leaves the differential output.
+noise leaves the differential output. In amplifier mode the servo crosses
+over at 29 to 74 MHz, near the pole that the xbias diode makes with the
+gates of the x sources, and it rang there at about 30 MHz before R_z was
+added. R_z puts a zero at 12 to 23 MHz, whose phase lead damps it.
+
+The gain node must carry the output device's gate above y, and on the
+side that a large one-way input loads the output device carries its bias
+plus ten times the input. y sits at 0.33 V, where the gate stays under
+the gain load's saturation edge up to 23 µA of one-way input at ss_hot in
+the sizing model. With y at the earlier 0.43 V the schematic's gain node
+rose to 1.72 V at 20 µA of input at ss_hot, and THD reached 1% at
+18.5 µA.
 
 The x sources' fingers are shifted until the need of the x trim is centred
 over the eleven corners, and the output boost's until the obias trim's is,
@@ -373,22 +388,22 @@ units against a cmfb diode of 4, so the loop spans about 80 µA at tt and
 its set point stands the 20 µA step of the cm_overshoot testbench and three
 sigma above the bottom of its range.
 
-The sizes and currents below come from `make sizing` at commit d45bf03.
+The sizes and currents below come from `make sizing` at commit 09cfb70.
 
 | role | primitive | size | current at tt |
 |---|---|---|---|
 | M_amp and M_byp | pair_interdigitated, nfet | 18 fingers of 4 × 0.15 µm each | 282 µA, 413 µA in bypass |
 | sink, bypass boost | nfet_array | 60 and 28 fingers of 1.4 × 1 µm | 282 µA, 131 µA |
 | xbias and obias legs and diodes | nfet_array, pfet_array | 8 fingers of 1.4 × 1 µm and of 3.35 × 1 µm each | 45 µA each with its trim |
-| x sources | pfet_array | 55 fingers of 3.35 × 1 µm on xbias | 305 µA |
-| trims | nfet_array | one finger of 1.4 × 1 µm each, gate at the servo node | 5 µA |
+| x sources | pfet_array | 52 fingers of 3.35 × 1 µm on xbias | 319 µA |
+| trims | nfet_array | two fingers on xbias and one on obias, of 1.4 × 1 µm, gate at the servo node | 5 µA a finger |
 | gain stage, its load | pair_common_centroid, pfet_array | 4 fingers of 4 × 0.5 µm, 8 fingers of 3.35 × 1 µm | 39 µA |
-| output device | nfet_array | 5 fingers of 4 × 0.15 µm | 326 µA |
+| output device | nfet_array | 5 fingers of 4 × 0.15 µm | 325 µA |
 | output sources | pfet_array | 51 and 17 fingers of 3.35 × 1 µm on obias, 9 of 1.75 × 0.5 µm on cmfb | 282, 94 and 43 µA |
-| R2, R1 | res_high_po_array | 2 and 18 segments of 2.85 × 4.1 µm | 1.22 kΩ, 11.0 kΩ |
-| C_c | mim_array | one 4.45 µm unit | 42 fF |
+| R2, R1 | res_high_po_array | 2 and 18 segments of 2.85 × 2.95 µm | 958 Ω, 8.63 kΩ |
+| C_c | mim_array | one 4.9 µm unit | 51 fF |
 | common-mode pairs, tails | pair_common_centroid, nfet_array | 2 fingers of 1.4 × 0.5 µm, 4 of 1.4 × 1 µm | 18.5 µA a pair |
-| servo | mirror, mim_array | one finger each of reference, diode, mirror and replica, 18 units of 10 µm | 5 µA |
+| servo | mirror, mim_array, res_high_po_array | one finger each of reference, diode, mirror and replica, 14 units of 10 µm, R_z of one 0.69 × 5.75 µm segment | 5 µA |
 
 `sizing/frontend_sizes.spice` lists the bias legs, the common-gate bias,
 the divider and the decoder's switches as well, and `sizing/report.md`
@@ -396,7 +411,7 @@ says what each parameter sizes.
 
 ### Trims and the common-mode loop
 
-`make sizing` at commit d45bf03 gave these least margins over the eleven
+`make sizing` at commit 09cfb70 gave these least margins over the eleven
 corners, among the per-corner tables of `sizing/report.md`. A trim's
 margin is the distance from its need with three sigma to the nearer end of
 its range, and the loop's room is the distance from its current, less three
@@ -405,16 +420,16 @@ to its top.
 
 | mode | trim need at tt | its three sigma | least trim margin | least room of the loop |
 |---|---|---|---|---|
-| amplifier | 2.39 µA | 16.9 µA | 13.7 µA at ss_hot | 2.41 µA at ss_cold |
-| bypass | −3.66 µA | 23.8 µA | 9.11 µA at ss_hot | 2.24 µA at ss_cold |
+| amplifier | 3.21 µA | 17.3 µA | 39.1 µA at ss_hot | 2.38 µA at ss_cold |
+| bypass | −3.66 µA | 23.8 µA | 9.11 µA at ss_hot | 2.26 µA at ss_cold |
 
 The loop's room is thin at ss_cold, where the set point follows the 8.5 µA
 iref down to 36 µA while the step stays 20 µA. The servo crosses over at
-12 to 33 MHz in amplifier mode and 1.3 to 3.3 MHz in bypass, seven to
-eleven times below the common-mode loop's 134 to 236 MHz, whose cmfb pole lies
-1.3 to 1.6 times above it. Both loops are estimates from formulas that
-only the switch bench will check, and the step from each rail of the servo
-node at ss_hot stands on `signoff/pending` for it.
+29 to 74 MHz in amplifier mode and 1.6 to 4.2 MHz in bypass, against the
+common-mode loop's 135 to 236 MHz, whose cmfb pole lies 1.3 to 1.6 times
+above it. Both crossovers are estimates from formulas, and no bench
+measures a loop's gain, so they stand on `signoff/pending`. The switch and
+servo benches hold what the loops do (see Front end).
 
 `tests/sizing.test` runs one half's bias chain at tt as an ngspice deck of
 kit devices with the sizes file's values (`tests/cases/bias_chain.spice`),
@@ -441,7 +456,7 @@ legs beside them, brought it within bounds.
 
 ### Predictions
 
-`make sizing` at commit d45bf03 gave these, among the tables of
+`make sizing` at commit 09cfb70 gave these, among the tables of
 `sizing/report.md`. Bandwidth, peaking and gain come from a nodal model of
 one half with the operating points of the tables and junction capacitances
 from the kit's cj. Noise is the seed's expression (4) in MOS form, with the
@@ -450,28 +465,30 @@ sink and x sources, R1 and the output sources through the gain, in the
 balanced form of the seed's section III. Bypass THD integrates both input
 nodes through a 10 MHz period with the pair's current from the table, and
 amplifier-mode THD takes the output current as ten times the input until
-the weaker output device runs out of bias.
+the weaker output device runs out of bias or the stronger one reaches its
+ceiling, where its gate would take the gain node past the load's
+saturation edge.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| supply current, amplifier mode | 1.50 mA | 1.28 mA | 1.76 mA | ≤ 1.85 mA |
-| supply current, bypass mode | 986 µA | 841 µA | 1.16 mA | ≤ 1.85 mA |
+| supply current, amplifier mode | 1.53 mA | 1.32 mA | 1.79 mA | ≤ 1.85 mA |
+| supply current, bypass mode | 990 µA | 845 µA | 1.16 mA | ≤ 1.85 mA |
 | input pole at C_s 2 pF | 217 MHz | 155 MHz | 310 MHz | |
-| bandwidth at C_s 1 pF | 202 MHz | 148 MHz | 273 MHz | ≥ 100 MHz |
-| bandwidth at C_s 2 pF | 163 MHz | 118 MHz | 224 MHz | ≥ 100 MHz |
+| bandwidth at C_s 1 pF | 204 MHz | 149 MHz | 278 MHz | ≥ 100 MHz |
+| bandwidth at C_s 2 pF | 164 MHz | 118 MHz | 226 MHz | ≥ 100 MHz |
 | gain | 9.77 | 9.77 | 9.77 | 9 to 11 |
 | noise, 1 kHz to 100 MHz | 105 nA | 108 nA | 106 nA | ≤ 600 nA |
 | bypass one-way input at 1% THD | 340 µA | 262 µA | 430 µA | ≥ 200 µA |
-| amplifier one-way input at 1% THD | 33.6 µA | 28.4 µA | 39.9 µA | ≥ 20 µA |
+| amplifier one-way input at 1% THD | 29.0 µA | 23.2 µA | 38.3 µA | ≥ 20 µA |
 | dynamic range | 61.2 dB | 58.7 dB | 63.2 dB | goal 50 dB |
 
-Peaking stays at or below 0.38 dB. With the compensation MiM four times
-larger the model gives 61 MHz at tt, and with every mirror doubled
-2.82 mA, so both planned faults should fail their rows, and on the
-schematic both do (see Front end). Bandwidth, noise, gain and supply
-current are compared with the schematic's benches under Front end. THD,
-the trims' operating points and the loops' crossovers wait for the thd and
-switch benches on `signoff/pending`.
+Peaking stays at or below 0.22 dB. With the compensation MiM four times
+larger the model gives 60.3 MHz at tt, and with every mirror doubled
+2.94 mA, so both planned faults should fail their rows, and on the
+schematic both do (see Front end). Bandwidth, noise, gain, supply current
+and the one-way inputs at 1% THD are compared with the schematic's benches
+under Front end. The trims' operating points and the loops' crossovers
+stand on `signoff/pending`, since no bench measures them.
 
 `tests/sizing.test` checks each method on a small circuit. In `make test`
 at commit 46fba16 it printed these, and at commit d45bf03 the same.
@@ -497,7 +514,7 @@ unequal margins in both orders.
 ### Schematic
 
 `xschem/frontend.sch` draws the front end from the kit's sky130_fd_pr
-symbols, 40 nfets, 29 pfets, 57 resistor segments and 3 MiMs, every pin on
+symbols, 40 nfets, 29 pfets, 58 resistor segments and 3 MiMs, every pin on
 a labelled net. `xschem/frontend.sym` carries the ports in the
 subcircuit's order.
 
@@ -525,8 +542,8 @@ The schematic's sections follow the sizing study.
 - Output sources and the common-mode loop. Each output has its fixed
   sources on obias, the bypass boost on obias and the cm sources on cmfb.
   The two pairs compare the outputs with vref from a res_xhigh_po divider.
-- Servo. The replica on cmfb and the reference leg meet on the servo node
-  and its MiM of 18 units.
+- Servo. The replica on cmfb and the reference leg meet on the servo node,
+  which goes through R_z to its MiM of 14 units.
 - Mode decoder. Two inverters give `amplifier`, high in amplifier mode,
   and `bypass`. Each switched gate has a transmission gate from its bias
   and a device that turns it off. The gates of M_amp and M_byp take vcg or
@@ -577,6 +594,10 @@ base SI units.
 | `xschem/tb_ac.sch` | `.ac` from 100 kHz to 10 GHz at 40 points a decade, at mode 0 and then with `mode` at vdd | gain_amp, bw_amp, peaking_amp, gain_byp |
 | `xschem/tb_op.sch` | `.op` at mode {mode} | idd, vocm, iout_off |
 | `xschem/tb_noise.sch` | `.noise` of v(outp, outn) from `Iin`, 1 kHz to 100 MHz at 100 points a decade, amplifier mode | in_rms, in_density_10meg |
+| `xschem/tb_cs.sch` | `.ac` as in tb_ac in amplifier mode, at C_s 1 pF and then 2 pF | bw_1p, bw_2p, bw_change_pct |
+| `xschem/tb_thd.sch` | a 10 MHz sine from `Iin`, each amplitude of a list in turn by `alterparam`, bipolar and one-way in bypass and one-way in amplifier mode | iin_pp_1pct, iin_pp_1pct_dc, iin_pp_1pct_amp, and THD at each step |
+| `xschem/tb_switch.sch` | 10 µA from `Iin`, a `.op` in each mode, `mode` switched each way with a 100 ps edge, then 20 µA stepped into both outputs in each mode | settle_s, glitch_pct, iout_amp, cm_overshoot_pct |
+| `xschem/tb_servo.sch` | 10 µA from `Iin`, the servo node started at vss and at vdd by `.ic`, in each mode | servo_settle_s |
 
 Gain is v(outp, outn) / (1 kΩ · I_in), the real part at 100 kHz, so a
 gain that inverts prints negative. bw_amp is the first frequency where the
@@ -588,6 +609,51 @@ integrated over the sweep. ngspice's own `inoise_total` divides each
 step's output noise by the gain at one end of the step, and on a 10 kΩ
 across the inputs, whose pole with C_s lies at 8 MHz, it read 5.2% high at
 20 points a decade. On the front end at tt the two differ by 0.07%.
+
+bw_change_pct is 100·|bw(2 pF) − bw(1 pF)| / bw(1 pF), so a rise and a
+fall read alike.
+
+tb_thd runs each amplitude for two periods of 10 MHz to settle and two
+more that it reads, on a 0.1 ns grid from `linearize`. Its own DFT over
+those whole periods takes the fundamental and harmonics 2 to 9 of the
+differential output current, without the DC term. The one-way sweeps ride
+the sine on a DC of half its peak-to-peak, so the input runs from 0 to its
+peak. Each sweep's figure is the first step whose THD reaches 1%,
+interpolated linearly from the step below, or from zero at the first step,
+which reads below the crossing. A sweep that reaches no 1% prints its
+largest step as a lower bound. ngspice's `reset` drops an `alter` of
+`Vmode`, so the mode is set again after each one and read back, and a
+step whose source or mode reads wrong voids its sweep.
+
+| list | CI, peak to peak | datasheet, `-D thd=tb_thd_full` |
+|---|---|---|
+| bypass, bipolar and one-way | 100 to 400 µA in 7 steps | 20 µA to 2 mA in 18 steps |
+| amplifier mode, one-way | 10 to 50 µA in 7 steps | 2 to 200 µA in 16 steps |
+
+The amplifier-mode list of the datasheet ends at 200 µA, which gives the
+same output currents as 2 mA in bypass. `tools/thd_full.tcl` writes
+`build/netlist/tb_thd_full.spice` at `make netlist`, the same deck with
+the datasheet's lists.
+
+tb_switch takes each mode's final output current from a `.op`, never from
+the transient's end. In each direction `settle_s` is the time from the
+edge after which the current stays within 1% of the new mode's `.op`
+value, and the worse direction is printed. It prints no `settle_s` when
+any point of the last 10% of the 3 µs transient lies more than 0.2% from
+that value, and says why in a line of its own. glitch_pct is the largest
+excursion beyond the two `.op` levels over their difference. For the
+common-mode step the final value comes from a `.op` with the 20 µA
+injected. The first peak is the largest deviation from it, and
+cm_overshoot_pct is the largest swing past the final value on the other
+side after that peak, over the peak, in the worse mode. The two injection
+sources are the only elements on the outputs besides the load, and the
+load test holds them to zero at DC and to equal steps.
+
+tb_servo starts the servo node at each rail with `.ic`, set through
+`alterparam`, in each mode, and prints the longest time from the start
+to within 1% of the mode's `.op` output current, with the same rule on the
+tail. Our own row servo_from_rails in `signoff/frontend.toml` holds it to
+1 µs, the same as mode_switch.
 
 ### Results on the schematic
 
