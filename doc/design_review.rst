@@ -5,7 +5,8 @@ Three reviewers read the specification and the first plan. Each finding
 below is in our words, with the fix the plan took and the test or run that
 covers it. A cover marked *planned* does not exist yet, and its part stands
 on ``signoff/pending``. Figures of the front end's schematic come from
-``make test`` at commit 09cfb70, and those at all eleven corners and at
+``signoff run signoff/frontend.toml`` at commit 867fbe3, and those at
+all eleven corners and at
 the crossings from the runs that ``doc/corners.md`` names.
 
 First review

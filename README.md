@@ -661,89 +661,95 @@ tail. Our own row servo_from_rails in `signoff/frontend.toml` holds it to
 every row that these benches measure, at tt, ss_hot and ff_cold, and ends
 in `SIGNOFF OPEN`. Each row stands on `signoff/pending` for its
 extraction, which waits for the layout. These figures come from
-`make test` at commit bb736bc, and `make test` at commit 4da044c gave the
-same.
+`signoff run signoff/frontend.toml` at commit 867fbe3.
 
 | row | where | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
-| gain | C_s 1 and 2 pF | 9.637 | 9.594 | 9.648 | 9 to 11 |
+| gain | C_s 1 and 2 pF | 9.642 | 9.599 | 9.653 | 9 to 11 |
 | gain_bypass | C_s 1 and 2 pF | 0.972 | 0.967 | 0.974 | 0.9 to 1.1 |
-| bandwidth | C_s 1 pF | 204 MHz | 154 MHz | 263 MHz | ≥ 100 MHz |
-| bandwidth | C_s 2 pF | 162 MHz | 123 MHz | 207 MHz | ≥ 100 MHz |
-| peaking | C_s 1 pF | 0.57 dB | 0.44 dB | 0.73 dB | ≤ 1 dB |
-| peaking | C_s 2 pF | 0.30 dB | 0.17 dB | 0.47 dB | ≤ 1 dB |
-| noise | | 100.3 nA | 102.8 nA | 102.7 nA | ≤ 600 nA |
-| supply_current, supply_reserve | amplifier mode | 1.491 mA | 1.260 mA | 1.768 mA | ≤ 2 mA, ≤ 1.85 mA |
-| supply_current, supply_reserve | bypass | 0.976 mA | 0.830 mA | 1.151 mA | ≤ 2 mA, ≤ 1.85 mA |
-| output_cm | amplifier mode | 0.967 V | 0.966 V | 0.967 V | 0.7 to 1.1 V |
+| bandwidth | C_s 1 pF | 205 MHz | 154 MHz | 268 MHz | ≥ 100 MHz |
+| bandwidth | C_s 2 pF | 161 MHz | 122 MHz | 209 MHz | ≥ 100 MHz |
+| peaking | C_s 1 pF | 0.33 dB | 0.21 dB | 0.49 dB | ≤ 1 dB |
+| peaking | C_s 2 pF | 0.16 dB | 0.06 dB | 0.31 dB | ≤ 1 dB |
+| noise | | 100.7 nA | 103.3 nA | 103.0 nA | ≤ 600 nA |
+| supply_current, supply_reserve | amplifier mode | 1.528 mA | 1.296 mA | 1.807 mA | ≤ 2 mA, ≤ 1.85 mA |
+| supply_current, supply_reserve | bypass | 0.980 mA | 0.832 mA | 1.157 mA | ≤ 2 mA, ≤ 1.85 mA |
+| output_cm | amplifier mode | 0.967 V | 0.965 V | 0.967 V | 0.7 to 1.1 V |
 | output_cm | bypass | 0.967 V | 0.966 V | 0.968 V | 0.7 to 1.1 V |
+| thd_input | bipolar, bypass | ≥ 400 µA | ≥ 400 µA | ≥ 400 µA | ≥ 200 µA |
+| thd_input_unipolar | one-way, bypass | 351 µA | 273 µA | ≥ 400 µA | ≥ 200 µA |
+| thd_amplifier | one-way, amplifier mode | 30.2 µA | 24.7 µA | 33.8 µA | ≥ 20 µA |
+| switch_level | amplifier mode, 10 µA in | 96.4 µA | 96.0 µA | 96.5 µA | 90 to 110 µA |
+| mode_switch | worse direction | 119 ns | 160 ns | 91 ns | ≤ 1 µs |
+| cm_overshoot | worse mode | 6.2% | 5.9% | 14.7% | ≤ 20% |
+| servo_from_rails, our own | worst start and mode | 616 ns | 835 ns | 456 ns | ≤ 1 µs |
 
-In 30 mismatch samples at tt the gain ran from 9.549 to 9.696, which
-meets gain_mismatch. The stretch rows miss. bandwidth_220 reads 123 MHz at
-ss_hot with 2 pF, and offset_sigma reads a sigma of 13.2 µA, since the
-block has no offset loop. Both stand on `signoff/pending` with their
-figures. The thd, switch and cs testbenches are not drawn yet, so their
-rows stand open, and the dynamic-range goal cannot be computed.
+A figure marked ≥ is the largest step of the CI list, which reached no
+1% THD. In 30 mismatch samples at tt the gain ran from 9.541 to 9.706,
+which meets gain_mismatch.
 
-The thinnest margins are the peaking at ff_cold with 1 pF, 0.27 dB under
-its limit, and the supply current at ff_cold, 82 µA under 1.85 mA.
+The stretch rows miss and stand on `signoff/pending` with their figures.
+bandwidth_220 reads 122 MHz at ss_hot with 2 pF. bw_change reads 20.9 to
+22.0%, because the common-gate pair's input pole, which falls as C_s
+grows, is one of the two poles that set the bandwidth. offset_sigma reads
+a sigma of 13.5 µA, since the block has no offset loop. signoff computes
+the dynamic-range goal only on the extraction, so `tools/stretch_rows.tcl`
+takes the locked expression on the schematic's worst figures in its
+stead, min(273 µA, 400 µA) / (2√2 · 103.3 nA) = 933, or 59.4 dB, over the
+50 dB goal.
 
-We ran the same configuration once at all eleven corners,
-`signoff run signoff/frontend.toml -D corners=full` on the files of commit
-e105bd3, outside CI. Every row that these benches measure holds on the
-schematic at every corner.
+glitch_pct, which no row holds, reads 155 to 184%. Switching from bypass
+to amplifier mode at tt, the output current runs 136 µA outside the two
+levels of 9.7 and 96.4 µA before it settles, and 9.7 µA the other way.
 
-| row | least | most | limit |
-|---|---|---|---|
-| gain | 9.517 at ff_hot | 9.693 at ss_cold | 9 to 11 |
-| gain_bypass | 0.962 at ff_hot | 0.977 at ss_cold | 0.9 to 1.1 |
-| bandwidth | 123 MHz at ss_hot, 2 pF | 263 MHz at ff_cold, 1 pF | ≥ 100 MHz |
-| peaking | 0.14 dB at ss_cold, 2 pF | 0.92 dB at ff_hot, 1 pF | ≤ 1 dB |
-| noise | 90.6 nA at ss_cold | 113.8 nA at ff_hot | ≤ 600 nA |
-| supply current | 0.820 mA at ss_cold, bypass | 1.768 mA at ff_cold, amplifier mode | ≤ 1.85 mA |
-| output_cm | 0.960 V at fs_hot | 0.971 V at sf_cold | 0.7 to 1.1 V |
-
-The peaking at ff_hot with 1 pF lies only 0.08 dB under its limit. The
-extraction adds capacitance at `x` and at the gain node, which may raise
-it, so the layout's first extracted run must show whether the
-compensation MiM needs to grow.
+The thinnest margins at these corners are the cm_overshoot at ff_cold,
+5.3 points under its limit, the servo's start from a rail at ss_hot,
+165 ns under 1 µs, and the supply current at ff_cold, 43 µA under
+1.85 mA. `doc/corners.md` gives every bench at all eleven corners and at
+the crossings of the ranges, where every binding row holds and our own
+row servo_from_rails misses at one crossing, 1.041 µs at ss at −40 °C on
+1.71 V.
 
 `tests/frontend_predictions.test` compares the sizing study with these
 figures at tt. Bandwidth and noise must agree within a factor of 2, gain
-within 3% and supply current within 5%, and all agree far closer. In
-`make test` at commit 4da044c it printed these.
+within 3%, supply current within 5% and the one-way inputs at 1% THD
+within a factor of 1.5, and all agree far closer. In `make test` at
+commit eb8186d it printed these.
 
 | figure | sizing study | schematic |
 |---|---|---|
-| bandwidth at C_s 1 pF | 201.7 MHz | 204.1 MHz |
-| bandwidth at C_s 2 pF | 163.0 MHz | 161.6 MHz |
-| noise | 104.7 nA | 100.3 nA |
-| gain | 9.773 | 9.637 |
+| bandwidth at C_s 1 pF | 204.5 MHz | 205.1 MHz |
+| bandwidth at C_s 2 pF | 163.6 MHz | 161.3 MHz |
+| noise | 104.9 nA | 100.7 nA |
+| gain | 9.769 | 9.642 |
 | bypass gain | 0.990 | 0.972 |
-| supply current, amplifier mode | 1.498 mA | 1.491 mA |
-| supply current, bypass | 0.986 mA | 0.976 mA |
+| supply current, amplifier mode | 1.532 mA | 1.528 mA |
+| supply current, bypass | 0.990 mA | 0.980 mA |
+| one-way bypass input at 1% THD | 339.8 µA | 350.8 µA |
+| one-way amplifier-mode input at 1% THD | 29.0 µA | 30.2 µA |
 
-The study's nodal model gives less peaking than the schematic, 0.20 dB
-against 0.57 dB at tt with 1 pF, and no test holds it.
+The study's nodal model gives less peaking than the schematic, 0.09 dB
+against 0.33 dB at tt with 1 pF, and no test holds it.
 
 ### Faults of the schematic
 
 `signoff/frontend.toml` plants three faults, each a patch in
 `tests/faults/` rebuilt by `make netlist`. All three are caught in
-`make test` at commit 4da044c.
+`signoff run signoff/frontend.toml` at commit 867fbe3.
 
 | fault | patch | row | figure under the fault |
 |---|---|---|---|
 | decoder outputs swapped | `decoder_swapped.patch`, on the schematic | gain | 0.967 at ss_hot |
-| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 46.1 MHz at ss_hot with 2 pF |
-| master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.24 mA at ff_cold in amplifier mode |
+| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 45.2 MHz at ss_hot with 2 pF |
+| master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.39 mA at ff_cold in amplifier mode |
 
 ### Tests of the benches
 
 `tests/frontend_benches.test` runs each testbench's deck as xschem wrote
 it with the `frontend` subcircuit replaced by a small circuit of known
-answer from `tests/cases/frontend_*.spice`. In `make test` at commit
-4da044c it printed these.
+answer from `tests/cases/frontend_*.spice`. `tests/frontend_thd.test` and
+`tests/frontend_switch.test` do the same for the thd, switch and servo
+benches. In `make test` at commit eb8186d they printed these.
 
 | method | circuit | closed form | testbench |
 |---|---|---|---|
@@ -751,13 +757,30 @@ answer from `tests/cases/frontend_*.spice`. In `make test` at commit
 | bandwidth, peaking | second-order section of Q 2 at 100 MHz | 148.45 MHz, 6.301 dB | 148.58 MHz, 6.296 dB |
 | bandwidth, peaking | the same of Q 0.9 | 120.56 MHz, 0.688 dB | 120.60 MHz, 0.687 dB |
 | noise integration | 10 kΩ across the inputs at 27 °C | 1.28748 pA/√Hz, 12.8747 nA | 1.28748 pA/√Hz, 12.8747 nA |
+| 1% THD crossing | cubic source, bipolar in bypass | 394.1 µA | 393.7 µA |
+| 1% THD crossing | cubic source, one-way in bypass | 160.2 µA | 158.9 µA |
+| 1% THD crossing | cubic source, one-way in amplifier mode | 32.04 µA | 31.79 µA |
+| settling | RC of 100 ns, levels 10 and 20 µA | τ·ln(100) = 460.5 ns | 460.6 ns |
+| overshoot | second-order common mode, ζ 0.3 | 37.23% | 37.24% |
+| overshoot | second-order common mode, ζ 0.6 | 9.478% | 9.482% |
+| bw_change | 500 Ω across C_s, 1 and 2 pF | 50% | 50% within 1% |
 
 Further cases hold the sign of gain_amp and gain_byp on a gain of each
 sign and on a circuit whose gain follows `mode`, idd on a resistor that
 draws from vdd and a source that pushes into it, vocm and iout_off on
 outputs held at known voltages, and the load check on all three decks and
 on copies with a source or a second resistor on an output. A deck without
-its `.control` block or its `frontend` subcircuit fails.
+its `.control` block or its `frontend` subcircuit fails. The cs bench reads
+a rise from 100 to 130 MHz as 30% and a fall from 130 to 100 MHz as 23.1%.
+The thd bench reads under 0.01% on a linear circuit and prints its
+largest step, prints the interpolation from zero when the first step
+already distorts, and prints no figure for a dead output, a list word that
+is no number, a list that goes down or a transient cut short. The switch
+bench prints no `settle_s` for an RC step with a 5% tail of 5 µs, prints
+it for a tail of 0.19% of the `.op` level and not for 0.21%, reads no
+overshoot on a first-order step and the undershoot over the peak on a
+bump that returns to its start. The load test lets the switch bench's two
+injection sources through only at zero DC and with equal steps.
 
 `tools/stretch_rows.tcl` reads `build/signoff/frontend/report.json` and
 fails when a stretch row or the dynamic-range goal that is not met has no
