@@ -61,15 +61,25 @@ proc within {value expected fraction} {
     expr {abs($value / $expected - 1) < $fraction}
 }
 
-# ngspice's output of a deck written into a folder of its own
-proc run_ngspice {folder name text} {
+# ngspice in the background on a deck written into a folder of its own,
+# read by ngspice_output once it ends
+proc start_ngspice {folder name text} {
     file mkdir $folder
     set deck [file join $folder $name.spice]
     set out [open $deck w]
     puts $out $text
     close $out
-    catch {exec ngspice -b $deck 2>@1} output
+    open |[list ngspice -b $deck 2>@1]
+}
+
+proc ngspice_output {run} {
+    set output [read $run]
+    catch {close $run}
     return $output
+}
+
+proc run_ngspice {folder name text} {
+    ngspice_output [start_ngspice $folder $name $text]
 }
 
 # Text written into the test file's scratch folder, its path returned

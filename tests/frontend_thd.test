@@ -19,12 +19,17 @@ proc cubic {bypass amplifier} {
     string map [list BYPASS $bypass AMPLIFIER $amplifier] [read_file [file join $root tests cases frontend_cubic.spice]]
 }
 
-proc thd_output {name fake {text ""}} {
+# A run in the background, whose output ngspice_output reads
+proc thd_start {name fake {text ""}} {
     global root
     if {$text eq ""} {
         set text [thd_deck]
     }
-    run_ngspice [file join $root build run frontend_thd_$name] $name [swap_frontend $text $fake]
+    start_ngspice [file join $root build run frontend_thd_$name] $name [swap_frontend $text $fake]
+}
+
+proc thd_output {name fake {text ""}} {
+    ngspice_output [thd_start $name $fake $text]
 }
 
 # Every "name = value" the deck printed, none required
@@ -131,6 +136,17 @@ proc with_list {text sweep words} {
     return $text
 }
 
+# The deck with every list but those kept cut to its first two steps, for
+# cases that read no more and run in a third of the time
+proc short_lists {text {keep {}}} {
+    foreach sweep {bipolar unipolar amplifier} {
+        if {$sweep ni $keep} {
+            set text [with_list $text $sweep [lrange [sweep_list $text $sweep] 0 1]]
+        }
+    }
+    return $text
+}
+
 # LISTS OF THE CI DECK
 
 proc row_minimum {figure} {
@@ -155,9 +171,13 @@ test frontend-thd-1.1 {each list holds plain numbers going up and brackets its r
 
 # CUBIC FRONT END
 
+# The three runs of whole lists start together and run beside the tests
 set bypass 1e6
 set amplifier 2.5e7
-set cubic_output [thd_output cubic [cubic $bypass $amplifier]]
+set cubic_run [thd_start cubic [cubic $bypass $amplifier]]
+set swapped_run [thd_start swapped [cubic $amplifier $bypass]]
+set linear_run [thd_start linear [cubic 0 0]]
+set cubic_output [ngspice_output $cubic_run]
 
 test frontend-thd-2.1 {the closed-form crossings of the cubic fake lie inside each list} -body {
     lmap {sweep settings} $sweeps {
@@ -184,7 +204,7 @@ test frontend-thd-2.5 {each sweep's 1% crossing lies within 5% of the closed for
 } -result {{1 1} {1 1} {1 1}}
 
 test frontend-thd-2.6 {swapped coefficients move each crossing off its closed form} -body {
-    set output [thd_output swapped [cubic $amplifier $bypass]]
+    set output [ngspice_output $swapped_run]
     set figures [printed $output]
     lmap {sweep settings} $sweeps {
         set crossing [cubic_crossing [dict get $settings one_way] [set [dict get $settings coefficient]]]
@@ -195,7 +215,7 @@ test frontend-thd-2.6 {swapped coefficients move each crossing off its closed fo
 # LIMITS OF THE SWEEP
 
 test frontend-thd-3.1 {a linear fake reads under 0.01% at every step and prints each list's largest step} -body {
-    set output [thd_output linear [cubic 0 0]]
+    set output [ngspice_output $linear_run]
     set figures [printed $output]
     set largest [dict keys [dict filter $figures script {name value} {
         expr {[string match thd_*_pct_* $name] && $value >= 0.01}
@@ -206,7 +226,7 @@ test frontend-thd-3.1 {a linear fake reads under 0.01% at every step and prints 
 } -result {{} {1 1 1}}
 
 test frontend-thd-3.2 {distortion at the first step prints the interpolation from zero, below the first step} -body {
-    set output [thd_output first_step [cubic 2e7 5e8]]
+    set output [thd_output first_step [cubic 2e7 5e8] [short_lists [thd_deck]]]
     set figures [printed $output]
     lmap {sweep settings} $sweeps {
         set first [lindex [sweep_list [thd_deck] $sweep] 0]
@@ -221,7 +241,8 @@ foreach {number side factor} {3.3 below 0.99 3.4 above 1.01} {
     test frontend-thd-$number "a crossing just $side the fourth bipolar step interpolates on its own side" -body {
         set list [sweep_list [thd_deck] bipolar]
         set crossing [expr {[lindex $list 3] * $factor}]
-        set output [thd_output crossing_$side [cubic [bipolar_coefficient $crossing] $amplifier]]
+        set output [thd_output crossing_$side [cubic [bipolar_coefficient $crossing] $amplifier] \
+            [short_lists [thd_deck] bipolar]]
         set figure [dict get [printed $output] iin_pp_1pct]
         puts "thd: a crossing at [format %.6g $crossing] A reads $figure A"
         list [within $figure $crossing 0.05] [expr {$figure > [lindex $list 2]}] [expr {$figure < [lindex $list 3]}] \
@@ -236,7 +257,8 @@ foreach {number targets expected} {
 } {
     test frontend-thd-$number "the first step to reach 1% sets the crossing, with THD $targets in %" -body {
         set list [sweep_list [thd_deck] bipolar]
-        set output [thd_output stepped_$number [cubic [stepped_coefficient $list $targets] $amplifier]]
+        set output [thd_output stepped_$number [cubic [stepped_coefficient $list $targets] $amplifier] \
+            [short_lists [thd_deck] bipolar]]
         lassign $expected below rise span
         set low [lindex $list $below-1]
         set crossing [expr {$low + ([lindex $list $below] - $low) * $rise / $span}]
@@ -249,42 +271,45 @@ foreach {number targets expected} {
 # MISSING AND GARBLED INPUT
 
 test frontend-thd-4.1 {a front end whose output carries no signal prints no figure} -body {
-    printed_names [thd_output dead [read_file [file join $root tests cases frontend_cubic_dead.spice]]]
+    printed_names [thd_output dead [read_file [file join $root tests cases frontend_cubic_dead.spice]] [short_lists [thd_deck]]]
 } -result {}
 
 test frontend-thd-4.2 {a list word that is no number voids its sweep's crossing and no other} -body {
     set list [sweep_list [thd_deck] unipolar]
-    set text [with_list [thd_deck] unipolar [linsert $list 2 none]]
+    set text [with_list [short_lists [thd_deck] unipolar] unipolar [linsert $list 2 none]]
     set names [printed_names [thd_output no_number [cubic $bypass $amplifier] $text]]
     lmap name {iin_pp_1pct iin_pp_1pct_dc iin_pp_1pct_amp} {expr {$name in $names}}
 } -result {1 0 1}
 
 test frontend-thd-4.3 {a list that goes down voids its sweep's crossing} -body {
     set list [sweep_list [thd_deck] amplifier]
-    set text [with_list [thd_deck] amplifier [lreplace $list 1 2 [lindex $list 2] [lindex $list 1]]]
+    set text [with_list [short_lists [thd_deck] amplifier] amplifier [lreplace $list 1 2 [lindex $list 2] [lindex $list 1]]]
     set names [printed_names [thd_output downward [cubic $bypass $amplifier] $text]]
     lmap name {iin_pp_1pct iin_pp_1pct_dc iin_pp_1pct_amp} {expr {$name in $names}}
 } -result {1 1 0}
 
 test frontend-thd-4.4 {a transient cut a period short prints no figure} -body {
-    set text [string map {{tran $&grid $&stop $&settling $&grid} {tran $&grid 3e-7 $&settling $&grid}} [thd_deck]]
-    list [expr {$text ne [thd_deck]}] [printed_names [thd_output short [cubic $bypass $amplifier] $text]]
+    set base [short_lists [thd_deck]]
+    set text [string map {{tran $&grid $&stop $&settling $&grid} {tran $&grid 3e-7 $&settling $&grid}} $base]
+    list [expr {$text ne $base}] [printed_names [thd_output short [cubic $bypass $amplifier] $text]]
 } -result {1 {}}
 
 test frontend-thd-4.5 {without the mode set again after each reset, bypass prints nothing} -body {
-    set text [string map {"alter vmode dc=$&mode_level\n" ""} [thd_deck]]
+    set base [short_lists [thd_deck]]
+    set text [string map {"alter vmode dc=$&mode_level\n" ""} $base]
     set names [printed_names [thd_output no_mode [cubic $bypass $amplifier] $text]]
-    list [expr {$text ne [thd_deck]}] [lsearch -all -inline -regexp $names {bipolar|unipolar|^iin_pp_1pct(_dc)?$}] \
+    list [expr {$text ne $base}] [lsearch -all -inline -regexp $names {bipolar|unipolar|^iin_pp_1pct(_dc)?$}] \
         [expr {"iin_pp_1pct_amp" in $names}]
 } -result {1 {} 1}
 
 test frontend-thd-4.6 {a deck without the amplitude parameter prints no figure} -body {
-    set text [string map {" amplitude=0\n" "\n"} [thd_deck]]
-    list [expr {$text ne [thd_deck]}] [printed_names [thd_output no_parameter [cubic $bypass $amplifier] $text]]
+    set base [short_lists [thd_deck]]
+    set text [string map {" amplitude=0\n" "\n"} $base]
+    list [expr {$text ne $base}] [printed_names [thd_output no_parameter [cubic $bypass $amplifier] $text]]
 } -result {1 {}}
 
 test frontend-thd-4.7 {a deck whose sweep prints no crossing fails the figure's reading} -body {
-    set text [with_list [thd_deck] bipolar none]
+    set text [with_list [short_lists [thd_deck]] bipolar none]
     bench_figures [thd_output empty_list [cubic $bypass $amplifier] $text] {iin_pp_1pct}
 } -returnCodes error -match glob -result {the bench printed no iin_pp_1pct:*}
 

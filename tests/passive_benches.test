@@ -45,20 +45,12 @@ proc kit_text {text {netlists {}}} {
 # Batch run in the background
 proc start_deck {name text} {
     global root
-    set folder [file join $root build test passive_benches]
-    file mkdir $folder
-    set deck [file join $folder $name.spice]
-    set out [open $deck w]
-    puts $out $text
-    close $out
-    open |[list ngspice -b $deck 2>@1]
+    start_ngspice [file join $root build test passive_benches] $name $text
 }
 
 # Its figures once it ends
 proc deck_figures {run figures} {
-    set output [read $run]
-    catch {close $run}
-    return [bench_figures $output $figures]
+    bench_figures [ngspice_output $run] $figures
 }
 
 proc run_deck {name text figures} {

@@ -584,7 +584,8 @@ named itself, which is a pin without a label.
 
 Each testbench drives the inputs from a floating current source `Iin`
 from `inn` to `inp` with C_s = {cs} across them, loads the outputs with one
-1 kΩ between `outp` and `outn` and nothing else, and sinks {iref} into
+1 kΩ between `outp` and `outn` and nothing else but the switch bench's two
+step sources, and sinks {iref} into
 `iref` from a supply of its own, so that −i(vdd) counts only the block's
 current. Each runs one ngspice with one thread and prints its figures in
 base SI units.
