@@ -817,11 +817,15 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` too, and `tests/sizing.test` fails when the
 sizes file it writes differs from the committed one. On a clean clone of
-commit 4da044c beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 420 s of
+commit 5519902 beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 607 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-418 passed, 0 failed. That run holds the front end's schematic benches
-and faults. Commit bb736bc took 393 s the same way, and commit ac5ca08,
+485 passed, 0 failed. That run holds every testbench of the front end's
+schematic and its faults, and the front end's signoff took 286 s of it,
+268 s for its rows and 18 s for its faults. In the same clone
+`taskset -c 0,1 tclsh tests/all.tcl` took 105 s, under the 2 minutes
+that the suite may take. Commit 4da044c, with the ac, op and noise
+benches only, took 420 s, commit bb736bc 393 s, and commit ac5ca08,
 before the front end, 309 s. Commit
 eedacac took 251 s, and in its
 clone `taskset -c 0,1 make sizing`, with its drain tables at all eleven
