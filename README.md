@@ -822,7 +822,7 @@ commit 5519902 beside the shared lock,
 wall time on two cores, against the 60 minutes allowed, and closed with
 485 passed, 0 failed. That run holds every testbench of the front end's
 schematic and its faults, and the front end's signoff took 286 s of it,
-268 s for its rows and 18 s for its faults. In the same clone
+268 s for its rows and 18 s for its faults. On the files of that commit,
 `taskset -c 0,1 tclsh tests/all.tcl` took 105 s, under the 2 minutes
 that the suite may take. Commit 4da044c, with the ac, op and noise
 benches only, took 420 s, commit bb736bc 393 s, and commit ac5ca08,
