@@ -61,6 +61,16 @@ proc logrex::sizing::source_current {references fingers drain} {
     pfet_current $references [dict get $references vp] $fingers $drain
 }
 
+# y with x held and the output device's current into the divider
+proc logrex::sizing::follower_y {r1 r2 vx current} {
+    expr {($r1 * $r2 * $current + $r2 * $vx) / ($r1 + $r2)}
+}
+
+# Gate of the output device, a follower into y, below an output at vocm
+proc logrex::sizing::output_gate {table width vy vocm current} {
+    expr {$vy + [gate_voltage $table $current $width [expr {max(0.1, $vocm - $vy)}] $vy]}
+}
+
 # V_GS of a device carrying a current at V_DS with its source V_SB above
 # its body, the body effect taken as gmb/gm times V_SB
 proc logrex::sizing::gate_voltage {table current width vds rise} {
@@ -240,9 +250,9 @@ proc logrex::sizing::bias {sizes drain corner values slopes} {
         set ratio [expr {$xratio + $share * $fixed_ratio * $ofingers}]
         set step [expr {$need / $ratio}]
         set ioutput [expr {$ifixed + $fixed_ratio * $ofingers * $step + $iocm}]
-        set vy [expr {($r1 * $r2 * $ioutput + $r2 * $vx) / ($r1 + $r2)}]
+        set vy [follower_y $r1 $r2 $vx $ioutput]
         # The gain node cannot rise past the load's saturation edge at vdd
-        set vg [expr {min($vdd - 0.1, $vy + [gate_voltage $n015 $ioutput [expr {$out_fingers * $out_w}] [expr {max(0.1, $vocm - $vy)}] $vy])}]
+        set vg [expr {min($vdd - 0.1, [output_gate $n015 [expr {$out_fingers * $out_w}] $vy $vocm $ioutput])}]
         set iload [source_current $r $load_fingers $vg]
         set vx [gate_voltage $n05 $iload [expr {$gain_fingers * $gain_w}] $vg 0]
         set isink [sink_current $r $sink_fingers $vin]
@@ -274,15 +284,13 @@ proc logrex::sizing::bias {sizes drain corner values slopes} {
     set above [expr {4 * $ioutput}]
     for {set iteration 0} {$iteration < 50} {incr iteration} {
         set current [expr {($below + $above) / 2}]
-        set y [expr {($r1 * $r2 * $current + $r2 * $vx) / ($r1 + $r2)}]
-        set gate [expr {$y + [gate_voltage $n015 $current [expr {$out_fingers * $out_w}] [expr {max(0.1, $vocm - $y)}] $y]}]
+        set gate [output_gate $n015 [expr {$out_fingers * $out_w}] [follower_y $r1 $r2 $vx $current] $vocm $current]
         if {$gate < $edge} {
             set below $current
         } else {
             set above $current
         }
     }
-    dict set amplifier edge $edge
     dict set amplifier ceiling $below
 
     # Bypass: M_byp carries the sinks to the outputs, the x sources are off

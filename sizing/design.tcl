@@ -169,7 +169,7 @@ proc logrex::sizing::design_tt {tables kit} {
     # x sources, the trim pairs at the centre of their range
     set r1 [expr {18 * [segment $values high_po 2.85 [dict get $s fb_l] 27]}]
     set r2 [expr {2 * [segment $values high_po 2.85 [dict get $s fb_l] 27]}]
-    set vy [expr {($r1 * $r2 * $output + $r2 * $vx) / ($r1 + $r2)}]
+    set vy [follower_y $r1 $r2 $vx $output]
     set ir1 [expr {($vx - $vy) / $r1}]
     dict set s xbias_fingers [expr {round($xbias / $unit)}]
     dict set s obias_fingers [expr {round($obias / $unit)}]
@@ -218,11 +218,11 @@ proc logrex::sizing::design_tt {tables kit} {
     dict set s servo_c_w 10
     dict set s servo_c_l 10
     dict set s servo_c_units 14
-    set cservo [expr {[dict get $s servo_c_units] * [mim $values 10 10]}]
-    set zero [expr {1 / (2 * acos(-1) * [dict get $targets servo_zero] * $cservo)}]
+    set cservo [expr {[dict get $s servo_c_units] * [mim $values [dict get $s servo_c_w] [dict get $s servo_c_l]]}]
+    set resistance [expr {1 / (2 * acos(-1) * [dict get $targets servo_zero] * $cservo)}]
     dict set s servo_zero_w 0.69
-    dict set s servo_zero_segments [expr {int(ceil($zero / $ten))}]
-    dict set s servo_zero_l [fit_length $values high_po 0.69 [expr {$zero / [dict get $s servo_zero_segments]}] 27]
+    dict set s servo_zero_segments [expr {int(ceil($resistance / $ten))}]
+    dict set s servo_zero_l [fit_length $values high_po 0.69 [expr {$resistance / [dict get $s servo_zero_segments]}] 27]
 
     # Decoder switches and inverters
     dict set s switch_n_w 1

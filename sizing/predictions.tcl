@@ -196,8 +196,8 @@ proc logrex::sizing::loops {sizes tables p r values} {
     set ccmfb [expr {[dict get $p cmfb cgg] + 2 * [dict get $p cm_source cgg] + [dict get $p replica cgg]}]
     dict set result cm_pole [expr {[dict get $p cmfb gm] / (2 * $pi * $ccmfb)}]
     set cservo [expr {$servo_c_units * [mim $values $servo_c_w $servo_c_l]}]
-    set zero [expr {$servo_zero_segments * [segment $values high_po $servo_zero_w $servo_zero_l [dict get $r temperature]]}]
-    dict set result servo_zero [expr {1 / (2 * $pi * $zero * $cservo)}]
+    set resistance [expr {$servo_zero_segments * [segment $values high_po $servo_zero_w $servo_zero_l [dict get $r temperature]]}]
+    dict set result servo_zero [expr {1 / (2 * $pi * $resistance * $cservo)}]
     set sense [expr {double($servo_cm_fingers) / $source_cm_fingers}]
     # The servo node moves the x sources and, ten times weaker through R1,
     # the output sources; in bypass only the output sources

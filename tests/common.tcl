@@ -115,6 +115,12 @@ proc swap_frontend {text fake} {
     return $text
 }
 
+# ngspice's output of a netlisted testbench with a fake frontend
+proc bench_output {bench name fake} {
+    global root
+    run_ngspice [file join $root build run ${bench}_$name] $name [swap_frontend [bench_deck $bench] $fake]
+}
+
 # Fake frontend from tests/cases
 proc fake {case replacements} {
     global root

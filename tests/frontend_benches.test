@@ -1,10 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc bench_output {bench name fake} {
-    global root
-    run_ngspice [file join $root build run frontend_benches_$name] $name [swap_frontend [bench_deck $bench] $fake]
-}
-
 proc run_bench {bench name fake wanted} {
     bench_figures [bench_output $bench $name $fake] $wanted
 }

@@ -1,10 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc switch_output {bench name fake} {
-    global root
-    run_ngspice [file join $root build run frontend_switch_$name] $name [swap_frontend [bench_deck $bench] $fake]
-}
-
 # Fake of tests/cases/frontend_switch.spice, a first-order step by default
 proc switch_fake {gain_amp gain_byp {changes {}}} {
     set values [dict merge {TAU 100e-9 SLOW_TAU 5e-6 SLOW_SHARE 0 CM_GAIN 1e3 CM_TAU 100e-9} $changes]
@@ -27,7 +22,7 @@ proc overshoot_pct {zeta} {
 # SETTLING OF THE MODE SWITCH
 
 test frontend-switch-1.1 {an RC of 100 ns with gains 1 and 2 settles in tau ln 50 up and tau ln 100 down, the worse printed} -body {
-    set output [switch_output tb_switch rc_up [switch_fake 1 2]]
+    set output [bench_output tb_switch rc_up [switch_fake 1 2]]
     set figures [bench_figures $output {iout_amp settle_s glitch_pct}]
     set settling [direction_settling $output]
     puts "switch: RC, gains 1 and 2, reads [dict get $settling 0] s up, [dict get $settling 1.8] s down,\
@@ -38,7 +33,7 @@ test frontend-switch-1.1 {an RC of 100 ns with gains 1 and 2 settles in tau ln 5
 } -result {1 1 1 1}
 
 test frontend-switch-1.2 {an RC of 100 ns with gains 2 and 1 settles in tau ln 100 up and tau ln 50 down, the worse printed} -body {
-    set output [switch_output tb_switch rc_down [switch_fake 2 1]]
+    set output [bench_output tb_switch rc_down [switch_fake 2 1]]
     set figures [bench_figures $output {iout_amp settle_s}]
     set settling [direction_settling $output]
     list [near [dict get $figures iout_amp] 20e-6] [within [dict get $settling 0] [expr {100e-9 * log(100)}] 0.05] \
@@ -47,7 +42,7 @@ test frontend-switch-1.2 {an RC of 100 ns with gains 2 and 1 settles in tau ln 1
 } -result {1 1 1 1}
 
 test frontend-switch-1.3 {a 5% second component of 5 us prints no settle_s and says why} -body {
-    set output [switch_output tb_switch slow_tail [switch_fake 1 2 {SLOW_SHARE 0.05}]]
+    set output [bench_output tb_switch slow_tail [switch_fake 1 2 {SLOW_SHARE 0.05}]]
     set figures [bench_figures $output {iout_amp glitch_pct}]
     list [dict exists $figures settle_s] [regexp -line {^switch from mode \S+ V: the tail is over 0.2 % away so settle_s is not printed$} $output]
 } -result {0 1}
@@ -57,7 +52,7 @@ test frontend-switch-1.3 {a 5% second component of 5 us prints no settle_s and s
 # level of 10 uA after a switch down from 20 uA
 foreach {number share printed} {1.4 0.0019 1 1.5 0.0021 0} {
     test frontend-switch-$number "a tail of [expr {$share * 100}]% of the .op level [expr {$printed ? {prints} : {prints no}}] settle_s" -body {
-        set output [switch_output tb_switch tail_$share [switch_fake 1 2 [list SLOW_TAU 1 SLOW_SHARE $share]]]
+        set output [bench_output tb_switch tail_$share [switch_fake 1 2 [list SLOW_TAU 1 SLOW_SHARE $share]]]
         set figures [bench_figures $output iout_amp]
         dict exists $figures settle_s
     } -result $printed
@@ -77,7 +72,7 @@ proc direction_excursions {output} {
 # The new mode's damping rings after each switch, on a step of 10 uA
 foreach {number zeta_amp zeta_byp} {2.1 0.3 0.6 2.2 0.6 0.3 2.3 0.6 0.6} {
     test frontend-switch-$number "a second-order step of damping $zeta_amp and $zeta_byp overshoots by the larger closed form" -body {
-        set output [switch_output tb_switch ringing_${zeta_amp}_$zeta_byp \
+        set output [bench_output tb_switch ringing_${zeta_amp}_$zeta_byp \
             [fake switch_ringing [list GAIN_AMP 1 GAIN_BYP 2 ZETA_AMP $zeta_amp ZETA_BYP $zeta_byp]]]
         set figures [bench_figures $output glitch_pct]
         set excursions [direction_excursions $output]
@@ -91,7 +86,7 @@ foreach {number zeta_amp zeta_byp} {2.1 0.3 0.6 2.2 0.6 0.3 2.3 0.6 0.6} {
 }
 
 test frontend-switch-2.4 {an RC step reads no glitch} -body {
-    dict get [bench_figures [switch_output tb_switch rc_glitch [switch_fake 1 2]] glitch_pct] glitch_pct
+    dict get [bench_figures [bench_output tb_switch rc_glitch [switch_fake 1 2]] glitch_pct] glitch_pct
 } -result 0
 
 # COMMON-MODE STEP
@@ -107,7 +102,7 @@ proc mode_overshoots {output} {
 
 foreach {number zeta_amp zeta_byp} {3.1 0.3 0.6 3.2 0.6 0.3 3.3 0.6 0.6} {
     test frontend-switch-$number "a second-order common mode of damping $zeta_amp and $zeta_byp prints the larger overshoot" -body {
-        set output [switch_output tb_switch common_${zeta_amp}_$zeta_byp [fake common_step [list ZETA_AMP $zeta_amp ZETA_BYP $zeta_byp]]]
+        set output [bench_output tb_switch common_${zeta_amp}_$zeta_byp [fake common_step [list ZETA_AMP $zeta_amp ZETA_BYP $zeta_byp]]]
         set figures [bench_figures $output cm_overshoot_pct]
         set overshoots [mode_overshoots $output]
         set zeta [expr {min($zeta_amp, $zeta_byp)}]
@@ -119,37 +114,37 @@ foreach {number zeta_amp zeta_byp} {3.1 0.3 0.6 3.2 0.6 0.3 3.3 0.6 0.6} {
 }
 
 test frontend-switch-3.4 {a first-order common mode reads no overshoot} -body {
-    dict get [bench_figures [switch_output tb_switch common_rc [switch_fake 1 2]] cm_overshoot_pct] cm_overshoot_pct
+    dict get [bench_figures [bench_output tb_switch common_rc [switch_fake 1 2]] cm_overshoot_pct] cm_overshoot_pct
 } -result 0
 
 test frontend-switch-3.5 {a bump that returns to its start reads its undershoot over its peak} -body {
-    set output [switch_output tb_switch common_bump [fake common_bump {ZETA 0.3}]]
+    set output [bench_output tb_switch common_bump [fake common_bump {ZETA 0.3}]]
     set figures [bench_figures $output cm_overshoot_pct]
     puts "switch: bump of damping 0.3 reads [dict get $figures cm_overshoot_pct] %, closed form [format %.6g [overshoot_pct 0.3]] %"
     within [dict get $figures cm_overshoot_pct] [overshoot_pct 0.3] 0.05
 } -result 1
 
 test frontend-switch-3.6 {a common mode that settles in 5 us prints no cm_overshoot_pct} -body {
-    set output [switch_output tb_switch common_slow [switch_fake 1 2 {CM_TAU 5e-6}]]
+    set output [bench_output tb_switch common_slow [switch_fake 1 2 {CM_TAU 5e-6}]]
     set figures [bench_figures $output {iout_amp settle_s}]
     list [dict exists $figures cm_overshoot_pct] \
         [regexp -line {^common-mode step at mode \S+ V: the tail is over 0.2 % away so cm_overshoot_pct is not printed$} $output]
 } -result {0 1}
 
 test frontend-switch-3.7 {a common mode that the step does not move prints no cm_overshoot_pct} -body {
-    set figures [bench_figures [switch_output tb_switch common_still [switch_fake 1 2 {CM_GAIN 0}]] {iout_amp settle_s}]
+    set figures [bench_figures [bench_output tb_switch common_still [switch_fake 1 2 {CM_GAIN 0}]] {iout_amp settle_s}]
     dict exists $figures cm_overshoot_pct
 } -result 0
 
 # MISSING AND GARBLED INPUTS
 
 test frontend-switch-4.1 {equal levels in both modes print neither settle_s nor glitch_pct} -body {
-    set figures [bench_figures [switch_output tb_switch equal [switch_fake 1 1]] {iout_amp cm_overshoot_pct}]
+    set figures [bench_figures [bench_output tb_switch equal [switch_fake 1 1]] {iout_amp cm_overshoot_pct}]
     list [dict exists $figures settle_s] [dict exists $figures glitch_pct]
 } -result {0 0}
 
 test frontend-switch-4.2 {no output in amplifier mode prints iout_amp 0 and no settle_s} -body {
-    set figures [bench_figures [switch_output tb_switch dead [switch_fake 0 1]] {iout_amp glitch_pct}]
+    set figures [bench_figures [bench_output tb_switch dead [switch_fake 0 1]] {iout_amp glitch_pct}]
     list [dict get $figures iout_amp] [dict exists $figures settle_s]
 } -result {0 0}
 
@@ -160,7 +155,7 @@ test frontend-switch-4.3 {a control block cut after the levels leaves settle_s m
 } -returnCodes error -match glob -result {the bench printed no settle_s: *}
 
 test frontend-switch-4.4 {a fake that ngspice cannot read prints nothing} -body {
-    set output [switch_output tb_switch unreadable [string map {.ends ""} [switch_fake 1 2]]]
+    set output [bench_output tb_switch unreadable [string map {.ends ""} [switch_fake 1 2]]]
     bench_figures $output iout_amp
 } -returnCodes error -match glob -result {the bench printed no iout_amp: *}
 
@@ -192,7 +187,7 @@ proc servo_settling {output} {
 # so each case settles in tau ln(100 SHARE |rail - SETPOINT|)
 foreach {number share_amp share_byp setpoint worst} {5.1 0.5 1 0.6 {vdd in bypass} 5.2 1 0.5 1.2 {vss in amplifier mode}} {
     test frontend-switch-$number "the servo from the rails settles worst from $worst in tau ln 120" -body {
-        set output [switch_output tb_servo servo_$setpoint [servo_fake $share_amp $share_byp $setpoint]]
+        set output [bench_output tb_servo servo_$setpoint [servo_fake $share_amp $share_byp $setpoint]]
         set figures [bench_figures $output servo_settle_s]
         puts "switch: servo from the rails reads [dict get $figures servo_settle_s] s, closed form\
             [format %.6g [expr {100e-9 * log(120)}]] s"
@@ -210,14 +205,14 @@ foreach {number share_amp share_byp setpoint worst} {5.1 0.5 1 0.6 {vdd in bypas
 foreach {number share printed} {5.3 0.0019 1 5.4 0.0021 0} {
     set tau [expr {2.7e-6 / log(1.2 / $share)}]
     test frontend-switch-$number "a servo whose tail lies [expr {$share * 100}]% off [expr {$printed ? {prints} : {prints no}}] servo_settle_s" -body {
-        set output [switch_output tb_servo servo_tail_$share [servo_fake 0.5 1 0.6 $tau]]
+        set output [bench_output tb_servo servo_tail_$share [servo_fake 0.5 1 0.6 $tau]]
         list [dict exists [bench_figures $output {}] servo_settle_s] \
             [regexp -line {^servo from 1.8 V at mode 1.8 V: the tail is over 0.2 % away so servo_settle_s is not printed$} $output]
     } -result [list $printed [expr {!$printed}]]
 }
 
 test frontend-switch-5.5 {a fake without a node servo prints no servo_settle_s} -body {
-    set output [switch_output tb_servo servo_missing [string map {servo hold} [servo_fake 0.5 1 0.6]]]
+    set output [bench_output tb_servo servo_missing [string map {servo hold} [servo_fake 0.5 1 0.6]]]
     bench_figures $output servo_settle_s
 } -returnCodes error -match glob -result {the bench printed no servo_settle_s: *}
 
