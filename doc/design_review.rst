@@ -176,9 +176,11 @@ First review
        would pass every differential row.
      - Row cm_overshoot after a 20 µA common-mode step.
      - Row cm_overshoot on the switch bench steps 20 µA into both outputs
-       in each mode. Its first run on the schematic read 29 to 45%, all
-       in amplifier mode, where the servo crossed over near the pole of
-       the xbias node and rang at about 30 MHz. A resistor in series with
+       in each mode. Its first run on the schematic, ``signoff sim
+       signoff/frontend.toml switch --schematic`` at commit ac1ebbc, read
+       29 to 45%, all in amplifier mode, where the servo crossed over near
+       the pole of the xbias node and rang with a period of about 33 ns.
+       A resistor in series with
        the servo's MiM now puts a zero below that crossover, and the row
        reads at most 14.7% at the CI corners, at ff_cold, and 18.0% over
        all eleven, at sf_cold.
@@ -263,7 +265,8 @@ yet.
        output device carries 326 µA at tt and 275 µA at ss_hot, held by a
        servo to the output sources plus the loop's set point, and the
        predicted one-way input at 1% THD was 28.4 µA at ss_hot. The
-       schematic read 18.5 µA there, because the stronger side's gain
+       schematic read 18.5 µA there in ``signoff sim signoff/frontend.toml
+       thd --schematic`` at commit ebe1160, because the stronger side's gain
        node rose to the load's saturation edge, which that model left out.
        The model now clips the stronger output device at that ceiling, and
        the design puts y at 0.33 V with R2 and R1 a quarter smaller. Row
@@ -375,8 +378,9 @@ current. The sizing study now carries each fix, from commit d45bf03.
        value is held across a mode change.
      - ``xschem/tb_servo.sch`` starts the servo node at vss and at vdd in
        each mode and prints the worst settling, held to 1 µs by our own
-       row servo_from_rails in ``signoff/frontend.toml``. The first run
-       read 1.12 µs at ss_hot from vdd. With the servo's MiM at 14 units
+       row servo_from_rails in ``signoff/frontend.toml``. Its first run,
+       ``signoff sim signoff/frontend.toml servo --schematic`` at commit
+       ac1ebbc, read 1.12 µs at ss_hot from vdd. With the servo's MiM at 14 units
        in place of 18 it reads 835 ns there, the worst of all eleven
        corners. ``tests/frontend_switch.test`` runs the bench on a fake
        whose settling from each rail is known.

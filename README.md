@@ -365,17 +365,20 @@ more strongly on the output current than the obias trim, and in bypass,
 where the x sources are off, the obias trim alone sets the outputs. xbias
 and obias feed both halves, so the servo acts on common mode only and its
 noise leaves the differential output. In amplifier mode the servo crosses
-over at 29 to 74 MHz, near the pole that the xbias diode makes with the
-gates of the x sources, and it rang there at about 30 MHz before R_z was
-added. R_z puts a zero at 12 to 23 MHz, whose phase lead damps it.
+over at 29 to 74 MHz at the CI corners in `make sizing` at commit
+09cfb70, near the pole that the xbias diode makes with the gates of the x
+sources. Before R_z was added, the switch bench's common-mode step rang
+with a period of about 33 ns, in `signoff sim signoff/frontend.toml
+switch --schematic` at commit ac1ebbc. R_z puts a zero at 12 to 23 MHz
+in the same `make sizing`, whose phase lead damps the servo.
 
 The gain node must carry the output device's gate above y, and on the
 side that a large one-way input loads the output device carries its bias
 plus ten times the input. y sits at 0.33 V, where the gate stays under
 the gain load's saturation edge up to 23 µA of one-way input at ss_hot in
-the sizing model. With y at the earlier 0.43 V the schematic's gain node
-rose to 1.72 V at 20 µA of input at ss_hot, and THD reached 1% at
-18.5 µA.
+the sizing model. With y at the earlier 0.43 V the schematic reached 1%
+THD at 18.5 µA of input at ss_hot, in `signoff sim signoff/frontend.toml
+thd --schematic` at commit ebe1160.
 
 The x sources' fingers are shifted until the need of the x trim is centred
 over the eleven corners, and the output boost's until the obias trim's is,
