@@ -820,12 +820,13 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` too, and `tests/sizing.test` fails when the
 sizes file it writes differs from the committed one. On a clean clone of
-commit 5519902 beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 607 s of
+commit d5b71f8 beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 616 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
 485 passed, 0 failed. That run holds every testbench of the front end's
-schematic and its faults, and the front end's signoff took 286 s of it,
-268 s for its rows and 18 s for its faults. On the files of that commit,
+schematic and its faults, and the front end's signoff took 292 s of it,
+273 s for its rows and 19 s for its faults. Commit 5519902 took 607 s the
+same way. On the files of commit 5519902,
 `taskset -c 0,1 tclsh tests/all.tcl` took 105 s, under the 2 minutes
 that the suite may take. Commit 4da044c, with the ac, op and noise
 benches only, took 420 s, commit bb736bc 393 s, and commit ac5ca08,
