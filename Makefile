@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := primitives frontend
 
-.PHONY: all test layout netlist sizing signoff views datasheet check-layout clean
+.PHONY: all test layout netlist sizing signoff views datasheet check-layout wired clean
 
 all: layout netlist sizing signoff
 
@@ -39,7 +39,7 @@ signoff: layout netlist
 		cat build/signoff-$$config.txt; \
 	done
 
-test: signoff sizing
+test: signoff sizing wired
 	tclsh tests/all.tcl
 	@for config in $(CONFIGS); do \
 		test "$$(cat build/signoff-$$config.status)" = 0 || { echo "signoff $$config failed"; exit 1; }; \
@@ -62,6 +62,10 @@ sizing:
 	test $$status = 0 && grep -q '^gmid = done' build/run/gmid/gmid.log || { cat build/run/gmid/gmid.log; echo "gmid.spice did not finish"; exit 1; }; \
 	test $$drain = 0
 	tclsh sizing/frontend.tcl build/gmid build/drain
+
+# The front end with the wiring budget of sizing/wiring.tcl, never signed off
+wired: netlist
+	tclsh tools/wired.tcl
 
 views datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

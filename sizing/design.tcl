@@ -4,14 +4,14 @@ namespace eval logrex::sizing {
     # Currents at tt with 10 uA of iref, per side where a side has one
     variable currents {
         iref 10e-6 unit 5e-6 sink 300e-6 boost 140e-6 output 300e-6
-        output_cm 45e-6 gain 40e-6 tail 20e-6 cg_bias 10e-6 pbias 10e-6
-        xbias 40e-6 obias 40e-6 vref 5e-6 servo 5e-6
+        output_cm 45e-6 gain 40e-6 load 50e-6 tail 20e-6 cg_bias 10e-6 pbias 10e-6
+        xbias 40e-6 obias 40e-6 vref 10e-6 servo 5e-6
     }
 
     # Inversion levels and targets that the sizes follow
     variable targets {
         cg_gm_id 17 sink_gm_id 11 pfet_gm_id 9 output_gm_id 12 gain_gm_id 15
-        cm_gm_id 14 vy 0.33 vin 0.3 loop_pole 250e6
+        cm_gm_id 14 vy 0.33 vin 0.3 loop_pole 270e6 nulling 3.6e3
         output_cm 1.0 vdd 1.8 servo_zero 17e6
     }
 
@@ -33,12 +33,16 @@ proc logrex::sizing::even {value} {
 # mismatch, lies inside its range at every corner
 proc logrex::sizing::design {tables drain kit corners slopes} {
     set s [design_tt $tables $kit]
+    set seen [list $s]
     for {set round 0} {$round < 12} {incr round} {
-        set previous $s
         set s [centre_trims $s $drain $kit $corners $slopes]
-        if {$s eq $previous} {
-            return $s
+        # A return to an earlier state is the centring's rounding flipping
+        # between sizes a finger apart, so the first of them is taken
+        set earlier [lsearch -exact $seen $s]
+        if {$earlier >= 0} {
+            return [lindex $seen $earlier]
         }
+        lappend seen $s
     }
     error "logrex: sizing: the trims found no stable size in 12 rounds"
 }
@@ -146,7 +150,9 @@ proc logrex::sizing::design_tt {tables kit} {
     dict set s gain_l 0.5
     set width [expr {$gain / [density_at $n05 [dict get $targets gain_gm_id]]}]
     dict set s gain_fingers [even [expr {$width / $table_width}]]
-    dict set s load_fingers [expr {round($gain / $unit)}]
+    # A load above the gain device's current moves the gain node's pole
+    # and the zero of C_c away from the loop's crossover
+    dict set s load_fingers [expr {round($load / $unit)}]
 
     # Output devices and sources
     dict set s out_w $table_width
@@ -186,6 +192,13 @@ proc logrex::sizing::design_tt {tables kit} {
     dict set s cc_w [fit_mim $values $cc]
     dict set s cc_l [dict get $s cc_w]
 
+    # Nulling resistor in series with C_c on the gain side, which turns the
+    # right-half-plane zero of C_c into a left-half-plane one and holds the
+    # peaking with the wiring budget on the gain node
+    dict set s cc_zero_w 0.69
+    dict set s cc_zero_segments 1
+    dict set s cc_zero_l [fit_length $values high_po 0.69 [dict get $targets nulling] 27]
+
     # Common-gate bias, a replica at the pair's density over R_b
     dict set s cg_bias_fingers [even [expr {$cg_bias / $unit}]]
     dict set s cg_replica_w [grid [expr {[dict get $s cg_fingers] * $table_width * $cg_bias / $sink}] 0.05]
@@ -200,13 +213,18 @@ proc logrex::sizing::design_tt {tables kit} {
     # bottom of the loop's range at every corner
     dict set s cm_w [grid [expr {$tail / 2 / [density_at $n05 [dict get $targets cm_gm_id]] / 2}] 0.05]
     dict set s cm_l 0.5
-    dict set s cm_fingers 2
+    # One finger at twice the current density widens the pairs' linear range
+    # against the 20 uA step, which two fingers in weak inversion overshot
+    dict set s cm_fingers 1
     dict set s tail_fingers [expr {round($tail / $unit)}]
     dict set s cmfb_fingers [expr {round($tail / $unit)}]
     dict set s vref_w 0.69
-    dict set s vref_l 10
+    # A divider of 10 uA, half the impedance at vref, held cm_overshoot with
+    # the wiring budget, and a vref higher by 37 mV, which lifts the tails
+    # clear of saturation, raised it to 28% at the cold corners
+    dict set s vref_l 5
     set total [expr {[dict get $targets vdd] / $vref}]
-    set segments [expr {round($total / [segment $values xhigh_po 0.69 10 27])}]
+    set segments [expr {round($total / [segment $values xhigh_po 0.69 5 27])}]
     dict set s vref_low_segments [expr {round($segments * [dict get $targets output_cm] / [dict get $targets vdd])}]
     dict set s vref_high_segments [expr {$segments - [dict get $s vref_low_segments]}]
 
@@ -217,7 +235,7 @@ proc logrex::sizing::design_tt {tables kit} {
     dict set s servo_cm_fingers [expr {round($servo / $unit)}]
     dict set s servo_c_w 10
     dict set s servo_c_l 10
-    dict set s servo_c_units 14
+    dict set s servo_c_units 11
     set cservo [expr {[dict get $s servo_c_units] * [mim $values [dict get $s servo_c_w] [dict get $s servo_c_l]]}]
     set resistance [expr {1 / (2 * acos(-1) * [dict get $targets servo_zero] * $cservo)}]
     dict set s servo_zero_w 0.69
@@ -299,8 +317,11 @@ namespace eval logrex::sizing {
             fb_l "their segment length"
             r2_segments "segments of R2 in series"
             r1_segments "segments of R1 in series"
-            cc_w "width of the Miller MiM unit from the gain node to x"
-            cc_l "its length"}
+            cc_w "width of the Miller MiM unit from the nulling resistor to x"
+            cc_l "its length"
+            cc_zero_w "segment width of the nulling resistor from the gain node to the Miller MiM, res_high_po"
+            cc_zero_l "its segment length"
+            cc_zero_segments "its segments in series"}
         "OUTPUT COMMON-MODE LOOP" {
             cm_w "finger width of the four nfets of the two common-mode pairs"
             cm_l "their length"

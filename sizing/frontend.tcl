@@ -1,6 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-foreach part {tables kit circuits budget noise distortion bias design predictions report} {
+foreach part {tables kit wiring pending circuits budget noise distortion bias design predictions report} {
     source [file join $root sizing $part.tcl]
 }
 
@@ -11,7 +11,8 @@ proc logrex::sizing::all_corners {limits_path full_path} {
     concat [dict get [read_limits $limits_path] corners] [dict get [read_limits $full_path] corners]
 }
 
-proc logrex::sizing::main {tables_folder drain_folder limits_path full_path kit folder} {
+proc logrex::sizing::main {tables_folder drain_folder limits_path full_path pending_path kit folder} {
+    set keys [saturation_pending $pending_path]
     set tables [read_tables $tables_folder]
     set limits [read_limits $limits_path]
     set corners [all_corners $limits_path $full_path]
@@ -25,26 +26,23 @@ proc logrex::sizing::main {tables_folder drain_folder limits_path full_path kit 
     set balances {}
     foreach corner $corners {
         set values [kit_values $kit [corner_values $corner]]
-        lappend balances [bias $sizes [dict get $drain [dict get $corner name]] $corner $values $slopes]
+        set corner_drain [dict get $drain [dict get $corner name]]
+        set b [bias $sizes $corner_drain $corner $values $slopes]
+        dict set b saturation [saturation_margins $sizes $corner_drain $b [dict get $corner vdd]]
+        lappend balances $b
     }
-    set checks [checks $limits $results $balances]
+    set checks [checks $limits $results $balances [lmap corner $corners {dict get $corner name}]]
+    lassign [judge_checks $checks $keys] judged lines failed
     set faults [faults $sizes $tables $drain $kit [lindex [dict get $limits corners] 0] $slopes]
-    set report [report_text $sizes $limits $results $balances $checks $faults]
+    set report [report_text $sizes $limits $results $balances $judged $faults \
+        [wiring_markdown [file join $kit libs.tech magic sky130A.tech]]]
     foreach {name text} [list frontend_sizes.spice [sizes_text $sizes] report.md $report] {
         set out [open [file join $folder $name] w]
         puts -nonewline $out $text
         close $out
     }
-    set missed 0
-    foreach check $checks {
-        lassign $check text pass
-        if {!$pass} {
-            puts "sizing: MISS $text"
-            incr missed
-        }
-    }
-    puts "sizing: [llength $checks] checks, $missed missed"
-    return $missed
+    puts [join $lines \n]
+    return $failed
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -71,10 +69,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     if {[catch {
-        logrex::sizing::main {*}$argv $limits $full [file join $env(PDK_ROOT) sky130A] [file join $root sizing]
-    } missed]} {
-        puts stderr $missed
+        logrex::sizing::main {*}$argv $limits $full [file join $root signoff pending] [file join $env(PDK_ROOT) sky130A] [file join $root sizing]
+    } failed]} {
+        puts stderr $failed
         exit 1
     }
-    exit [expr {$missed > 0}]
+    exit $failed
 }

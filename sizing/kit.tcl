@@ -96,6 +96,7 @@ proc logrex::sizing::kit_values {kit corner} {
     set file [file join $continuous parameters_cap_$cap.spice]
     dict set values mim_ca [kit_param $file sw_cap_mim_ca]
     dict set values mim_dw [kit_param $file sw_cap_mim_dw]
+    dict set values wire [wiring_budget [file join $kit libs.tech magic sky130A.tech]]
     return $values
 }
 

@@ -5,6 +5,12 @@ namespace eval logrex::sizing {
 
     # Gate overlap a finger's width adds between gate and drain
     variable overlap 0.3e-15
+
+    # Devices that must stay saturated
+    variable saturated {
+        sink common_gate x_source gain_load output_device output_source cm_tail
+        sink_in_bypass xbias_leg obias_leg servo_mirror servo_replica
+    }
 }
 
 # PREDICTIONS
@@ -25,7 +31,6 @@ proc logrex::sizing::evaluate {sizes tables drain kit corner slopes {distortion 
     }
     dict set r iboost [dict get $b bypass iboost]
     dict set r vin_bypass [dict get $b bypass vin]
-    dict set r margins [headroom $sizes $b $p]
     set r [dict merge $r [capacitances $sizes $p $values] [branches $b]]
     set r [dict merge $r [small_signal $sizes $p $r]]
     dict set r noise [noise [noise_terms $sizes $tables $p $r]]
@@ -61,36 +66,61 @@ proc logrex::sizing::operating_points {sizes tables b name} {
         fixed [point $p1 [dict get $a ifixed] [expr {$source_fingers * $unit_p_w}]] \
         cm_source [point $p05 [dict get $a iocm] [expr {$source_cm_fingers * $unit_cm_w}]] \
         pair [point $n05 [expr {$itail / 2}] [expr {$cm_fingers * $cm_w}]] \
-        tail [point $n1 $itail [expr {$tail_fingers * $unit_n_w}]] \
         cmfb [point $p05 $itail [expr {$cmfb_fingers * $unit_cm_w}]] \
         replica [point $p05 [dict get $a isref] [expr {$servo_cm_fingers * $unit_cm_w}]] \
-        servo_mirror [point $n1 [dict get $a isref] [expr {$servo_fingers * $unit_n_w}]] \
         boost [point $n1 $bypass_current [expr {($sink_fingers + $boost_fingers) * $unit_n_w}]] \
         bypass [point $n015 $bypass_current [expr {$cg_fingers * $cg_w}]]
 }
 
-# Headroom over 2 / (gm/Id) of each device that must stay saturated
-proc logrex::sizing::headroom {sizes b p} {
-    set vdd 1.8
+# Margin of a device over its saturation voltage, at the V_GS with which it
+# carries its current at its V_DS. A source above the body thus counts as
+# one at the body with the same overdrive.
+proc logrex::sizing::drain_margin {table current width vds} {
+    set at [expr {max([lindex [dict get $table vds] 0], $vds)}]
+    set vgs [drain_vgs $table [expr {$current / $width}] $at]
+    expr {$vds - [drain_saturation $table $vgs]}
+}
+
+# Saturation margin of each device that must stay saturated at one corner,
+# from its drain tables, the lesser of both modes where it works in both
+proc logrex::sizing::saturation_margins {sizes drain b vdd} {
+    dict with sizes {}
+    set n1 [dict get $drain nfet 1]
+    set n015 [dict get $drain nfet 0.15]
+    set p1 [dict get $drain pfet 1]
+    set p05 [dict get $drain pfet 0.5]
     set a [dict get $b amplifier]
     set y [dict get $b bypass]
     set vocm [dict get $b vocm]
-    set saturation {{device} {upvar p p; expr {2 / [dict get $p $device gm_id]}}}
-    set low_servo [expr {min([dict get $a vservo], [dict get $y vservo])}]
-    set high_servo [expr {max([dict get $a vservo], [dict get $y vservo])}]
-    dict create \
-        sink [expr {[dict get $a vin] - [apply $saturation sink]}] \
-        common_gate [expr {[dict get $a vx] - [dict get $a vin] - [apply $saturation cg]}] \
-        x_source [expr {$vdd - [dict get $a vx] - [apply $saturation x_source]}] \
-        gain_load [expr {$vdd - [dict get $a vg] - [apply $saturation load]}] \
-        output_device [expr {$vocm - [dict get $a vy] - [apply $saturation out]}] \
-        output_source [expr {$vdd - $vocm - [apply $saturation fixed]}] \
-        cm_tail [expr {[dict get $b vtail] - [apply $saturation tail]}] \
-        sink_in_bypass [expr {[dict get $y vin] - [apply $saturation boost]}] \
-        xbias_leg [expr {[dict get $b xcentre node] - 2 / [dict get $b xcentre leg_gm_id]}] \
-        obias_leg [expr {[dict get $b ocentre node] - 2 / [dict get $b ocentre leg_gm_id]}] \
-        servo_mirror [expr {$low_servo - [apply $saturation servo_mirror]}] \
-        servo_replica [expr {$vdd - $high_servo - [apply $saturation replica]}]
+    set fixed [expr {$source_fingers * $unit_p_w}]
+    set xleg [expr {$xbias_fingers * $unit_n_w}]
+    set oleg [expr {$obias_fingers * $unit_n_w}]
+    set mirror [expr {$servo_fingers * $unit_n_w}]
+    set replica [expr {$servo_cm_fingers * $unit_cm_w}]
+    set cases [dict create \
+        sink [list $n1 [dict get $a isink] [expr {$sink_fingers * $unit_n_w}] [dict get $a vin]] \
+        common_gate [list $n015 [dict get $a isink] [expr {$cg_fingers * $cg_w}] [expr {[dict get $a vx] - [dict get $a vin]}]] \
+        x_source [list $p1 [dict get $a ixsource] [expr {$xsource_fingers * $unit_p_w}] [expr {$vdd - [dict get $a vx]}]] \
+        gain_load [list $p1 [dict get $a iload] [expr {$load_fingers * $unit_p_w}] [expr {$vdd - [dict get $a vg]}]] \
+        output_device [list $n015 [dict get $a ioutput] [expr {$out_fingers * $out_w}] [expr {$vocm - [dict get $a vy]}]] \
+        output_source [list $p1 [dict get $a ifixed] $fixed [expr {$vdd - $vocm}] $p1 [dict get $y ifixed] $fixed [expr {$vdd - $vocm}]] \
+        cm_tail [list $n1 [dict get $b itail] [expr {$tail_fingers * $unit_n_w}] [dict get $b vtail]] \
+        sink_in_bypass [list $n1 [expr {[dict get $y isink] + [dict get $y iboost]}] \
+            [expr {($sink_fingers + $boost_fingers) * $unit_n_w}] [dict get $y vin]] \
+        xbias_leg [list $n1 [dict get $a trim leg] $xleg [dict get $a trim node] $n1 [dict get $y xbias leg] $xleg [dict get $y xbias node]] \
+        obias_leg [list $n1 [dict get $a obias leg] $oleg [dict get $a obias node] $n1 [dict get $y trim leg] $oleg [dict get $y trim node]] \
+        servo_mirror [list $n1 [dict get $a isref] $mirror [dict get $a vservo] $n1 [dict get $y isref] $mirror [dict get $y vservo]] \
+        servo_replica [list $p05 [dict get $a isref] $replica [expr {$vdd - [dict get $a vservo]}] \
+            $p05 [dict get $y isref] $replica [expr {$vdd - [dict get $y vservo]}]]]
+    set margins [dict create]
+    dict for {device modes} $cases {
+        set least {}
+        foreach {table current width vds} $modes {
+            lappend least [drain_margin $table $current $width $vds]
+        }
+        dict set margins $device [tcl::mathfunc::min {*}$least]
+    }
+    return $margins
 }
 
 # Node capacitances of one half
@@ -112,12 +142,16 @@ proc logrex::sizing::capacitances {sizes p values} {
     set cr1 [expr {$poly * $r1_segments * $fb_w * $fb_l}]
     set cr2 [expr {$poly * $r2_segments * $fb_w * $fb_l}]
     # M_byp's gate overlap stands in for the C_gd inside M_amp's C_gg
-    set cnode [expr {[dict get $p cg cgg] + $jn * $wcg + ($jn + $overlap) * ($wsink + $wboost)}]
-    set cx [expr {($overlap + $jn) * $wcg + ($jp + $overlap) * $wx + [dict get $p gain cgg] - $overlap * $wg + $cr1 / 2}]
-    set cgate [expr {$jn * $wg + ($jp + $overlap) * $wload}]
-    set cy [expr {$jn * $wout + $cr1 / 2 + $cr2}]
-    set cout [expr {$jn * ($wout + $wcg) + ($jp + $overlap) * $wsources + 2 * [dict get $p pair cgg] + 50e-15}]
-    dict create cnode $cnode cx $cx cgate $cgate cy $cy cout $cout cc [mim $values $cc_w $cc_l]
+    set wire [dict get $values wire]
+    set cnode [expr {[dict get $p cg cgg] + $jn * $wcg + ($jn + $overlap) * ($wsink + $wboost) + [dict get $wire inp]}]
+    set cx [expr {($overlap + $jn) * $wcg + ($jp + $overlap) * $wx + [dict get $p gain cgg] - $overlap * $wg + $cr1 / 2 \
+        + [dict get $wire x_p]}]
+    set cgate [expr {$jn * $wg + ($jp + $overlap) * $wload + [dict get $wire gain_p]}]
+    set cy [expr {$jn * $wout + $cr1 / 2 + $cr2 + [dict get $wire y_p]}]
+    set cout [expr {$jn * ($wout + $wcg) + ($jp + $overlap) * $wsources + 2 * [dict get $p pair cgg] + 50e-15 \
+        + [dict get $wire outp]}]
+    set rcc [expr {$cc_zero_segments * [segment $values high_po $cc_zero_w $cc_zero_l 27]}]
+    dict create cnode $cnode cx $cx cgate $cgate cy $cy cout $cout cc [mim $values $cc_w $cc_l] rcc $rcc
 }
 
 # Amplifier and bypass response of one half at C_s 1 and 2 pF, a unit
@@ -136,7 +170,9 @@ proc logrex::sizing::small_signal {sizes p r} {
             [list c x 0 $cx] \
             [list g x 0 [dict get $p x_source gds]] \
             [list g x y [expr {1 / $r1}]] \
-            [list c x gate [expr {$cc + $overlap * $wg}]] \
+            [list c x nulling $cc] \
+            [list g nulling gate [expr {1 / $rcc}]] \
+            [list c x gate [expr {$overlap * $wg}]] \
             [list gm gate 0 x 0 [dict get $p gain gm]] \
             [list g gate 0 [expr {[dict get $p gain gds] + [dict get $p load gds]}]] \
             [list c gate 0 $cgate] \
@@ -149,7 +185,7 @@ proc logrex::sizing::small_signal {sizes p r} {
             [list c y 0 $cy] \
             [list g out 0 $goutput] \
             [list c out 0 $cout]]]
-        set amplifier [response {in x gate y out} $elements in out $gload]
+        set amplifier [response {in x nulling gate y out} $elements in out $gload]
         set pole [input_pole [expr {[dict get $p cg gm] + [dict get $p cg gmb]}] $cs $cnode]
         set bypass_elements [concat [input_elements out [dict get $p bypass] [dict get $p boost gds] [expr {2 * $cs + $cnode}]] [list \
             [list g out 0 $goutput] \
@@ -193,7 +229,8 @@ proc logrex::sizing::loops {sizes tables p r values} {
     set pi [expr {acos(-1)}]
     set kc [expr {double($source_cm_fingers) / $cmfb_fingers}]
     set result [dict create cm_crossover [expr {$kc * [dict get $p pair gm] / (2 * $pi * [dict get $r cout])}]]
-    set ccmfb [expr {[dict get $p cmfb cgg] + 2 * [dict get $p cm_source cgg] + [dict get $p replica cgg]}]
+    set ccmfb [expr {[dict get $p cmfb cgg] + 2 * [dict get $p cm_source cgg] + [dict get $p replica cgg] \
+        + [dict get $values wire cmfb]}]
     dict set result cm_pole [expr {[dict get $p cmfb gm] / (2 * $pi * $ccmfb)}]
     set cservo [expr {$servo_c_units * [mim $values $servo_c_w $servo_c_l]}]
     set resistance [expr {$servo_zero_segments * [segment $values high_po $servo_zero_w $servo_zero_l [dict get $r temperature]]}]

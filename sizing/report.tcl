@@ -21,9 +21,10 @@ proc logrex::sizing::row {cells} {
 }
 
 # The checks of the report, each {text pass}: every row the model predicts
-# at the corners of the full evaluation, and the trims and the common-mode
-# loop at every corner of the balances
-proc logrex::sizing::checks {limits results balances} {
+# at the corners of the full evaluation, and the trims, the common-mode
+# loop and the saturation margins at every corner of the balances, each
+# corner named in corners
+proc logrex::sizing::checks {limits results balances corners} {
     set checks {}
     set reserve [spec $limits supply_reserve max]
     foreach r $results {
@@ -31,9 +32,6 @@ proc logrex::sizing::checks {limits results balances} {
         set budget [budget_check [dict get $r totals] $reserve]
         lappend checks [list "$name [dict get $budget mode] mode, the larger, draws [si [dict get $budget total] A], limit [si $reserve A]" \
             [dict get $budget pass]]
-        dict for {device margin} [dict get $r margins] {
-            lappend checks [list "$name $device saturation margin [si $margin V]" [expr {$margin > 0}]]
-        }
         foreach cs {1p 2p} {
             set ac [dict get $r ac $cs]
             set bandwidth [dict get $ac amplifier bandwidth]
@@ -58,7 +56,91 @@ proc logrex::sizing::checks {limits results balances} {
         set peak [spec $limits thd_input_unipolar min]
         lappend checks [list "$name bypass sink bias [si $bias A] over a one-way peak of [si $peak A]" [expr {$bias > $peak}]]
     }
-    return [concat $checks [range_checks $balances]]
+    return [concat $checks [range_checks $balances] [saturation_checks $corners $balances]]
+}
+
+namespace eval logrex::sizing {
+    variable saturation_prefix logrex:sizing:saturation:
+}
+
+# The saturation margin of every device that must stay saturated at every
+# corner, each {text pass name} with name DEVICE:CORNER for pending rows
+proc logrex::sizing::saturation_checks {corners balances} {
+    variable saturated
+    set margins [dict create]
+    foreach b $balances {
+        dict set margins [dict get $b name] [dict get $b saturation]
+    }
+    set checks {}
+    foreach corner $corners {
+        if {![dict exists $margins $corner]} {
+            error "logrex: sizing: no saturation margins at corner $corner"
+        }
+        foreach device $saturated {
+            if {![dict exists $margins $corner $device]} {
+                error "logrex: sizing: no saturation margin of $device at $corner"
+            }
+            set margin [dict get $margins $corner $device]
+            if {![string is double -strict $margin]} {
+                error "logrex: sizing: the saturation margin of $device at $corner is '$margin', not a number"
+            }
+            lappend checks [list "$corner $device saturation margin [si $margin V]" [expr {$margin > 0}] $device:$corner]
+        }
+    }
+    return $checks
+}
+
+# The logrex:sizing:saturation: keys of a pending file
+proc logrex::sizing::saturation_pending {path} {
+    variable saturation_prefix
+    pending_keys $path $saturation_prefix sizing
+}
+
+# The checks against the pending keys, as {results lines failed}: each
+# result {text state} with state pass, MISS or open, and the lines to print;
+# only a check with a name can be open, and a key under which no check
+# misses fails
+proc logrex::sizing::judge_checks {checks keys} {
+    variable saturation_prefix
+    set results {}
+    set lines {}
+    set missed 0
+    set open 0
+    set used {}
+    foreach check $checks {
+        lassign $check text pass name
+        if {$pass} {
+            lappend results [list $text pass]
+            continue
+        }
+        set covered 0
+        if {$name ne ""} {
+            foreach key $keys {
+                if {[pending_covers $key $saturation_prefix $name]} {
+                    set covered 1
+                    lappend used $key
+                }
+            }
+        }
+        if {$covered} {
+            lappend results [list $text open]
+            lappend lines "sizing: OPEN $text"
+            incr open
+        } else {
+            lappend results [list $text MISS]
+            lappend lines "sizing: MISS $text"
+            incr missed
+        }
+    }
+    set stale 0
+    foreach key $keys {
+        if {$key ni $used} {
+            lappend lines "sizing: nothing misses under the pending row $key, and a row under which nothing fails must be removed"
+            incr stale
+        }
+    }
+    lappend lines "sizing: [llength $checks] checks, $missed missed, $open open"
+    list $results $lines [expr {$missed > 0 || $stale > 0}]
 }
 
 # The least margin over the corners of each trim and of the common-mode
@@ -85,7 +167,7 @@ proc logrex::sizing::range_checks {balances} {
     return $checks
 }
 
-proc logrex::sizing::report_text {sizes limits results balances checks faults} {
+proc logrex::sizing::report_text {sizes limits results balances checks faults wiring} {
     set corners {}
     foreach r $results {
         lappend corners [dict get $r name]
@@ -149,14 +231,34 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults} {
         }
         lappend lines [row $cells]
     }
-    foreach device [dict keys [dict get $tt margins]] {
-        set cells [list "margin of [string map {_ { }} $device]"]
-        foreach r $results {
-            lappend cells [si [dict get $r margins $device] V]
+    lappend lines ""
+
+    # Saturation margins
+    variable saturated
+    set names [lmap b $balances {dict get $b name}]
+    lappend lines "## Saturation margin at every corner" "" \
+        "A margin is the device's V_DS less its saturation voltage, 2 / (gm/Id) at the largest gm/Id that" \
+        "the drain table of its corner holds over V_DS at its V_GS, which triode lowers, and no less than" \
+        "the table's first V_DS, 0.1 V in sizing/drain.spice. Its V_GS is the one with which it carries its" \
+        "current at its V_DS, so a source above the body counts as one at the body with the same overdrive." \
+        "A device that works in both modes takes the lesser margin." "" \
+        [row [concat device $names]] [row [lrepeat [expr {[llength $names] + 1}] ---]]
+    foreach device $saturated {
+        set cells [list [string map {_ { }} $device]]
+        foreach b $balances {
+            lappend cells [si [dict get $b saturation $device] V]
         }
         lappend lines [row $cells]
     }
-    lappend lines "" "A margin is the device's voltage less 2 / (gm/Id), its saturation voltage in moderate inversion." ""
+    lappend lines ""
+
+    # Wiring
+    lappend lines "## Wiring budget" "" \
+        "Each net carries the capacitance to ground that the floorplan's wire will add, width times the" \
+        "area capacitance plus twice the perimeter and twice the sidewall capacitance of the kit's Magic" \
+        "technology file, a neighbour on each side counted as ground. Every node capacitance below holds it," \
+        "and \`make wired\` runs the ac, switch and servo testbenches with it on the schematic's subcircuit." "" \
+        {*}$wiring ""
 
     # Bandwidth
     lappend lines "## Input pole and bandwidth" "" \
@@ -281,8 +383,8 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults} {
     # Checks
     lappend lines "## Checks" "" [row {check result}] [row {--- ---}]
     foreach check $checks {
-        lassign $check text pass
-        lappend lines [row [list $text [expr {$pass ? "pass" : "MISS"}]]]
+        lassign $check text state
+        lappend lines [row [list $text $state]]
     }
     return "[join $lines \n]\n"
 }

@@ -309,3 +309,15 @@ proc logrex::sizing::drain_vgs {table density vds} {
     }
     return $v
 }
+
+# Saturation voltage of a device at a V_GS: 2 / (gm/Id) at the largest
+# gm/Id over the table's V_DS, which triode lowers, and no less than the
+# table's first V_DS, below which it holds nothing
+proc logrex::sizing::drain_saturation {table vgs} {
+    set vds [dict get $table vds]
+    set largest [tcl::mathfunc::max {*}[lmap value $vds {drain_lookup $table gm_id $vgs $value}]]
+    if {$largest <= 0} {
+        error "logrex: sizing: [dict get $table path] holds no positive gm/Id at V_GS [format %.4g $vgs]"
+    }
+    expr {max([lindex $vds 0], 2 / $largest)}
+}

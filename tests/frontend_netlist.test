@@ -212,7 +212,7 @@ test frontend-netlist-1.4 {the resistor strings have the sizes file's segments a
     foreach {prefix count length} {
         1_p r1_segments fb_l 1_n r1_segments fb_l 2_p r2_segments fb_l 2_n r2_segments fb_l
         b rb_segments rb_l vref_high vref_high_segments vref_l vref_low vref_low_segments vref_l
-        zero servo_zero_segments servo_zero_l
+        zero servo_zero_segments servo_zero_l cc_p cc_zero_segments cc_zero_l cc_n cc_zero_segments cc_zero_l
     } {
         set names [dict keys $all "R${prefix}\\\[*\\\]"]
         set lengths {}
@@ -223,7 +223,7 @@ test frontend-netlist-1.4 {the resistor strings have the sizes file's segments a
             && [lsort -unique $lengths] == [dict get $sizes $length]}]
     }
     set result
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test frontend-netlist-1.5 {R1 runs from x to y and R2 from y to vss in one string each} -body {
     set all [devices $netlist]

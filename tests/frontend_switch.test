@@ -159,10 +159,76 @@ test frontend-switch-4.4 {a fake that ngspice cannot read prints nothing} -body 
     bench_figures $output iout_amp
 } -returnCodes error -match glob -result {the bench printed no iout_amp: *}
 
+# COMMON MODE ACROSS THE MODE SWITCH
+
+proc bump_fake {rise fall {common 0.9}} {
+    fake mode_bump [list COMMON $common OFFSET 0.02 RISE $rise FALL $fall]
+}
+
+# Lines "switch from mode 0 V: common mode 0.1 V from its .op value at most", keyed by the first mode
+proc direction_commons {output} {
+    set commons [dict create]
+    foreach {-> mode value} [regexp -all -inline -line {^switch from mode (\S+) V: common mode (\S+) V from its .op value at most$} $output] {
+        dict set commons $mode $value
+    }
+    return $commons
+}
+
+# Lines "switch from mode 0 V: ... so cm_excursion_v is not printed", the reason of each
+proc common_reasons {output} {
+    regexp -all -inline -line {^switch from mode \S+ V: .* so cm_excursion_v is not printed$} $output
+}
+
+# RCs of 50 and 100 ns on the same step differ by at most 1/2 - 1/4. The
+# common mode moves by 20 mV with the mode, so a deviation taken from the
+# old mode's .op would read 20 mV more
+foreach {number rise fall} {6.1 0.8 0.4 6.2 0.4 0.8} {
+    test frontend-switch-$number "a common-mode bump of $rise and $fall times 0.25 V prints the larger from the new mode's .op" -body {
+        set output [bench_output tb_switch mode_bump_${rise}_$fall [bump_fake $rise $fall]]
+        set figures [bench_figures $output cm_excursion_v]
+        set commons [direction_commons $output]
+        set larger [expr {0.25 * max($rise, $fall)}]
+        puts "switch: common-mode bumps of [expr {0.25 * $rise}] V and [expr {0.25 * $fall}] V read\
+            [dict get $commons 0] V and [dict get $commons 1.8] V, cm_excursion_v [dict get $figures cm_excursion_v] V,\
+            closed form $larger V"
+        list [within [dict get $figures cm_excursion_v] $larger 0.02] \
+            [within [dict get $commons 0] [expr {0.25 * $rise}] 0.02] [within [dict get $commons 1.8] [expr {0.25 * $fall}] 0.02]
+    } -result {1 1 1}
+}
+
+test frontend-switch-6.3 {a common mode that the switch does not move prints cm_excursion_v 0} -body {
+    set output [bench_output tb_switch mode_common_still [switch_fake 1 2]]
+    set figures [bench_figures $output cm_excursion_v]
+    list [expr {abs([dict get $figures cm_excursion_v]) < 1e-9}] [dict keys [direction_commons $output]] [common_reasons $output]
+} -result {1 {0 1.8} {}}
+
+test frontend-switch-6.4 {outputs at 0 V in amplifier mode print no cm_excursion_v} -body {
+    set output [bench_output tb_switch mode_common_zero [bump_fake 0.8 0.4 0]]
+    list [dict exists [bench_figures $output iout_amp] cm_excursion_v] [common_reasons $output]
+} -result {0 {{switch from mode 1.8 V: the .op common mode is 0 so cm_excursion_v is not printed}}}
+
+test frontend-switch-6.5 {outputs that nothing drives print no cm_excursion_v} -body {
+    set loose [string map {"outp positive" "loose_positive positive" "outn negative" "loose_negative negative"} [switch_fake 1 2]]
+    set output [bench_output tb_switch mode_common_loose $loose]
+    list [dict exists [bench_figures $output iout_amp] cm_excursion_v] [llength [common_reasons $output]]
+} -result {0 2}
+
+# Every transient stops at STALL with its timestep too small
+foreach {number stall printed} {6.6 1 1 6.7 1.5e-6 0} {
+    test frontend-switch-$number "transients that stop at $stall s [expr {$printed ? {print} : {print no}}] cm_excursion_v" -body {
+        set output [bench_output tb_switch mode_stall_$stall [fake mode_stall [list STALL $stall]]]
+        list [dict exists [bench_figures $output iout_amp] cm_excursion_v] [common_reasons $output]
+    } -result [list $printed [expr {$printed ? {} : [list \
+        {switch from mode 0 V: the transient ended early so cm_excursion_v is not printed} \
+        {switch from mode 1.8 V: the transient ended early so cm_excursion_v is not printed}]}]]
+}
+
 # SERVO FROM THE RAILS
 
-proc servo_fake {share_amp share_byp setpoint {tau 100e-9}} {
-    fake servo [list GAIN_AMP 10 GAIN_BYP 1 SHARE_AMP $share_amp SHARE_BYP $share_byp SETPOINT $setpoint TAU $tau]
+# Fake of tests/cases/frontend_servo.spice, its common mode still by default
+proc servo_fake {share_amp share_byp setpoint {changes {}}} {
+    set values [dict merge {TAU 100e-9 COMMON_LEVEL 0.9 COMMON_AMP 0 COMMON_BYP 0} $changes]
+    fake servo [dict merge $values [list GAIN_AMP 10 GAIN_BYP 1 SHARE_AMP $share_amp SHARE_BYP $share_byp SETPOINT $setpoint]]
 }
 
 # Lines "servo from 0 V at mode 0 V: starts at 0 V", keyed by rail and mode
@@ -174,13 +240,21 @@ proc servo_starts {output} {
     return $starts
 }
 
-# Lines "servo from 0 V at mode 0 V: settles 1% in 3.4e-07 s", keyed by rail and mode
-proc servo_settling {output} {
+# Lines "servo from 0 V at mode 0 V: settles 1% in 3.4e-07 s", keyed by rail
+# and mode, or with the quantity "current" or "common mode" before "settles"
+proc servo_settling {output {quantity {}}} {
+    set pattern [string map [list QUANTITY [expr {$quantity eq {} ? {} : "$quantity "}]] \
+        {^servo from (\S+) V at mode (\S+) V: QUANTITYsettles 1% in (\S+) s$}]
     set settling [dict create]
-    foreach {-> rail mode value} [regexp -all -inline -line {^servo from (\S+) V at mode (\S+) V: settles 1% in (\S+) s$} $output] {
+    foreach {-> rail mode value} [regexp -all -inline -line $pattern $output] {
         dict set settling "$rail $mode" $value
     }
     return $settling
+}
+
+# Time for SIZE exp(-t / tau) to fall within BAND, 0 if it starts within
+proc decay_time {size band {tau 100e-9}} {
+    expr {$size > $band ? $tau * log($size / $band) : 0}
 }
 
 # The current is off by SHARE (v(servo) - SETPOINT), which decays with tau,
@@ -205,9 +279,9 @@ foreach {number share_amp share_byp setpoint worst} {5.1 0.5 1 0.6 {vdd in bypas
 foreach {number share printed} {5.3 0.0019 1 5.4 0.0021 0} {
     set tau [expr {2.7e-6 / log(1.2 / $share)}]
     test frontend-switch-$number "a servo whose tail lies [expr {$share * 100}]% off [expr {$printed ? {prints} : {prints no}}] servo_settle_s" -body {
-        set output [bench_output tb_servo servo_tail_$share [servo_fake 0.5 1 0.6 $tau]]
+        set output [bench_output tb_servo servo_tail_$share [servo_fake 0.5 1 0.6 [list TAU $tau]]]
         list [dict exists [bench_figures $output {}] servo_settle_s] \
-            [regexp -line {^servo from 1.8 V at mode 1.8 V: the tail is over 0.2 % away so servo_settle_s is not printed$} $output]
+            [regexp -line {^servo from 1.8 V at mode 1.8 V: the tail of the current is over 0.2 % away so servo_settle_s is not printed$} $output]
     } -result [list $printed [expr {!$printed}]]
 }
 
@@ -215,5 +289,52 @@ test frontend-switch-5.5 {a fake without a node servo prints no servo_settle_s} 
     set output [bench_output tb_servo servo_missing [string map {servo hold} [servo_fake 0.5 1 0.6]]]
     bench_figures $output servo_settle_s
 } -returnCodes error -match glob -result {the bench printed no servo_settle_s: *}
+
+# The common mode is off by COMMON (v(servo) - SETPOINT) from 0.9 V, so it
+# settles in tau ln(100 COMMON |rail - SETPOINT| / 0.9), and each case in the
+# later of it and the current
+foreach {number share_amp share_byp common_amp common_byp worst} {
+    5.6 0.5 1 1.8 0.45 {the common mode}
+    5.7 2 0.5 0.45 0.9 {the current}
+} {
+    test frontend-switch-$number "the servo settles worst in tau ln 240, $worst from vdd in amplifier mode" -body {
+        set changes [list COMMON_AMP $common_amp COMMON_BYP $common_byp]
+        set output [bench_output tb_servo servo_common_$number [servo_fake $share_amp $share_byp 0.6 $changes]]
+        set figures [bench_figures $output servo_settle_s]
+        puts "switch: servo with a moving common mode reads [dict get $figures servo_settle_s] s, closed form\
+            [format %.6g [expr {100e-9 * log(240)}]] s"
+        set current [servo_settling $output current]
+        set common [servo_settling $output {common mode}]
+        set cases {}
+        dict for {key value} [servo_settling $output] {
+            lassign $key rail mode
+            set offset [expr {abs($rail - 0.6)}]
+            set current_time [decay_time [expr {($mode == 0 ? $share_amp : $share_byp) * $offset}] 0.01]
+            set common_time [decay_time [expr {($mode == 0 ? $common_amp : $common_byp) * $offset}] 0.009]
+            lappend cases [list [within [dict get $current $key] $current_time 0.05] \
+                [within [dict get $common $key] $common_time 0.05] [within $value [expr {max($current_time, $common_time)}] 0.05]]
+        }
+        list [within [dict get $figures servo_settle_s] [expr {100e-9 * log(240)}] 0.05] $cases
+    } -result {1 {{1 1 1} {1 1 1} {1 1 1} {1 1 1}}}
+}
+
+# With 1.2 V of common mode per volt from vdd in bypass the tail at 2.7 us lies
+# 1.2 exp(-2.7 us / tau) of 0.9 V off, and the current a tenth of that
+foreach {number share printed} {5.8 0.0019 1 5.9 0.0021 0} {
+    set tau [expr {2.7e-6 / log(1.2 / $share)}]
+    test frontend-switch-$number "a common mode whose tail lies [expr {$share * 100}]% off [expr {$printed ? {prints} : {prints no}}] servo_settle_s" -body {
+        set changes [list TAU $tau COMMON_AMP 0.45 COMMON_BYP 0.9]
+        set output [bench_output tb_servo servo_common_tail_$share [servo_fake 0.05 0.1 0.6 $changes]]
+        list [dict exists [bench_figures $output {}] servo_settle_s] \
+            [regexp -line {^servo from 1.8 V at mode 1.8 V: the tail of the common mode is over 0.2 % away so servo_settle_s is not printed$} $output] \
+            [regexp {the tail of the current is over} $output]
+    } -result [list $printed [expr {!$printed}] 0]
+}
+
+test frontend-switch-5.10 {a common mode of 0 V at .op prints no servo_settle_s and says why in each case} -body {
+    set output [bench_output tb_servo servo_common_zero [servo_fake 0.5 1 0.6 {COMMON_LEVEL 0}]]
+    list [dict exists [bench_figures $output {}] servo_settle_s] [llength [regexp -all -inline -line \
+        {^servo from \S+ V at mode \S+ V: the .op common mode is 0 so servo_settle_s is not printed$} $output]]
+} -result {0 4}
 
 cleanupTests

@@ -313,13 +313,15 @@ test sizing-thd-1.4 {the pair's bypass THD against an ngspice transient within 2
 
 set limits [logrex::sizing::read_limits [file join $root signoff frontend.limits.toml]]
 set ac {amplifier {gain 9.8 bandwidth 2e8 peaking 0.2} bypass {gain 0.99 bandwidth 4e8 peaking 0}}
-set good [dict create name tt margins {sink 0.1} totals {amplifier 1.4e-3 bypass 0.9e-3} \
+set good [dict create name tt totals {amplifier 1.4e-3 bypass 0.9e-3} \
     ac [dict create 1p $ac 2p $ac] noise {total 1.1e-7} thd_input {value 5e-4 bound none} \
     thd_unipolar {value 3e-4 bound none} thd_amplifier {value 3e-5 bound none} bypass_bias 4e-4]
 
-# A balance whose needs and loop sit well inside their ranges
+# A balance whose needs and loop sit well inside their ranges and whose
+# devices all sit 100 mV into saturation
 set mode {need 1e-6 sigma 5e-6 low -40e-6 high 100e-6 loop {current 45e-6 maximum 80e-6 below 10e-6 above 20e-6}}
-set balance [dict create name tt amplifier $mode bypass $mode setpoint_sigma 4e-6]
+set balance [dict create name tt amplifier $mode bypass $mode setpoint_sigma 4e-6 \
+    saturation [concat {*}[lmap device $logrex::sizing::saturated {list $device 0.1}]]]
 
 # The texts of the missed checks of one result and one balance with some
 # figures changed
@@ -334,7 +336,7 @@ proc missed {changes {balance_changes {}}} {
         dict set b {*}$path $value
     }
     set texts {}
-    foreach check [logrex::sizing::checks $limits [list $result] [list $b]] {
+    foreach check [logrex::sizing::checks $limits [list $result] [list $b] tt] {
         lassign $check text pass
         if {!$pass} {
             lappend texts $text
@@ -360,12 +362,11 @@ test sizing-checks-1.3 {each figure just past its limit is missed alone} -body {
         {{totals amplifier} 1.8501e-3} {{totals bypass} 1.8501e-3} {{ac 2p amplifier bandwidth} 99.9e6}
         {{ac 1p amplifier peaking} 1.01} {{ac 1p amplifier gain} 11.01} {{ac 2p amplifier gain} 8.99}
         {{ac 2p bypass gain} 0.899} {{noise total} 600.1e-9} {{thd_input value} 199.9e-6}
-        {{thd_unipolar value} 199.9e-6} {{thd_amplifier value} 19.99e-6} {bypass_bias 200e-6}
-        {{margins sink} -1e-3}} {
+        {{thd_unipolar value} 199.9e-6} {{thd_amplifier value} 19.99e-6} {bypass_bias 200e-6}} {
         lappend counts [llength [missed $change]]
     }
     set counts
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test sizing-checks-1.4 {the supply check names the larger mode, in either order} -body {
     list [missed {totals {bypass 1.9e-3 amplifier 1.4e-3}}] [missed {totals {amplifier 1.4e-3 bypass 1.9e-3}}]
@@ -410,6 +411,208 @@ test sizing-range-1.7 {a garbled need or an empty range fails} -body {
 test sizing-range-1.8 {a balance missing its loop fails rather than passes} -body {
     logrex::sizing::range_checks [list [dict remove $balance bypass]]
 } -returnCodes error -match glob -result {key "bypass" not known in dictionary}
+
+# SATURATION MARGINS
+
+# A square-law drain table, I_D/W = K/2 V_ov^2 (1 + lambda V_DS) once V_DS
+# reaches V_ov = V_GS - V_T and K (V_ov V_DS - V_DS^2/2)(1 + lambda V_DS)
+# below, so that gm/Id is 2 / V_ov in saturation and 1 / (V_ov - V_DS/2) in
+# triode: its saturation voltage is V_ov
+set square {k 1e-4 threshold 0.4 lambda 0.1}
+proc square_law_table {} {
+    global drain_header square
+    dict with square {}
+    set lines [list $drain_header]
+    for {set row 0} {$row <= 75} {incr row} {
+        set vgs [format %.2f [expr {0.45 + 0.01 * $row}]]
+        set overdrive [expr {$vgs - $threshold}]
+        for {set column 0} {$column <= 85} {incr column} {
+            set vds [format %.2f [expr {0.1 + 0.02 * $column}]]
+            if {$vds >= $overdrive} {
+                set current [expr {$k / 2 * $overdrive ** 2 * (1 + $lambda * $vds)}]
+                set gm_id [expr {2 / $overdrive}]
+            } else {
+                set current [expr {$k * ($overdrive * $vds - $vds ** 2 / 2) * (1 + $lambda * $vds)}]
+                set gm_id [expr {1 / ($overdrive - $vds / 2)}]
+            }
+            lappend lines "$vgs $vgs $vds $current $gm_id [expr {0.2 * $gm_id}]"
+        }
+    }
+    logrex::sizing::read_drain_table [write_file square.txt "[join $lines \n]\n"]
+}
+set square_table [square_law_table]
+
+# Current of a saturated square-law device of a width at V_ov and V_DS
+proc saturated_current {width overdrive vds} {
+    global square
+    dict with square {}
+    expr {$width * $k / 2 * $overdrive ** 2 * (1 + $lambda * $vds)}
+}
+
+# Margin of a saturated square-law device carrying a current, closed form
+proc square_margin {current width vds} {
+    global square
+    dict with square {}
+    expr {$vds - max(0.1, sqrt(2 * $current / ($width * $k * (1 + $lambda * $vds))))}
+}
+
+test sizing-saturation-1.1 {the saturation voltage of a square-law table is V_ov, and no less than the first V_DS} -body {
+    lmap vgs {0.7 0.9 0.55 0.45} {format %.4f [logrex::sizing::drain_saturation $square_table $vgs]}
+} -result {0.3000 0.5000 0.1500 0.1000}
+
+test sizing-saturation-1.2 {a device 5 mV over and 5 mV under its V_ov of 0.3 V} -body {
+    set over [saturated_current 2 0.3 0.305]
+    set under [expr {2 * [dict get $square k] * (0.3 * 0.295 - 0.295 ** 2 / 2) * (1 + [dict get $square lambda] * 0.295)}]
+    lmap margin [list [logrex::sizing::drain_margin $square_table $over 2 0.305] \
+        [logrex::sizing::drain_margin $square_table $under 2 0.295]] {format %.3f $margin}
+} -result {0.005 -0.005}
+
+test sizing-saturation-1.3 {a garbled current or a V_DS past the table fails} -body {
+    list [catch {logrex::sizing::drain_margin $square_table 2uA 2 0.3} one] \
+        [catch {logrex::sizing::drain_margin $square_table 1e-6 2 1.9} two] $two
+} -result {1 1 {logrex: sizing: V_DS 1.9 lies outside 0.10 to 1.80 of *square.txt}} -match glob
+
+# One half on square-law tables, every width 1 um but the sinks' 2 um in
+# bypass, each device saturated at a V_ov of its own but the cm tail, 20 mV
+# into triode
+set square_sizes [dict create unit_n_w 1 unit_p_w 1 unit_cm_w 1 cg_w 1 out_w 1 sink_fingers 1 boost_fingers 1 \
+    cg_fingers 1 xsource_fingers 1 load_fingers 1 out_fingers 1 source_fingers 1 tail_fingers 1 xbias_fingers 1 \
+    obias_fingers 1 servo_fingers 1 servo_cm_fingers 1]
+set square_drain [dict create nfet [dict create 0.15 $square_table 1 $square_table] \
+    pfet [dict create 1 $square_table 0.5 $square_table]]
+proc square_balance {amplifier_servo bypass_servo} {
+    set a [dict create isink [saturated_current 1 0.2 0.3] vin 0.3 vx 0.7 ixsource [saturated_current 1 0.3 1.1] \
+        iload [saturated_current 1 0.25 1.2] vg 0.6 ioutput [saturated_current 1 0.35 0.6] vy 0.4 \
+        ifixed [saturated_current 1 0.3 0.8] isref [saturated_current 1 0.28 $amplifier_servo] vservo $amplifier_servo \
+        trim [dict create leg [saturated_current 1 0.3 0.5] node 0.5] obias [dict create leg [saturated_current 1 0.3 0.55] node 0.55]]
+    set y [dict create isink [saturated_current 1 0.2 0.25] iboost [saturated_current 1 0.2 0.25] vin 0.25 \
+        ifixed [saturated_current 1 0.32 0.8] isref [saturated_current 1 0.28 $bypass_servo] vservo $bypass_servo \
+        xbias [dict create leg [saturated_current 1 0.3 0.45] node 0.45] trim [dict create leg [saturated_current 1 0.3 0.6] node 0.6]]
+    global square
+    set itail [expr {[dict get $square k] * (0.22 * 0.2 - 0.2 ** 2 / 2) * (1 + [dict get $square lambda] * 0.2)}]
+    dict create vocm 1.0 itail $itail vtail 0.2 amplifier $a bypass $y
+}
+
+test sizing-saturation-1.4 {each device's margin on square-law tables against its closed form, the lesser mode in either order} -body {
+    set b [square_balance 0.7 0.5]
+    set a [dict get $b amplifier]
+    set y [dict get $b bypass]
+    set expected [dict create \
+        sink [square_margin [dict get $a isink] 1 0.3] \
+        common_gate [square_margin [dict get $a isink] 1 0.4] \
+        x_source [square_margin [dict get $a ixsource] 1 1.1] \
+        gain_load [square_margin [dict get $a iload] 1 1.2] \
+        output_device [square_margin [dict get $a ioutput] 1 0.6] \
+        output_source [square_margin [dict get $y ifixed] 1 0.8] \
+        cm_tail -0.02 \
+        sink_in_bypass [square_margin [expr {2 * [dict get $y isink]}] 2 0.25] \
+        xbias_leg [square_margin [dict get $y xbias leg] 1 0.45] \
+        obias_leg [square_margin [dict get $a obias leg] 1 0.55] \
+        servo_mirror [square_margin [dict get $y isref] 1 0.5] \
+        servo_replica [square_margin [dict get $a isref] 1 1.1]]
+    set swapped [logrex::sizing::saturation_margins $square_sizes $square_drain [square_balance 0.5 0.7] 1.8]
+    set result {}
+    dict for {device margin} [logrex::sizing::saturation_margins $square_sizes $square_drain $b 1.8] {
+        puts "sizing: square-law $device margin [format %.5f $margin] V, closed form [format %.5f [dict get $expected $device]] V"
+        lappend result [expr {abs($margin - [dict get $expected $device]) < 1e-4 \
+            && abs([dict get $swapped $device] - [dict get $expected $device]) < 1e-4}]
+    }
+    list [dict keys $expected] $result
+} -result {{sink common_gate x_source gain_load output_device output_source cm_tail sink_in_bypass xbias_leg obias_leg servo_mirror servo_replica} {1 1 1 1 1 1 1 1 1 1 1 1}}
+
+test sizing-saturation-1.5 {a margin just under zero misses its check alone, just over passes} -body {
+    list [missed {} {{saturation cm_tail} -1e-3}] [missed {} {{saturation servo_replica} 1e-3}]
+} -result {{{tt cm_tail saturation margin -1.00 mV}} {}}
+
+test sizing-saturation-1.6 {every device at every named corner has a check} -body {
+    set other [dict replace $balance name ss_hot]
+    set checks [logrex::sizing::saturation_checks {tt ss_hot} [list $balance $other]]
+    list [llength $checks] [lindex $checks 12 0]
+} -result {24 {ss_hot sink saturation margin 100 mV}}
+
+test sizing-saturation-1.7 {a missing corner, a missing device or a garbled margin fails} -body {
+    set lacking [dict remove [dict get $balance saturation] cm_tail]
+    list [catch {logrex::sizing::saturation_checks {tt ss_hot} [list $balance]} one] $one \
+        [catch {logrex::sizing::saturation_checks tt [list [dict replace $balance saturation $lacking]]} two] $two \
+        [catch {missed {} {{saturation sink} 12mV}} three] $three
+} -result {1 {logrex: sizing: no saturation margins at corner ss_hot} 1 {logrex: sizing: no saturation margin of cm_tail at tt} 1 {logrex: sizing: the saturation margin of sink at tt is '12mV', not a number}}
+
+# PENDING SATURATION CHECKS
+
+# The lines and verdict of the checks of one result and balances at tt and
+# ss_hot, some figures changed as {corner path value} or {path value},
+# under a pending case
+proc pending_case {name {balance_changes {}} {changes {}}} {
+    global limits good balance cases
+    set result $good
+    foreach {path value} $changes {
+        dict set result {*}$path $value
+    }
+    set balances [dict create tt $balance ss_hot [dict replace $balance name ss_hot]]
+    foreach {corner path value} $balance_changes {
+        dict set balances $corner {*}$path $value
+    }
+    set keys [logrex::sizing::saturation_pending [file join $cases $name]]
+    set checks [logrex::sizing::checks $limits [list $result] [dict values $balances] {tt ss_hot}]
+    lassign [logrex::sizing::judge_checks $checks $keys] results lines failed
+    list $lines $failed
+}
+
+test sizing-pending-1.1 {a missed saturation check under its pending row is open and passes} -body {
+    pending_case sizing_pending_open.txt {ss_hot {saturation cm_tail} -12.3e-3}
+} -result {{{sizing: OPEN ss_hot cm_tail saturation margin -12.3 mV} {sizing: 42 checks, 0 missed, 1 open}} 0}
+
+test sizing-pending-1.2 {the same miss with no saturation row fails} -body {
+    pending_case sizing_pending_none.txt {ss_hot {saturation cm_tail} -12.3e-3}
+} -result {{{sizing: MISS ss_hot cm_tail saturation margin -12.3 mV} {sizing: 42 checks, 1 missed, 0 open}} 1}
+
+test sizing-pending-1.3 {a row covers its own device and corner, not another} -body {
+    pending_case sizing_pending_open.txt {ss_hot {saturation cm_tail} -12.3e-3 tt {saturation cm_tail} -1.9e-3 ss_hot {saturation sink} -1e-3}
+} -result {{{sizing: MISS tt cm_tail saturation margin -1.90 mV} {sizing: MISS ss_hot sink saturation margin -1.00 mV} {sizing: OPEN ss_hot cm_tail saturation margin -12.3 mV} {sizing: 42 checks, 2 missed, 1 open}} 1}
+
+test sizing-pending-1.4 {a pending row under which nothing misses fails as stale} -body {
+    pending_case sizing_pending_stale.txt {ss_hot {saturation cm_tail} -12.3e-3}
+} -result {{{sizing: OPEN ss_hot cm_tail saturation margin -12.3 mV} {sizing: nothing misses under the pending row logrex:sizing:saturation:sink:tt, and a row under which nothing fails must be removed} {sizing: 42 checks, 0 missed, 1 open}} 1}
+
+test sizing-pending-1.5 {a glob row opens its device at both corners and passes} -body {
+    pending_case sizing_pending_glob.txt {ss_hot {saturation cm_tail} -12.3e-3 tt {saturation cm_tail} -1.9e-3}
+} -result {{{sizing: OPEN tt cm_tail saturation margin -1.90 mV} {sizing: OPEN ss_hot cm_tail saturation margin -12.3 mV} {sizing: 42 checks, 0 missed, 2 open}} 0}
+
+test sizing-pending-1.6 {a glob row under which every check passes fails as stale} -body {
+    pending_case sizing_pending_glob.txt {ss_hot {saturation cm_tail} 1e-3}
+} -result {{{sizing: nothing misses under the pending row logrex:sizing:saturation:cm_tail:*, and a row under which nothing fails must be removed} {sizing: 42 checks, 0 missed, 0 open}} 1}
+
+test sizing-pending-1.7 {a check of another kind is never opened, not even by logrex:sizing:saturation:*} -body {
+    pending_case sizing_pending_all.txt {ss_hot {saturation cm_tail} -12.3e-3} {{ac 2p amplifier bandwidth} 99.9e6}
+} -result {{{sizing: MISS tt C_s 2p bandwidth 99.9 MHz, limit 100 MHz} {sizing: OPEN ss_hot cm_tail saturation margin -12.3 mV} {sizing: 42 checks, 1 missed, 1 open}} 1}
+
+test sizing-pending-1.8 {a missing pending file fails} -body {
+    pending_case sizing_pending_nothing.txt
+} -returnCodes error -match glob -result {logrex: sizing: the pending file *sizing_pending_nothing.txt is missing or unreadable}
+
+test sizing-pending-1.9 {a key with no reason fails} -body {
+    pending_case sizing_pending_garbled.txt
+} -returnCodes error -match glob -result {logrex: sizing: line 2 of the pending file *sizing_pending_garbled.txt has a key with no reason: logrex:sizing:saturation:cm_tail:ss_hot}
+
+test sizing-pending-1.10 {the report's state of each check is pass, MISS or open} -body {
+    set checks {{"bandwidth 120 MHz" 1} {"bandwidth 90 MHz" 0} {"tt cm_tail saturation margin -1.90 mV" 0 cm_tail:tt}
+        {"tt sink saturation margin -1.00 mV" 0 sink:tt} {"tt x_source saturation margin 100 mV" 1 x_source:tt}}
+    lindex [logrex::sizing::judge_checks $checks {logrex:sizing:saturation:cm_tail:tt}] 0
+} -result {{{bandwidth 120 MHz} pass} {{bandwidth 90 MHz} MISS} {{tt cm_tail saturation margin -1.90 mV} open} {{tt sink saturation margin -1.00 mV} MISS} {{tt x_source saturation margin 100 mV} pass}}
+
+test sizing-pending-1.11 {only * is special in a saturation key} -body {
+    set prefix $logrex::sizing::saturation_prefix
+    lmap {key name} {
+        logrex:sizing:saturation:cm_tail:fs_* cm_tail:fs_hot logrex:sizing:saturation:cm_tail:fs_* cm_tail:ss_hot
+        logrex:sizing:saturation:*:tt sink:tt logrex:sizing:saturation:cm_tail:fs_??? cm_tail:fs_hot
+        logrex:sizing:saturation:cm_tail:\[fs\]s_hot cm_tail:fs_hot logrex:sizing:saturation:cm_tail cm_tail:tt
+    } {logrex::sizing::pending_covers $key $prefix $name}
+} -result {1 0 1 0 0 0}
+
+test sizing-pending-1.12 {the project's pending file reads, and its saturation keys are all logrex:sizing:saturation:} -body {
+    set keys [logrex::sizing::saturation_pending [file join $root signoff pending]]
+    llength [lsearch -all -inline -not $keys logrex:sizing:saturation:*]
+} -result 0
 
 # KIT AND LIMITS
 
@@ -521,13 +724,13 @@ test sizing-sizes-1.5 {make sizing regenerates the committed sizes file unchange
 test sizing-report-1.1 {the report holds every section and no missed check} -body {
     set text [read_file [file join $root sizing report.md]]
     set found {}
-    foreach section {"Sizes" "Supply current" "Bias and headroom" "Input pole and bandwidth" "Noise"
+    foreach section {"Sizes" "Supply current" "Bias and headroom" "Saturation margin at every corner" "Input pole and bandwidth" "Noise"
             "Largest input at 1% THD and dynamic range" "Common-mode loop and servo"
             "Trims and common-mode loop at every corner" "Mirrors at their drain voltages" "Planned faults" "Checks"} {
         lappend found [string match "*## $section*" $text]
     }
     list $found [string match "*MISS*" $text]
-} -result {{1 1 1 1 1 1 1 1 1 1 1} 0}
+} -result {{1 1 1 1 1 1 1 1 1 1 1 1} 0}
 
 # BIAS CHAIN AGAINST NGSPICE
 

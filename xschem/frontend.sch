@@ -168,8 +168,12 @@ C {lab_pin.sym} 540 1390 0 1 {name=l98 lab=y_p}
 C {lab_pin.sym} 540 1360 0 1 {name=l99 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1360 0 0 {name=Cc_p model=cap_mim_m3_1 W="tcleval([logrex::size cc_w])" L="tcleval([logrex::size cc_l])" MF=1 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF"}
-C {lab_pin.sym} 760 1330 0 1 {name=l100 lab=gain_p}
+C {lab_pin.sym} 760 1330 0 1 {name=l100 lab=cc_p}
 C {lab_pin.sym} 760 1390 0 1 {name=l101 lab=x_p}
+C {sky130_fd_pr/res_high_po_0p69.sym} 880 1360 0 0 {name=Rcc_p[0:0] L="tcleval([logrex::size cc_zero_l])" model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 1330 0 1 {name=l903 lab=gain_p}
+C {lab_pin.sym} 880 1390 0 1 {name=l904 lab=cc_p}
+C {lab_pin.sym} 860 1360 0 0 {name=l905 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1000 1360 0 0 {name=R1_p[17:0] L="tcleval([logrex::size fb_l])" model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1330 0 1 {name=l102 lab=x_p,r1_p_tap[17:1]}
 C {lab_pin.sym} 1000 1390 0 1 {name=l103 lab=r1_p_tap[17:1],y_p}
@@ -210,8 +214,12 @@ C {lab_pin.sym} 1980 1390 0 1 {name=l126 lab=y_n}
 C {lab_pin.sym} 1980 1360 0 1 {name=l127 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1360 0 0 {name=Cc_n model=cap_mim_m3_1 W="tcleval([logrex::size cc_w])" L="tcleval([logrex::size cc_l])" MF=1 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF"}
-C {lab_pin.sym} 2200 1330 0 1 {name=l128 lab=gain_n}
+C {lab_pin.sym} 2200 1330 0 1 {name=l128 lab=cc_n}
 C {lab_pin.sym} 2200 1390 0 1 {name=l129 lab=x_n}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2320 1360 0 0 {name=Rcc_n[0:0] L="tcleval([logrex::size cc_zero_l])" model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 1330 0 1 {name=l906 lab=gain_n}
+C {lab_pin.sym} 2320 1390 0 1 {name=l907 lab=cc_n}
+C {lab_pin.sym} 2300 1360 0 0 {name=l908 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2440 1360 0 0 {name=R1_n[17:0] L="tcleval([logrex::size fb_l])" model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 2440 1330 0 1 {name=l130 lab=x_n,r1_n_tap[17:1]}
 C {lab_pin.sym} 2440 1390 0 1 {name=l131 lab=r1_n_tap[17:1],y_n}

@@ -51,11 +51,13 @@ op
 set analysis = $curplot
 setplot const
 let level_amp = (\{$analysis\}.v(outp) - \{$analysis\}.v(outn)) / resistance
+let common_amp = (\{$analysis\}.v(outp) + \{$analysis\}.v(outn)) / 2
 alter vmode dc=$&high
 op
 set analysis = $curplot
 setplot const
 let level_byp = (\{$analysis\}.v(outp) - \{$analysis\}.v(outn)) / resistance
+let common_byp = (\{$analysis\}.v(outp) + \{$analysis\}.v(outn)) / 2
 
 * SERVO FROM EACH RAIL IN EACH MODE
 * Change servo_start with alterparam and reset, as .ic is read with the netlist and holds the node in a transient's start only, never in .op
@@ -71,13 +73,14 @@ foreach from_vdd 0 1
     tran $&step $&stop 0 $&step
     set analysis = $curplot
     setplot const
-    let final = $in_bypass * level_byp + (1 - $in_bypass) * level_amp
+    let level = $in_bypass * level_byp + (1 - $in_bypass) * level_amp
+    let common_level = $in_bypass * common_byp + (1 - $in_bypass) * common_amp
     let moment = \{$analysis\}.time
     let current = (\{$analysis\}.v(outp) - \{$analysis\}.v(outn)) / resistance
+    let common = (\{$analysis\}.v(outp) + \{$analysis\}.v(outn)) / 2
     let start = \{$analysis\}.v(x1.servo)\[0\]
     let samples = length(moment)
     let index = vector(samples)
-    let error = abs(current - final)
 
 * Start at the rail
     echo servo from $&rail V at mode $&held V: starts at $&start V
@@ -86,38 +89,58 @@ foreach from_vdd 0 1
       let undecided = 1
     end
 
-* Last sample outside the band
-    let band = 0.01 * abs(final)
-    let outside = error gt band
-    let last = vecmax(outside * (index + 1)) - 1
-    let settle = 0
-    if last ge samples - 1
-      echo servo from $&rail V at mode $&held V: outside the 1% band at the end so servo_settle_s is not printed
-      let undecided = 1
-    else
-      if last ge 0
-        let share = (error\[last\] - band) / (error\[last\] - error\[last + 1\])
-        let settle = moment\[last\] + share * (moment\[last + 1\] - moment\[last\])
-      end
-      let settle_worst = larger(settle_worst, settle)
-      echo servo from $&rail V at mode $&held V: settles 1% in $&settle s
-    end
-
-* Tail against the .op level
+* Transient to the end
     if moment\[samples - 1\] lt stop - step
       echo servo from $&rail V at mode $&held V: the transient ended early so servo_settle_s is not printed
       let undecided = 1
     end
-    if final eq 0
-      echo servo from $&rail V at mode $&held V: the .op level is 0 so servo_settle_s is not printed
-      let undecided = 1
-    else
-      let tail_pct = 100 * vecmax(error * (moment ge (0.9 * stop))) / abs(final)
-      echo servo from $&rail V at mode $&held V: the last 10% lies within $&tail_pct % of the .op level
-      if tail_pct gt 0.2
-        echo servo from $&rail V at mode $&held V: the tail is over 0.2 % away so servo_settle_s is not printed
-        let undecided = 1
+
+* Later of the current and the common mode
+    let settle = 0
+    let banded = 1
+    foreach on_common 0 1
+      set quantity = current
+      if $on_common eq 1
+        set quantity = ( common mode )
       end
+      let trace = $on_common * common + (1 - $on_common) * current
+      let final = $on_common * common_level + (1 - $on_common) * level
+      let error = abs(trace - final)
+
+* Last sample outside the band
+      let band = 0.01 * abs(final)
+      let outside = error gt band
+      let last = vecmax(outside * (index + 1)) - 1
+      if last ge samples - 1
+        echo servo from $&rail V at mode $&held V: the $quantity is outside the 1% band at the end so servo_settle_s is not printed
+        let undecided = 1
+        let banded = 0
+      else
+        let reach = 0
+        if last ge 0
+          let share = (error\[last\] - band) / (error\[last\] - error\[last + 1\])
+          let reach = moment\[last\] + share * (moment\[last + 1\] - moment\[last\])
+        end
+        let settle = larger(settle, reach)
+        echo servo from $&rail V at mode $&held V: $quantity settles 1% in $&reach s
+      end
+
+* Tail against the .op level
+      if final eq 0
+        echo servo from $&rail V at mode $&held V: the .op $quantity is 0 so servo_settle_s is not printed
+        let undecided = 1
+      else
+        let tail_pct = 100 * vecmax(error * (moment ge (0.9 * stop))) / abs(final)
+        echo servo from $&rail V at mode $&held V: the last 10% of the $quantity lies within $&tail_pct % of the .op level
+        if tail_pct gt 0.2
+          echo servo from $&rail V at mode $&held V: the tail of the $quantity is over 0.2 % away so servo_settle_s is not printed
+          let undecided = 1
+        end
+      end
+    end
+    if banded eq 1
+      let settle_worst = larger(settle_worst, settle)
+      echo servo from $&rail V at mode $&held V: settles 1% in $&settle s
     end
   end
 end

@@ -65,12 +65,14 @@ op
 set analysis = $curplot
 setplot const
 let level_amp = (\{$analysis\}.v(outp) - \{$analysis\}.v(outn)) / resistance
+let common_amp = (\{$analysis\}.v(outp) + \{$analysis\}.v(outn)) / 2
 echo iout_amp = $&level_amp
 alter @vmode\[pulse\] = \[ $&high $&high $&edge 100p 100p 1 2 \]
 op
 set analysis = $curplot
 setplot const
 let level_byp = (\{$analysis\}.v(outp) - \{$analysis\}.v(outn)) / resistance
+let common_byp = (\{$analysis\}.v(outp) + \{$analysis\}.v(outn)) / 2
 let level_low = smaller(level_amp, level_byp)
 let level_high = larger(level_amp, level_byp)
 
@@ -78,6 +80,8 @@ let level_high = larger(level_amp, level_byp)
 let settle_worst = 0
 let excursion_worst = 0
 let switch_undecided = 0
+let common_worst = 0
+let common_undecided = 0
 foreach from_bypass 0 1
   let first = $from_bypass * high
   let second = high - first
@@ -130,6 +134,21 @@ foreach from_bypass 0 1
   let excursion = vecmax(larger(current - level_high, level_low - current))
   let excursion_worst = larger(excursion_worst, excursion)
   echo switch from mode $&first V: $&excursion A beyond the two .op levels
+
+* Common mode against the new .op
+  let common_final = $from_bypass * common_amp + (1 - $from_bypass) * common_byp
+  let common = (\{$analysis\}.v(outp) + \{$analysis\}.v(outn)) / 2
+  let common_excursion = vecmax(abs(common - common_final) * (moment ge edge))
+  let common_worst = larger(common_worst, common_excursion)
+  echo switch from mode $&first V: common mode $&common_excursion V from its .op value at most
+  if moment\[samples - 1\] lt stop - step
+    echo switch from mode $&first V: the transient ended early so cm_excursion_v is not printed
+    let common_undecided = 1
+  end
+  if common_final eq 0
+    echo switch from mode $&first V: the .op common mode is 0 so cm_excursion_v is not printed
+    let common_undecided = 1
+  end
 end
 if level_high eq level_low
   echo the two .op levels are equal so settle_s and glitch_pct are not printed
@@ -140,6 +159,9 @@ else
 end
 if switch_undecided eq 0
   echo settle_s = $&settle_worst
+end
+if common_undecided eq 0
+  echo cm_excursion_v = $&common_worst
 end
 
 * COMMON-MODE STEP IN EACH MODE

@@ -25,8 +25,8 @@ Widths and lengths in µm, fingers and segments for each side.
 | obias_fingers | 8 | nfet leg on nbias and the pfet diode it feeds, giving obias, which the servo trims |
 | sink_fingers | 60 | sink on each input node |
 | boost_fingers | 28 | extra sink on each input node, on in bypass only |
-| xsource_fingers | 52 | pfet source on xbias on each x node, on in amplifier mode only, centring the x trim |
-| load_fingers | 8 | pfet load of each gain-stage device, on in amplifier mode only |
+| xsource_fingers | 53 | pfet source on xbias on each x node, on in amplifier mode only, centring the x trim |
+| load_fingers | 10 | pfet load of each gain-stage device, on in amplifier mode only |
 | source_fingers | 51 | pfet source on obias on each output |
 | source_boost_fingers | 17 | extra pfet source on obias on each output, on in bypass only, centring the output trim |
 | source_cm_fingers | 9 | pfet source on each output driven by cmfb, in cm units, twice cmfb_fingers |
@@ -50,13 +50,16 @@ Widths and lengths in µm, fingers and segments for each side.
 | fb_l | 2.95 | their segment length |
 | r2_segments | 2 | segments of R2 in series |
 | r1_segments | 18 | segments of R1 in series |
-| cc_w | 4.9 | width of the Miller MiM unit from the gain node to x |
-| cc_l | 4.9 | its length |
+| cc_w | 4.7 | width of the Miller MiM unit from the nulling resistor to x |
+| cc_l | 4.7 | its length |
+| cc_zero_w | 0.69 | segment width of the nulling resistor from the gain node to the Miller MiM, res_high_po |
+| cc_zero_l | 6.55 | its segment length |
+| cc_zero_segments | 1 | its segments in series |
 | cm_w | 1.4 | finger width of the four nfets of the two common-mode pairs |
 | cm_l | 0.5 | their length |
-| cm_fingers | 2 | fingers of each |
+| cm_fingers | 1 | fingers of each |
 | vref_w | 0.69 | segment width of the reference divider, res_xhigh_po |
-| vref_l | 10 | its segment length |
+| vref_l | 5 | its segment length |
 | vref_low_segments | 6 | segments from vref to vss |
 | vref_high_segments | 5 | segments from vdd to vref |
 | servo_fingers | 1 | pfet reference on pbias in p units, and the nfet diode and mirror that sink it from the servo node in n units |
@@ -67,9 +70,9 @@ Widths and lengths in µm, fingers and segments for each side.
 | out_trim_fingers | 1 | fingers of the trim on obias |
 | servo_c_w | 10 | width of a unit of the servo's MiM |
 | servo_c_l | 10 | its length |
-| servo_c_units | 14 | its units |
+| servo_c_units | 11 | its units |
 | servo_zero_w | 0.69 | segment width of R_z, res_high_po, in series with the servo's MiM |
-| servo_zero_l | 5.75 | its segment length |
+| servo_zero_l | 7.65 | its segment length |
 | servo_zero_segments | 1 | its segments in series |
 | switch_n_w | 1 | width of every nfet switch and inverter device |
 | switch_p_w | 2 | width of every pfet switch and inverter device |
@@ -79,16 +82,16 @@ Widths and lengths in µm, fingers and segments for each side.
 
 | branch | amplifier tt | amplifier ss_hot | amplifier ff_cold | bypass tt | bypass ss_hot | bypass ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| x sources | 639 µA | 553 µA | 743 µA | 0 A | 0 A | 0 A |
-| output sources | 650 µA | 554 µA | 765 µA | 826 µA | 704 µA | 973 µA |
-| gain | 77.5 µA | 67.0 µA | 90.3 µA | 0 A | 0 A | 0 A |
-| trimmed bias | 94.4 µA | 79.6 µA | 112 µA | 92.4 µA | 77.8 µA | 110 µA |
-| servo | 9.85 µA | 8.52 µA | 11.5 µA | 9.84 µA | 8.51 µA | 11.5 µA |
-| cm loop | 36.7 µA | 31.3 µA | 42.5 µA | 36.7 µA | 31.3 µA | 42.5 µA |
+| x sources | 651 µA | 563 µA | 757 µA | 0 A | 0 A | 0 A |
+| output sources | 646 µA | 551 µA | 760 µA | 826 µA | 704 µA | 973 µA |
+| gain | 96.9 µA | 83.8 µA | 113 µA | 0 A | 0 A | 0 A |
+| trimmed bias | 93.4 µA | 78.8 µA | 111 µA | 92.4 µA | 77.8 µA | 110 µA |
+| servo | 9.85 µA | 8.51 µA | 11.5 µA | 9.84 µA | 8.51 µA | 11.5 µA |
+| cm loop | 34.3 µA | 30.1 µA | 39.9 µA | 34.3 µA | 30.1 µA | 39.9 µA |
 | cg bias | 9.76 µA | 8.44 µA | 11.4 µA | 9.76 µA | 8.44 µA | 11.4 µA |
 | pbias | 9.88 µA | 8.51 µA | 11.5 µA | 9.88 µA | 8.51 µA | 11.5 µA |
-| vref | 5.21 µA | 5.89 µA | 5.26 µA | 5.21 µA | 5.89 µA | 5.26 µA |
-| total | **1.53 mA** | **1.32 mA** | **1.79 mA** | **990 µA** | **845 µA** | **1.16 mA** |
+| vref | 10.4 µA | 11.8 µA | 10.5 µA | 10.4 µA | 11.8 µA | 10.5 µA |
+| total | **1.56 mA** | **1.34 mA** | **1.83 mA** | **993 µA** | **849 µA** | **1.17 mA** |
 
 The limit is 1.85 mA in each mode. iref itself comes from the bench's source, not from vdd.
 
@@ -98,30 +101,56 @@ The limit is 1.85 mA in each mode. iref itself comes from the bench's source, no
 | --- | --- | --- | --- |
 | sink, each side | 282 µA | 241 µA | 332 µA |
 | bypass boost, each side | 131 µA | 112 µA | 155 µA |
-| output device, each side | 325 µA | 277 µA | 383 µA |
-| R1 current | 40.3 µA | 30.3 µA | 51.9 µA |
-| input node | 279 mV | 294 mV | 270 mV |
+| output device, each side | 323 µA | 276 µA | 380 µA |
+| R1 current | 42.0 µA | 32.0 µA | 53.8 µA |
+| input node | 280 mV | 294 mV | 271 mV |
 | input node in bypass | 275 mV | 285 mV | 269 mV |
 | common-gate bias | 1.05 V | 1.05 V | 1.03 V |
-| x node | 698 mV | 661 mV | 726 mV |
-| y node | 350 mV | 350 mV | 350 mV |
-| output device gate | 1.22 V | 1.21 V | 1.19 V |
+| x node | 713 mV | 678 mV | 739 mV |
+| y node | 350 mV | 350 mV | 349 mV |
+| output device gate | 1.21 V | 1.21 V | 1.19 V |
 | R1 | 8.63 kΩ | 10.3 kΩ | 7.24 kΩ |
 | R2 | 958 Ω | 1.14 kΩ | 804 Ω |
-| margin of sink | 103 mV | 97.3 mV | 110 mV |
-| margin of common gate | 302 mV | 226 mV | 361 mV |
-| margin of x source | 860 mV | 870 mV | 851 mV |
-| margin of gain load | 366 mV | 347 mV | 405 mV |
-| margin of output device | 469 mV | 449 mV | 492 mV |
-| margin of output source | 587 mV | 562 mV | 604 mV |
-| margin of cm tail | 37.6 mV | 47.7 mV | 33.2 mV |
-| margin of sink in bypass | 99.4 mV | 89.2 mV | 109 mV |
-| margin of xbias leg | 402 mV | 511 mV | 334 mV |
-| margin of obias leg | 414 mV | 525 mV | 345 mV |
-| margin of servo mirror | 561 mV | 493 mV | 609 mV |
-| margin of servo replica | 827 mV | 846 mV | 814 mV |
 
-A margin is the device's voltage less 2 / (gm/Id), its saturation voltage in moderate inversion.
+## Saturation margin at every corner
+
+A margin is the device's V_DS less its saturation voltage, 2 / (gm/Id) at the largest gm/Id that
+the drain table of its corner holds over V_DS at its V_GS, which triode lowers, and no less than
+the table's first V_DS, 0.1 V in sizing/drain.spice. Its V_GS is the one with which it carries its
+current at its V_DS, so a source above the body counts as one at the body with the same overdrive.
+A device that works in both modes takes the lesser margin.
+
+| device | tt | ss_hot | ff_cold | tt_cold | tt_hot | ss_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sink | 99.6 mV | 93.1 mV | 107 mV | 115 mV | 87.5 mV | 116 mV | 71.5 mV | 114 mV | 87.5 mV | 116 mV | 87.4 mV |
+| common gate | 324 mV | 249 mV | 368 mV | 379 mV | 232 mV | 396 mV | 225 mV | 348 mV | 201 mV | 410 mV | 264 mV |
+| x source | 846 mV | 854 mV | 838 mV | 843 mV | 845 mV | 846 mV | 833 mV | 874 mV | 875 mV | 812 mV | 814 mV |
+| gain load | 366 mV | 346 mV | 405 mV | 371 mV | 350 mV | 359 mV | 364 mV | 420 mV | 398 mV | 323 mV | 301 mV |
+| output device | 482 mV | 456 mV | 510 mV | 503 mV | 445 mV | 513 mV | 441 mV | 508 mV | 450 mV | 498 mV | 439 mV |
+| output source | 588 mV | 562 mV | 605 mV | 618 mV | 548 mV | 629 mV | 532 mV | 617 mV | 547 mV | 618 mV | 549 mV |
+| cm tail | -8.22 mV | -6.43 mV | -8.82 mV | -5.18 mV | -15.0 mV | -3.29 mV | -25.7 mV | 17.5 mV | 8.95 mV | -28.3 mV | -35.3 mV |
+| sink in bypass | 94.7 mV | 83.9 mV | 105 mV | 110 mV | 82.1 mV | 109 mV | 72.4 mV | 111 mV | 84.0 mV | 109 mV | 80.1 mV |
+| xbias leg | 402 mV | 516 mV | 332 mV | 345 mV | 498 mV | 355 mV | 476 mV | 301 mV | 452 mV | 388 mV | 541 mV |
+| obias leg | 414 mV | 527 mV | 344 mV | 357 mV | 510 mV | 366 mV | 489 mV | 312 mV | 465 mV | 400 mV | 554 mV |
+| servo mirror | 561 mV | 492 mV | 609 mV | 622 mV | 483 mV | 633 mV | 464 mV | 598 mV | 450 mV | 646 mV | 505 mV |
+| servo replica | 835 mV | 854 mV | 822 mV | 827 mV | 849 mV | 830 mV | 835 mV | 858 mV | 871 mV | 796 mV | 816 mV |
+
+## Wiring budget
+
+Each net carries the capacitance to ground that the floorplan's wire will add, width times the
+area capacitance plus twice the perimeter and twice the sidewall capacitance of the kit's Magic
+technology file, a neighbour on each side counted as ground. Every node capacitance below holds it,
+and `make wired` runs the ac, switch and servo testbenches with it on the schematic's subcircuit.
+
+| node | nets | metal | width (µm) | length per net (µm) | fF/µm | fF per net | length from |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| input | inp, inn | met2 | 0.5 | 80 | 0.1843 | 14.74 | pin on the bottom edge to the input pair, sink and boost in the p-tap ring |
+| x | x_p, x_n | met2 | 0.5 | 140 | 0.1843 | 25.80 | input pair's drain up to the x source at the top, the gain gate, the MiM and the divider between the halves |
+| gain | gain_p, gain_n | met1 | 0.3 | 60 | 0.1769 | 10.61 | gain device to its load, the MiM over the amplifier and the output gate |
+| y | y_p, y_n | met1 | 0.3 | 40 | 0.1769 | 7.07 | output device's source to the divider array between the halves |
+| output | outp, outn | met2 | 0.5 | 200 | 0.1843 | 36.85 | bypass drain at the bottom up to the output sources at the top, the common-mode sense and the pin |
+| cmfb | cmfb | met2 | 0.3 | 120 | 0.1808 | 21.69 | common-mode loads of both halves to the loop's pair and the servo's replica |
+| servo | servo | met1 | 0.3 | 60 | 0.1769 | 10.61 | servo's replica and MiM to the trims of both bias chains |
 
 ## Input pole and bandwidth
 
@@ -132,14 +161,14 @@ stage, the follower into the divider and the output into half of the 1 kΩ load.
 
 | corner | C_s | input pole | loop pole | bandwidth | peaking (dB) | gain | bypass bandwidth | bypass gain |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 pF | 418 MHz | 254 MHz | 204 MHz | 0.09 | 9.769 | 440 MHz | 0.990 |
-| tt | 2 pF | 217 MHz | 254 MHz | 164 MHz | 0.00 | 9.769 | 253 MHz | 0.990 |
-| ss_hot | 1 pF | 299 MHz | 179 MHz | 149 MHz | 0.01 | 9.766 | 356 MHz | 0.990 |
-| ss_hot | 2 pF | 155 MHz | 179 MHz | 118 MHz | 0.00 | 9.766 | 198 MHz | 0.990 |
-| ff_cold | 1 pF | 596 MHz | 364 MHz | 278 MHz | 0.22 | 9.765 | 533 MHz | 0.988 |
-| ff_cold | 2 pF | 310 MHz | 364 MHz | 226 MHz | 0.08 | 9.765 | 320 MHz | 0.988 |
+| tt | 1 pF | 415 MHz | 275 MHz | 197 MHz | 0.01 | 9.766 | 426 MHz | 0.990 |
+| tt | 2 pF | 217 MHz | 275 MHz | 158 MHz | 0.00 | 9.766 | 249 MHz | 0.990 |
+| ss_hot | 1 pF | 297 MHz | 194 MHz | 143 MHz | 0.00 | 9.762 | 348 MHz | 0.990 |
+| ss_hot | 2 pF | 155 MHz | 194 MHz | 114 MHz | 0.00 | 9.762 | 196 MHz | 0.990 |
+| ff_cold | 1 pF | 592 MHz | 395 MHz | 270 MHz | 0.12 | 9.761 | 512 MHz | 0.989 |
+| ff_cold | 2 pF | 309 MHz | 395 MHz | 220 MHz | 0.03 | 9.761 | 314 MHz | 0.989 |
 
-C_node is 169 fF, C_x 209 fF and C_out 262 fF at tt, with junctions estimated from the kit's cj.
+C_node is 184 fF, C_x 238 fF and C_out 292 fF at tt, with junctions estimated from the kit's cj.
 The bandwidth row is 100 MHz at C_s 1 and 2 pF.
 
 ## Noise
@@ -148,9 +177,9 @@ Input-referred from 1 kHz to 100 MHz in amplifier mode at C_s 2 pF, by the seed'
 
 | corner | common-gate pair | sink and x sources | R1 | output sources | total |
 | --- | --- | --- | --- | --- | --- |
-| tt | 31.5 nA | 99.4 nA | 9.80 nA | 4.92 nA | **105 nA** |
-| ss_hot | 39.9 nA | 99.8 nA | 10.4 nA | 5.14 nA | **108 nA** |
-| ff_cold | 27.9 nA | 101 nA | 9.43 nA | 4.62 nA | **106 nA** |
+| tt | 31.6 nA | 99.7 nA | 9.80 nA | 4.91 nA | **105 nA** |
+| ss_hot | 40.0 nA | 100 nA | 10.4 nA | 5.13 nA | **108 nA** |
+| ff_cold | 28.0 nA | 102 nA | 9.43 nA | 4.61 nA | **106 nA** |
 
 The noise row is 600 nA.
 
@@ -164,9 +193,9 @@ amplitude tried.
 
 | corner | bypass sink bias | output device ceiling | bypass, bipolar | bypass, one way | amplifier, one way | dynamic range |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 413 µA | 609 µA | ≥ 600 µA | 340 µA | 29.0 µA | 1145 (61.2 dB) |
-| ss_hot | 352 µA | 502 µA | 539 µA | 262 µA | 23.2 µA | 858 (58.7 dB) |
-| ff_cold | 486 µA | 759 µA | ≥ 600 µA | 430 µA | 38.3 µA | 1438 (63.2 dB) |
+| tt | 413 µA | 608 µA | ≥ 600 µA | 340 µA | 29.1 µA | 1142 (61.2 dB) |
+| ss_hot | 352 µA | 501 µA | 538 µA | 262 µA | 23.2 µA | 855 (58.6 dB) |
+| ff_cold | 486 µA | 757 µA | ≥ 600 µA | 430 µA | 38.2 µA | 1435 (63.1 dB) |
 
 The rows are 200 µA, 200 µA and 20.0 µA. The dynamic-range goal is 316.23 (50 dB).
 
@@ -179,9 +208,9 @@ the amplifier-mode crossover, whose phase lead damps the servo against the pole 
 
 | corner | loop crossover | cmfb pole | servo crossover, amplifier | servo crossover, bypass | servo zero |
 | --- | --- | --- | --- | --- | --- |
-| tt | 182 MHz | 255 MHz | 47.0 MHz | 2.69 MHz | 17.1 MHz |
-| ss_hot | 135 MHz | 210 MHz | 29.4 MHz | 1.64 MHz | 12.5 MHz |
-| ff_cold | 236 MHz | 306 MHz | 73.6 MHz | 4.23 MHz | 23.4 MHz |
+| tt | 122 MHz | 204 MHz | 58.7 MHz | 3.42 MHz | 17.0 MHz |
+| ss_hot | 94.4 MHz | 168 MHz | 36.5 MHz | 2.08 MHz | 12.5 MHz |
+| ff_cold | 159 MHz | 248 MHz | 92.0 MHz | 5.38 MHz | 23.4 MHz |
 
 ## Trims and common-mode loop at every corner
 
@@ -196,28 +225,28 @@ from the need with three sigma to the nearer end of the range.
 
 | corner | mode | need | 3 sigma | range | margin | loop current | loop maximum | room below | room above |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | amplifier | 3.21 µA | 17.3 µA | -67.0 µA to 1.54 mA | 52.9 µA | 43.4 µA | 79.9 µA | 9.76 µA | 22.8 µA |
-| tt | bypass | -3.66 µA | 23.8 µA | -41.5 µA to 967 µA | 14.0 µA | 43.4 µA | 79.9 µA | 9.67 µA | 22.9 µA |
-| ss_hot | amplifier | -5.33 µA | 13.5 µA | -57.9 µA to 1.14 mA | 39.1 µA | 37.5 µA | 68.9 µA | 6.89 µA | 20.9 µA |
-| ss_hot | bypass | -8.29 µA | 18.4 µA | -35.8 µA to 707 µA | 9.11 µA | 37.4 µA | 68.9 µA | 6.80 µA | 21.0 µA |
-| ff_cold | amplifier | 12.5 µA | 21.9 µA | -78.0 µA to 2.03 mA | 68.5 µA | 50.7 µA | 91.8 µA | 13.2 µA | 23.7 µA |
-| ff_cold | bypass | 860 nA | 30.4 µA | -48.3 µA to 1.27 mA | 18.8 µA | 50.6 µA | 91.8 µA | 13.1 µA | 23.8 µA |
-| tt_cold | amplifier | 12.5 µA | 19.7 µA | -66.0 µA to 1.96 mA | 58.8 µA | 42.9 µA | 77.2 µA | 7.24 µA | 18.6 µA |
-| tt_cold | bypass | 119 nA | 27.4 µA | -40.9 µA to 1.22 mA | 13.7 µA | 42.8 µA | 77.2 µA | 7.13 µA | 18.7 µA |
-| tt_hot | amplifier | -8.64 µA | 14.9 µA | -68.1 µA to 1.17 mA | 44.5 µA | 44.0 µA | 80.9 µA | 12.2 µA | 25.1 µA |
-| tt_hot | bypass | -7.81 µA | 20.5 µA | -42.1 µA to 724 µA | 13.8 µA | 44.0 µA | 80.9 µA | 12.2 µA | 25.2 µA |
-| ss_cold | amplifier | 13.6 µA | 17.8 µA | -56.0 µA to 1.87 mA | 51.9 µA | 36.5 µA | 65.2 µA | 2.38 µA | 14.6 µA |
-| ss_cold | bypass | -913 nA | 24.6 µA | -34.7 µA to 1.17 mA | 9.21 µA | 36.4 µA | 65.2 µA | 2.26 µA | 14.7 µA |
-| ff_hot | amplifier | -12.8 µA | 16.6 µA | -80.3 µA to 1.19 mA | 50.9 µA | 51.8 µA | 95.1 µA | 18.7 µA | 30.2 µA |
-| ff_hot | bypass | -8.41 µA | 22.8 µA | -49.7 µA to 739 µA | 18.4 µA | 51.8 µA | 95.1 µA | 18.7 µA | 30.2 µA |
-| sf_cold | amplifier | 10.9 µA | 19.6 µA | -65.8 µA to 1.94 mA | 57.1 µA | 42.7 µA | 79.4 µA | 7.09 µA | 21.1 µA |
-| sf_cold | bypass | 2.86 µA | 27.2 µA | -40.8 µA to 1.22 mA | 16.4 µA | 42.6 µA | 79.4 µA | 7.03 µA | 21.2 µA |
-| sf_hot | amplifier | -10.5 µA | 14.9 µA | -67.9 µA to 1.19 mA | 42.5 µA | 43.8 µA | 82.0 µA | 12.1 µA | 26.4 µA |
-| sf_hot | bypass | -5.47 µA | 20.5 µA | -42.0 µA to 742 µA | 16.1 µA | 43.8 µA | 82.0 µA | 12.1 µA | 26.4 µA |
-| fs_cold | amplifier | 14.4 µA | 19.8 µA | -66.2 µA to 1.92 mA | 60.7 µA | 43.2 µA | 74.5 µA | 7.39 µA | 15.6 µA |
-| fs_cold | bypass | -2.40 µA | 27.5 µA | -41.0 µA to 1.20 mA | 11.2 µA | 43.0 µA | 74.5 µA | 7.24 µA | 15.8 µA |
-| fs_hot | amplifier | -6.66 µA | 15.0 µA | -68.2 µA to 1.12 mA | 46.6 µA | 44.2 µA | 79.9 µA | 12.3 µA | 23.8 µA |
-| fs_hot | bypass | -10.1 µA | 20.6 µA | -42.3 µA to 698 µA | 11.6 µA | 44.1 µA | 79.9 µA | 12.2 µA | 24.0 µA |
+| tt | amplifier | -1.20 µA | 17.7 µA | -68.2 µA to 1.57 mA | 49.3 µA | 43.4 µA | 74.7 µA | 9.73 µA | 17.6 µA |
+| tt | bypass | -3.66 µA | 23.8 µA | -41.5 µA to 967 µA | 14.0 µA | 43.4 µA | 74.7 µA | 9.68 µA | 17.7 µA |
+| ss_hot | amplifier | -8.96 µA | 13.8 µA | -59.0 µA to 1.16 mA | 36.2 µA | 37.4 µA | 66.5 µA | 6.86 µA | 18.4 µA |
+| ss_hot | bypass | -8.29 µA | 18.4 µA | -35.8 µA to 707 µA | 9.11 µA | 37.4 µA | 66.5 µA | 6.81 µA | 18.5 µA |
+| ff_cold | amplifier | 7.19 µA | 22.4 µA | -79.4 µA to 2.07 mA | 64.1 µA | 50.6 µA | 86.3 µA | 13.2 µA | 18.3 µA |
+| ff_cold | bypass | 860 nA | 30.4 µA | -48.3 µA to 1.27 mA | 18.8 µA | 50.6 µA | 86.3 µA | 13.1 µA | 18.3 µA |
+| tt_cold | amplifier | 7.98 µA | 20.2 µA | -67.2 µA to 1.99 mA | 55.0 µA | 42.9 µA | 73.2 µA | 7.21 µA | 14.6 µA |
+| tt_cold | bypass | 119 nA | 27.4 µA | -40.9 µA to 1.22 mA | 13.7 µA | 42.8 µA | 73.2 µA | 7.14 µA | 14.7 µA |
+| tt_hot | amplifier | -12.9 µA | 15.3 µA | -69.3 µA to 1.19 mA | 41.1 µA | 44.0 µA | 78.2 µA | 12.2 µA | 22.5 µA |
+| tt_hot | bypass | -7.81 µA | 20.5 µA | -42.1 µA to 724 µA | 13.8 µA | 44.0 µA | 78.2 µA | 12.2 µA | 22.5 µA |
+| ss_cold | amplifier | 9.76 µA | 18.2 µA | -57.0 µA to 1.91 mA | 48.6 µA | 36.5 µA | 62.2 µA | 2.36 µA | 11.6 µA |
+| ss_cold | bypass | -913 nA | 24.6 µA | -34.7 µA to 1.17 mA | 9.21 µA | 36.4 µA | 62.2 µA | 2.27 µA | 11.7 µA |
+| ff_hot | amplifier | -17.5 µA | 17.0 µA | -81.7 µA to 1.21 mA | 47.2 µA | 51.8 µA | 91.8 µA | 18.7 µA | 27.0 µA |
+| ff_hot | bypass | -8.41 µA | 22.8 µA | -49.7 µA to 739 µA | 18.4 µA | 51.8 µA | 91.8 µA | 18.7 µA | 26.9 µA |
+| sf_cold | amplifier | 6.42 µA | 20.1 µA | -67.0 µA to 1.98 mA | 53.3 µA | 42.7 µA | 75.8 µA | 7.06 µA | 17.5 µA |
+| sf_cold | bypass | 2.86 µA | 27.2 µA | -40.8 µA to 1.22 mA | 16.4 µA | 42.6 µA | 75.8 µA | 7.04 µA | 17.5 µA |
+| sf_hot | amplifier | -14.7 µA | 15.3 µA | -69.1 µA to 1.21 mA | 39.1 µA | 43.8 µA | 79.6 µA | 12.0 µA | 24.1 µA |
+| sf_hot | bypass | -5.47 µA | 20.5 µA | -42.0 µA to 742 µA | 16.1 µA | 43.8 µA | 79.6 µA | 12.1 µA | 24.0 µA |
+| fs_cold | amplifier | 9.81 µA | 20.3 µA | -67.4 µA to 1.95 mA | 56.8 µA | 43.1 µA | 70.7 µA | 7.36 µA | 11.8 µA |
+| fs_cold | bypass | -2.40 µA | 27.5 µA | -41.0 µA to 1.20 mA | 11.2 µA | 43.0 µA | 70.7 µA | 7.25 µA | 12.0 µA |
+| fs_hot | amplifier | -11.0 µA | 15.4 µA | -69.5 µA to 1.14 mA | 43.1 µA | 44.1 µA | 73.5 µA | 12.3 µA | 17.5 µA |
+| fs_hot | bypass | -10.1 µA | 20.6 µA | -42.3 µA to 698 µA | 11.6 µA | 44.1 µA | 73.5 µA | 12.2 µA | 17.6 µA |
 
 The loop's room is the distance from its current, less three sigma of the servo's set point
 (13.7 µA at tt), to either end of its range, less the
@@ -230,8 +259,8 @@ diode that each mirrors.
 
 | device | drain voltage | fingers times the diode's finger | current |
 | --- | --- | --- | --- |
-| sink | 279 mV | 300 µA | 282 µA |
-| x source | 698 mV | 320 µA | 319 µA |
+| sink | 280 mV | 300 µA | 282 µA |
+| x source | 713 mV | 326 µA | 325 µA |
 | output source | 982 mV | 283 µA | 280 µA |
 
 ## Planned faults
@@ -240,92 +269,188 @@ Two faults of the specification move figures that this model predicts. Both are 
 
 | fault | figure | predicted | row |
 | --- | --- | --- | --- |
-| compensation MiM four times larger | bandwidth at C_s 2 pF | 60.3 MHz | ≥ 100 MHz |
-| master bias mirror doubled | amplifier-mode supply current | 2.94 mA | ≤ 2.00 mA |
+| compensation MiM four times larger | bandwidth at C_s 2 pF | 52.7 MHz | ≥ 100 MHz |
+| master bias mirror doubled | amplifier-mode supply current | 2.98 mA | ≤ 2.00 mA |
 
 ## Checks
 
 | check | result |
 | --- | --- |
-| tt amplifier mode, the larger, draws 1.53 mA, limit 1.85 mA | pass |
-| tt sink saturation margin 103 mV | pass |
-| tt common_gate saturation margin 302 mV | pass |
-| tt x_source saturation margin 860 mV | pass |
-| tt gain_load saturation margin 366 mV | pass |
-| tt output_device saturation margin 469 mV | pass |
-| tt output_source saturation margin 587 mV | pass |
-| tt cm_tail saturation margin 37.6 mV | pass |
-| tt sink_in_bypass saturation margin 99.4 mV | pass |
-| tt xbias_leg saturation margin 402 mV | pass |
-| tt obias_leg saturation margin 414 mV | pass |
-| tt servo_mirror saturation margin 561 mV | pass |
-| tt servo_replica saturation margin 827 mV | pass |
-| tt C_s 1p bandwidth 204 MHz, limit 100 MHz | pass |
-| tt C_s 1p peaking 0.09 dB, limit 1.0 dB | pass |
-| tt C_s 1p gain 9.769 | pass |
+| tt amplifier mode, the larger, draws 1.56 mA, limit 1.85 mA | pass |
+| tt C_s 1p bandwidth 197 MHz, limit 100 MHz | pass |
+| tt C_s 1p peaking 0.01 dB, limit 1.0 dB | pass |
+| tt C_s 1p gain 9.766 | pass |
 | tt C_s 1p bypass gain 0.990 | pass |
-| tt C_s 2p bandwidth 164 MHz, limit 100 MHz | pass |
+| tt C_s 2p bandwidth 158 MHz, limit 100 MHz | pass |
 | tt C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
-| tt C_s 2p gain 9.769 | pass |
+| tt C_s 2p gain 9.766 | pass |
 | tt C_s 2p bypass gain 0.990 | pass |
 | tt noise 105 nA, limit 600 nA | pass |
 | tt thd_input at least 600 µA, limit 200 µA | pass |
 | tt thd_input_unipolar 340 µA, limit 200 µA | pass |
-| tt thd_amplifier 29.0 µA, limit 20.0 µA | pass |
+| tt thd_amplifier 29.1 µA, limit 20.0 µA | pass |
 | tt bypass sink bias 413 µA over a one-way peak of 200 µA | pass |
-| ss_hot amplifier mode, the larger, draws 1.32 mA, limit 1.85 mA | pass |
-| ss_hot sink saturation margin 97.3 mV | pass |
-| ss_hot common_gate saturation margin 226 mV | pass |
-| ss_hot x_source saturation margin 870 mV | pass |
-| ss_hot gain_load saturation margin 347 mV | pass |
-| ss_hot output_device saturation margin 449 mV | pass |
-| ss_hot output_source saturation margin 562 mV | pass |
-| ss_hot cm_tail saturation margin 47.7 mV | pass |
-| ss_hot sink_in_bypass saturation margin 89.2 mV | pass |
-| ss_hot xbias_leg saturation margin 511 mV | pass |
-| ss_hot obias_leg saturation margin 525 mV | pass |
-| ss_hot servo_mirror saturation margin 493 mV | pass |
-| ss_hot servo_replica saturation margin 846 mV | pass |
-| ss_hot C_s 1p bandwidth 149 MHz, limit 100 MHz | pass |
-| ss_hot C_s 1p peaking 0.01 dB, limit 1.0 dB | pass |
-| ss_hot C_s 1p gain 9.766 | pass |
+| ss_hot amplifier mode, the larger, draws 1.34 mA, limit 1.85 mA | pass |
+| ss_hot C_s 1p bandwidth 143 MHz, limit 100 MHz | pass |
+| ss_hot C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
+| ss_hot C_s 1p gain 9.762 | pass |
 | ss_hot C_s 1p bypass gain 0.990 | pass |
-| ss_hot C_s 2p bandwidth 118 MHz, limit 100 MHz | pass |
+| ss_hot C_s 2p bandwidth 114 MHz, limit 100 MHz | pass |
 | ss_hot C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
-| ss_hot C_s 2p gain 9.766 | pass |
+| ss_hot C_s 2p gain 9.762 | pass |
 | ss_hot C_s 2p bypass gain 0.990 | pass |
 | ss_hot noise 108 nA, limit 600 nA | pass |
-| ss_hot thd_input 539 µA, limit 200 µA | pass |
+| ss_hot thd_input 538 µA, limit 200 µA | pass |
 | ss_hot thd_input_unipolar 262 µA, limit 200 µA | pass |
 | ss_hot thd_amplifier 23.2 µA, limit 20.0 µA | pass |
 | ss_hot bypass sink bias 352 µA over a one-way peak of 200 µA | pass |
-| ff_cold amplifier mode, the larger, draws 1.79 mA, limit 1.85 mA | pass |
-| ff_cold sink saturation margin 110 mV | pass |
-| ff_cold common_gate saturation margin 361 mV | pass |
-| ff_cold x_source saturation margin 851 mV | pass |
-| ff_cold gain_load saturation margin 405 mV | pass |
-| ff_cold output_device saturation margin 492 mV | pass |
-| ff_cold output_source saturation margin 604 mV | pass |
-| ff_cold cm_tail saturation margin 33.2 mV | pass |
-| ff_cold sink_in_bypass saturation margin 109 mV | pass |
-| ff_cold xbias_leg saturation margin 334 mV | pass |
-| ff_cold obias_leg saturation margin 345 mV | pass |
-| ff_cold servo_mirror saturation margin 609 mV | pass |
-| ff_cold servo_replica saturation margin 814 mV | pass |
-| ff_cold C_s 1p bandwidth 278 MHz, limit 100 MHz | pass |
-| ff_cold C_s 1p peaking 0.22 dB, limit 1.0 dB | pass |
-| ff_cold C_s 1p gain 9.765 | pass |
-| ff_cold C_s 1p bypass gain 0.988 | pass |
-| ff_cold C_s 2p bandwidth 226 MHz, limit 100 MHz | pass |
-| ff_cold C_s 2p peaking 0.08 dB, limit 1.0 dB | pass |
-| ff_cold C_s 2p gain 9.765 | pass |
-| ff_cold C_s 2p bypass gain 0.988 | pass |
+| ff_cold amplifier mode, the larger, draws 1.83 mA, limit 1.85 mA | pass |
+| ff_cold C_s 1p bandwidth 270 MHz, limit 100 MHz | pass |
+| ff_cold C_s 1p peaking 0.12 dB, limit 1.0 dB | pass |
+| ff_cold C_s 1p gain 9.761 | pass |
+| ff_cold C_s 1p bypass gain 0.989 | pass |
+| ff_cold C_s 2p bandwidth 220 MHz, limit 100 MHz | pass |
+| ff_cold C_s 2p peaking 0.03 dB, limit 1.0 dB | pass |
+| ff_cold C_s 2p gain 9.761 | pass |
+| ff_cold C_s 2p bypass gain 0.989 | pass |
 | ff_cold noise 106 nA, limit 600 nA | pass |
 | ff_cold thd_input at least 600 µA, limit 200 µA | pass |
 | ff_cold thd_input_unipolar 430 µA, limit 200 µA | pass |
-| ff_cold thd_amplifier 38.3 µA, limit 20.0 µA | pass |
+| ff_cold thd_amplifier 38.2 µA, limit 20.0 µA | pass |
 | ff_cold bypass sink bias 486 µA over a one-way peak of 200 µA | pass |
-| amplifier trim need with three sigma inside its range at 11 corners, least margin 39.1 µA at ss_hot, below | pass |
-| amplifier common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.38 µA at ss_cold, below | pass |
+| amplifier trim need with three sigma inside its range at 11 corners, least margin 36.2 µA at ss_hot, below | pass |
+| amplifier common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.36 µA at ss_cold, below | pass |
 | bypass trim need with three sigma inside its range at 11 corners, least margin 9.11 µA at ss_hot, below | pass |
-| bypass common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.26 µA at ss_cold, below | pass |
+| bypass common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.27 µA at ss_cold, below | pass |
+| tt sink saturation margin 99.6 mV | pass |
+| tt common_gate saturation margin 324 mV | pass |
+| tt x_source saturation margin 846 mV | pass |
+| tt gain_load saturation margin 366 mV | pass |
+| tt output_device saturation margin 482 mV | pass |
+| tt output_source saturation margin 588 mV | pass |
+| tt cm_tail saturation margin -8.22 mV | open |
+| tt sink_in_bypass saturation margin 94.7 mV | pass |
+| tt xbias_leg saturation margin 402 mV | pass |
+| tt obias_leg saturation margin 414 mV | pass |
+| tt servo_mirror saturation margin 561 mV | pass |
+| tt servo_replica saturation margin 835 mV | pass |
+| ss_hot sink saturation margin 93.1 mV | pass |
+| ss_hot common_gate saturation margin 249 mV | pass |
+| ss_hot x_source saturation margin 854 mV | pass |
+| ss_hot gain_load saturation margin 346 mV | pass |
+| ss_hot output_device saturation margin 456 mV | pass |
+| ss_hot output_source saturation margin 562 mV | pass |
+| ss_hot cm_tail saturation margin -6.43 mV | open |
+| ss_hot sink_in_bypass saturation margin 83.9 mV | pass |
+| ss_hot xbias_leg saturation margin 516 mV | pass |
+| ss_hot obias_leg saturation margin 527 mV | pass |
+| ss_hot servo_mirror saturation margin 492 mV | pass |
+| ss_hot servo_replica saturation margin 854 mV | pass |
+| ff_cold sink saturation margin 107 mV | pass |
+| ff_cold common_gate saturation margin 368 mV | pass |
+| ff_cold x_source saturation margin 838 mV | pass |
+| ff_cold gain_load saturation margin 405 mV | pass |
+| ff_cold output_device saturation margin 510 mV | pass |
+| ff_cold output_source saturation margin 605 mV | pass |
+| ff_cold cm_tail saturation margin -8.82 mV | open |
+| ff_cold sink_in_bypass saturation margin 105 mV | pass |
+| ff_cold xbias_leg saturation margin 332 mV | pass |
+| ff_cold obias_leg saturation margin 344 mV | pass |
+| ff_cold servo_mirror saturation margin 609 mV | pass |
+| ff_cold servo_replica saturation margin 822 mV | pass |
+| tt_cold sink saturation margin 115 mV | pass |
+| tt_cold common_gate saturation margin 379 mV | pass |
+| tt_cold x_source saturation margin 843 mV | pass |
+| tt_cold gain_load saturation margin 371 mV | pass |
+| tt_cold output_device saturation margin 503 mV | pass |
+| tt_cold output_source saturation margin 618 mV | pass |
+| tt_cold cm_tail saturation margin -5.18 mV | open |
+| tt_cold sink_in_bypass saturation margin 110 mV | pass |
+| tt_cold xbias_leg saturation margin 345 mV | pass |
+| tt_cold obias_leg saturation margin 357 mV | pass |
+| tt_cold servo_mirror saturation margin 622 mV | pass |
+| tt_cold servo_replica saturation margin 827 mV | pass |
+| tt_hot sink saturation margin 87.5 mV | pass |
+| tt_hot common_gate saturation margin 232 mV | pass |
+| tt_hot x_source saturation margin 845 mV | pass |
+| tt_hot gain_load saturation margin 350 mV | pass |
+| tt_hot output_device saturation margin 445 mV | pass |
+| tt_hot output_source saturation margin 548 mV | pass |
+| tt_hot cm_tail saturation margin -15.0 mV | open |
+| tt_hot sink_in_bypass saturation margin 82.1 mV | pass |
+| tt_hot xbias_leg saturation margin 498 mV | pass |
+| tt_hot obias_leg saturation margin 510 mV | pass |
+| tt_hot servo_mirror saturation margin 483 mV | pass |
+| tt_hot servo_replica saturation margin 849 mV | pass |
+| ss_cold sink saturation margin 116 mV | pass |
+| ss_cold common_gate saturation margin 396 mV | pass |
+| ss_cold x_source saturation margin 846 mV | pass |
+| ss_cold gain_load saturation margin 359 mV | pass |
+| ss_cold output_device saturation margin 513 mV | pass |
+| ss_cold output_source saturation margin 629 mV | pass |
+| ss_cold cm_tail saturation margin -3.29 mV | open |
+| ss_cold sink_in_bypass saturation margin 109 mV | pass |
+| ss_cold xbias_leg saturation margin 355 mV | pass |
+| ss_cold obias_leg saturation margin 366 mV | pass |
+| ss_cold servo_mirror saturation margin 633 mV | pass |
+| ss_cold servo_replica saturation margin 830 mV | pass |
+| ff_hot sink saturation margin 71.5 mV | pass |
+| ff_hot common_gate saturation margin 225 mV | pass |
+| ff_hot x_source saturation margin 833 mV | pass |
+| ff_hot gain_load saturation margin 364 mV | pass |
+| ff_hot output_device saturation margin 441 mV | pass |
+| ff_hot output_source saturation margin 532 mV | pass |
+| ff_hot cm_tail saturation margin -25.7 mV | open |
+| ff_hot sink_in_bypass saturation margin 72.4 mV | pass |
+| ff_hot xbias_leg saturation margin 476 mV | pass |
+| ff_hot obias_leg saturation margin 489 mV | pass |
+| ff_hot servo_mirror saturation margin 464 mV | pass |
+| ff_hot servo_replica saturation margin 835 mV | pass |
+| sf_cold sink saturation margin 114 mV | pass |
+| sf_cold common_gate saturation margin 348 mV | pass |
+| sf_cold x_source saturation margin 874 mV | pass |
+| sf_cold gain_load saturation margin 420 mV | pass |
+| sf_cold output_device saturation margin 508 mV | pass |
+| sf_cold output_source saturation margin 617 mV | pass |
+| sf_cold cm_tail saturation margin 17.5 mV | pass |
+| sf_cold sink_in_bypass saturation margin 111 mV | pass |
+| sf_cold xbias_leg saturation margin 301 mV | pass |
+| sf_cold obias_leg saturation margin 312 mV | pass |
+| sf_cold servo_mirror saturation margin 598 mV | pass |
+| sf_cold servo_replica saturation margin 858 mV | pass |
+| sf_hot sink saturation margin 87.5 mV | pass |
+| sf_hot common_gate saturation margin 201 mV | pass |
+| sf_hot x_source saturation margin 875 mV | pass |
+| sf_hot gain_load saturation margin 398 mV | pass |
+| sf_hot output_device saturation margin 450 mV | pass |
+| sf_hot output_source saturation margin 547 mV | pass |
+| sf_hot cm_tail saturation margin 8.95 mV | pass |
+| sf_hot sink_in_bypass saturation margin 84.0 mV | pass |
+| sf_hot xbias_leg saturation margin 452 mV | pass |
+| sf_hot obias_leg saturation margin 465 mV | pass |
+| sf_hot servo_mirror saturation margin 450 mV | pass |
+| sf_hot servo_replica saturation margin 871 mV | pass |
+| fs_cold sink saturation margin 116 mV | pass |
+| fs_cold common_gate saturation margin 410 mV | pass |
+| fs_cold x_source saturation margin 812 mV | pass |
+| fs_cold gain_load saturation margin 323 mV | pass |
+| fs_cold output_device saturation margin 498 mV | pass |
+| fs_cold output_source saturation margin 618 mV | pass |
+| fs_cold cm_tail saturation margin -28.3 mV | open |
+| fs_cold sink_in_bypass saturation margin 109 mV | pass |
+| fs_cold xbias_leg saturation margin 388 mV | pass |
+| fs_cold obias_leg saturation margin 400 mV | pass |
+| fs_cold servo_mirror saturation margin 646 mV | pass |
+| fs_cold servo_replica saturation margin 796 mV | pass |
+| fs_hot sink saturation margin 87.4 mV | pass |
+| fs_hot common_gate saturation margin 264 mV | pass |
+| fs_hot x_source saturation margin 814 mV | pass |
+| fs_hot gain_load saturation margin 301 mV | pass |
+| fs_hot output_device saturation margin 439 mV | pass |
+| fs_hot output_source saturation margin 549 mV | pass |
+| fs_hot cm_tail saturation margin -35.3 mV | open |
+| fs_hot sink_in_bypass saturation margin 80.1 mV | pass |
+| fs_hot xbias_leg saturation margin 541 mV | pass |
+| fs_hot obias_leg saturation margin 554 mV | pass |
+| fs_hot servo_mirror saturation margin 505 mV | pass |
+| fs_hot servo_replica saturation margin 816 mV | pass |
