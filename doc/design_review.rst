@@ -1,7 +1,8 @@
 Design review findings and what covers them
 ===========================================
 
-Three reviewers read the specification and the first plan. Each finding
+Three reviewers read the specification and the first plan, and later
+reviews read the servo and the schematic before layout. Each finding
 below is in our words, with the fix the plan took and the test or run that
 covers it. A cover marked *planned* does not exist yet, and its part stands
 on ``signoff/pending``. Figures of the front end's schematic come from
@@ -384,3 +385,155 @@ current. The sizing study now carries each fix, from commit d45bf03.
        in place of 18 it reads 835 ns there, the worst of all eleven
        corners. ``tests/frontend_switch.test`` runs the bench on a fake
        whose settling from each rail is known.
+
+Review of the schematic before layout
+-------------------------------------
+
+A reviewer added capacitance to ground on named nets of a copy of the
+schematic's subcircuit, as the layout's wires will, and ran our own
+testbenches at the eleven corners and the crossings. We answered with a
+wiring budget in the sizing study, new compensation and common-mode sizes
+and ``make wired``, which runs the ac, switch and servo testbenches on the
+subcircuit with the budget's capacitors at tt, ss_hot, ff_cold, sf_cold,
+ff_high_passives_hot and ff_high_passives_cold and fails on a missed row
+that ``signoff/pending`` does not hold. Figures of ``make wired`` come from
+``tclsh tools/wired.tcl`` and ``tclsh tools/wired.tcl full`` on the files
+of commit 74f06da, and the schematic's from ``signoff run
+signoff/frontend.toml`` on the same files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - high
+     - The compensation MiM of about 50 fF is the size of one long wire.
+       20 and 50 fF on each gain node gave 0.92 and 1.18 dB of peaking at
+       ff_hot with 1 pF, and 40 fF on gain, x, y and the outputs 1.30 dB at
+       ff_cold.
+     - ``sizing/wiring.tcl`` gives the wire of each node, its metal, width
+       and length, and takes the capacitance per µm from the kit's Magic
+       technology file. Every node capacitance of the sizing model holds
+       it. A nulling resistor of 3.6 kΩ now sits between the gain node and
+       the MiM, the MiM went from 4.9 to 4.7 µm and the gain stage's load
+       from 8 to 10 fingers, which moves the gain node's pole and the MiM's
+       zero away from the crossover.
+     - ``make wired``: peaking reads at most 0.33 dB at the six corners, at ff_cold with
+       1 pF, and ``tclsh tools/wired.tcl full`` at most 0.52 dB over all
+       eleven corners and the two crossings, at ff_hot. ``tests/wired.test`` holds the writer, the budget
+       and the row check. Row peaking on the schematic reads at most
+       0.11 dB. *Planned*: row peaking on the extraction.
+   * - W2
+     - high
+     - 50 fF on each output or 30 fF on ``cmfb`` took cm_overshoot to 22.1%
+       and 20.6% at sf_cold, and with 30 fF on gain, x and y as well to
+       28.3% at sf_cold and 23.5% at ff_cold.
+     - Each common-mode pair device is one finger in place of two, at twice
+       the current density, the vref divider carries 10 µA in place of 5,
+       and the servo's MiM is 11 units with its zero at 17 MHz. A dominant
+       pole on ``cmfb`` and more cm source fingers both made the overshoot
+       worse in trial runs that are not committed.
+     - ``make wired``: cm_overshoot reads at most 17.6% at
+       ff_high_passives_cold, and ``tclsh tools/wired.tcl full`` 20.59% at
+       fs_hot against 20%, which stands on ``signoff/pending`` with the
+       servo's trade-off. Row cm_overshoot on the schematic reads at most
+       10.4% at the CI corners.
+   * - W3
+     - high
+     - At the crossing ff_high_passives_hot with 2 pF, 50 fF on each gain
+       node gave 97.0 MHz against 100 MHz, and a larger MiM alone makes it
+       worse.
+     - The nulling resistor and the larger load raise the gain node's pole,
+       so the MiM could shrink while the peaking fell.
+     - ``make wired``: bandwidth reads 106 MHz at ff_high_passives_hot with
+       2 pF, the least of the six corners.
+   * - W4
+     - medium
+     - At tt the outputs' common mode rose to ``vdd`` at both mode changes,
+       and no row saw it.
+     - ``xschem/tb_switch.sch`` prints ``cm_excursion_v``, the largest
+       distance of the outputs' common mode from the new mode's ``.op``
+       value after either change, held by the locked row cm_excursion.
+       The decoder is not mended. See below.
+     - Row cm_excursion reads 0.854 to 0.861 V on the schematic and 0.838 to 0.859 V in
+       ``make wired``, and stands on ``signoff/pending``. ``tests/frontend_switch.test``:
+       frontend-switch-6.1 and 6.2 put bumps of 0.2 and 0.1 V after the two
+       changes in both orders and read the larger within 2%, 6.3 reads no
+       excursion on a still common mode, and 6.4 to 6.7 print no figure for
+       a dead output, undriven outputs or a transient cut short. The planned
+       fault of break before make stands on ``signoff/pending``.
+   * - W5
+     - medium
+     - servo_from_rails read 0 s in bypass, where the differential current
+       is the input passed through, while the common mode stayed outside
+       its band for 677 ns at tt.
+     - ``xschem/tb_servo.sch`` takes the later of the current's and the
+       common mode's settling to 1% of their ``.op`` values for each start
+       and mode.
+     - Row servo_from_rails reads at most 920 ns on the schematic and
+       929 ns, both at ss_hot in ``make wired``. ``tests/frontend_switch.test``:
+       frontend-switch-5.6 and 5.7 make the common mode the later trace and
+       then the current, each within 5% of τ·ln of its start, 5.8 and 5.9
+       put the common mode's tail at 0.19% and 0.21%, and 5.10 a common
+       mode of 0 V.
+   * - margin
+     - low
+     - The common-mode tails sat 20, 13 and 5 mV past saturation at
+       ss_high_passives_hot, ff_hot_low_supply and ss_cold_low_supply,
+       because their reference divides ``vdd``.
+     - Not mended. The reference from a replica is not drawn yet.
+     - ``make sizing`` checks every device's saturation margin at all eleven
+       corners. The tails miss at nine of them by 3 to 35 mV, open on
+       ``signoff/pending``, and ``tests/sizing.test`` holds the check and
+       its pending rows.
+
+The decoder switches the gates of the common-gate pair, the boosted sinks,
+the x sources and the output boost between their bias nodes and a rail
+through transmission gates. The bias nodes are diodes of 10 to 45 µA, and
+the x sources' gates alone hold about 3.5 pF, so the new path's gates rise
+over about 60 ns while the old path's fall within 1 ns. For that time the
+input node has no path, the outputs have no sink, and the common mode runs
+to ``vdd``. Turning the new path on first makes it no better. While both
+common-gate devices conduct, the amplifier sees the current that the bypass
+device takes as a signal and cuts its output device at ten times it, so the
+outputs lose their sink in the overlap instead.
+
+We probed three decoders on copies of the netlisted subcircuit, which are
+not committed and which no test holds, at tt and at ss_hot.
+
+- Gates driven by ideal sources in 0.2 ns, changed together, gave under
+  0.01 V of excursion both ways, and an overlap of 1 ns 0.41 and 0.80 V.
+  A fast change with the two paths crossing at mid swing is what the
+  circuit needs.
+- Static gates on their bias and logic-driven switches in the drains of
+  the common-gate devices and of the switched mirrors gave 0.16 to 0.19 V
+  from amplifier to bypass mode and 0.84 V back, because the amplifier's x
+  and gain nodes start from the rails and turn the output device fully on.
+- A two-phase decoder that powers the amplifier up 100 ns before the
+  change, with a dummy sink standing in for the input current at x and
+  the output device's drain tied to ``vdd``, gave 0.01 V back to amplifier
+  mode and 0.12 to 0.18 V to bypass at first. A mirror switched at its
+  drain goes into triode with its gate at the bias, which draws charge
+  from its gate line, and those lines are ``iref``, ``pbias`` and
+  through them ``vcg``. The kicks moved the outputs by 0.4 to 0.7 V. A
+  dummy on a gate line of its own isolates its kick but misses the input
+  sink by the extra mirror's mismatch, which the amplifier multiplies by
+  ten.
+- The same two-phase decoder with the static mirrors on gate lines fed
+  from ``iref``, ``pbias`` and ``obias`` through resistors, the switched
+  ones on lines of their own, and the x and output-device switches driven
+  from one signal pair, gave 0.11 to 0.16 V to bypass and 0.03 to 0.29 V
+  back, and still 0.5 to 0.6 V at the power-up. What remains at the change
+  back is the servo: in bypass it holds ``xbias`` where the output sources
+  need it, not where the x sources do, and the amplifier multiplies that
+  difference by ten when its input takes over.
+
+A decoder that meets the row needs the fast, aligned change of the first
+probe, gate lines that the switching does not kick, and an amplifier that
+is at its own operating point before it takes over. It is the first item
+of the next repair.

@@ -25,9 +25,9 @@ and every subcircuit is written apart from the layout by
 | res_high_po_array | drawn at s, m and l, DRC, LVS and extraction pass, value and divider benches met |
 | mim_array | drawn at s, m and l, DRC, LVS and extraction pass, its value row reads over its limit under signoff's extraction and stands open (see Results) |
 | pnp_array | not drawn yet |
-| sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md`, every prediction within its row at tt, ss_hot and ff_cold, and the servo's trims and the common-mode loop within their ranges at all eleven corners (see Sizing study) |
-| front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held by `signoff run signoff/frontend.toml` to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met and three stretch rows missed, and run outside CI at all eleven corners and at the crossings of the ranges (see Front end and `doc/corners.md`) |
-| front-end testbenches | ac, op, noise, cs, thd, switch and servo drawn |
+| sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md` with the wiring budget of `sizing/wiring.tcl` on every node, every prediction within its row at tt, ss_hot and ff_cold, the servo's trims and the common-mode loop within their ranges and every device's saturation margin checked at all eleven corners, the common-mode tails' two misses open on `signoff/pending` (see Sizing study) |
+| front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held by `signoff run signoff/frontend.toml` to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met but cm_excursion, which misses at 0.85 V against 0.3 V because the decoder leaves the outputs without a sink at each mode change, and three stretch rows missed (see Front end) |
+| front-end testbenches | ac, op, noise, cs, thd, switch and servo drawn, and run by `make wired` on the schematic's subcircuit with the wiring budget at six corners |
 | front-end layout, views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
@@ -45,7 +45,11 @@ each ring with Magic and finds its one port and no device.
 ERROR. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`. Other targets are `layout`, `netlist`, `signoff`,
-`sizing`, `check-layout` and `clean`. `make netlist` writes the
+`sizing`, `wired`, `check-layout` and `clean`. `make wired` runs the ac,
+switch and servo testbenches on the schematic's subcircuit with the
+wiring budget's capacitors at three CI corners and three further ones,
+and `tclsh tools/wired.tcl full` at all eleven corners and the two
+crossings of the passives. `make netlist` writes the
 primitives' subcircuits and netlists the front end and its testbenches
 with xschem. Outside CI, `signoff run signoff/frontend.toml -D
 corners=full` adds the eight further corners of the specification,
@@ -340,10 +344,19 @@ res_high_po, which puts the input nodes near 0.28 V.
 The x node drives the gate of a common-source nfet whose pfet load drives
 the output device, a follower into R2. R1 = 9·R2 returns to x, and a MiM
 from the gain node to x sets the closed loop's pole at A_f/(2π·R1·C_c),
-where A_f is the follower's gain. The outputs are pulled up by pfet
-sources, a further boost in bypass, and a part that the output common-mode
-loop drives from cmfb. That loop compares outp and outn with 0.98 V from a
-res_xhigh_po divider in two nfet pairs.
+where A_f is the follower's gain. A nulling resistor of 3.6 kΩ between
+the gain node and the MiM turns the MiM's right-half-plane zero into a
+left-half-plane one near 1.7 GHz, and the gain stage's load carries 10
+fingers against the 8 that its device's own current would ask for, which
+raises the gain node's pole. Together they hold the peaking with the
+wiring budget on the gain node (see Wiring budget). The outputs are pulled
+up by pfet sources, a further boost in bypass, and a part that the output
+common-mode loop drives from cmfb. That loop compares outp and outn with
+1.017 V from a res_xhigh_po divider of 13 and 10 segments in two nfet
+pairs of one finger each. The finer divider lifts the pairs' tails clear
+of saturation at nine corners of eleven, and one finger in place of two
+runs each pair at twice the current density, which held cm_overshoot with
+the wiring budget where two fingers did not.
 
 Every mirrored current is taken at its own drain voltage from the drain
 tables. The sink at 0.28 V carries 282 µA where its fingers would give
@@ -352,8 +365,8 @@ worked from the currents that flow.
 
 The output device's current is V_x/R2 − 10·I_R1, a small difference of
 large mirrored currents, so a servo sets it. A replica of one cm unit on
-cmfb and a reference of one 5 µA finger meet at the servo node on a
-14-unit MiM of 2.9 pF in series with R_z of 3.2 kΩ, which therefore holds
+cmfb and a reference of one 5 µA finger meet at the servo node on an
+11-unit MiM in series with R_z, whose zero lies at 17 MHz, which therefore holds
 the common-mode loop's current at nine times the reference, 45 µA at tt.
 The servo node drives two nfet trims of unit fingers, two beside the
 8-finger leg of the pfet diode xbias, which biases the x sources, and one
@@ -365,12 +378,17 @@ more strongly on the output current than the obias trim, and in bypass,
 where the x sources are off, the obias trim alone sets the outputs. xbias
 and obias feed both halves, so the servo acts on common mode only and its
 noise leaves the differential output. In amplifier mode the servo crosses
-over at 29 to 74 MHz at the CI corners in `make sizing` at commit
-09cfb70, near the pole that the xbias diode makes with the gates of the x
-sources. Before R_z was added, the switch bench's common-mode step rang
+over near the pole that the xbias diode makes with the gates of the x
+sources, and `sizing/report.md` gives its crossover and zero at each
+corner. Before R_z was added, the switch bench's common-mode step rang
 with a period of about 33 ns, in `signoff sim signoff/frontend.toml
-switch --schematic` at commit ac1ebbc. R_z puts a zero at 12 to 23 MHz
-in the same `make sizing`, whose phase lead damps the servo.
+switch --schematic` at commit ac1ebbc, and R_z's phase lead damps it. The
+MiM's size sets two rows against each other. With 14 units the start from
+a rail took 1.18 µs at ss_hot in `make wired`, against our own 1 µs, and
+with 9 units the common-mode step overshot by 35% at
+ff_high_passives_cold. 11 units meet both at the six corners of `make
+wired` and leave cm_overshoot 0.59 points over its limit at fs_hot in the
+run of all corners (see Results on the schematic).
 
 The gain node must carry the output device's gate above y, and on the
 side that a large one-way input loads the output device carries its bias
@@ -391,7 +409,7 @@ units against a cmfb diode of 4, so the loop spans about 80 µA at tt and
 its set point stands the 20 µA step of the cm_overshoot testbench and three
 sigma above the bottom of its range.
 
-The sizes and currents below come from `make sizing` at commit 09cfb70.
+The sizes and currents below come from `make sizing` at commit 74f06da.
 
 | role | primitive | size | current at tt |
 |---|---|---|---|
@@ -400,21 +418,64 @@ The sizes and currents below come from `make sizing` at commit 09cfb70.
 | xbias and obias legs and diodes | nfet_array, pfet_array | 8 fingers of 1.4 × 1 µm and of 3.35 × 1 µm each | 45 µA each with its trim |
 | x sources | pfet_array | 52 fingers of 3.35 × 1 µm on xbias | 319 µA |
 | trims | nfet_array | two fingers on xbias and one on obias, of 1.4 × 1 µm, gate at the servo node | 5 µA a finger |
-| gain stage, its load | pair_common_centroid, pfet_array | 4 fingers of 4 × 0.5 µm, 8 fingers of 3.35 × 1 µm | 39 µA |
+| gain stage, its load | pair_common_centroid, pfet_array | 4 fingers of 4 × 0.5 µm, 10 fingers of 3.35 × 1 µm | 48 µA |
 | output device | nfet_array | 5 fingers of 4 × 0.15 µm | 325 µA |
 | output sources | pfet_array | 51 and 17 fingers of 3.35 × 1 µm on obias, 9 of 1.75 × 0.5 µm on cmfb | 282, 94 and 43 µA |
 | R2, R1 | res_high_po_array | 2 and 18 segments of 2.85 × 2.95 µm | 958 Ω, 8.63 kΩ |
-| C_c | mim_array | one 4.9 µm unit | 51 fF |
-| common-mode pairs, tails | pair_common_centroid, nfet_array | 2 fingers of 1.4 × 0.5 µm, 4 of 1.4 × 1 µm | 18.5 µA a pair |
-| servo | mirror, mim_array, res_high_po_array | one finger each of reference, diode, mirror and replica, 14 units of 10 µm, R_z of one 0.69 × 5.75 µm segment | 5 µA |
+| C_c and its nulling resistor | mim_array, res_high_po_array | one 4.7 µm unit, one 0.69 × 6.55 µm segment | 47 fF, 3.6 kΩ |
+| common-mode pairs, tails | pair_common_centroid, nfet_array | 1 finger of 1.4 × 0.5 µm, 4 of 1.4 × 1 µm | 18.5 µA a pair |
+| servo | mirror, mim_array, res_high_po_array | one finger each of reference, diode, mirror and replica, 11 units of 10 µm, R_z of one 0.69 × 7.65 µm segment | 5 µA |
 
 `sizing/frontend_sizes.spice` lists the bias legs, the common-gate bias,
 the divider and the decoder's switches as well, and `sizing/report.md`
 says what each parameter sizes.
 
+### Wiring budget
+
+The schematic holds no wire, yet the compensation MiM of about 50 fF is
+the size of one long one. `sizing/wiring.tcl` gives each node's wire, its
+nets, metal, width and length from the floorplan of the Layout section of
+the plan, each length holding the buses inside the primitive cells. Its
+capacitance per µm is the width times the area capacitance plus twice the
+perimeter and twice the sidewall capacitance of that metal in the kit's
+Magic technology file, read when `make sizing` runs, a neighbour on each
+side counted as ground.
+
+| node | nets | metal | width | length per net | fF per µm | per net |
+|---|---|---|---|---|---|---|
+| input | inp, inn | met2 | 0.5 µm | 80 µm | 0.184 | 14.7 fF |
+| x | x_p, x_n | met2 | 0.5 µm | 140 µm | 0.184 | 25.8 fF |
+| gain | gain_p, gain_n | met1 | 0.3 µm | 60 µm | 0.177 | 10.6 fF |
+| y | y_p, y_n | met1 | 0.3 µm | 40 µm | 0.177 | 7.1 fF |
+| output | outp, outn | met2 | 0.5 µm | 200 µm | 0.184 | 36.9 fF |
+| cmfb | cmfb | met2 | 0.3 µm | 120 µm | 0.181 | 21.7 fF |
+| servo | servo | met1 | 0.3 µm | 60 µm | 0.177 | 10.6 fF |
+
+Every node capacitance of the sizing model holds the budget.
+`make wired` writes `build/netlist/frontend_wired.spice`, the schematic's
+subcircuit with one capacitor to vss on each net of the budget, which is
+generated and never signed off. It runs the ac testbench at C_s 1 and
+2 pF, the switch and the servo testbenches on it with ngspice at tt,
+ss_hot, ff_cold, sf_cold, ff_high_passives_hot and ff_high_passives_cold,
+two runs at a time, each corner's models set up as the kit's own library
+sections do. It holds every figure to its row of
+`signoff/frontend.limits.toml` and our own servo_from_rails, prints a
+line for each, and fails on a missed row, a missing figure or a failed
+run. A missed row with a `logrex:wired:ROW` row on `signoff/pending` is
+printed as open, and a pending row under which nothing misses fails the
+run, as signoff does. `tclsh tools/wired.tcl full` runs all eleven
+corners and the two crossings. `tests/wired.test` tests the budget against
+a hand calculation of the capacitance per µm of met1 at 0.3 µm and met2 at
+0.5 µm, the writer on a small subcircuit, a budget net that the
+subcircuit lacks, garbled budgets and technology lines, the corner header,
+each row just inside and just past its limits, the pending rows and one
+kit run at tt. Once the layout exists the budget is compared with the
+extraction's capacitance on each net and raised where it was low, which
+stands on `signoff/pending`.
+
 ### Trims and the common-mode loop
 
-`make sizing` at commit 09cfb70 gave these least margins over the eleven
+`make sizing` at commit 74f06da gave these least margins over the eleven
 corners, among the per-corner tables of `sizing/report.md`. A trim's
 margin is the distance from its need with three sigma to the nearer end of
 its range, and the loop's room is the distance from its current, less three
@@ -423,14 +484,14 @@ to its top.
 
 | mode | trim need at tt | its three sigma | least trim margin | least room of the loop |
 |---|---|---|---|---|
-| amplifier | 3.21 µA | 17.3 µA | 39.1 µA at ss_hot | 2.38 µA at ss_cold |
-| bypass | −3.66 µA | 23.8 µA | 9.11 µA at ss_hot | 2.26 µA at ss_cold |
+| amplifier | −1.15 µA | 17.7 µA | 36.2 µA at ss_hot | 2.28 µA at ss_cold |
+| bypass | −2.83 µA | 23.8 µA | 9.82 µA at ss_hot | 2.20 µA at ss_cold |
 
 The loop's room is thin at ss_cold, where the set point follows the 8.5 µA
-iref down to 36 µA while the step stays 20 µA. The servo crosses over at
-29 to 74 MHz in amplifier mode and 1.6 to 4.2 MHz in bypass, against the
-common-mode loop's 135 to 236 MHz, whose cmfb pole lies 1.3 to 1.6 times
-above it. Both crossovers are estimates from formulas, and no bench
+iref down to 36 µA while the step stays 20 µA. At the CI corners the servo
+crosses over at 37 to 92 MHz in amplifier mode and 2.1 to 5.4 MHz in
+bypass, against the common-mode loop's 96 to 163 MHz, whose cmfb pole lies
+1.6 to 1.8 times above it. Both crossovers are estimates from formulas, and no bench
 measures a loop's gain, so they stand on `signoff/pending`. The switch and
 servo benches hold what the loops do (see Front end).
 
@@ -459,7 +520,7 @@ legs beside them, brought it within bounds.
 
 ### Predictions
 
-`make sizing` at commit 09cfb70 gave these, among the tables of
+`make sizing` at commit 74f06da gave these, among the tables of
 `sizing/report.md`. Bandwidth, peaking and gain come from a nodal model of
 one half with the operating points of the tables and junction capacitances
 from the kit's cj. Noise is the seed's expression (4) in MOS form, with the
@@ -474,20 +535,20 @@ saturation edge.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| supply current, amplifier mode | 1.53 mA | 1.32 mA | 1.79 mA | ≤ 1.85 mA |
+| supply current, amplifier mode | 1.56 mA | 1.34 mA | 1.82 mA | ≤ 1.85 mA |
 | supply current, bypass mode | 990 µA | 845 µA | 1.16 mA | ≤ 1.85 mA |
-| input pole at C_s 2 pF | 217 MHz | 155 MHz | 310 MHz | |
-| bandwidth at C_s 1 pF | 204 MHz | 149 MHz | 278 MHz | ≥ 100 MHz |
-| bandwidth at C_s 2 pF | 164 MHz | 118 MHz | 226 MHz | ≥ 100 MHz |
-| gain | 9.77 | 9.77 | 9.77 | 9 to 11 |
+| input pole at C_s 2 pF | 217 MHz | 155 MHz | 309 MHz | |
+| bandwidth at C_s 1 pF | 197 MHz | 143 MHz | 270 MHz | ≥ 100 MHz |
+| bandwidth at C_s 2 pF | 158 MHz | 114 MHz | 220 MHz | ≥ 100 MHz |
+| gain | 9.77 | 9.76 | 9.76 | 9 to 11 |
 | noise, 1 kHz to 100 MHz | 105 nA | 108 nA | 106 nA | ≤ 600 nA |
 | bypass one-way input at 1% THD | 340 µA | 262 µA | 430 µA | ≥ 200 µA |
-| amplifier one-way input at 1% THD | 29.0 µA | 23.2 µA | 38.3 µA | ≥ 20 µA |
-| dynamic range | 61.2 dB | 58.7 dB | 63.2 dB | goal 50 dB |
+| amplifier one-way input at 1% THD | 29.6 µA | 23.3 µA | 38.3 µA | ≥ 20 µA |
+| dynamic range | 61.2 dB | 58.6 dB | 63.1 dB | goal 50 dB |
 
-Peaking stays at or below 0.22 dB. With the compensation MiM four times
-larger the model gives 60.3 MHz at tt, and with every mirror doubled
-2.94 mA, so both planned faults should fail their rows, and on the
+Every figure holds the wiring budget. Peaking stays at or below 0.12 dB. With the compensation MiM four times
+larger the model gives 52.7 MHz at tt, and with every mirror doubled
+2.98 mA, so both planned faults should fail their rows, and on the
 schematic both do (see Front end). Bandwidth, noise, gain, supply current
 and the one-way inputs at 1% THD are compared with the schematic's benches
 under Front end. The trims' operating points and the loops' crossovers
@@ -600,7 +661,7 @@ base SI units.
 | `xschem/tb_noise.sch` | `.noise` of v(outp, outn) from `Iin`, 1 kHz to 100 MHz at 100 points a decade, amplifier mode | in_rms, in_density_10meg |
 | `xschem/tb_cs.sch` | `.ac` as in tb_ac in amplifier mode, at C_s 1 pF and then 2 pF | bw_1p, bw_2p, bw_change_pct |
 | `xschem/tb_thd.sch` | a 10 MHz sine from `Iin`, each amplitude of a list in turn by `alterparam`, bipolar and one-way in bypass and one-way in amplifier mode | iin_pp_1pct, iin_pp_1pct_dc, iin_pp_1pct_amp, and THD at each step |
-| `xschem/tb_switch.sch` | 10 µA from `Iin`, a `.op` in each mode, `mode` switched each way with a 100 ps edge, then 20 µA stepped into both outputs in each mode | settle_s, glitch_pct, iout_amp, cm_overshoot_pct |
+| `xschem/tb_switch.sch` | 10 µA from `Iin`, a `.op` in each mode, `mode` switched each way with a 100 ps edge, then 20 µA stepped into both outputs in each mode | settle_s, glitch_pct, iout_amp, cm_excursion_v, cm_overshoot_pct |
 | `xschem/tb_servo.sch` | 10 µA from `Iin`, the servo node started at vss and at vdd by `.ic`, in each mode | servo_settle_s |
 
 Gain is v(outp, outn) / (1 kΩ · I_in), the real part at 100 kHz, so a
@@ -645,8 +706,11 @@ edge after which the current stays within 1% of the new mode's `.op`
 value, and the worse direction is printed. It prints no `settle_s` when
 any point of the last 10% of the 3 µs transient lies more than 0.2% from
 that value, and says why in a line of its own. glitch_pct is the largest
-excursion beyond the two `.op` levels over their difference. For the
-common-mode step the final value comes from a `.op` with the 20 µA
+excursion beyond the two `.op` levels over their difference.
+cm_excursion_v is the largest distance of the outputs' common mode from
+the new mode's `.op` common mode after the edge, in the worse direction,
+and it is not printed when a transient ends early or an `.op` common mode
+is zero. For the common-mode step the final value comes from a `.op` with the 20 µA
 injected. The first peak is the largest deviation from it, and
 cm_overshoot_pct is the largest swing past the final value on the other
 side after that peak, over the peak, in the worse mode. The two injection
@@ -654,65 +718,82 @@ sources are the only elements on the outputs besides the load, and the
 load test holds them to zero at DC and to equal steps.
 
 tb_servo starts the servo node at each rail with `.ic`, set through
-`alterparam`, in each mode, and prints the longest time from the start
-to within 1% of the mode's `.op` output current, with the same rule on the
-tail. Our own row servo_from_rails in `signoff/frontend.toml` holds it to
-1 µs, the same as mode_switch.
+`alterparam`, in each mode. For each start and mode it takes the time to
+within 1% of the mode's `.op` output current and the time to within 1% of
+the mode's `.op` common mode, with the same rule on both tails, and the
+later of the two, because in bypass the output current is the input
+passed through and shows nothing of the servo. It prints the worst over
+the starts and modes. Our own row servo_from_rails in
+`signoff/frontend.toml` holds it to 1 µs, the same as mode_switch.
 
 ### Results on the schematic
 
 `signoff run signoff/frontend.toml` holds the schematic's netlist to
 every row that these benches measure, at tt, ss_hot and ff_cold, and ends
 in `SIGNOFF OPEN`. Each row stands on `signoff/pending` for its
-extraction, which waits for the layout. These figures come from
-`signoff run signoff/frontend.toml` at commit 867fbe3.
+extraction, which waits for the layout, and cm_excursion also for its
+miss. The schematic's figures come from `signoff run
+signoff/frontend.toml` at commit 74f06da, and the wired column from
+`make wired` on the same files, the worst of tt, ss_hot, ff_cold,
+sf_cold, ff_high_passives_hot and ff_high_passives_cold with the wiring
+budget.
 
-| row | where | tt | ss_hot | ff_cold | limit |
-|---|---|---|---|---|---|
-| gain | C_s 1 and 2 pF | 9.642 | 9.599 | 9.653 | 9 to 11 |
-| gain_bypass | C_s 1 and 2 pF | 0.972 | 0.967 | 0.974 | 0.9 to 1.1 |
-| bandwidth | C_s 1 pF | 205 MHz | 154 MHz | 268 MHz | ≥ 100 MHz |
-| bandwidth | C_s 2 pF | 161 MHz | 122 MHz | 209 MHz | ≥ 100 MHz |
-| peaking | C_s 1 pF | 0.33 dB | 0.21 dB | 0.49 dB | ≤ 1 dB |
-| peaking | C_s 2 pF | 0.16 dB | 0.06 dB | 0.31 dB | ≤ 1 dB |
-| noise | | 100.7 nA | 103.3 nA | 103.0 nA | ≤ 600 nA |
-| supply_current, supply_reserve | amplifier mode | 1.528 mA | 1.296 mA | 1.807 mA | ≤ 2 mA, ≤ 1.85 mA |
-| supply_current, supply_reserve | bypass | 0.980 mA | 0.832 mA | 1.157 mA | ≤ 2 mA, ≤ 1.85 mA |
-| output_cm | amplifier mode | 0.967 V | 0.965 V | 0.967 V | 0.7 to 1.1 V |
-| output_cm | bypass | 0.967 V | 0.966 V | 0.968 V | 0.7 to 1.1 V |
-| thd_input | bipolar, bypass | ≥ 400 µA | ≥ 400 µA | ≥ 400 µA | ≥ 200 µA |
-| thd_input_unipolar | one-way, bypass | 351 µA | 273 µA | ≥ 400 µA | ≥ 200 µA |
-| thd_amplifier | one-way, amplifier mode | 30.2 µA | 24.7 µA | 33.8 µA | ≥ 20 µA |
-| switch_level | amplifier mode, 10 µA in | 96.4 µA | 96.0 µA | 96.5 µA | 90 to 110 µA |
-| mode_switch | worse direction | 119 ns | 160 ns | 91 ns | ≤ 1 µs |
-| cm_overshoot | worse mode | 6.2% | 5.9% | 14.7% | ≤ 20% |
-| servo_from_rails, our own | worst start and mode | 616 ns | 835 ns | 456 ns | ≤ 1 µs |
+| row | where | tt | ss_hot | ff_cold | wired, worst | limit |
+|---|---|---|---|---|---|---|
+| gain | C_s 1 and 2 pF | 9.640 | 9.597 | 9.652 | 9.590 to 9.704 | 9 to 11 |
+| gain_bypass | C_s 1 and 2 pF | 0.972 | 0.967 | 0.974 | 0.967 to 0.979 | 0.9 to 1.1 |
+| bandwidth | C_s 1 pF | 202 MHz | 150 MHz | 268 MHz | 137 MHz at ff_high_passives_hot | ≥ 100 MHz |
+| bandwidth | C_s 2 pF | 157 MHz | 116 MHz | 206 MHz | 106 MHz at ff_high_passives_hot | ≥ 100 MHz |
+| peaking | C_s 1 pF | 0.02 dB | 0.00 dB | 0.11 dB | 0.33 dB at ff_cold | ≤ 1 dB |
+| peaking | C_s 2 pF | 0.00 dB | 0.00 dB | 0.06 dB | 0.21 dB at ff_cold | ≤ 1 dB |
+| noise | | 100.8 nA | 103.3 nA | 103.1 nA | | ≤ 600 nA |
+| supply_current, supply_reserve | amplifier mode | 1.549 mA | 1.315 mA | 1.832 mA | | ≤ 2 mA, ≤ 1.85 mA |
+| supply_current, supply_reserve | bypass | 0.982 mA | 0.834 mA | 1.160 mA | | ≤ 2 mA, ≤ 1.85 mA |
+| output_cm | amplifier mode | 0.950 V | 0.945 V | 0.953 V | | 0.7 to 1.1 V |
+| output_cm | bypass | 0.950 V | 0.946 V | 0.953 V | | 0.7 to 1.1 V |
+| thd_input | bipolar, bypass | ≥ 400 µA | ≥ 400 µA | ≥ 400 µA | | ≥ 200 µA |
+| thd_input_unipolar | one-way, bypass | 350 µA | 272 µA | ≥ 400 µA | | ≥ 200 µA |
+| thd_amplifier | one-way, amplifier mode | 30.1 µA | 24.8 µA | 33.4 µA | | ≥ 20 µA |
+| switch_level | amplifier mode, 10 µA in | 96.4 µA | 95.9 µA | 96.5 µA | 95.9 to 97.0 µA | 90 to 110 µA |
+| mode_switch | worse direction | 83 ns | 157 ns | 68 ns | 157 ns at ss_hot | ≤ 1 µs |
+| cm_overshoot | worse mode | 7.4% | 10.4% | 9.3% | 17.6% at ff_high_passives_cold | ≤ 20% |
+| cm_excursion | worse change | 0.854 V | 0.858 V | 0.861 V | 0.859 V at ss_hot | ≤ 0.3 V, missed |
+| servo_from_rails, our own | worst start and mode | 654 ns | 920 ns | 476 ns | 929 ns at ss_hot | ≤ 1 µs |
 
 A figure marked ≥ is the largest step of the CI list, which reached no
-1% THD. In 30 mismatch samples at tt the gain ran from 9.541 to 9.706,
+1% THD. In 30 mismatch samples at tt the gain ran from 9.571 to 9.731,
 which meets gain_mismatch.
 
+cm_excursion misses at every corner. The decoder switches the gates of
+the common-gate pair and of the switched mirrors from bias nodes of a few
+µA, so the new path's gates take about 60 ns to rise while the old path's
+fall in 1 ns, and the outputs run to vdd without a sink. `doc/design_review.rst`
+gives the probes of other decoders (finding W4), and the row, its wired
+run and the planned fault of break before make stand on
+`signoff/pending`.
+
 The stretch rows miss and stand on `signoff/pending` with their figures.
-bandwidth_220 reads 122 MHz at ss_hot with 2 pF. bw_change reads 20.9 to
-22.0%, because the common-gate pair's input pole, which falls as C_s
+bandwidth_220 reads 116 MHz at ss_hot with 2 pF. bw_change reads 22.2 to
+22.9%, because the common-gate pair's input pole, which falls as C_s
 grows, is one of the two poles that set the bandwidth. offset_sigma reads
-a sigma of 13.5 µA, since the block has no offset loop. signoff computes
+a sigma of 14.0 µA, since the block has no offset loop. signoff computes
 the dynamic-range goal only on the extraction, so `tools/stretch_rows.tcl`
 takes the locked expression on the schematic's worst figures in its
-stead, min(273 µA, 400 µA) / (2√2 · 103.3 nA) = 933, or 59.4 dB, over the
+stead, min(272 µA, 400 µA) / (2√2 · 103.3 nA) = 930, or 59.4 dB, over the
 50 dB goal.
 
-glitch_pct, which no row holds, reads 155 to 184%. Switching from bypass
-to amplifier mode at tt, the output current runs 136 µA outside the two
-levels of 9.7 and 96.4 µA before it settles, and 9.7 µA the other way.
+glitch_pct, which no row holds, reads 74% at tt, 66% at ss_hot and 98%
+at ff_cold, against 155 to 184% at commit 867fbe3 before the nulling
+resistor and the one-finger common-mode pairs.
 
-The thinnest margins at these corners are the cm_overshoot at ff_cold,
-5.3 points under its limit, the servo's start from a rail at ss_hot,
-165 ns under 1 µs, and the supply current at ff_cold, 43 µA under
-1.85 mA. `doc/corners.md` gives every bench at all eleven corners and at
-the crossings of the ranges, where every binding row holds and our own
-row servo_from_rails misses at one crossing, 1.041 µs at ss at −40 °C on
-1.71 V.
+The thinnest margins at these corners are the servo's start from a rail
+at ss_hot, 80 ns under 1 µs, and the supply current at ff_cold, 18 µA
+under 1.85 mA. With the wiring budget at all eleven corners and the two
+crossings of the passives, `tclsh tools/wired.tcl full` on the same files
+reads every binding row within its limit but cm_excursion, up to 0.879 V at fs_hot, and cm_overshoot, 20.59% at fs_hot, which stands on `signoff/pending`. Its worst peaking is 0.52 dB at ff_hot and its least bandwidth 106 MHz at ff_high_passives_hot. At the crossing ss_cold_low_supply the servo's start from
+vss settles in 1.021 µs against 1 µs, which stands on `signoff/pending`.
+`doc/corners.md` holds the eleven corners and the crossings of the sizes
+before this wiring budget.
 
 `tests/frontend_predictions.test` compares the sizing study with these
 figures at tt. Bandwidth and noise must agree within a factor of 2, gain
@@ -739,13 +820,15 @@ against 0.33 dB at tt with 1 pF, and no test holds it.
 
 `signoff/frontend.toml` plants three faults, each a patch in
 `tests/faults/` rebuilt by `make netlist`. All three are caught in
-`signoff run signoff/frontend.toml` at commit 867fbe3.
+`signoff run signoff/frontend.toml` at commit 74f06da. The fault of a
+decoder turned back to break before make waits on `signoff/pending` for
+a decoder that meets cm_excursion.
 
 | fault | patch | row | figure under the fault |
 |---|---|---|---|
 | decoder outputs swapped | `decoder_swapped.patch`, on the schematic | gain | 0.967 at ss_hot |
-| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 45.2 MHz at ss_hot with 2 pF |
-| master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.39 mA at ff_cold in amplifier mode |
+| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 38.8 MHz at ss_hot with 2 pF |
+| master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.41 mA at ff_cold in amplifier mode |
 
 ### Tests of the benches
 
@@ -783,8 +866,16 @@ is no number, a list that goes down or a transient cut short. The switch
 bench prints no `settle_s` for an RC step with a 5% tail of 5 µs, prints
 it for a tail of 0.19% of the `.op` level and not for 0.21%, reads no
 overshoot on a first-order step and the undershoot over the peak on a
-bump that returns to its start. The load test lets the switch bench's two
-injection sources through only at zero DC and with equal steps.
+bump that returns to its start. On a common mode that carries bumps of
+0.2 and 0.1 V after the two mode changes, in both orders, the switch bench
+prints the larger as cm_excursion_v within 2% of the closed form, reads no
+excursion on a common mode that the change leaves still, and prints none
+for a dead output, undriven outputs or a transient cut short. The servo
+bench reads the later of the current's and the common mode's settling,
+each within 5% of τ·ln of its start with either one the later, and prints
+no servo_settle_s when the common mode's tail lies 0.21% off or its `.op`
+value is zero. The load test lets the switch bench's two injection
+sources through only at zero DC and with equal steps.
 
 `tools/stretch_rows.tcl` reads `build/signoff/frontend/report.json` and
 fails when a stretch row or the dynamic-range goal that is not met has no

@@ -7,6 +7,13 @@ the files of commit 09cfb70. Each table below names the command that made
 it. The figures are those that `signoff sim` printed, and the one-way
 THD inputs come from its `spec/values.csv`.
 
+These tables are of the sizes before the wiring budget, the nulling
+resistor, the one-finger common-mode pairs, the servo's 11-unit MiM and the
+finer vref divider. They are not rerun on the current sizes.
+`tclsh tools/wired.tcl full` holds the ac, switch and servo testbenches of
+the current sizes, with the wiring budget, at all eleven corners and the
+crossings of the passives, and the README gives its figures.
+
 The tables name these figures in their columns.
 
 | column | figure |
