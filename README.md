@@ -25,7 +25,7 @@ and every subcircuit is written apart from the layout by
 | res_high_po_array | drawn at s, m and l, DRC, LVS and extraction pass, value and divider benches met |
 | mim_array | drawn at s, m and l, DRC, LVS and extraction pass, its value row reads over its limit under signoff's extraction and stands open (see Results) |
 | pnp_array | not drawn yet |
-| sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md` with the wiring budget of `sizing/wiring.tcl` on every node, every prediction within its row at tt, ss_hot and ff_cold, the servo's trims and the common-mode loop within their ranges and every device's saturation margin checked at all eleven corners, the common-mode tails' two misses open on `signoff/pending` (see Sizing study) |
+| sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md` with the wiring budget of `sizing/wiring.tcl` on every node, every prediction within its row at tt, ss_hot and ff_cold, the servo's trims and the common-mode loop within their ranges and every device's saturation margin checked at all eleven corners, the common-mode tails' misses at nine of them open on `signoff/pending` (see Sizing study) |
 | front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held by `signoff run signoff/frontend.toml` to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met but cm_excursion, which misses at 0.85 V against 0.3 V because the decoder leaves the outputs without a sink at each mode change, and three stretch rows missed (see Front end) |
 | front-end testbenches | ac, op, noise, cs, thd, switch and servo drawn, and run by `make wired` on the schematic's subcircuit with the wiring budget at six corners |
 | front-end layout, views, bandgap | not built yet |
@@ -352,11 +352,15 @@ raises the gain node's pole. Together they hold the peaking with the
 wiring budget on the gain node (see Wiring budget). The outputs are pulled
 up by pfet sources, a further boost in bypass, and a part that the output
 common-mode loop drives from cmfb. That loop compares outp and outn with
-1.017 V from a res_xhigh_po divider of 13 and 10 segments in two nfet
-pairs of one finger each. The finer divider lifts the pairs' tails clear
-of saturation at nine corners of eleven, and one finger in place of two
-runs each pair at twice the current density, which held cm_overshoot with
-the wiring budget where two fingers did not.
+0.98 V from a res_xhigh_po divider of 6 and 5 segments in two nfet pairs
+of one finger each. One finger in place of two runs each pair at twice
+the current density, and the divider carries 10 µA in place of 5, which
+halves the impedance at vref. Both held cm_overshoot with the wiring
+budget where the earlier sizes did not. The pairs' higher V_GS leaves the
+tails 3 to 35 mV past their saturation edge at nine corners of eleven,
+and a vref 37 mV higher, which cleared them, raised cm_overshoot to 28%
+at the cold corners in `make wired`, so the tails stand open on
+`signoff/pending` until vref comes from a replica.
 
 Every mirrored current is taken at its own drain voltage from the drain
 tables. The sink at 0.28 V carries 282 µA where its fingers would give
@@ -909,14 +913,15 @@ datasheet exists.
 ## CI
 
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
-`make test` runs `make sizing` too, and `tests/sizing.test` fails when the
-sizes file it writes differs from the committed one. On a clean clone of
-commit d5b71f8 beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 616 s of
+`make test` runs `make sizing` and `make wired` too, and
+`tests/sizing.test` fails when the sizes file it writes differs from the
+committed one. On a clean clone of commit dc09cee beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 873 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-485 passed, 0 failed. That run holds every testbench of the front end's
-schematic and its faults, and the front end's signoff took 292 s of it,
-273 s for its rows and 19 s for its faults. Commit 5519902 took 607 s the
+577 passed, 0 failed. That run holds every testbench of the front end's
+schematic and its faults and `make wired` at six corners, and the front
+end's signoff took 313 s of it, 291 s for its rows and 22 s for its
+faults. Commit d5b71f8, before the wiring budget, took 616 s the same way. Commit 5519902 took 607 s the
 same way. On the files of commit 5519902,
 `taskset -c 0,1 tclsh tests/all.tcl` took 105 s, under the 2 minutes
 that the suite may take. Commit 4da044c, with the ac, op and noise
