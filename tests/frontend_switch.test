@@ -223,6 +223,18 @@ foreach {number stall printed} {6.6 1 1 6.7 1.5e-6 0} {
         {switch from mode 1.8 V: the transient ended early so cm_excursion_v is not printed}]}]]
 }
 
+test frontend-switch-6.8 {transients that stop early print no glitch_pct and say why} -body {
+    set output [bench_output tb_switch mode_stall_glitch [fake mode_stall {STALL 1.5e-6}]]
+    list [dict exists [bench_figures $output iout_amp] glitch_pct] \
+        [llength [regexp -all -inline -line {^switch from mode \S+ V: the transient ended early so settle_s and glitch_pct are not printed$} $output]]
+} -result {0 2}
+
+test frontend-switch-6.9 {a common mode that the injected step leaves still but for rounding prints no cm_overshoot_pct} -body {
+    set output [bench_output tb_switch mode_bump_still [bump_fake 0.2 0.1]]
+    list [dict exists [bench_figures $output iout_amp] cm_overshoot_pct] \
+        [llength [regexp -all -inline -line {^common-mode step at mode \S+ V: no deviation so cm_overshoot_pct is not printed$} $output]]
+} -result {0 2}
+
 # SERVO FROM THE RAILS
 
 # Fake of tests/cases/frontend_servo.spice, its common mode still by default

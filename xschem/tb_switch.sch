@@ -80,6 +80,7 @@ let level_high = larger(level_amp, level_byp)
 let settle_worst = 0
 let excursion_worst = 0
 let switch_undecided = 0
+let switch_short = 0
 let common_worst = 0
 let common_undecided = 0
 foreach from_bypass 0 1
@@ -115,8 +116,9 @@ foreach from_bypass 0 1
 
 * Tail against the .op level
   if moment\[samples - 1\] lt stop - step
-    echo switch from mode $&first V: the transient ended early so settle_s is not printed
+    echo switch from mode $&first V: the transient ended early so settle_s and glitch_pct are not printed
     let switch_undecided = 1
+    let switch_short = 1
   end
   if final eq 0
     echo switch from mode $&first V: the .op level is 0 so settle_s is not printed
@@ -154,8 +156,10 @@ if level_high eq level_low
   echo the two .op levels are equal so settle_s and glitch_pct are not printed
   let switch_undecided = 1
 else
-  let glitch_pct = 100 * excursion_worst / (level_high - level_low)
-  echo glitch_pct = $&glitch_pct
+  if switch_short eq 0
+    let glitch_pct = 100 * excursion_worst / (level_high - level_low)
+    echo glitch_pct = $&glitch_pct
+  end
 end
 if switch_undecided eq 0
   echo settle_s = $&settle_worst
@@ -188,8 +192,9 @@ foreach in_bypass 0 1
 
 * First peak and the swing after it
   let size = abs(deviation) * (moment ge edge)
+* Take a peak under 1 uV as none, since rounding leaves about 1e-16 V
   let peak = vecmax(size)
-  if peak eq 0
+  if peak lt 1e-6
     echo common-mode step at mode $&held V: no deviation so cm_overshoot_pct is not printed
     let step_undecided = 1
   else
