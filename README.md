@@ -874,7 +874,9 @@ bump that returns to its start. On a common mode that carries bumps of
 0.2 and 0.1 V after the two mode changes, in both orders, the switch bench
 prints the larger as cm_excursion_v within 2% of the closed form, reads no
 excursion on a common mode that the change leaves still, and prints none
-for a dead output, undriven outputs or a transient cut short. The servo
+for a dead output, undriven outputs or a transient cut short. A transient
+cut short prints no glitch_pct either, and a common mode that the
+injected step moves by no more than rounding prints no cm_overshoot_pct. The servo
 bench reads the later of the current's and the common mode's settling,
 each within 5% of τ·ln of its start with either one the later, and prints
 no servo_settle_s when the common mode's tail lies 0.21% off or its `.op`
