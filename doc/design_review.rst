@@ -506,10 +506,10 @@ outputs lose their sink in the overlap instead.
 We probed three decoders on copies of the netlisted subcircuit, which are
 not committed and which no test holds, at tt and at ss_hot.
 
-- Gates driven by ideal sources in 0.2 ns, changed together, gave under
-  0.01 V of excursion both ways, and an overlap of 1 ns 0.41 and 0.80 V.
-  A fast change with the two paths crossing at mid swing is what the
-  circuit needs.
+- Gates driven by ideal sources in 0.2 ns, changed together, gave 0.13 V
+  from amplifier to bypass mode and 0.83 V back, and an overlap of 1 ns
+  0.41 and 0.80 V. A fast change suits the way to bypass, and the way
+  back needs more, since the amplifier starts from the rails.
 - Static gates on their bias and logic-driven switches in the drains of
   the common-gate devices and of the switched mirrors gave 0.16 to 0.19 V
   from amplifier to bypass mode and 0.84 V back, because the amplifier's x
@@ -533,7 +533,7 @@ not committed and which no test holds, at tt and at ss_hot.
   need it, not where the x sources do, and the amplifier multiplies that
   difference by ten when its input takes over.
 
-A decoder that meets the row needs the fast, aligned change of the first
-probe, gate lines that the switching does not kick, and an amplifier that
-is at its own operating point before it takes over. It is the first item
-of the next repair.
+A decoder that meets the row needs a fast, aligned change, gate lines
+that the switching does not kick, and an amplifier that is at its own
+operating point, the servo's included, before it takes over. It is the
+first item of the next repair.
