@@ -776,4 +776,43 @@ test sizing-bias-1.1 {one half's bias chain at tt agrees with the model, each cu
     lappend result [expr {abs([dict get $deck cmloop]) < 1e-8 && abs([dict get $deck servo_error]) < 1e-8}]
 } -result {1 1 1 1 1 1 1 1 1}
 
+# TRIM CENTRING
+
+# design with its first sizes and each round of centring replaced by a
+# list of states, the rounds beyond the list counting on
+proc design_over {states} {
+    set ::centring $states
+    rename logrex::sizing::design_tt saved_design_tt
+    rename logrex::sizing::centre_trims saved_centre_trims
+    proc logrex::sizing::design_tt {tables kit} {
+        set ::round 0
+        lindex $::centring 0
+    }
+    proc logrex::sizing::centre_trims {sizes drain kit corners slopes} {
+        incr ::round
+        if {$::round < [llength $::centring]} {
+            return [lindex $::centring $::round]
+        }
+        return "state $::round"
+    }
+    set status [catch {logrex::sizing::design {} {} {} {} {}} result]
+    rename logrex::sizing::design_tt {}
+    rename logrex::sizing::centre_trims {}
+    rename saved_design_tt logrex::sizing::design_tt
+    rename saved_centre_trims logrex::sizing::centre_trims
+    list $status $result
+}
+
+test sizing-centre-1.1 {centring that settles returns the settled sizes} -body {
+    design_over {a b c c}
+} -result {0 c}
+
+test sizing-centre-1.2 {centring that flips between two sizes returns the first of them, in both orders} -body {
+    list [design_over {a b c b c}] [design_over {a c b c b}]
+} -result {{0 b} {0 c}}
+
+test sizing-centre-1.3 {centring that never returns to earlier sizes fails after 12 rounds} -body {
+    design_over {a}
+} -result {1 {logrex: sizing: the trims found no stable size in 12 rounds}}
+
 cleanupTests

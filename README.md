@@ -346,7 +346,8 @@ the output device, a follower into R2. R1 = 9·R2 returns to x, and a MiM
 from the gain node to x sets the closed loop's pole at A_f/(2π·R1·C_c),
 where A_f is the follower's gain. A nulling resistor of 3.6 kΩ between
 the gain node and the MiM turns the MiM's right-half-plane zero into a
-left-half-plane one near 1.7 GHz, and the gain stage's load carries 10
+left-half-plane one, near 1.7 GHz at ff_hot by a hand estimate of
+1/(C_c·(R − 1/g_m)), and the gain stage's load carries 10
 fingers against the 8 that its device's own current would ask for, which
 raises the gain node's pole. Together they hold the peaking with the
 wiring budget on the gain node (see Wiring budget). The outputs are pulled
@@ -356,11 +357,14 @@ common-mode loop drives from cmfb. That loop compares outp and outn with
 of one finger each. One finger in place of two runs each pair at twice
 the current density, and the divider carries 10 µA in place of 5, which
 halves the impedance at vref. Both held cm_overshoot with the wiring
-budget where the earlier sizes did not. The pairs' higher V_GS leaves the
-tails 3 to 35 mV past their saturation edge at nine corners of eleven,
-and a vref 37 mV higher, which cleared them, raised cm_overshoot to 28%
-at the cold corners in `make wired`, so the tails stand open on
-`signoff/pending` until vref comes from a replica.
+budget, where the sizes of commit cda0f48 read 21.0 to 26.5% at ff_cold,
+sf_cold and ff_high_passives_cold in `make wired` run on them before the
+tool was committed. The pairs' higher V_GS leaves the tails 3 to 35 mV
+past their saturation edge at nine corners of eleven in `make sizing` at
+commit 74f06da, and a vref 37 mV higher, which cleared them, raised
+cm_overshoot to 28% at the cold corners in `make wired` on trial sizes
+that are not committed, so the tails stand open on `signoff/pending`
+until vref comes from a replica.
 
 Every mirrored current is taken at its own drain voltage from the drain
 tables. The sink at 0.28 V carries 282 µA where its fingers would give
@@ -387,10 +391,10 @@ sources, and `sizing/report.md` gives its crossover and zero at each
 corner. Before R_z was added, the switch bench's common-mode step rang
 with a period of about 33 ns, in `signoff sim signoff/frontend.toml
 switch --schematic` at commit ac1ebbc, and R_z's phase lead damps it. The
-MiM's size sets two rows against each other. With 14 units the start from
-a rail took 1.18 µs at ss_hot in `make wired`, against our own 1 µs, and
-with 9 units the common-mode step overshot by 35% at
-ff_high_passives_cold. 11 units meet both at the six corners of `make
+MiM's size sets two rows against each other. In `make wired` on trial
+sizes that are not committed, with 14 units the start from a rail took
+1.18 µs at ss_hot, against our own 1 µs, and with 9 units the common-mode
+step overshot by 35% at ff_high_passives_cold. 11 units meet both at the six corners of `make
 wired` and leave cm_overshoot 0.59 points over its limit at fs_hot in the
 run of all corners (see Results on the schematic).
 
