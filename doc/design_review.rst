@@ -538,9 +538,8 @@ that the switching does not kick, and an amplifier that is at its own
 operating point, the servo's included, before it takes over. The last
 part is the hard one. In bypass the servo sets ``xbias`` for the output
 sources, and the amplifier-mode need of the x trim, −8.9 to +7.3 µA at
-the CI corners with 17.7 µA of three sigma at tt in ``sizing/report.md`` at
-  commit 74f06da,
-comes out of the output device ten times larger when the amplifier takes
+the CI corners with 17.7 µA of three sigma at tt in ``sizing/report.md``
+at commit 74f06da, comes out of the output device ten times larger when the amplifier takes
 over. That is more than the common-mode loop's range of about 40 µA either
 way, and keeping the amplifier running in bypass to hold the servo's
 amplifier-mode value would cost about 1.3 mA. A common-mode loop with a
