@@ -19,26 +19,24 @@ proc logrex::sizing::budget_check {totals limit} {
 
 # Supply current of each branch in each mode from the operating point
 proc logrex::sizing::branches {b} {
-    set a [dict get $b amplifier]
-    set y [dict get $b bypass]
     set shared [dict create cm_loop [expr {2 * [dict get $b itail]}] cg_bias [dict get $b icg] \
-        pbias [dict get $b ileg] vref [dict get $b ivref]]
-    set amplifier [dict merge [dict create x_sources [expr {2 * [dict get $a ixsource]}] \
-        output_sources [expr {2 * ([dict get $a ifixed] + [dict get $a iocm])}] \
-        gain [expr {2 * [dict get $a iload]}] \
-        trimmed_bias [expr {[dict get $a trim diode] + [dict get $a obias diode]}] \
-        servo [expr {[dict get $b ips] + [dict get $a isref]}]] $shared]
-    set bypass [dict merge [dict create x_sources 0 \
-        output_sources [expr {2 * ([dict get $y ifixed] + [dict get $y isboost] + [dict get $y iocm])}] \
-        gain 0 trimmed_bias [expr {[dict get $y xbias diode] + [dict get $y trim diode]}] \
-        servo [expr {[dict get $b ips] + [dict get $y isref]}]] $shared]
+        pbias [dict get $b ileg] vref [dict get $b ivref] \
+        copy_and_bleeds [expr {[dict get $b icopy] + [dict get $b ibleed] + [dict get $b ioff]}]]
+    set result [dict create]
     set totals [dict create]
     foreach mode {amplifier bypass} {
+        set m [dict get $b $mode]
+        set branches [dict merge [dict create x_sources [expr {2 * [dict get $m ix]}] \
+            output_sources [expr {2 * ([dict get $m ifixed] + [dict get $m iocm])}] \
+            gain [expr {2 * [dict get $m iload]}] \
+            trimmed_bias [expr {[dict get $m trim diode] + [dict get $m obias diode]}] \
+            servo [expr {[dict get $b ips] + [dict get $m isref]}]] $shared]
         set sum 0.0
-        dict for {branch current} [set $mode] {
+        dict for {branch current} $branches {
             set sum [expr {$sum + $current}]
         }
+        dict set result $mode $branches
         dict set totals $mode $sum
     }
-    dict create branches [dict create amplifier $amplifier bypass $bypass] totals $totals
+    dict create branches $result totals $totals
 }

@@ -1,17 +1,21 @@
 # DESIGN
 
 namespace eval logrex::sizing {
-    # Currents at tt with 10 uA of iref, per side where a side has one
+    # Currents at tt with 10 uA of iref, per side where a side has one.
+    # output is the output device's in amplifier mode, sink plus boost plus
+    # what it keeps in bypass, ir1 R1's, and pair the current that sizes
+    # the common-gate pair and its replica, the sink's before the boost
+    # took part of it.
     variable currents {
-        iref 10e-6 unit 5e-6 sink 300e-6 boost 140e-6 output 300e-6
+        iref 10e-6 unit 5e-6 sink 260e-6 boost 105e-6 output 390e-6 ir1 15e-6 pair 300e-6
         output_cm 45e-6 gain 40e-6 load 50e-6 tail 20e-6 cg_bias 10e-6 pbias 10e-6
-        xbias 40e-6 obias 40e-6 vref 10e-6 servo 5e-6
+        xbias 20e-6 obias 20e-6 vref 5e-6 servo 5e-6
     }
 
     # Inversion levels and targets that the sizes follow
     variable targets {
-        cg_gm_id 17 sink_gm_id 11 pfet_gm_id 9 output_gm_id 12 gain_gm_id 15
-        cm_gm_id 14 vy 0.33 vin 0.3 loop_pole 270e6 nulling 3.6e3
+        cg_gm_id 17 sink_gm_id 11 pfet_gm_id 9 output_gm_id 16.5 gain_gm_id 18
+        cm_gm_id 14 vin 0.3 loop_pole 550e6 nulling 3.6e3
         output_cm 1.0 vdd 1.8 servo_zero 17e6
     }
 
@@ -28,9 +32,10 @@ proc logrex::sizing::even {value} {
     expr {$count % 2 ? $count + 1 : $count}
 }
 
-# Every size of the front end: the devices at tt, then the x sources, the
-# output boost and both trims so that each trim's need, with three sigma of
-# mismatch, lies inside its range at every corner
+# Every size of the front end: the devices at tt, then the output sources
+# for the output device's least current in bypass, the tail for R1's
+# current, the x trim for the servo's widest need and the steered x
+# sources to centre that need, at every corner with three sigma of mismatch
 proc logrex::sizing::design {tables drain kit corners slopes} {
     set s [design_tt $tables $kit]
     set seen [list $s]
@@ -47,54 +52,74 @@ proc logrex::sizing::design {tables drain kit corners slopes} {
     error "logrex: sizing: the trims found no stable size in 12 rounds"
 }
 
-# One round: shift the x sources and the output boost by whole fingers to
-# centre each need, then give each trim tail the fingers its widest need
-# asks for
+# One round. The output sources take the fingers that lift the output
+# device's current in bypass to its least at the worst corner, since the
+# servo then takes as much off the x sources. The tail takes the fingers
+# that give R1 its current at the first corner, T0/2 = S + I_R1 + the
+# bypass current. The x trim takes the fingers that the servo's widest
+# need asks for, and the steered x sources shift by whole fingers to
+# centre the need of both modes, moved by what the other changes add.
 proc logrex::sizing::centre_trims {sizes drain kit corners slopes} {
     variable trim_room
-    set needs {amplifier {} bypass {}}
+    variable currents
+    variable least_output
+    set entries {}
+    set sources ""
     foreach corner $corners {
         set values [kit_values $kit [corner_values $corner]]
         set b [bias $sizes [dict get $drain [dict get $corner name]] $corner $values $slopes]
-        foreach {mode key} {amplifier xcentre bypass ocentre} {
-            set need [dict get $b $mode need]
-            set spread [expr {3 * [dict get $b $mode sigma]}]
-            set ratio [dict get $b $mode ratio]
-            dict lappend needs $mode [list $need $spread [dict get $b $mode low] $ratio [dict get $b $key trim]]
+        foreach mode {amplifier bypass} {
+            set m [dict get $b $mode]
+            lappend entries [list [dict get $m need] [expr {3 * [dict get $m sigma]}] [dict get $m low] \
+                [dict get $m xratio] [dict get $b xcentre trim]]
         }
-        if {![info exists finger]} {
-            # A finger's current at the first corner steps the centring
-            set finger [expr {[dict get $b amplifier ixsource] / [dict get $sizes xsource_fingers]}]
-            set boost_finger [expr {[dict get $b isboost] / [dict get $sizes source_boost_fingers]}]
+        set y [dict get $b bypass]
+        set spare [expr {[dict get $y ioutput] - $least_output}]
+        set finger [expr {[dict get $y ifixed] / [dict get $sizes source_fingers]}]
+        set wanted [expr {int(ceil(-$spare / $finger - 1e-9))}]
+        if {$sources eq "" || $wanted > $sources} {
+            set sources $wanted
+        }
+        if {![info exists first]} {
+            set first $b
         }
     }
-    foreach {mode sources trim_key} {amplifier xsource_fingers trim_fingers bypass source_boost_fingers out_trim_fingers} {
-        set step [expr {$mode eq "amplifier" ? $finger : $boost_finger}]
-        set entries [dict get $needs $mode]
-        set centre [needs_centre $entries]
-        set fingers [dict get $sizes $trim_key]
-        set widest 0.0
-        foreach entry $entries {
-            lassign $entry need spread low
-            set wanted [expr {$trim_room * (abs($need - $centre) + $spread)}]
-            set widest [expr {max($widest, $wanted / -$low * $fingers)}]
-        }
-        set wider [expr {max(1, int(ceil($widest - 1e-9)))}]
 
-        # A wider trim raises the sources by its added centre current
-        set moved {}
-        foreach entry $entries {
-            lassign $entry need spread low ratio current
-            lappend moved [list [expr {$need - $ratio * ($wider - $fingers) * $current / $fingers}] $spread]
-        }
-        set shift [expr {round([needs_centre $moved] / $step)}]
-        dict set sizes $sources [expr {[dict get $sizes $sources] + $shift}]
-        dict set sizes $trim_key $wider
+    # A finger's current at the first corner steps the other changes
+    set a [dict get $first amplifier]
+    set y [dict get $first bypass]
+    set step [expr {[dict get $a ipsource] / [dict get $sizes psource_fingers]}]
+    set source_current [expr {$sources * [dict get $a ifixed] / [dict get $sizes source_fingers]}]
+    set finger [expr {[dict get $a ifeedback] / [dict get $sizes tail_feedback_fingers]}]
+    set wanted [expr {2 * ([dict get $a isink] + [dict get $currents ir1] + [dict get $y ioutput] + $source_current)}]
+    set feedback [expr {max(1, round($wanted / $finger))}]
+    set added [expr {($feedback - [dict get $sizes tail_feedback_fingers]) * $finger / 2 - $source_current}]
+
+    set centre [needs_centre $entries]
+    set fingers [dict get $sizes trim_fingers]
+    set widest 0.0
+    foreach entry $entries {
+        lassign $entry need spread low
+        set wanted [expr {$trim_room * (abs($need - $centre) + $spread)}]
+        set widest [expr {max($widest, $wanted / -$low * $fingers)}]
     }
+    set wider [expr {max(1, int(ceil($widest - 1e-9)))}]
+
+    # A wider trim raises the x sources by its added centre current
+    set moved {}
+    foreach entry $entries {
+        lassign $entry need spread low xratio current
+        lappend moved [list [expr {$need + $added - $xratio * ($wider - $fingers) * $current / $fingers}] $spread]
+    }
+    set shift [expr {round([needs_centre $moved] / $step)}]
+    dict set sizes psource_fingers [expr {[dict get $sizes psource_fingers] + $shift}]
+    dict set sizes source_fingers [expr {[dict get $sizes source_fingers] + $sources}]
+    dict set sizes tail_feedback_fingers $feedback
+    dict set sizes trim_fingers $wider
     return $sizes
 }
 
-# Middle of the span of needs with their three sigma, each {need spread tail}
+# Middle of the span of needs with their three sigma, each {need spread ...}
 proc logrex::sizing::needs_centre {entries} {
     set low Inf
     set high -Inf
@@ -138,14 +163,17 @@ proc logrex::sizing::design_tt {tables kit} {
     dict set s sink_fingers [expr {round($sink / $unit)}]
     dict set s boost_fingers [expr {round($boost / $unit)}]
     dict set s pbias_fingers [even [expr {$pbias / $unit}]]
+    dict set s xbias_fingers [expr {round($xbias / $unit)}]
+    dict set s obias_fingers [expr {round($obias / $unit)}]
 
     # Common-gate pair
     dict set s cg_w $table_width
     dict set s cg_l 0.15
-    set width [expr {$sink / [density_at $n015 [dict get $targets cg_gm_id]]}]
+    set width [expr {$pair / [density_at $n015 [dict get $targets cg_gm_id]]}]
     dict set s cg_fingers [even [expr {$width / $table_width}]]
 
-    # Gain stage and its loads
+    # Gain stage and its loads. Weak inversion keeps x low, and with it y
+    # and the gain node above y, under the load's saturation edge.
     dict set s gain_w $table_width
     dict set s gain_l 0.5
     set width [expr {$gain / [density_at $n05 [dict get $targets gain_gm_id]]}]
@@ -157,29 +185,39 @@ proc logrex::sizing::design_tt {tables kit} {
     # Output devices and sources
     dict set s out_w $table_width
     dict set s out_l 0.15
+    # Its many fingers in moderate inversion keep the gain node low, under
+    # the load's saturation edge
     set width [expr {$output / [density_at $n015 [dict get $targets output_gm_id]]}]
-    dict set s out_fingers [expr {int(ceil($width / $table_width - 1e-9))}]
-    dict set s source_fingers [expr {round(($output - $output_cm) / $unit)}]
-    dict set s source_boost_fingers [expr {round($boost / $unit)}]
+    dict set s out_fingers [expr {round($width / $table_width)}]
+    # A finger on a trimmed bias carries its share of the leg and of one
+    # trim finger at its centre
+    set finger [expr {($obias + $unit) / [dict get $s obias_fingers]}]
+    dict set s source_fingers [expr {round(($output - $output_cm) / $finger)}]
     dict set s source_cm_fingers [expr {round($output_cm / $unit)}]
 
-    # Feedback divider, R2 of two segments from the bias at y
-    set point [point $n05 $gain [expr {[dict get $s gain_fingers] * $table_width}]]
-    set vx [dict get $point vgs]
-    set r2 [expr {([dict get $targets vy] - 0.1 * $vx) / (0.9 * $output)}]
+    # Feedback divider, R2 of two segments from y to ytail. Short segments,
+    # whose heads carry half of R2, keep y low for the gain node and ytail
+    # high for the tail and the boosts beneath it.
     dict set s fb_w 2.85
-    dict set s fb_l [fit_length $values high_po 2.85 [expr {$r2 / 2}] 27]
+    dict set s fb_l 0.74
     dict set s r2_segments 2
     dict set s r1_segments 18
-
-    # x sources, the trim pairs at the centre of their range
     set r1 [expr {18 * [segment $values high_po 2.85 [dict get $s fb_l] 27]}]
     set r2 [expr {2 * [segment $values high_po 2.85 [dict get $s fb_l] 27]}]
-    set vy [follower_y $r1 $r2 $vx $output]
-    set ir1 [expr {($vx - $vy) / $r1}]
-    dict set s xbias_fingers [expr {round($xbias / $unit)}]
-    dict set s obias_fingers [expr {round($obias / $unit)}]
-    dict set s xsource_fingers [expr {round(($sink + $ir1) / $unit)}]
+
+    # Tail of both R2, each side's half the output device's current and
+    # R1's less the boost that also feeds it. Its fingers are the unit
+    # finger: wider ones, whose threshold differs, drift 5% against the
+    # sinks from -40 to 125 C, which moved the output device's current in
+    # bypass with it and cost the supply reserve.
+    dict set s tail_feedback_w [dict get $s unit_n_w]
+    dict set s tail_feedback_fingers [expr {round(2 * ($output + $ir1 - $boost) / $unit)}]
+
+    # x sources: a static part that alone feeds R1 in bypass and the
+    # steered part, the trims at the centre of their range
+    dict set s xsource_fingers 2
+    set finger [expr {($xbias + $unit) / [dict get $s xbias_fingers]}]
+    dict set s psource_fingers [expr {round(($sink + $ir1) / $finger) - [dict get $s xsource_fingers]}]
     dict set s trim_w [dict get $s unit_n_w]
     dict set s trim_l 1
     dict set s trim_fingers 1
@@ -201,7 +239,7 @@ proc logrex::sizing::design_tt {tables kit} {
 
     # Common-gate bias, a replica at the pair's density over R_b
     dict set s cg_bias_fingers [even [expr {$cg_bias / $unit}]]
-    dict set s cg_replica_w [grid [expr {[dict get $s cg_fingers] * $table_width * $cg_bias / $sink}] 0.05]
+    dict set s cg_replica_w [grid [expr {[dict get $s cg_fingers] * $table_width * $cg_bias / $pair}] 0.05]
     dict set s rb_w 0.69
     set rb [expr {[dict get $targets vin] / $cg_bias}]
     set ten [segment $values high_po 0.69 10 27]
@@ -215,22 +253,19 @@ proc logrex::sizing::design_tt {tables kit} {
     dict set s cm_l 0.5
     # One finger at twice the current density widens the pairs' linear range
     # against the 20 uA step, which two fingers in weak inversion overshot
-    dict set s cm_fingers 1
+    dict set s cm_fingers 2
     dict set s tail_fingers [expr {round($tail / $unit)}]
     dict set s cmfb_fingers [expr {round($tail / $unit)}]
+    # Output common-mode reference: a pair device's replica over R_vref, so
+    # that the tails keep I_vref*R_vref of headroom however the pairs' V_GS
+    # and the supply move
+    dict set s vref_source_fingers [expr {round($vref / $unit)}]
     dict set s vref_w 0.69
-    # A divider of 10 uA, half the impedance at vref, held cm_overshoot with
-    # the wiring budget, and a vref higher by 37 mV, which lifts the tails
-    # clear of saturation, raised it to 28% at the cold corners
-    dict set s vref_l 5
-    set total [expr {[dict get $targets vdd] / $vref}]
-    set segments [expr {round($total / [segment $values xhigh_po 0.69 5 27])}]
-    dict set s vref_low_segments [expr {round($segments * [dict get $targets output_cm] / [dict get $targets vdd])}]
-    dict set s vref_high_segments [expr {$segments - [dict get $s vref_low_segments]}]
+    dict set s vref_l 18
+    dict set s vref_segments 1
 
     # Servo of the output current. Its MiM sits in series with R_z, whose
-    # zero damps the servo against the pole of the xbias node in amplifier
-    # mode, where the servo crosses over ten times higher than in bypass.
+    # zero damps the servo against the pole of the xbias node.
     dict set s servo_fingers [expr {round($servo / $unit)}]
     dict set s servo_cm_fingers [expr {round($servo / $unit)}]
     dict set s servo_c_w 10
@@ -242,10 +277,42 @@ proc logrex::sizing::design_tt {tables kit} {
     dict set s servo_zero_segments [expr {int(ceil($resistance / $ten))}]
     dict set s servo_zero_l [fit_length $values high_po 0.69 [expr {$resistance / [dict get $s servo_zero_segments]}] 27]
 
-    # Decoder switches and inverters
+    # Mode change, sized on the probe that held the outputs' common mode:
+    # the steering pair of the steered x source, the boost's switches, the
+    # replica of the common-gate pair's split whose diodes hang from Rshift
+    # and drive the steering gates, and the MiM that holds vcg
+    dict set s steer_w 4
+    dict set s steer_l 0.15
+    dict set s steer_fingers 4
+    dict set s boost_switch_w 2
+    dict set s copy_fingers 3
+    dict set s copy_sink_fingers 8
+    dict set s bleed_fingers 1
+    dict set s diode_w 3
+    dict set s diode_l 0.15
+    dict set s shift_w 0.69
+    dict set s shift_l 12
+    dict set s shift_segments 1
+    dict set s pull_w 1
+    dict set s vcg_cap_w 4
+    dict set s vcg_cap_l 4
+    dict set s vcg_cap_fingers 16
+
+    # Decoder switches and inverters, the common-gate gates' switches, and
+    # the delay of about 5 ns by which the old path's gate turns off after
+    # the new one's turns on
     dict set s switch_n_w 1
     dict set s switch_p_w 2
     dict set s switch_l 0.15
+    dict set s gate_switch_n_w 2
+    # With their n-well on vcg the pass pfets escape the body effect that all
+    # but cut them off at ss_cold; eight microns charge a common-gate gate in
+    # a nanosecond there
+    dict set s gate_switch_p_w 8
+    dict set s delay_w 0.69
+    dict set s delay_l 34.5
+    dict set s delay_cap_w 3
+    dict set s delay_cap_l 3
     return $s
 }
 
@@ -288,15 +355,19 @@ namespace eval logrex::sizing {
             xbias_fingers "nfet leg on nbias and the pfet diode it feeds, giving xbias, which the servo trims"
             obias_fingers "nfet leg on nbias and the pfet diode it feeds, giving obias, which the servo trims"
             sink_fingers "sink on each input node"
-            boost_fingers "extra sink on each input node, on in bypass only"
-            xsource_fingers "pfet source on xbias on each x node, on in amplifier mode only, centring the x trim"
-            load_fingers "pfet load of each gain-stage device, on in amplifier mode only"
-            source_fingers "pfet source on obias on each output"
-            source_boost_fingers "extra pfet source on obias on each output, on in bypass only, centring the output trim"
+            boost_fingers "steered boost on each side, into ytail in amplifier mode and the input node in bypass"
+            xsource_fingers "static pfet source on xbias on each x node, R1's only feed in bypass"
+            psource_fingers "steered pfet source on xbias on each side, into x in amplifier mode and y in bypass, centring the servo's need"
+            load_fingers "pfet load of each gain-stage device, on pbias"
+            source_fingers "pfet source on obias on each output, setting the output device's current in bypass"
             source_cm_fingers "pfet source on each output driven by cmfb, in cm units, twice cmfb_fingers"
             tail_fingers "tail of each common-mode pair"
             cmfb_fingers "pfet diode on cmfb and the one on the pairs' other side, in cm units"
-            cg_bias_fingers "pfet source of the common-gate bias leg"}
+            cg_bias_fingers "pfet source of the common-gate bias leg"
+            tail_feedback_w "finger width of the tail on ytail, the unit width"
+            tail_feedback_fingers "its fingers, setting R1's current"
+            copy_sink_fingers "sink under the copy of the common-gate pair"
+            bleed_fingers "sink that keeps each steering diode on"}
         "INPUT SWITCH" {
             cg_w "finger width of M_amp and of M_byp"
             cg_l "their length"
@@ -326,10 +397,10 @@ namespace eval logrex::sizing {
             cm_w "finger width of the four nfets of the two common-mode pairs"
             cm_l "their length"
             cm_fingers "fingers of each"
-            vref_w "segment width of the reference divider, res_xhigh_po"
+            vref_source_fingers "pfet source on pbias that feeds the reference's replica"
+            vref_w "segment width of R_vref under the replica, res_xhigh_po"
             vref_l "its segment length"
-            vref_low_segments "segments from vref to vss"
-            vref_high_segments "segments from vdd to vref"}
+            vref_segments "its segments in series"}
         "OUTPUT CURRENT SERVO" {
             servo_fingers "pfet reference on pbias in p units, and the nfet diode and mirror that sink it from the servo node in n units"
             servo_cm_fingers "replica pfet on cmfb that sources into the servo node, in cm units"
@@ -343,10 +414,31 @@ namespace eval logrex::sizing {
             servo_zero_w "segment width of R_z, res_high_po, in series with the servo's MiM"
             servo_zero_l "its segment length"
             servo_zero_segments "its segments in series"}
+        "MODE CHANGE" {
+            steer_w "finger width of the pfet pair that steers each steered x source"
+            steer_l "its length"
+            steer_fingers "fingers of each of its devices"
+            boost_switch_w "width of the two nfet switches of each steered boost, L switch_l"
+            copy_fingers "fingers of each device of the copy of the common-gate pair, cg_w by cg_l"
+            diode_w "width of the pfet diode from shift on each steering gate"
+            diode_l "its length"
+            shift_w "segment width of Rshift, res_high_po, from vdd to shift"
+            shift_l "its segment length"
+            shift_segments "its segments in series"
+            pull_w "width of the pfet that parks each steering gate at shift, L switch_l"
+            vcg_cap_w "finger width of the nfet capacitor on vcg"
+            vcg_cap_l "its length"
+            vcg_cap_fingers "its fingers"}
         "DECODER" {
             switch_n_w "width of every nfet switch and inverter device"
             switch_p_w "width of every pfet switch and inverter device"
-            switch_l "their length"}
+            switch_l "their length"
+            gate_switch_n_w "width of the nfets that pass vcg to or pull down each common-gate gate, and of the NAND's"
+            gate_switch_p_w "width of the pfets that pass vcg to each common-gate gate, and of the NOR's"
+            delay_w "segment width of the delay resistor, res_xhigh_po, one segment"
+            delay_l "its length"
+            delay_cap_w "width of the nfet capacitor of the delay"
+            delay_cap_l "its length"}
     }
 }
 

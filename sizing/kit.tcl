@@ -91,8 +91,13 @@ proc logrex::sizing::kit_values {kit corner} {
     if {![regexp {model resbody r tc1 = \{([^\}]+)\} tc2 = ([-0-9.e]+)} $text -> tc1 tc2]} {
         error "logrex: sizing: $models holds no xhigh_po body model"
     }
-    dict set values xhigh_po_tc1 [expr [string map [list sw_sky130_fd_pr__res_xhigh_po_rs [dict get $values xhigh_po_rs]] $tc1]]
-    dict set values xhigh_po_tc2 $tc2
+    # Take the xhigh_po body as flat in temperature. Its value is an
+    # expression of v(t1,t2), which ngspice 45 treats as a behavioural
+    # resistor that drops the model's tc1 and tc2: 6.5 um reads 20.47 kOhm
+    # at 27 C and 20.44 kOhm at 125 C, where these would give 16 kOhm
+    expr [string map [list sw_sky130_fd_pr__res_xhigh_po_rs [dict get $values xhigh_po_rs]] $tc1]
+    dict set values xhigh_po_tc1 0.0
+    dict set values xhigh_po_tc2 0.0
     set file [file join $continuous parameters_cap_$cap.spice]
     dict set values mim_ca [kit_param $file sw_cap_mim_ca]
     dict set values mim_dw [kit_param $file sw_cap_mim_dw]

@@ -8,8 +8,8 @@ namespace eval logrex::sizing {
 
     # Devices that must stay saturated
     variable saturated {
-        sink common_gate x_source gain_load output_device output_source cm_tail
-        sink_in_bypass xbias_leg obias_leg servo_mirror servo_replica
+        sink common_gate x_source psource steer gain_load output_device output_source
+        cm_tail tail_feedback boost copy_sink xbias_leg obias_leg servo_mirror servo_replica
     }
 }
 
@@ -26,11 +26,12 @@ proc logrex::sizing::evaluate {sizes tables drain kit corner slopes {distortion 
     foreach key {r1 r2 rb vcg vocm} {
         dict set r $key [dict get $b $key]
     }
-    foreach key {vx vy vg vin ir1 isink ioutput ceiling} {
+    foreach key {vx vy vytail vg vin vps vservo ir1 isink iboost ifeedback ix ioutput ceiling} {
         dict set r $key [dict get $b amplifier $key]
     }
-    dict set r iboost [dict get $b bypass iboost]
-    dict set r vin_bypass [dict get $b bypass vin]
+    foreach key {vx vy vytail vg vin vps vservo ir1 iboost ioutput} {
+        dict set r ${key}_bypass [dict get $b bypass $key]
+    }
     set r [dict merge $r [capacitances $sizes $p $values] [branches $b]]
     set r [dict merge $r [small_signal $sizes $p $r]]
     dict set r noise [noise [noise_terms $sizes $tables $p $r]]
@@ -61,6 +62,7 @@ proc logrex::sizing::operating_points {sizes tables b name} {
         cg [point $n015 [dict get $a isink] [expr {$cg_fingers * $cg_w}]] \
         sink [point $n1 [dict get $a isink] [expr {$sink_fingers * $unit_n_w}]] \
         x_source [point $p1 [dict get $a ixsource] [expr {$xsource_fingers * $unit_p_w}]] \
+        psource [point $p1 [dict get $a ipsource] [expr {$psource_fingers * $unit_p_w}]] \
         out [point $n015 [dict get $a ioutput] [expr {$out_fingers * $out_w}]] \
         load [point $p1 [dict get $a iload] [expr {$load_fingers * $unit_p_w}]] \
         fixed [point $p1 [dict get $a ifixed] [expr {$source_fingers * $unit_p_w}]] \
@@ -82,42 +84,55 @@ proc logrex::sizing::drain_margin {table current width vds} {
 }
 
 # Saturation margin of each device that must stay saturated at one corner,
-# from its drain tables, the lesser of both modes where it works in both
+# from its drain tables, the lesser of both modes where it works in both.
+# The steering device and the common-gate device are those of the side in
+# use, M_amp and the steering device into x in amplifier mode, M_byp and
+# the one into y in bypass, and copy the copy device under vcg.
 proc logrex::sizing::saturation_margins {sizes drain b vdd} {
     dict with sizes {}
-    set n1 [dict get $drain nfet 1]
+    set n1 [dict get $drain nfet unit]
     set n015 [dict get $drain nfet 0.15]
     set p1 [dict get $drain pfet 1]
     set p05 [dict get $drain pfet 0.5]
-    set a [dict get $b amplifier]
-    set y [dict get $b bypass]
+    set steer_table [length_table $drain pfet $steer_l]
     set vocm [dict get $b vocm]
-    set fixed [expr {$source_fingers * $unit_p_w}]
-    set xleg [expr {$xbias_fingers * $unit_n_w}]
-    set oleg [expr {$obias_fingers * $unit_n_w}]
     set mirror [expr {$servo_fingers * $unit_n_w}]
     set replica [expr {$servo_cm_fingers * $unit_cm_w}]
-    set cases [dict create \
-        sink [list $n1 [dict get $a isink] [expr {$sink_fingers * $unit_n_w}] [dict get $a vin]] \
-        common_gate [list $n015 [dict get $a isink] [expr {$cg_fingers * $cg_w}] [expr {[dict get $a vx] - [dict get $a vin]}]] \
-        x_source [list $p1 [dict get $a ixsource] [expr {$xsource_fingers * $unit_p_w}] [expr {$vdd - [dict get $a vx]}]] \
-        gain_load [list $p1 [dict get $a iload] [expr {$load_fingers * $unit_p_w}] [expr {$vdd - [dict get $a vg]}]] \
-        output_device [list $n015 [dict get $a ioutput] [expr {$out_fingers * $out_w}] [expr {$vocm - [dict get $a vy]}]] \
-        output_source [list $p1 [dict get $a ifixed] $fixed [expr {$vdd - $vocm}] $p1 [dict get $y ifixed] $fixed [expr {$vdd - $vocm}]] \
-        cm_tail [list $n1 [dict get $b itail] [expr {$tail_fingers * $unit_n_w}] [dict get $b vtail]] \
-        sink_in_bypass [list $n1 [expr {[dict get $y isink] + [dict get $y iboost]}] \
-            [expr {($sink_fingers + $boost_fingers) * $unit_n_w}] [dict get $y vin]] \
-        xbias_leg [list $n1 [dict get $a trim leg] $xleg [dict get $a trim node] $n1 [dict get $y xbias leg] $xleg [dict get $y xbias node]] \
-        obias_leg [list $n1 [dict get $a obias leg] $oleg [dict get $a obias node] $n1 [dict get $y trim leg] $oleg [dict get $y trim node]] \
-        servo_mirror [list $n1 [dict get $a isref] $mirror [dict get $a vservo] $n1 [dict get $y isref] $mirror [dict get $y vservo]] \
-        servo_replica [list $p05 [dict get $a isref] $replica [expr {$vdd - [dict get $a vservo]}] \
-            $p05 [dict get $y isref] $replica [expr {$vdd - [dict get $y vservo]}]]]
-    set margins [dict create]
-    dict for {device modes} $cases {
-        set least {}
-        foreach {table current width vds} $modes {
-            lappend least [drain_margin $table $current $width $vds]
+    set cases [dict create]
+    foreach mode {amplifier bypass} {
+        set m [dict get $b $mode]
+        if {$mode eq "amplifier"} {
+            set pair [list [dict get $m isink] [expr {[dict get $m vx] - [dict get $m vin]}]]
+            set steered [dict get $m vx]
+            set boosted [dict get $m vytail]
+        } else {
+            set pair [list [dict get $m ibypass] [expr {$vocm - [dict get $m vin]}]]
+            set steered [dict get $m vy]
+            set boosted [dict get $m vin]
         }
+        foreach {device table current width vds} [list \
+                sink $n1 [dict get $m isink] [expr {$sink_fingers * $unit_n_w}] [dict get $m vin] \
+                common_gate $n015 [lindex $pair 0] [expr {$cg_fingers * $cg_w}] [lindex $pair 1] \
+                x_source $p1 [dict get $m ixsource] [expr {$xsource_fingers * $unit_p_w}] [expr {$vdd - [dict get $m vx]}] \
+                psource $p1 [dict get $m ipsource] [expr {$psource_fingers * $unit_p_w}] [expr {$vdd - [dict get $m vps]}] \
+                steer $steer_table [dict get $m ipsource] [expr {$steer_fingers * $steer_w}] [expr {[dict get $m vps] - $steered}] \
+                gain_load $p1 [dict get $m iload] [expr {$load_fingers * $unit_p_w}] [expr {$vdd - [dict get $m vg]}] \
+                output_device $n015 [dict get $m ioutput] [expr {$out_fingers * $out_w}] [expr {$vocm - [dict get $m vy]}] \
+                output_source $p1 [dict get $m ifixed] [expr {$source_fingers * $unit_p_w}] [expr {$vdd - $vocm}] \
+                cm_tail $n1 [dict get $b itail] [expr {$tail_fingers * $unit_n_w}] [dict get $b vtail] \
+                tail_feedback [mirror_table $drain $tail_feedback_w] [dict get $m ifeedback] [expr {$tail_feedback_fingers * $tail_feedback_w}] [dict get $m vytail] \
+                boost $n1 [dict get $m iboost] [expr {$boost_fingers * $unit_n_w}] $boosted \
+                copy_sink $n1 [dict get $b icopy] [expr {$copy_sink_fingers * $unit_n_w}] [dict get $b vcopy] \
+                copy $n015 [dict get $b icopy] [expr {$copy_fingers * $cg_w}] [expr {[dict get $b vsteer] - [dict get $b vcopy]}] \
+                xbias_leg $n1 [dict get $m trim leg] [expr {$xbias_fingers * $unit_n_w}] [dict get $m trim node] \
+                obias_leg $n1 [dict get $m obias leg] [expr {$obias_fingers * $unit_n_w}] [dict get $m obias node] \
+                servo_mirror $n1 [dict get $m isref] $mirror [dict get $m vservo] \
+                servo_replica $p05 [dict get $m isref] $replica [expr {$vdd - [dict get $m vservo]}]] {
+            dict lappend cases $device [drain_margin $table $current $width $vds]
+        }
+    }
+    set margins [dict create]
+    dict for {device least} $cases {
         dict set margins $device [tcl::mathfunc::min {*}$least]
     }
     return $margins
@@ -132,22 +147,24 @@ proc logrex::sizing::capacitances {sizes p values} {
     set jp [dict get $junction p]
     set wcg [expr {$cg_fingers * $cg_w}]
     set wsink [expr {$sink_fingers * $unit_n_w}]
-    set wboost [expr {$boost_fingers * $unit_n_w}]
     set wx [expr {$xsource_fingers * $unit_p_w}]
+    set wsteer [expr {$steer_fingers * $steer_w}]
     set wload [expr {$load_fingers * $unit_p_w}]
     set wg [expr {$gain_fingers * $gain_w}]
     set wout [expr {$out_fingers * $out_w}]
-    set wsources [expr {($source_fingers + $source_boost_fingers) * $unit_p_w + $source_cm_fingers * $unit_cm_w}]
+    set wsources [expr {$source_fingers * $unit_p_w + $source_cm_fingers * $unit_cm_w}]
     set poly 0.106e-15
     set cr1 [expr {$poly * $r1_segments * $fb_w * $fb_l}]
     set cr2 [expr {$poly * $r2_segments * $fb_w * $fb_l}]
-    # M_byp's gate overlap stands in for the C_gd inside M_amp's C_gg
+    # M_byp's gate overlap stands in for the C_gd inside M_amp's C_gg. The
+    # boost's switch to the input node and the steering devices' drains on
+    # x and y add their junctions.
     set wire [dict get $values wire]
-    set cnode [expr {[dict get $p cg cgg] + $jn * $wcg + ($jn + $overlap) * ($wsink + $wboost) + [dict get $wire inp]}]
-    set cx [expr {($overlap + $jn) * $wcg + ($jp + $overlap) * $wx + [dict get $p gain cgg] - $overlap * $wg + $cr1 / 2 \
-        + [dict get $wire x_p]}]
+    set cnode [expr {[dict get $p cg cgg] + $jn * ($wcg + $boost_switch_w) + ($jn + $overlap) * $wsink + [dict get $wire inp]}]
+    set cx [expr {($overlap + $jn) * $wcg + ($jp + $overlap) * ($wx + $wsteer) + [dict get $p gain cgg] - $overlap * $wg \
+        + $cr1 / 2 + [dict get $wire x_p]}]
     set cgate [expr {$jn * $wg + ($jp + $overlap) * $wload + [dict get $wire gain_p]}]
-    set cy [expr {$jn * $wout + $cr1 / 2 + $cr2 + [dict get $wire y_p]}]
+    set cy [expr {$jn * $wout + ($jp + $overlap) * $wsteer + $cr1 / 2 + $cr2 + [dict get $wire y_p]}]
     set cout [expr {$jn * ($wout + $wcg) + ($jp + $overlap) * $wsources + 2 * [dict get $p pair cgg] + 50e-15 \
         + [dict get $wire outp]}]
     set rcc [expr {$cc_zero_segments * [segment $values high_po $cc_zero_w $cc_zero_l 27]}]
@@ -218,7 +235,8 @@ proc logrex::sizing::noise_terms {sizes tables p r} {
     dict create temperature $temperature low 1e3 high 100e6 gain 10 \
         capacitance [expr {4e-12 + [dict get $r cnode]}] \
         common_gate [apply $device [dict get $p cg] $nn015 $cg_l] \
-        sources [list [apply $device [dict get $p sink] $nn1 1] [apply $device [dict get $p x_source] $np1 1]] \
+        sources [list [apply $device [dict get $p sink] $nn1 1] [apply $device [dict get $p x_source] $np1 1] \
+            [apply $device [dict get $p psource] $np1 1]] \
         resistors [list [dict get $r r1]] \
         output [list [apply $device [dict get $p fixed] $np1 1] [apply $device [dict get $p cm_source] $np05 0.5]]
 }
@@ -236,15 +254,19 @@ proc logrex::sizing::loops {sizes tables p r values} {
     set resistance [expr {$servo_zero_segments * [segment $values high_po $servo_zero_w $servo_zero_l [dict get $r temperature]]}]
     dict set result servo_zero [expr {1 / (2 * $pi * $resistance * $cservo)}]
     set sense [expr {double($servo_cm_fingers) / $source_cm_fingers}]
-    # The servo node moves the x sources and, ten times weaker through R1,
-    # the output sources; in bypass only the output sources
+    # The servo node moves the x sources and the output sources together in
+    # both modes, and the tail holds the sum of both R2 currents, so the
+    # cm sources take what both add, once
     set b [dict get $r bias]
     set n1 [dict get $tables [table_name nfet [dict get $r name] 1]]
-    foreach {mode bias fingers gain} [list amplifier trim $trim_fingers 10 bypass trim $out_trim_fingers 1] {
-        set state [dict get $b $mode $bias]
-        set gm [expr {[dict get [point $n1 [dict get $state trim] [expr {$fingers * $trim_w}]] gm]}]
+    foreach mode {amplifier bypass} {
+        set state [dict get $b $mode trim]
+        # A trim driven to its end, as with iref doubled, keeps a nanoampere
+        # so that the table still holds its density
+        set trim [expr {max([dict get $state trim], 1e-9)}]
+        set gm [expr {[dict get [point $n1 $trim [expr {$trim_fingers * $trim_w}]] gm]}]
         set steer [expr {[dict get $b $mode ratio] * $gm}]
-        dict set result servo_crossover $mode [expr {$gain * $sense * $steer / (2 * $pi * $cservo)}]
+        dict set result servo_crossover $mode [expr {$sense * $steer / (2 * $pi * $cservo)}]
     }
     return $result
 }

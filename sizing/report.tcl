@@ -144,7 +144,8 @@ proc logrex::sizing::judge_checks {checks keys} {
 }
 
 # The least margin over the corners of each trim and of the common-mode
-# loop in each mode, each {text pass}
+# loop in each mode, and of the output device's current in bypass, each
+# {text pass}
 proc logrex::sizing::range_checks {balances} {
     set checks {}
     foreach mode {amplifier bypass} {
@@ -164,6 +165,16 @@ proc logrex::sizing::range_checks {balances} {
         lassign [worst $loops] where margin
         lappend checks [list "$mode common-mode loop room for the [si $logrex::sizing::cm_step A] step with three sigma at [llength $balances] corners, least [si $margin A] at $where" [expr {$margin >= 0}]]
     }
+    set outputs {}
+    foreach b $balances {
+        set current [dict get $b bypass ioutput]
+        if {![string is double -strict $current]} {
+            error "logrex: sizing: the output device current in bypass at [dict get $b name] is '$current', not a number"
+        }
+        lappend outputs [list [dict get $b name] [expr {$current - $logrex::sizing::least_output}]]
+    }
+    lassign [worst $outputs] where margin
+    lappend checks [list "bypass output device current at least [si $logrex::sizing::least_output A] at [llength $balances] corners, least margin [si $margin A] at $where" [expr {$margin >= 0}]]
     return $checks
 }
 
@@ -221,10 +232,16 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults wi
 
     # Bias
     lappend lines "## Bias and headroom" "" [row [concat {figure} $corners]] [row [lrepeat [expr {[llength $corners] + 1}] ---]]
-    foreach {key label unit} {isink "sink, each side" A iboost "bypass boost, each side" A ioutput "output device, each side" A \
-            ir1 "R1 current" A vin "input node" V vin_bypass "input node in bypass" V \
-            vcg "common-gate bias" V vx "x node" V \
-            vy "y node" V vg "output device gate" V r1 R1 Ω r2 R2 Ω} {
+    foreach {key label unit} {isink "sink, each side" A iboost "boost, each side, into ytail" A \
+            iboost_bypass "boost in bypass, each side, into the input node" A \
+            ifeedback "tail on ytail, both sides" A ix "x sources, each side" A \
+            ioutput "output device, each side" A ioutput_bypass "output device in bypass, each side" A \
+            ir1 "R1 current" A ir1_bypass "R1 current in bypass" A \
+            vin "input node" V vin_bypass "input node in bypass" V vcg "common-gate bias" V \
+            vx "x node" V vy "y node" V vy_bypass "y node in bypass" V \
+            vytail "ytail" V vytail_bypass "ytail in bypass" V vps "steered source's drain ps" V \
+            vps_bypass "ps in bypass" V vg "output device gate" V vg_bypass "output device gate in bypass" V \
+            vservo "servo node" V vservo_bypass "servo node in bypass" V r1 R1 Ω r2 R2 Ω} {
         set cells [list $label]
         foreach r $results {
             lappend cells [si [dict get $r $key] $unit]
@@ -250,7 +267,9 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults wi
         }
         lappend lines [row $cells]
     }
-    lappend lines ""
+    set copy [worst [lmap b $balances {list [dict get $b name] [dict get $b saturation copy]}]]
+    lappend lines "" "The copy device under vcg, whose drain the steering diode holds, is no check, since its sink" \
+        "sets its current in triode as well; its least margin is [si [lindex $copy 1] V] at [lindex $copy 0]." ""
 
     # Wiring
     lappend lines "## Wiring budget" "" \
@@ -317,9 +336,10 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults wi
     # Loops
     lappend lines "## Common-mode loop and servo" "" \
         "The servo's crossover is its loop gain from the servo node through the trims, the output" \
-        "currents and the replica on cmfb over the servo's MiM. A trim moves the output current ten" \
-        "times as much in amplifier mode as in bypass. R_z in series with the MiM puts a zero below" \
-        "the amplifier-mode crossover, whose phase lead damps the servo against the pole of the xbias node." "" \
+        "currents and the replica on cmfb over the servo's MiM. The trims move the x sources and the" \
+        "output sources together in both modes, and the tail on ytail holds the sum of both R2 currents," \
+        "so the cm sources take what both add once in either mode. R_z in series with the MiM puts a zero" \
+        "near the crossover, whose phase lead damps the servo against the pole of the xbias node." "" \
         [row {corner "loop crossover" "cmfb pole" "servo crossover, amplifier" "servo crossover, bypass" "servo zero"}] [row [lrepeat 6 ---]]
     foreach r $results {
         lappend lines [row [list [dict get $r name] [si [dict get $r cm_crossover] Hz] [si [dict get $r cm_pole] Hz] \
@@ -330,8 +350,9 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults wi
     # Trims and loop at every corner
     lappend lines "## Trims and common-mode loop at every corner" "" \
         "Every mirrored current is taken at its own drain voltage. The need is the current that the" \
-        "servo must add to the x sources in amplifier mode, or to the output sources in bypass, against" \
-        "the trims at their centre, where each trim device's gate sits at nbias. The range runs from the" \
+        "servo must add to the x sources and the output sources together, T0/2 + B + S less the set point" \
+        "and both sources, against the trims at their centre, where each trim device's gate sits at" \
+        "nbias, the same in both modes but for each mode's drain voltages. The range runs from the" \
         "servo node at the saturation edge of the mirror that sinks into it to the edge of the replica" \
         "that sources into it. Sigma is the bias chains' mismatch, each device's share scaled by gm/Id" \
         "over the square root of its area from mirror_ratio_sigma of mirror_m (2.81% over 30 samples at" \
@@ -353,6 +374,26 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults wi
         "([si [expr {3 * [dict get [lindex $balances 0] setpoint_sigma]}] A] at [dict get [lindex $balances 0] name]), to either end of its range, less the" \
         "[si $logrex::sizing::cm_step A] step that the cm_overshoot testbench injects into each output." ""
 
+    # Output device in bypass
+    set rows {}
+    set short 0
+    foreach b $balances {
+        set y [dict get $b bypass]
+        set margin [expr {[dict get $y ioutput] - $logrex::sizing::least_output}]
+        set spread [expr {3 * [dict get $y output_sigma]}]
+        lappend rows [row [list [dict get $b name] [si [dict get $y ioutput] A] [si $spread A] [si $margin A] [si [expr {$margin - $spread}] A]]]
+        incr short [expr {$margin < $spread}]
+    }
+    lappend lines "## Output device in bypass" "" \
+        "In bypass the output device carries T0/2 - X, the output sources' surplus over M_byp, and keeps" \
+        "the amplifier alive for the way back. Its sigma is one side's: the tail, the steered and static" \
+        "x sources with the servo's share of the common need, the static part's difference between the" \
+        "sides through R1 and the gain stages' offset at x, both split over the two R2 at ytail. The margin" \
+        "is its current less [si $logrex::sizing::least_output A], which the design holds at every corner. Three sigma" \
+        "beneath it would take the supply current past its reserve, and the margin less three sigma is" \
+        "below zero at $short corners of [llength $balances]." "" \
+        [row {corner current "3 sigma" margin "margin less three sigma"}] [row [lrepeat 5 ---]] {*}$rows ""
+
     # Mirrors at their drain voltages
     set b [lindex $balances 0]
     set a [dict get $b amplifier]
@@ -362,9 +403,14 @@ proc logrex::sizing::report_text {sizes limits results balances checks faults wi
     set unit [expr {[dict get $b iref] / [dict get $sizes bias_fingers]}]
     set xunit [expr {[dict get $b xcentre diode] / [dict get $sizes xbias_fingers]}]
     set ounit [expr {[dict get $b ocentre diode] / [dict get $sizes obias_fingers]}]
+    set wide [expr {[dict get $sizes tail_feedback_w] / [dict get $sizes unit_n_w]}]
     foreach {label drain nominal current} [list \
             "sink" [dict get $a vin] [expr {[dict get $sizes sink_fingers] * $unit}] [dict get $a isink] \
-            "x source" [dict get $a vx] [expr {[dict get $sizes xsource_fingers] * $xunit}] [dict get $a ixsource] \
+            "boost" [dict get $a vytail] [expr {[dict get $sizes boost_fingers] * $unit}] [dict get $a iboost] \
+            "tail on ytail" [dict get $a vytail] [expr {[dict get $sizes tail_feedback_fingers] * $wide * $unit}] \
+                [dict get $a ifeedback] \
+            "static x source" [dict get $a vx] [expr {[dict get $sizes xsource_fingers] * $xunit}] [dict get $a ixsource] \
+            "steered x source" [dict get $a vps] [expr {[dict get $sizes psource_fingers] * $xunit}] [dict get $a ipsource] \
             "output source" [dict get $b vocm] [expr {[dict get $sizes source_fingers] * $ounit}] [dict get $b ifixed]] {
         lappend lines [row [list $label [si $drain V] [si $nominal A] [si $current A]]]
     }

@@ -8,8 +8,10 @@ namespace eval logrex::sizing {
     # Table of each CI corner, as gmid.spice sweeps them
     variable processes {tt tt ss_hot ss ff_cold ff}
 
-    # Finger width of the transistor tables
+    # Finger width of the transistor tables, and of the nfet drain tables
+    # named unit, the nfet mirrors' finger
     variable table_width 4
+    variable unit_table_width 1.4
 }
 
 # GM/ID TABLES
@@ -220,8 +222,8 @@ proc logrex::sizing::drain_name {type corner length} {
     return drain_${type}_[dict get $corner process]_${temperature}_$length
 }
 
-# The drain tables of every corner in a list of corners, as
-# corner name, type and length
+# The drain tables of every corner in a list of corners, as corner name,
+# type and length, the nfet's unit finger at 1 um under the key unit
 proc logrex::sizing::read_drain_tables {folder corners} {
     variable drain_lengths
     set tables [dict create]
@@ -232,6 +234,8 @@ proc logrex::sizing::read_drain_tables {folder corners} {
                 dict set tables [dict get $corner name] $type $length [read_drain_table [file join $folder $name.txt]]
             }
         }
+        set name [drain_name nfet_unit $corner 1]
+        dict set tables [dict get $corner name] nfet unit [read_drain_table [file join $folder $name.txt]]
     }
     return $tables
 }

@@ -115,7 +115,7 @@ test frontend-netlist-1.2 {every device carries mult for the kit's mismatch and 
 
 # Each role's width, length and count in the sizes file, as a pattern of
 # device names, width, length and count; a switch takes switch_n_w or
-# switch_p_w by its type
+# switch_p_w by its type, a gate_switch gate_switch_n_w or gate_switch_p_w
 set roles {
     Mbias unit_n_w unit_n_l bias_fingers
     Mpleg unit_n_w unit_n_l pbias_fingers
@@ -132,29 +132,48 @@ set roles {
     Mbyp_? cg_w cg_l cg_fingers
     Msink_? unit_n_w unit_n_l sink_fingers
     Mboost_? unit_n_w unit_n_l boost_fingers
+    Mboost_tail_? boost_switch_w switch_l 1
+    Mboost_input_? boost_switch_w switch_l 1
     Mxsource_? unit_p_w unit_p_l xsource_fingers
+    Mpsource_? unit_p_w unit_p_l psource_fingers
+    Msteer_?_? steer_w steer_l steer_fingers
+    Mtail_feedback tail_feedback_w unit_n_l tail_feedback_fingers
     Mgain_? gain_w gain_l gain_fingers
     Mload_? unit_p_w unit_p_l load_fingers
     Mout_? out_w out_l out_fingers
     Mfixed_? unit_p_w unit_p_l source_fingers
-    Msource_boost_? unit_p_w unit_p_l source_boost_fingers
     Mcm_? unit_cm_w unit_cm_l source_cm_fingers
     Mcmfb unit_cm_w unit_cm_l cmfb_fingers
     Mcm_other unit_cm_w unit_cm_l cmfb_fingers
     Mcm_ref_? cm_w cm_l cm_fingers
+    Mvref_replica cm_w cm_l cm_fingers
+    Mvref_source unit_p_w unit_p_l vref_source_fingers
     Mcm_out_? cm_w cm_l cm_fingers
     Mtail_? unit_n_w unit_n_l tail_fingers
     Mservo_ref unit_p_w unit_p_l servo_fingers
     Mservo_diode unit_n_w unit_n_l servo_fingers
     Mservo_mirror unit_n_w unit_n_l servo_fingers
     Mservo_replica unit_cm_w unit_cm_l servo_cm_fingers
-    Mgain_off_? switch switch_l 1
     Minvert_? switch switch_l 1
     Mbuffer_? switch switch_l 1
-    Mpass_?_gate_* switch switch_l 1
-    Moff_gate_* switch switch_l 1
+    Mlate_* switch switch_l 1
+    Mnand_p? switch switch_l 1
+    Mnand_n? gate_switch switch_l 1
+    Mnor_p? gate_switch switch_l 1
+    Mnor_n? switch switch_l 1
+    Men_* switch switch_l 1
+    Mpass_?_gate_* gate_switch switch_l 1
+    Moff_gate_* gate_switch switch_l 1
+    Mcopy_amp cg_w cg_l copy_fingers
+    Mcopy_bypass cg_w cg_l copy_fingers
+    Mcopy_sink unit_n_w unit_n_l copy_sink_fingers
+    Mdiode_? diode_w diode_l 1
+    Mbleed_? unit_n_w unit_n_l bleed_fingers
+    Mpull_? pull_w switch_l 1
     Cc_? cc_w cc_l 1
     Cservo servo_c_w servo_c_l servo_c_units
+    Cvcg vcg_cap_w vcg_cap_l vcg_cap_fingers
+    Cdelay delay_cap_w delay_cap_l 1
 }
 
 # Devices matched by no role or by two, and devices whose sizes differ
@@ -174,8 +193,8 @@ proc size_problems {all roles sizes} {
         }
         lassign [lindex $matched 0] width length count
         set parameters [dict get $device parameters]
-        if {$width eq "switch"} {
-            set width [expr {[string match *pfet* [lindex [dict get $device nets] end]] ? "switch_p_w" : "switch_n_w"}]
+        if {$width in {switch gate_switch}} {
+            set width ${width}_[expr {[string match *pfet* [lindex [dict get $device nets] end]] ? "p" : "n"}]_w
         }
         set expected [list [dict get $sizes $width] [dict get $sizes $length] \
             [expr {[string is integer $count] ? $count : [dict get $sizes $count]}]]
@@ -195,15 +214,15 @@ test frontend-netlist-1.3 {every device's width, length and count are its role's
     size_problems [devices $netlist] $roles $sizes
 } -result {}
 
-test frontend-netlist-1.6 {a device of no role and one of a wrong count are named} -body {
+test frontend-netlist-1.6 {a device of no role, one of a wrong count and a gate switch of the other type's width are named} -body {
     set all [devices [write_file roles.spice "* title
 XMsink_p inp iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=59 m=59
 XMspare_p a b vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 mult=1 m=1
-XMpass_n_gate_amp vcg amplifier gate_amp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
+XMpass_n_gate_amp vcg en_amp gate_amp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 mult=1 m=1
 .end
 "]]
-    size_problems $all $roles $sizes
-} -result {{Msink_p 1.4 1 59, not 1.4 1 60} {Mspare_p matches 0 roles} {Mpass_n_gate_amp 2 0.15 1, not 1 0.15 1}}
+    size_problems $all $roles {unit_n_w 1.4 unit_n_l 1 sink_fingers 60 switch_l 0.15 gate_switch_n_w 2 gate_switch_p_w 4}
+} -result {{Msink_p 1.4 1 59, not 1.4 1 60} {Mspare_p matches 0 roles} {Mpass_n_gate_amp 4 0.15 1, not 2 0.15 1}}
 
 # The schematic draws each resistor segment, so its count is tested here
 test frontend-netlist-1.4 {the resistor strings have the sizes file's segments and lengths} -body {
@@ -211,25 +230,27 @@ test frontend-netlist-1.4 {the resistor strings have the sizes file's segments a
     set result {}
     foreach {prefix count length} {
         1_p r1_segments fb_l 1_n r1_segments fb_l 2_p r2_segments fb_l 2_n r2_segments fb_l
-        b rb_segments rb_l vref_high vref_high_segments vref_l vref_low vref_low_segments vref_l
+        b rb_segments rb_l vref vref_segments vref_l
         zero servo_zero_segments servo_zero_l cc_p cc_zero_segments cc_zero_l cc_n cc_zero_segments cc_zero_l
+        shift shift_segments shift_l delay 1 delay_l
     } {
         set names [dict keys $all "R${prefix}\\\[*\\\]"]
         set lengths {}
         foreach name $names {
             lappend lengths [dict get $all $name parameters L]
         }
-        lappend result [expr {[llength $names] == [dict get $sizes $count] \
+        set segments [expr {[string is integer $count] ? $count : [dict get $sizes $count]}]
+        lappend result [expr {[llength $names] == $segments \
             && [lsort -unique $lengths] == [dict get $sizes $length]}]
     }
     set result
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
-test frontend-netlist-1.5 {R1 runs from x to y and R2 from y to vss in one string each} -body {
+test frontend-netlist-1.5 {R1 runs from x to y and R2 from y to ytail in one string each} -body {
     set all [devices $netlist]
     set result {}
     foreach side {p n} {
-        foreach {prefix from to} [list 1_$side x_$side y_$side 2_$side y_$side vss] {
+        foreach {prefix from to} [list 1_$side x_$side y_$side 2_$side y_$side ytail] {
             set ends {}
             dict for {name device} $all {
                 if {![string match "R${prefix}\\\[*\\\]" $name]} continue
@@ -245,6 +266,6 @@ test frontend-netlist-1.5 {R1 runs from x to y and R2 from y to vss in one strin
         }
     }
     set result
-} -result {{x_p y_p} {vss y_p} {x_n y_n} {vss y_n}}
+} -result {{x_p y_p} {y_p ytail} {x_n y_n} {y_n ytail}}
 
 cleanupTests

@@ -111,4 +111,49 @@ test predictions-schematic-1.3 {the one-way inputs at 1% THD in bypass and ampli
     set result
 } -result {1 1}
 
+# The schematic's .op deck at tt with its .control replaced by one that
+# prints the servo node and the p side's output device current in a mode
+proc operating_deck {mode} {
+    set text [bench_deck tb_op]
+    set control [join [list .control "set num_threads=1" "alterparam mode=$mode" reset op \
+        "let servo = v(x1.servo)" "let output = @m.x1.xmout_p.msky130_fd_pr__nfet_01v8\[id\]" \
+        {echo servo = $&servo} {echo output = $&output} .endc] \n]
+    # regsub reads & in the replacement as the match
+    if {![regsub -lineanchor {^\.control\s.*?^\.endc} $text [string map {& \\&} $control] text]} {
+        error "logrex: predictions: the .op deck has no .control block"
+    }
+    return $text
+}
+
+test predictions-operating-1.1 {a deck without its .control block fails} -body {
+    rename bench_deck saved_bench_deck
+    proc bench_deck {bench} {return "* no control\n.end\n"}
+    set status [catch {operating_deck 0} message]
+    rename bench_deck {}
+    rename saved_bench_deck bench_deck
+    list $status $message
+} -result {1 {logrex: predictions: the .op deck has no .control block}}
+
+# The servo moves the x and output sources together in both modes, so its
+# node lies at about the same voltage in each; the output device carries
+# T0/2 - X in bypass, a small difference of large currents
+test predictions-operating-1.2 {the servo node in each mode within 15 mV and the output device's current in bypass within 10% at tt} -body {
+    set runs {}
+    foreach mode {0 1} {
+        lappend runs [start_ngspice [file join $root build run predictions_operating_$mode] operating [operating_deck $mode]]
+    }
+    set figures [lmap run $runs {bench_figures [ngspice_output $run] {servo output}}]
+    set bias [dict get $prediction bias]
+    set result {}
+    foreach mode {amplifier bypass} figure $figures {
+        set model [dict get $bias $mode vservo]
+        puts "predictions: servo node in $mode mode model [format %.4f $model] V, schematic [dict get $figure servo] V"
+        lappend result [expr {abs($model - [dict get $figure servo]) < 0.015}]
+    }
+    set model [dict get $bias bypass ioutput]
+    set schematic [dict get [lindex $figures 1] output]
+    puts "predictions: output device in bypass model [format %.4g $model] A, schematic $schematic A"
+    lappend result [within $model $schematic 0.10]
+} -result {1 1 1}
+
 cleanupTests

@@ -21,18 +21,22 @@ Widths and lengths in µm, fingers and segments for each side.
 | unit_cm_l | 0.5 | their length |
 | bias_fingers | 2 | diode-connected nfet that sinks iref, giving nbias |
 | pbias_fingers | 2 | nfet leg on nbias and the pfet diode it feeds, giving pbias |
-| xbias_fingers | 8 | nfet leg on nbias and the pfet diode it feeds, giving xbias, which the servo trims |
-| obias_fingers | 8 | nfet leg on nbias and the pfet diode it feeds, giving obias, which the servo trims |
-| sink_fingers | 60 | sink on each input node |
-| boost_fingers | 28 | extra sink on each input node, on in bypass only |
-| xsource_fingers | 53 | pfet source on xbias on each x node, on in amplifier mode only, centring the x trim |
-| load_fingers | 10 | pfet load of each gain-stage device, on in amplifier mode only |
-| source_fingers | 51 | pfet source on obias on each output |
-| source_boost_fingers | 17 | extra pfet source on obias on each output, on in bypass only, centring the output trim |
+| xbias_fingers | 4 | nfet leg on nbias and the pfet diode it feeds, giving xbias, which the servo trims |
+| obias_fingers | 4 | nfet leg on nbias and the pfet diode it feeds, giving obias, which the servo trims |
+| sink_fingers | 52 | sink on each input node |
+| boost_fingers | 21 | steered boost on each side, into ytail in amplifier mode and the input node in bypass |
+| xsource_fingers | 2 | static pfet source on xbias on each x node, R1's only feed in bypass |
+| psource_fingers | 43 | steered pfet source on xbias on each side, into x in amplifier mode and y in bypass, centring the servo's need |
+| load_fingers | 10 | pfet load of each gain-stage device, on pbias |
+| source_fingers | 57 | pfet source on obias on each output, setting the output device's current in bypass |
 | source_cm_fingers | 9 | pfet source on each output driven by cmfb, in cm units, twice cmfb_fingers |
 | tail_fingers | 4 | tail of each common-mode pair |
 | cmfb_fingers | 4 | pfet diode on cmfb and the one on the pairs' other side, in cm units |
 | cg_bias_fingers | 2 | pfet source of the common-gate bias leg |
+| tail_feedback_w | 1.4 | finger width of the tail on ytail, the unit width |
+| tail_feedback_fingers | 127 | its fingers, setting R1's current |
+| copy_sink_fingers | 8 | sink under the copy of the common-gate pair |
+| bleed_fingers | 1 | sink that keeps each steering diode on |
 | cg_w | 4 | finger width of M_amp and of M_byp |
 | cg_l | 0.15 | their length |
 | cg_fingers | 18 | fingers of each of M_amp and M_byp on each side |
@@ -42,12 +46,12 @@ Widths and lengths in µm, fingers and segments for each side.
 | rb_segments | 6 | its segments in series |
 | gain_w | 4 | finger width of each common-source gain device |
 | gain_l | 0.5 | its length |
-| gain_fingers | 4 | its fingers |
+| gain_fingers | 8 | its fingers |
 | out_w | 4 | finger width of each output device |
 | out_l | 0.15 | its length |
-| out_fingers | 5 | its fingers |
+| out_fingers | 19 | its fingers |
 | fb_w | 2.85 | segment width of R1 and R2, res_high_po |
-| fb_l | 2.95 | their segment length |
+| fb_l | 0.74 | their segment length |
 | r2_segments | 2 | segments of R2 in series |
 | r1_segments | 18 | segments of R1 in series |
 | cc_w | 4.7 | width of the Miller MiM unit from the nulling resistor to x |
@@ -57,16 +61,16 @@ Widths and lengths in µm, fingers and segments for each side.
 | cc_zero_segments | 1 | its segments in series |
 | cm_w | 1.4 | finger width of the four nfets of the two common-mode pairs |
 | cm_l | 0.5 | their length |
-| cm_fingers | 1 | fingers of each |
-| vref_w | 0.69 | segment width of the reference divider, res_xhigh_po |
-| vref_l | 5 | its segment length |
-| vref_low_segments | 6 | segments from vref to vss |
-| vref_high_segments | 5 | segments from vdd to vref |
+| cm_fingers | 2 | fingers of each |
+| vref_source_fingers | 1 | pfet source on pbias that feeds the reference's replica |
+| vref_w | 0.69 | segment width of R_vref under the replica, res_xhigh_po |
+| vref_l | 18 | its segment length |
+| vref_segments | 1 | its segments in series |
 | servo_fingers | 1 | pfet reference on pbias in p units, and the nfet diode and mirror that sink it from the servo node in n units |
 | servo_cm_fingers | 1 | replica pfet on cmfb that sources into the servo node, in cm units |
 | trim_w | 1.4 | finger width of the nfet trims, gate at the servo node, beside the legs of xbias and obias |
 | trim_l | 1 | their length |
-| trim_fingers | 2 | fingers of the trim on xbias |
+| trim_fingers | 1 | fingers of the trim on xbias |
 | out_trim_fingers | 1 | fingers of the trim on obias |
 | servo_c_w | 10 | width of a unit of the servo's MiM |
 | servo_c_l | 10 | its length |
@@ -74,24 +78,45 @@ Widths and lengths in µm, fingers and segments for each side.
 | servo_zero_w | 0.69 | segment width of R_z, res_high_po, in series with the servo's MiM |
 | servo_zero_l | 7.65 | its segment length |
 | servo_zero_segments | 1 | its segments in series |
+| steer_w | 4 | finger width of the pfet pair that steers each steered x source |
+| steer_l | 0.15 | its length |
+| steer_fingers | 4 | fingers of each of its devices |
+| boost_switch_w | 2 | width of the two nfet switches of each steered boost, L switch_l |
+| copy_fingers | 3 | fingers of each device of the copy of the common-gate pair, cg_w by cg_l |
+| diode_w | 3 | width of the pfet diode from shift on each steering gate |
+| diode_l | 0.15 | its length |
+| shift_w | 0.69 | segment width of Rshift, res_high_po, from vdd to shift |
+| shift_l | 12 | its segment length |
+| shift_segments | 1 | its segments in series |
+| pull_w | 1 | width of the pfet that parks each steering gate at shift, L switch_l |
+| vcg_cap_w | 4 | finger width of the nfet capacitor on vcg |
+| vcg_cap_l | 4 | its length |
+| vcg_cap_fingers | 16 | its fingers |
 | switch_n_w | 1 | width of every nfet switch and inverter device |
 | switch_p_w | 2 | width of every pfet switch and inverter device |
 | switch_l | 0.15 | their length |
+| gate_switch_n_w | 2 | width of the nfets that pass vcg to or pull down each common-gate gate, and of the NAND's |
+| gate_switch_p_w | 8 | width of the pfets that pass vcg to each common-gate gate, and of the NOR's |
+| delay_w | 0.69 | segment width of the delay resistor, res_xhigh_po, one segment |
+| delay_l | 34.5 | its length |
+| delay_cap_w | 3 | width of the nfet capacitor of the delay |
+| delay_cap_l | 3 | its length |
 
 ## Supply current
 
 | branch | amplifier tt | amplifier ss_hot | amplifier ff_cold | bypass tt | bypass ss_hot | bypass ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| x sources | 651 µA | 563 µA | 757 µA | 0 A | 0 A | 0 A |
-| output sources | 646 µA | 551 µA | 760 µA | 826 µA | 704 µA | 973 µA |
-| gain | 96.9 µA | 83.8 µA | 113 µA | 0 A | 0 A | 0 A |
-| trimmed bias | 93.4 µA | 78.8 µA | 111 µA | 92.4 µA | 77.8 µA | 110 µA |
-| servo | 9.85 µA | 8.51 µA | 11.5 µA | 9.84 µA | 8.51 µA | 11.5 µA |
-| cm loop | 34.3 µA | 30.1 µA | 39.9 µA | 34.3 µA | 30.1 µA | 39.9 µA |
-| cg bias | 9.76 µA | 8.44 µA | 11.4 µA | 9.76 µA | 8.44 µA | 11.4 µA |
-| pbias | 9.88 µA | 8.51 µA | 11.5 µA | 9.88 µA | 8.51 µA | 11.5 µA |
-| vref | 10.4 µA | 11.8 µA | 10.5 µA | 10.4 µA | 11.8 µA | 10.5 µA |
-| total | **1.56 mA** | **1.34 mA** | **1.83 mA** | **993 µA** | **849 µA** | **1.17 mA** |
+| x sources | 518 µA | 441 µA | 610 µA | 519 µA | 442 µA | 611 µA |
+| output sources | 776 µA | 659 µA | 915 µA | 775 µA | 659 µA | 914 µA |
+| gain | 95.1 µA | 82.9 µA | 110 µA | 95.8 µA | 83.5 µA | 111 µA |
+| trimmed bias | 49.0 µA | 41.3 µA | 58.0 µA | 48.9 µA | 41.3 µA | 58.0 µA |
+| servo | 9.82 µA | 8.51 µA | 11.4 µA | 9.82 µA | 8.51 µA | 11.4 µA |
+| cm loop | 36.5 µA | 30.7 µA | 43.1 µA | 36.5 µA | 30.7 µA | 43.1 µA |
+| cg bias | 9.73 µA | 8.43 µA | 11.3 µA | 9.73 µA | 8.43 µA | 11.3 µA |
+| pbias | 9.85 µA | 8.51 µA | 11.5 µA | 9.85 µA | 8.51 µA | 11.5 µA |
+| vref | 4.87 µA | 4.23 µA | 5.65 µA | 4.87 µA | 4.23 µA | 5.65 µA |
+| copy and bleeds | 47.2 µA | 40.5 µA | 55.3 µA | 47.2 µA | 40.5 µA | 55.3 µA |
+| total | **1.56 mA** | **1.32 mA** | **1.83 mA** | **1.56 mA** | **1.33 mA** | **1.83 mA** |
 
 The limit is 1.85 mA in each mode. iref itself comes from the bench's source, not from vdd.
 
@@ -99,18 +124,31 @@ The limit is 1.85 mA in each mode. iref itself comes from the bench's source, no
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| sink, each side | 282 µA | 241 µA | 332 µA |
-| bypass boost, each side | 131 µA | 112 µA | 155 µA |
-| output device, each side | 323 µA | 276 µA | 380 µA |
-| R1 current | 42.0 µA | 32.0 µA | 53.8 µA |
-| input node | 280 mV | 294 mV | 271 mV |
-| input node in bypass | 275 mV | 285 mV | 269 mV |
-| common-gate bias | 1.05 V | 1.05 V | 1.03 V |
-| x node | 713 mV | 678 mV | 739 mV |
-| y node | 350 mV | 350 mV | 349 mV |
-| output device gate | 1.21 V | 1.21 V | 1.19 V |
-| R1 | 8.63 kΩ | 10.3 kΩ | 7.24 kΩ |
-| R2 | 958 Ω | 1.14 kΩ | 804 Ω |
+| sink, each side | 242 µA | 207 µA | 284 µA |
+| boost, each side, into ytail | 101 µA | 85.2 µA | 119 µA |
+| boost in bypass, each side, into the input node | 97.7 µA | 83.4 µA | 115 µA |
+| tail on ytail, both sides | 609 µA | 515 µA | 719 µA |
+| x sources, each side | 259 µA | 221 µA | 305 µA |
+| output device, each side | 388 µA | 329 µA | 457 µA |
+| output device in bypass, each side | 48.1 µA | 39.6 µA | 57.9 µA |
+| R1 current | 17.3 µA | 13.5 µA | 21.2 µA |
+| R1 current in bypass | 12.2 µA | 10.3 µA | 14.4 µA |
+| input node | 284 mV | 300 mV | 273 mV |
+| input node in bypass | 286 mV | 296 mV | 278 mV |
+| common-gate bias | 1.05 V | 1.04 V | 1.03 V |
+| x node | 667 mV | 626 mV | 698 mV |
+| y node | 597 mV | 561 mV | 624 mV |
+| y node in bypass | 618 mV | 578 mV | 648 mV |
+| ytail | 412 mV | 379 mV | 438 mV |
+| ytail in bypass | 478 mV | 439 mV | 507 mV |
+| steered source's drain ps | 1.53 V | 1.51 V | 1.55 V |
+| ps in bypass | 1.53 V | 1.51 V | 1.54 V |
+| output device gate | 1.44 V | 1.38 V | 1.46 V |
+| output device gate in bypass | 1.36 V | 1.27 V | 1.40 V |
+| servo node | 754 mV | 711 mV | 781 mV |
+| servo node in bypass | 754 mV | 711 mV | 780 mV |
+| R1 | 4.10 kΩ | 4.78 kΩ | 3.49 kΩ |
+| R2 | 455 Ω | 531 Ω | 388 Ω |
 
 ## Saturation margin at every corner
 
@@ -122,18 +160,25 @@ A device that works in both modes takes the lesser margin.
 
 | device | tt | ss_hot | ff_cold | tt_cold | tt_hot | ss_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sink | 99.6 mV | 93.1 mV | 107 mV | 115 mV | 87.5 mV | 116 mV | 71.5 mV | 114 mV | 87.5 mV | 116 mV | 87.4 mV |
-| common gate | 324 mV | 249 mV | 368 mV | 379 mV | 232 mV | 396 mV | 225 mV | 348 mV | 201 mV | 410 mV | 264 mV |
-| x source | 846 mV | 854 mV | 838 mV | 843 mV | 845 mV | 846 mV | 833 mV | 874 mV | 875 mV | 812 mV | 814 mV |
-| gain load | 366 mV | 346 mV | 405 mV | 371 mV | 350 mV | 359 mV | 364 mV | 420 mV | 398 mV | 323 mV | 301 mV |
-| output device | 482 mV | 456 mV | 510 mV | 503 mV | 445 mV | 513 mV | 441 mV | 508 mV | 450 mV | 498 mV | 439 mV |
-| output source | 588 mV | 562 mV | 605 mV | 618 mV | 548 mV | 629 mV | 532 mV | 617 mV | 547 mV | 618 mV | 549 mV |
-| cm tail | -8.22 mV | -6.43 mV | -8.82 mV | -5.18 mV | -15.0 mV | -3.29 mV | -25.7 mV | 17.5 mV | 8.95 mV | -28.3 mV | -35.3 mV |
-| sink in bypass | 94.7 mV | 83.9 mV | 105 mV | 110 mV | 82.1 mV | 109 mV | 72.4 mV | 111 mV | 84.0 mV | 109 mV | 80.1 mV |
-| xbias leg | 402 mV | 516 mV | 332 mV | 345 mV | 498 mV | 355 mV | 476 mV | 301 mV | 452 mV | 388 mV | 541 mV |
-| obias leg | 414 mV | 527 mV | 344 mV | 357 mV | 510 mV | 366 mV | 489 mV | 312 mV | 465 mV | 400 mV | 554 mV |
-| servo mirror | 561 mV | 492 mV | 609 mV | 622 mV | 483 mV | 633 mV | 464 mV | 598 mV | 450 mV | 646 mV | 505 mV |
-| servo replica | 835 mV | 854 mV | 822 mV | 827 mV | 849 mV | 830 mV | 835 mV | 858 mV | 871 mV | 796 mV | 816 mV |
+| sink | 97.7 mV | 85.1 mV | 109 mV | 115 mV | 84.4 mV | 114 mV | 69.0 mV | 114 mV | 84.0 mV | 116 mV | 84.4 mV |
+| common gate | 277 mV | 194 mV | 325 mV | 336 mV | 176 mV | 354 mV | 168 mV | 306 mV | 145 mV | 366 mV | 207 mV |
+| x source | 891 mV | 907 mV | 878 mV | 882 mV | 900 mV | 884 mV | 890 mV | 912 mV | 930 mV | 852 mV | 870 mV |
+| psource | 28.7 mV | 26.3 mV | 24.5 mV | 36.0 mV | 26.2 mV | 41.4 mV | 20.6 mV | 31.1 mV | 23.2 mV | 40.3 mV | 28.9 mV |
+| steer | 594 mV | 560 mV | 644 mV | 624 mV | 535 mV | 618 mV | 511 mV | 669 mV | 581 mV | 578 mV | 488 mV |
+| gain load | 143 mV | 175 mV | 141 mV | 94.5 mV | 205 mV | 56.4 mV | 231 mV | 168 mV | 277 mV | 20.8 mV | 132 mV |
+| output device | 300 mV | 278 mV | 296 mV | 294 mV | 284 mV | 284 mV | 280 mV | 292 mV | 278 mV | 296 mV | 290 mV |
+| output source | 541 mV | 557 mV | 532 mV | 537 mV | 542 mV | 547 mV | 532 mV | 569 mV | 573 mV | 506 mV | 511 mV |
+| cm tail | 55.8 mV | 28.7 mV | 75.8 mV | 83.5 mV | 23.5 mV | 85.0 mV | 11.5 mV | 82.0 mV | 23.0 mV | 84.6 mV | 23.9 mV |
+| tail feedback | 226 mV | 168 mV | 274 mV | 293 mV | 142 mV | 316 mV | 121 mV | 266 mV | 117 mV | 320 mV | 167 mV |
+| boost | 99.4 mV | 85.1 mV | 114 mV | 118 mV | 85.3 mV | 114 mV | 77.3 mV | 117 mV | 85.5 mV | 118 mV | 84.9 mV |
+| copy sink | 90.5 mV | 90.9 mV | 92.6 mV | 98.4 mV | 88.9 mV | 99.6 mV | 79.6 mV | 93.8 mV | 85.9 mV | 103 mV | 91.2 mV |
+| xbias leg | 397 mV | 506 mV | 332 mV | 344 mV | 488 mV | 354 mV | 468 mV | 299 mV | 444 mV | 389 mV | 533 mV |
+| obias leg | 397 mV | 506 mV | 332 mV | 344 mV | 488 mV | 354 mV | 468 mV | 299 mV | 444 mV | 389 mV | 533 mV |
+| servo mirror | 569 mV | 499 mV | 619 mV | 634 mV | 481 mV | 650 mV | 462 mV | 603 mV | 448 mV | 666 mV | 513 mV |
+| servo replica | 828 mV | 846 mV | 818 mV | 822 mV | 840 mV | 823 mV | 832 mV | 853 mV | 872 mV | 790 mV | 809 mV |
+
+The copy device under vcg, whose drain the steering diode holds, is no check, since its sink
+sets its current in triode as well; its least margin is -11.5 mV at sf_cold.
 
 ## Wiring budget
 
@@ -161,14 +206,14 @@ stage, the follower into the divider and the output into half of the 1 kΩ load.
 
 | corner | C_s | input pole | loop pole | bandwidth | peaking (dB) | gain | bypass bandwidth | bypass gain |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 pF | 415 MHz | 275 MHz | 197 MHz | 0.01 | 9.766 | 426 MHz | 0.990 |
-| tt | 2 pF | 217 MHz | 275 MHz | 158 MHz | 0.00 | 9.766 | 249 MHz | 0.990 |
-| ss_hot | 1 pF | 297 MHz | 194 MHz | 143 MHz | 0.00 | 9.762 | 348 MHz | 0.990 |
-| ss_hot | 2 pF | 155 MHz | 194 MHz | 114 MHz | 0.00 | 9.762 | 196 MHz | 0.990 |
-| ff_cold | 1 pF | 592 MHz | 395 MHz | 270 MHz | 0.12 | 9.761 | 512 MHz | 0.989 |
-| ff_cold | 2 pF | 309 MHz | 395 MHz | 220 MHz | 0.03 | 9.761 | 314 MHz | 0.989 |
+| tt | 1 pF | 371 MHz | 545 MHz | 239 MHz | 0.00 | 9.768 | 388 MHz | 0.989 |
+| tt | 2 pF | 192 MHz | 545 MHz | 172 MHz | 0.00 | 9.768 | 222 MHz | 0.989 |
+| ss_hot | 1 pF | 264 MHz | 381 MHz | 171 MHz | 0.00 | 9.763 | 309 MHz | 0.990 |
+| ss_hot | 2 pF | 137 MHz | 381 MHz | 121 MHz | 0.00 | 9.763 | 171 MHz | 0.990 |
+| ff_cold | 1 pF | 530 MHz | 786 MHz | 328 MHz | 0.00 | 9.763 | 476 MHz | 0.988 |
+| ff_cold | 2 pF | 275 MHz | 786 MHz | 243 MHz | 0.00 | 9.763 | 285 MHz | 0.988 |
 
-C_node is 184 fF, C_x 238 fF and C_out 292 fF at tt, with junctions estimated from the kit's cj.
+C_node is 147 fF, C_x 164 fF and C_out 299 fF at tt, with junctions estimated from the kit's cj.
 The bandwidth row is 100 MHz at C_s 1 and 2 pF.
 
 ## Noise
@@ -177,9 +222,9 @@ Input-referred from 1 kHz to 100 MHz in amplifier mode at C_s 2 pF, by the seed'
 
 | corner | common-gate pair | sink and x sources | R1 | output sources | total |
 | --- | --- | --- | --- | --- | --- |
-| tt | 31.6 nA | 99.7 nA | 9.80 nA | 4.91 nA | **105 nA** |
-| ss_hot | 40.0 nA | 100 nA | 10.4 nA | 5.13 nA | **108 nA** |
-| ff_cold | 28.0 nA | 102 nA | 9.43 nA | 4.61 nA | **106 nA** |
+| tt | 32.5 nA | 91.9 nA | 14.2 nA | 5.28 nA | **98.6 nA** |
+| ss_hot | 41.8 nA | 92.1 nA | 15.2 nA | 5.52 nA | **102 nA** |
+| ff_cold | 28.4 nA | 93.8 nA | 13.6 nA | 4.95 nA | **99.1 nA** |
 
 The noise row is 600 nA.
 
@@ -193,30 +238,32 @@ amplitude tried.
 
 | corner | bypass sink bias | output device ceiling | bypass, bipolar | bypass, one way | amplifier, one way | dynamic range |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 413 µA | 608 µA | ≥ 600 µA | 340 µA | 29.1 µA | 1142 (61.2 dB) |
-| ss_hot | 352 µA | 501 µA | 538 µA | 262 µA | 23.2 µA | 855 (58.6 dB) |
-| ff_cold | 486 µA | 757 µA | ≥ 600 µA | 430 µA | 38.2 µA | 1435 (63.1 dB) |
+| tt | 340 µA | 609 µA | 551 µA | 268 µA | 23.0 µA | 962 (59.7 dB) |
+| ss_hot | 290 µA | 559 µA | 423 µA | 205 µA | 23.4 µA | 709 (57.0 dB) |
+| ff_cold | 399 µA | 717 µA | ≥ 600 µA | 342 µA | 26.4 µA | 1221 (61.7 dB) |
 
 The rows are 200 µA, 200 µA and 20.0 µA. The dynamic-range goal is 316.23 (50 dB).
 
 ## Common-mode loop and servo
 
 The servo's crossover is its loop gain from the servo node through the trims, the output
-currents and the replica on cmfb over the servo's MiM. A trim moves the output current ten
-times as much in amplifier mode as in bypass. R_z in series with the MiM puts a zero below
-the amplifier-mode crossover, whose phase lead damps the servo against the pole of the xbias node.
+currents and the replica on cmfb over the servo's MiM. The trims move the x sources and the
+output sources together in both modes, and the tail on ytail holds the sum of both R2 currents,
+so the cm sources take what both add once in either mode. R_z in series with the MiM puts a zero
+near the crossover, whose phase lead damps the servo against the pole of the xbias node.
 
 | corner | loop crossover | cmfb pole | servo crossover, amplifier | servo crossover, bypass | servo zero |
 | --- | --- | --- | --- | --- | --- |
-| tt | 122 MHz | 204 MHz | 58.7 MHz | 3.42 MHz | 17.0 MHz |
-| ss_hot | 94.4 MHz | 168 MHz | 36.5 MHz | 2.08 MHz | 12.5 MHz |
-| ff_cold | 159 MHz | 248 MHz | 92.0 MHz | 5.38 MHz | 23.4 MHz |
+| tt | 159 MHz | 212 MHz | 10.5 MHz | 10.5 MHz | 17.0 MHz |
+| ss_hot | 117 MHz | 170 MHz | 6.59 MHz | 6.60 MHz | 12.5 MHz |
+| ff_cold | 209 MHz | 259 MHz | 16.2 MHz | 16.2 MHz | 23.4 MHz |
 
 ## Trims and common-mode loop at every corner
 
 Every mirrored current is taken at its own drain voltage. The need is the current that the
-servo must add to the x sources in amplifier mode, or to the output sources in bypass, against
-the trims at their centre, where each trim device's gate sits at nbias. The range runs from the
+servo must add to the x sources and the output sources together, T0/2 + B + S less the set point
+and both sources, against the trims at their centre, where each trim device's gate sits at
+nbias, the same in both modes but for each mode's drain voltages. The range runs from the
 servo node at the saturation edge of the mirror that sinks into it to the edge of the replica
 that sources into it. Sigma is the bias chains' mismatch, each device's share scaled by gm/Id
 over the square root of its area from mirror_ratio_sigma of mirror_m (2.81% over 30 samples at
@@ -225,32 +272,56 @@ from the need with three sigma to the nearer end of the range.
 
 | corner | mode | need | 3 sigma | range | margin | loop current | loop maximum | room below | room above |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | amplifier | -1.20 µA | 17.7 µA | -68.2 µA to 1.57 mA | 49.3 µA | 43.4 µA | 74.7 µA | 9.73 µA | 17.6 µA |
-| tt | bypass | -3.66 µA | 23.8 µA | -41.5 µA to 967 µA | 14.0 µA | 43.4 µA | 74.7 µA | 9.68 µA | 17.7 µA |
-| ss_hot | amplifier | -8.96 µA | 13.8 µA | -59.0 µA to 1.16 mA | 36.2 µA | 37.4 µA | 66.5 µA | 6.86 µA | 18.4 µA |
-| ss_hot | bypass | -8.29 µA | 18.4 µA | -35.8 µA to 707 µA | 9.11 µA | 37.4 µA | 66.5 µA | 6.81 µA | 18.5 µA |
-| ff_cold | amplifier | 7.19 µA | 22.4 µA | -79.4 µA to 2.07 mA | 64.1 µA | 50.6 µA | 86.3 µA | 13.2 µA | 18.3 µA |
-| ff_cold | bypass | 860 nA | 30.4 µA | -48.3 µA to 1.27 mA | 18.8 µA | 50.6 µA | 86.3 µA | 13.1 µA | 18.3 µA |
-| tt_cold | amplifier | 7.98 µA | 20.2 µA | -67.2 µA to 1.99 mA | 55.0 µA | 42.9 µA | 73.2 µA | 7.21 µA | 14.6 µA |
-| tt_cold | bypass | 119 nA | 27.4 µA | -40.9 µA to 1.22 mA | 13.7 µA | 42.8 µA | 73.2 µA | 7.14 µA | 14.7 µA |
-| tt_hot | amplifier | -12.9 µA | 15.3 µA | -69.3 µA to 1.19 mA | 41.1 µA | 44.0 µA | 78.2 µA | 12.2 µA | 22.5 µA |
-| tt_hot | bypass | -7.81 µA | 20.5 µA | -42.1 µA to 724 µA | 13.8 µA | 44.0 µA | 78.2 µA | 12.2 µA | 22.5 µA |
-| ss_cold | amplifier | 9.76 µA | 18.2 µA | -57.0 µA to 1.91 mA | 48.6 µA | 36.5 µA | 62.2 µA | 2.36 µA | 11.6 µA |
-| ss_cold | bypass | -913 nA | 24.6 µA | -34.7 µA to 1.17 mA | 9.21 µA | 36.4 µA | 62.2 µA | 2.27 µA | 11.7 µA |
-| ff_hot | amplifier | -17.5 µA | 17.0 µA | -81.7 µA to 1.21 mA | 47.2 µA | 51.8 µA | 91.8 µA | 18.7 µA | 27.0 µA |
-| ff_hot | bypass | -8.41 µA | 22.8 µA | -49.7 µA to 739 µA | 18.4 µA | 51.8 µA | 91.8 µA | 18.7 µA | 26.9 µA |
-| sf_cold | amplifier | 6.42 µA | 20.1 µA | -67.0 µA to 1.98 mA | 53.3 µA | 42.7 µA | 75.8 µA | 7.06 µA | 17.5 µA |
-| sf_cold | bypass | 2.86 µA | 27.2 µA | -40.8 µA to 1.22 mA | 16.4 µA | 42.6 µA | 75.8 µA | 7.04 µA | 17.5 µA |
-| sf_hot | amplifier | -14.7 µA | 15.3 µA | -69.1 µA to 1.21 mA | 39.1 µA | 43.8 µA | 79.6 µA | 12.0 µA | 24.1 µA |
-| sf_hot | bypass | -5.47 µA | 20.5 µA | -42.0 µA to 742 µA | 16.1 µA | 43.8 µA | 79.6 µA | 12.1 µA | 24.0 µA |
-| fs_cold | amplifier | 9.81 µA | 20.3 µA | -67.4 µA to 1.95 mA | 56.8 µA | 43.1 µA | 70.7 µA | 7.36 µA | 11.8 µA |
-| fs_cold | bypass | -2.40 µA | 27.5 µA | -41.0 µA to 1.20 mA | 11.2 µA | 43.0 µA | 70.7 µA | 7.25 µA | 12.0 µA |
-| fs_hot | amplifier | -11.0 µA | 15.4 µA | -69.5 µA to 1.14 mA | 43.1 µA | 44.1 µA | 73.5 µA | 12.3 µA | 17.5 µA |
-| fs_hot | bypass | -10.1 µA | 20.6 µA | -42.3 µA to 698 µA | 11.6 µA | 44.1 µA | 73.5 µA | 12.2 µA | 17.6 µA |
+| tt | amplifier | -1.60 µA | 32.8 µA | -121 µA to 2.62 mA | 86.7 µA | 43.1 µA | 79.2 µA | 9.69 µA | 22.6 µA |
+| tt | bypass | -1.96 µA | 32.8 µA | -121 µA to 2.63 mA | 86.4 µA | 43.1 µA | 79.2 µA | 9.69 µA | 22.6 µA |
+| ss_hot | amplifier | -14.4 µA | 24.8 µA | -105 µA to 1.89 mA | 66.1 µA | 37.4 µA | 67.6 µA | 7.05 µA | 19.8 µA |
+| ss_hot | bypass | -14.3 µA | 24.8 µA | -105 µA to 1.90 mA | 66.2 µA | 37.4 µA | 67.6 µA | 7.06 µA | 19.7 µA |
+| ff_cold | amplifier | 10.6 µA | 42.8 µA | -140 µA to 3.50 mA | 108 µA | 50.0 µA | 92.6 µA | 12.8 µA | 25.3 µA |
+| ff_cold | bypass | 10.1 µA | 42.8 µA | -140 µA to 3.50 mA | 108 µA | 50.0 µA | 92.6 µA | 12.8 µA | 25.3 µA |
+| tt_cold | amplifier | 8.24 µA | 38.3 µA | -119 µA to 3.29 mA | 88.9 µA | 42.4 µA | 78.5 µA | 6.92 µA | 20.7 µA |
+| tt_cold | bypass | 7.50 µA | 38.3 µA | -119 µA to 3.29 mA | 88.3 µA | 42.3 µA | 78.5 µA | 6.92 µA | 20.7 µA |
+| tt_hot | amplifier | -19.1 µA | 27.7 µA | -124 µA to 1.99 mA | 77.2 µA | 44.0 µA | 79.3 µA | 12.4 µA | 23.7 µA |
+| tt_hot | bypass | -16.7 µA | 27.8 µA | -124 µA to 1.99 mA | 79.6 µA | 44.0 µA | 79.3 µA | 12.4 µA | 23.7 µA |
+| ss_cold | amplifier | 6.71 µA | 34.3 µA | -101 µA to 3.06 mA | 73.5 µA | 36.0 µA | 66.6 µA | 2.16 µA | 16.8 µA |
+| ss_cold | bypass | 5.49 µA | 34.3 µA | -101 µA to 3.06 mA | 72.4 µA | 36.0 µA | 66.6 µA | 2.15 µA | 16.8 µA |
+| ff_hot | amplifier | -23.7 µA | 30.8 µA | -146 µA to 2.08 mA | 91.5 µA | 51.9 µA | 92.9 µA | 18.9 µA | 28.1 µA |
+| ff_hot | bypass | -19.5 µA | 30.9 µA | -146 µA to 2.08 mA | 95.6 µA | 51.9 µA | 92.9 µA | 18.9 µA | 28.0 µA |
+| sf_cold | amplifier | 11.2 µA | 38.3 µA | -119 µA to 3.28 mA | 91.5 µA | 42.3 µA | 78.7 µA | 6.87 µA | 21.0 µA |
+| sf_cold | bypass | 10.9 µA | 38.3 µA | -119 µA to 3.28 mA | 91.2 µA | 42.3 µA | 78.7 µA | 6.87 µA | 21.0 µA |
+| sf_hot | amplifier | -18.5 µA | 27.6 µA | -124 µA to 2.05 mA | 77.5 µA | 44.0 µA | 79.4 µA | 12.4 µA | 23.9 µA |
+| sf_hot | bypass | -15.1 µA | 27.7 µA | -124 µA to 2.05 mA | 80.8 µA | 44.0 µA | 79.4 µA | 12.4 µA | 23.9 µA |
+| fs_cold | amplifier | 5.86 µA | 38.3 µA | -119 µA to 3.20 mA | 87.0 µA | 42.4 µA | 78.3 µA | 6.98 µA | 20.4 µA |
+| fs_cold | bypass | 4.67 µA | 38.3 µA | -119 µA to 3.20 mA | 85.9 µA | 42.4 µA | 78.3 µA | 6.97 µA | 20.4 µA |
+| fs_hot | amplifier | -19.5 µA | 27.7 µA | -124 µA to 1.91 mA | 77.0 µA | 44.0 µA | 79.2 µA | 12.4 µA | 23.5 µA |
+| fs_hot | bypass | -18.2 µA | 27.8 µA | -124 µA to 1.91 mA | 78.3 µA | 44.0 µA | 79.2 µA | 12.4 µA | 23.5 µA |
 
 The loop's room is the distance from its current, less three sigma of the servo's set point
-(13.7 µA at tt), to either end of its range, less the
+(13.5 µA at tt), to either end of its range, less the
 20.0 µA step that the cm_overshoot testbench injects into each output.
+
+## Output device in bypass
+
+In bypass the output device carries T0/2 - X, the output sources' surplus over M_byp, and keeps
+the amplifier alive for the way back. Its sigma is one side's: the tail, the steered and static
+x sources with the servo's share of the common need, the static part's difference between the
+sides through R1 and the gain stages' offset at x, both split over the two R2 at ytail. The margin
+is its current less 35.0 µA, which the design holds at every corner. Three sigma
+beneath it would take the supply current past its reserve, and the margin less three sigma is
+below zero at 10 corners of 11.
+
+| corner | current | 3 sigma | margin | margin less three sigma |
+| --- | --- | --- | --- | --- |
+| tt | 48.1 µA | 18.1 µA | 13.1 µA | -5.01 µA |
+| ss_hot | 39.6 µA | 13.9 µA | 4.59 µA | -9.35 µA |
+| ff_cold | 57.9 µA | 23.4 µA | 22.9 µA | -517 nA |
+| tt_cold | 48.9 µA | 21.0 µA | 13.9 µA | -7.07 µA |
+| tt_hot | 45.5 µA | 15.6 µA | 10.5 µA | -5.11 µA |
+| ss_cold | 42.0 µA | 18.8 µA | 7.02 µA | -11.8 µA |
+| ff_hot | 53.7 µA | 17.4 µA | 18.7 µA | 1.33 µA |
+| sf_cold | 48.6 µA | 21.0 µA | 13.6 µA | -7.32 µA |
+| sf_hot | 44.8 µA | 15.5 µA | 9.78 µA | -5.77 µA |
+| fs_cold | 49.2 µA | 21.0 µA | 14.2 µA | -6.81 µA |
+| fs_hot | 46.0 µA | 15.6 µA | 11.0 µA | -4.55 µA |
 
 ## Mirrors at their drain voltages
 
@@ -259,9 +330,12 @@ diode that each mirrors.
 
 | device | drain voltage | fingers times the diode's finger | current |
 | --- | --- | --- | --- |
-| sink | 280 mV | 300 µA | 282 µA |
-| x source | 713 mV | 326 µA | 325 µA |
-| output source | 982 mV | 283 µA | 280 µA |
+| sink | 284 mV | 260 µA | 242 µA |
+| boost | 412 mV | 105 µA | 101 µA |
+| tail on ytail | 412 mV | 635 µA | 609 µA |
+| static x source | 667 mV | 12.3 µA | 12.2 µA |
+| steered x source | 1.53 V | 264 µA | 247 µA |
+| output source | 1.02 V | 350 µA | 346 µA |
 
 ## Planned faults
 
@@ -269,188 +343,233 @@ Two faults of the specification move figures that this model predicts. Both are 
 
 | fault | figure | predicted | row |
 | --- | --- | --- | --- |
-| compensation MiM four times larger | bandwidth at C_s 2 pF | 52.7 MHz | ≥ 100 MHz |
-| master bias mirror doubled | amplifier-mode supply current | 2.98 mA | ≤ 2.00 mA |
+| compensation MiM four times larger | bandwidth at C_s 2 pF | 76.5 MHz | ≥ 100 MHz |
+| master bias mirror doubled | amplifier-mode supply current | 3.06 mA | ≤ 2.00 mA |
 
 ## Checks
 
 | check | result |
 | --- | --- |
-| tt amplifier mode, the larger, draws 1.56 mA, limit 1.85 mA | pass |
-| tt C_s 1p bandwidth 197 MHz, limit 100 MHz | pass |
-| tt C_s 1p peaking 0.01 dB, limit 1.0 dB | pass |
-| tt C_s 1p gain 9.766 | pass |
-| tt C_s 1p bypass gain 0.990 | pass |
-| tt C_s 2p bandwidth 158 MHz, limit 100 MHz | pass |
+| tt bypass mode, the larger, draws 1.56 mA, limit 1.85 mA | pass |
+| tt C_s 1p bandwidth 239 MHz, limit 100 MHz | pass |
+| tt C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
+| tt C_s 1p gain 9.768 | pass |
+| tt C_s 1p bypass gain 0.989 | pass |
+| tt C_s 2p bandwidth 172 MHz, limit 100 MHz | pass |
 | tt C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
-| tt C_s 2p gain 9.766 | pass |
-| tt C_s 2p bypass gain 0.990 | pass |
-| tt noise 105 nA, limit 600 nA | pass |
-| tt thd_input at least 600 µA, limit 200 µA | pass |
-| tt thd_input_unipolar 340 µA, limit 200 µA | pass |
-| tt thd_amplifier 29.1 µA, limit 20.0 µA | pass |
-| tt bypass sink bias 413 µA over a one-way peak of 200 µA | pass |
-| ss_hot amplifier mode, the larger, draws 1.34 mA, limit 1.85 mA | pass |
-| ss_hot C_s 1p bandwidth 143 MHz, limit 100 MHz | pass |
+| tt C_s 2p gain 9.768 | pass |
+| tt C_s 2p bypass gain 0.989 | pass |
+| tt noise 98.6 nA, limit 600 nA | pass |
+| tt thd_input 551 µA, limit 200 µA | pass |
+| tt thd_input_unipolar 268 µA, limit 200 µA | pass |
+| tt thd_amplifier 23.0 µA, limit 20.0 µA | pass |
+| tt bypass sink bias 340 µA over a one-way peak of 200 µA | pass |
+| ss_hot bypass mode, the larger, draws 1.33 mA, limit 1.85 mA | pass |
+| ss_hot C_s 1p bandwidth 171 MHz, limit 100 MHz | pass |
 | ss_hot C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
-| ss_hot C_s 1p gain 9.762 | pass |
+| ss_hot C_s 1p gain 9.763 | pass |
 | ss_hot C_s 1p bypass gain 0.990 | pass |
-| ss_hot C_s 2p bandwidth 114 MHz, limit 100 MHz | pass |
+| ss_hot C_s 2p bandwidth 121 MHz, limit 100 MHz | pass |
 | ss_hot C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
-| ss_hot C_s 2p gain 9.762 | pass |
+| ss_hot C_s 2p gain 9.763 | pass |
 | ss_hot C_s 2p bypass gain 0.990 | pass |
-| ss_hot noise 108 nA, limit 600 nA | pass |
-| ss_hot thd_input 538 µA, limit 200 µA | pass |
-| ss_hot thd_input_unipolar 262 µA, limit 200 µA | pass |
-| ss_hot thd_amplifier 23.2 µA, limit 20.0 µA | pass |
-| ss_hot bypass sink bias 352 µA over a one-way peak of 200 µA | pass |
-| ff_cold amplifier mode, the larger, draws 1.83 mA, limit 1.85 mA | pass |
-| ff_cold C_s 1p bandwidth 270 MHz, limit 100 MHz | pass |
-| ff_cold C_s 1p peaking 0.12 dB, limit 1.0 dB | pass |
-| ff_cold C_s 1p gain 9.761 | pass |
-| ff_cold C_s 1p bypass gain 0.989 | pass |
-| ff_cold C_s 2p bandwidth 220 MHz, limit 100 MHz | pass |
-| ff_cold C_s 2p peaking 0.03 dB, limit 1.0 dB | pass |
-| ff_cold C_s 2p gain 9.761 | pass |
-| ff_cold C_s 2p bypass gain 0.989 | pass |
-| ff_cold noise 106 nA, limit 600 nA | pass |
+| ss_hot noise 102 nA, limit 600 nA | pass |
+| ss_hot thd_input 423 µA, limit 200 µA | pass |
+| ss_hot thd_input_unipolar 205 µA, limit 200 µA | pass |
+| ss_hot thd_amplifier 23.4 µA, limit 20.0 µA | pass |
+| ss_hot bypass sink bias 290 µA over a one-way peak of 200 µA | pass |
+| ff_cold bypass mode, the larger, draws 1.83 mA, limit 1.85 mA | pass |
+| ff_cold C_s 1p bandwidth 328 MHz, limit 100 MHz | pass |
+| ff_cold C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
+| ff_cold C_s 1p gain 9.763 | pass |
+| ff_cold C_s 1p bypass gain 0.988 | pass |
+| ff_cold C_s 2p bandwidth 243 MHz, limit 100 MHz | pass |
+| ff_cold C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
+| ff_cold C_s 2p gain 9.763 | pass |
+| ff_cold C_s 2p bypass gain 0.988 | pass |
+| ff_cold noise 99.1 nA, limit 600 nA | pass |
 | ff_cold thd_input at least 600 µA, limit 200 µA | pass |
-| ff_cold thd_input_unipolar 430 µA, limit 200 µA | pass |
-| ff_cold thd_amplifier 38.2 µA, limit 20.0 µA | pass |
-| ff_cold bypass sink bias 486 µA over a one-way peak of 200 µA | pass |
-| amplifier trim need with three sigma inside its range at 11 corners, least margin 36.2 µA at ss_hot, below | pass |
-| amplifier common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.36 µA at ss_cold, below | pass |
-| bypass trim need with three sigma inside its range at 11 corners, least margin 9.11 µA at ss_hot, below | pass |
-| bypass common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.27 µA at ss_cold, below | pass |
-| tt sink saturation margin 99.6 mV | pass |
-| tt common_gate saturation margin 324 mV | pass |
-| tt x_source saturation margin 846 mV | pass |
-| tt gain_load saturation margin 366 mV | pass |
-| tt output_device saturation margin 482 mV | pass |
-| tt output_source saturation margin 588 mV | pass |
-| tt cm_tail saturation margin -8.22 mV | open |
-| tt sink_in_bypass saturation margin 94.7 mV | pass |
-| tt xbias_leg saturation margin 402 mV | pass |
-| tt obias_leg saturation margin 414 mV | pass |
-| tt servo_mirror saturation margin 561 mV | pass |
-| tt servo_replica saturation margin 835 mV | pass |
-| ss_hot sink saturation margin 93.1 mV | pass |
-| ss_hot common_gate saturation margin 249 mV | pass |
-| ss_hot x_source saturation margin 854 mV | pass |
-| ss_hot gain_load saturation margin 346 mV | pass |
-| ss_hot output_device saturation margin 456 mV | pass |
-| ss_hot output_source saturation margin 562 mV | pass |
-| ss_hot cm_tail saturation margin -6.43 mV | open |
-| ss_hot sink_in_bypass saturation margin 83.9 mV | pass |
-| ss_hot xbias_leg saturation margin 516 mV | pass |
-| ss_hot obias_leg saturation margin 527 mV | pass |
-| ss_hot servo_mirror saturation margin 492 mV | pass |
-| ss_hot servo_replica saturation margin 854 mV | pass |
-| ff_cold sink saturation margin 107 mV | pass |
-| ff_cold common_gate saturation margin 368 mV | pass |
-| ff_cold x_source saturation margin 838 mV | pass |
-| ff_cold gain_load saturation margin 405 mV | pass |
-| ff_cold output_device saturation margin 510 mV | pass |
-| ff_cold output_source saturation margin 605 mV | pass |
-| ff_cold cm_tail saturation margin -8.82 mV | open |
-| ff_cold sink_in_bypass saturation margin 105 mV | pass |
+| ff_cold thd_input_unipolar 342 µA, limit 200 µA | pass |
+| ff_cold thd_amplifier 26.4 µA, limit 20.0 µA | pass |
+| ff_cold bypass sink bias 399 µA over a one-way peak of 200 µA | pass |
+| amplifier trim need with three sigma inside its range at 11 corners, least margin 66.1 µA at ss_hot, below | pass |
+| amplifier common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.16 µA at ss_cold, below | pass |
+| bypass trim need with three sigma inside its range at 11 corners, least margin 66.2 µA at ss_hot, below | pass |
+| bypass common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.15 µA at ss_cold, below | pass |
+| bypass output device current at least 35.0 µA at 11 corners, least margin 4.59 µA at ss_hot | pass |
+| tt sink saturation margin 97.7 mV | pass |
+| tt common_gate saturation margin 277 mV | pass |
+| tt x_source saturation margin 891 mV | pass |
+| tt psource saturation margin 28.7 mV | pass |
+| tt steer saturation margin 594 mV | pass |
+| tt gain_load saturation margin 143 mV | pass |
+| tt output_device saturation margin 300 mV | pass |
+| tt output_source saturation margin 541 mV | pass |
+| tt cm_tail saturation margin 55.8 mV | pass |
+| tt tail_feedback saturation margin 226 mV | pass |
+| tt boost saturation margin 99.4 mV | pass |
+| tt copy_sink saturation margin 90.5 mV | pass |
+| tt xbias_leg saturation margin 397 mV | pass |
+| tt obias_leg saturation margin 397 mV | pass |
+| tt servo_mirror saturation margin 569 mV | pass |
+| tt servo_replica saturation margin 828 mV | pass |
+| ss_hot sink saturation margin 85.1 mV | pass |
+| ss_hot common_gate saturation margin 194 mV | pass |
+| ss_hot x_source saturation margin 907 mV | pass |
+| ss_hot psource saturation margin 26.3 mV | pass |
+| ss_hot steer saturation margin 560 mV | pass |
+| ss_hot gain_load saturation margin 175 mV | pass |
+| ss_hot output_device saturation margin 278 mV | pass |
+| ss_hot output_source saturation margin 557 mV | pass |
+| ss_hot cm_tail saturation margin 28.7 mV | pass |
+| ss_hot tail_feedback saturation margin 168 mV | pass |
+| ss_hot boost saturation margin 85.1 mV | pass |
+| ss_hot copy_sink saturation margin 90.9 mV | pass |
+| ss_hot xbias_leg saturation margin 506 mV | pass |
+| ss_hot obias_leg saturation margin 506 mV | pass |
+| ss_hot servo_mirror saturation margin 499 mV | pass |
+| ss_hot servo_replica saturation margin 846 mV | pass |
+| ff_cold sink saturation margin 109 mV | pass |
+| ff_cold common_gate saturation margin 325 mV | pass |
+| ff_cold x_source saturation margin 878 mV | pass |
+| ff_cold psource saturation margin 24.5 mV | pass |
+| ff_cold steer saturation margin 644 mV | pass |
+| ff_cold gain_load saturation margin 141 mV | pass |
+| ff_cold output_device saturation margin 296 mV | pass |
+| ff_cold output_source saturation margin 532 mV | pass |
+| ff_cold cm_tail saturation margin 75.8 mV | pass |
+| ff_cold tail_feedback saturation margin 274 mV | pass |
+| ff_cold boost saturation margin 114 mV | pass |
+| ff_cold copy_sink saturation margin 92.6 mV | pass |
 | ff_cold xbias_leg saturation margin 332 mV | pass |
-| ff_cold obias_leg saturation margin 344 mV | pass |
-| ff_cold servo_mirror saturation margin 609 mV | pass |
-| ff_cold servo_replica saturation margin 822 mV | pass |
+| ff_cold obias_leg saturation margin 332 mV | pass |
+| ff_cold servo_mirror saturation margin 619 mV | pass |
+| ff_cold servo_replica saturation margin 818 mV | pass |
 | tt_cold sink saturation margin 115 mV | pass |
-| tt_cold common_gate saturation margin 379 mV | pass |
-| tt_cold x_source saturation margin 843 mV | pass |
-| tt_cold gain_load saturation margin 371 mV | pass |
-| tt_cold output_device saturation margin 503 mV | pass |
-| tt_cold output_source saturation margin 618 mV | pass |
-| tt_cold cm_tail saturation margin -5.18 mV | open |
-| tt_cold sink_in_bypass saturation margin 110 mV | pass |
-| tt_cold xbias_leg saturation margin 345 mV | pass |
-| tt_cold obias_leg saturation margin 357 mV | pass |
-| tt_cold servo_mirror saturation margin 622 mV | pass |
-| tt_cold servo_replica saturation margin 827 mV | pass |
-| tt_hot sink saturation margin 87.5 mV | pass |
-| tt_hot common_gate saturation margin 232 mV | pass |
-| tt_hot x_source saturation margin 845 mV | pass |
-| tt_hot gain_load saturation margin 350 mV | pass |
-| tt_hot output_device saturation margin 445 mV | pass |
-| tt_hot output_source saturation margin 548 mV | pass |
-| tt_hot cm_tail saturation margin -15.0 mV | open |
-| tt_hot sink_in_bypass saturation margin 82.1 mV | pass |
-| tt_hot xbias_leg saturation margin 498 mV | pass |
-| tt_hot obias_leg saturation margin 510 mV | pass |
-| tt_hot servo_mirror saturation margin 483 mV | pass |
-| tt_hot servo_replica saturation margin 849 mV | pass |
-| ss_cold sink saturation margin 116 mV | pass |
-| ss_cold common_gate saturation margin 396 mV | pass |
-| ss_cold x_source saturation margin 846 mV | pass |
-| ss_cold gain_load saturation margin 359 mV | pass |
-| ss_cold output_device saturation margin 513 mV | pass |
-| ss_cold output_source saturation margin 629 mV | pass |
-| ss_cold cm_tail saturation margin -3.29 mV | open |
-| ss_cold sink_in_bypass saturation margin 109 mV | pass |
-| ss_cold xbias_leg saturation margin 355 mV | pass |
-| ss_cold obias_leg saturation margin 366 mV | pass |
-| ss_cold servo_mirror saturation margin 633 mV | pass |
-| ss_cold servo_replica saturation margin 830 mV | pass |
-| ff_hot sink saturation margin 71.5 mV | pass |
-| ff_hot common_gate saturation margin 225 mV | pass |
-| ff_hot x_source saturation margin 833 mV | pass |
-| ff_hot gain_load saturation margin 364 mV | pass |
-| ff_hot output_device saturation margin 441 mV | pass |
+| tt_cold common_gate saturation margin 336 mV | pass |
+| tt_cold x_source saturation margin 882 mV | pass |
+| tt_cold psource saturation margin 36.0 mV | pass |
+| tt_cold steer saturation margin 624 mV | pass |
+| tt_cold gain_load saturation margin 94.5 mV | pass |
+| tt_cold output_device saturation margin 294 mV | pass |
+| tt_cold output_source saturation margin 537 mV | pass |
+| tt_cold cm_tail saturation margin 83.5 mV | pass |
+| tt_cold tail_feedback saturation margin 293 mV | pass |
+| tt_cold boost saturation margin 118 mV | pass |
+| tt_cold copy_sink saturation margin 98.4 mV | pass |
+| tt_cold xbias_leg saturation margin 344 mV | pass |
+| tt_cold obias_leg saturation margin 344 mV | pass |
+| tt_cold servo_mirror saturation margin 634 mV | pass |
+| tt_cold servo_replica saturation margin 822 mV | pass |
+| tt_hot sink saturation margin 84.4 mV | pass |
+| tt_hot common_gate saturation margin 176 mV | pass |
+| tt_hot x_source saturation margin 900 mV | pass |
+| tt_hot psource saturation margin 26.2 mV | pass |
+| tt_hot steer saturation margin 535 mV | pass |
+| tt_hot gain_load saturation margin 205 mV | pass |
+| tt_hot output_device saturation margin 284 mV | pass |
+| tt_hot output_source saturation margin 542 mV | pass |
+| tt_hot cm_tail saturation margin 23.5 mV | pass |
+| tt_hot tail_feedback saturation margin 142 mV | pass |
+| tt_hot boost saturation margin 85.3 mV | pass |
+| tt_hot copy_sink saturation margin 88.9 mV | pass |
+| tt_hot xbias_leg saturation margin 488 mV | pass |
+| tt_hot obias_leg saturation margin 488 mV | pass |
+| tt_hot servo_mirror saturation margin 481 mV | pass |
+| tt_hot servo_replica saturation margin 840 mV | pass |
+| ss_cold sink saturation margin 114 mV | pass |
+| ss_cold common_gate saturation margin 354 mV | pass |
+| ss_cold x_source saturation margin 884 mV | pass |
+| ss_cold psource saturation margin 41.4 mV | pass |
+| ss_cold steer saturation margin 618 mV | pass |
+| ss_cold gain_load saturation margin 56.4 mV | pass |
+| ss_cold output_device saturation margin 284 mV | pass |
+| ss_cold output_source saturation margin 547 mV | pass |
+| ss_cold cm_tail saturation margin 85.0 mV | pass |
+| ss_cold tail_feedback saturation margin 316 mV | pass |
+| ss_cold boost saturation margin 114 mV | pass |
+| ss_cold copy_sink saturation margin 99.6 mV | pass |
+| ss_cold xbias_leg saturation margin 354 mV | pass |
+| ss_cold obias_leg saturation margin 354 mV | pass |
+| ss_cold servo_mirror saturation margin 650 mV | pass |
+| ss_cold servo_replica saturation margin 823 mV | pass |
+| ff_hot sink saturation margin 69.0 mV | pass |
+| ff_hot common_gate saturation margin 168 mV | pass |
+| ff_hot x_source saturation margin 890 mV | pass |
+| ff_hot psource saturation margin 20.6 mV | pass |
+| ff_hot steer saturation margin 511 mV | pass |
+| ff_hot gain_load saturation margin 231 mV | pass |
+| ff_hot output_device saturation margin 280 mV | pass |
 | ff_hot output_source saturation margin 532 mV | pass |
-| ff_hot cm_tail saturation margin -25.7 mV | open |
-| ff_hot sink_in_bypass saturation margin 72.4 mV | pass |
-| ff_hot xbias_leg saturation margin 476 mV | pass |
-| ff_hot obias_leg saturation margin 489 mV | pass |
-| ff_hot servo_mirror saturation margin 464 mV | pass |
-| ff_hot servo_replica saturation margin 835 mV | pass |
+| ff_hot cm_tail saturation margin 11.5 mV | pass |
+| ff_hot tail_feedback saturation margin 121 mV | pass |
+| ff_hot boost saturation margin 77.3 mV | pass |
+| ff_hot copy_sink saturation margin 79.6 mV | pass |
+| ff_hot xbias_leg saturation margin 468 mV | pass |
+| ff_hot obias_leg saturation margin 468 mV | pass |
+| ff_hot servo_mirror saturation margin 462 mV | pass |
+| ff_hot servo_replica saturation margin 832 mV | pass |
 | sf_cold sink saturation margin 114 mV | pass |
-| sf_cold common_gate saturation margin 348 mV | pass |
-| sf_cold x_source saturation margin 874 mV | pass |
-| sf_cold gain_load saturation margin 420 mV | pass |
-| sf_cold output_device saturation margin 508 mV | pass |
-| sf_cold output_source saturation margin 617 mV | pass |
-| sf_cold cm_tail saturation margin 17.5 mV | pass |
-| sf_cold sink_in_bypass saturation margin 111 mV | pass |
-| sf_cold xbias_leg saturation margin 301 mV | pass |
-| sf_cold obias_leg saturation margin 312 mV | pass |
-| sf_cold servo_mirror saturation margin 598 mV | pass |
-| sf_cold servo_replica saturation margin 858 mV | pass |
-| sf_hot sink saturation margin 87.5 mV | pass |
-| sf_hot common_gate saturation margin 201 mV | pass |
-| sf_hot x_source saturation margin 875 mV | pass |
-| sf_hot gain_load saturation margin 398 mV | pass |
-| sf_hot output_device saturation margin 450 mV | pass |
-| sf_hot output_source saturation margin 547 mV | pass |
-| sf_hot cm_tail saturation margin 8.95 mV | pass |
-| sf_hot sink_in_bypass saturation margin 84.0 mV | pass |
-| sf_hot xbias_leg saturation margin 452 mV | pass |
-| sf_hot obias_leg saturation margin 465 mV | pass |
-| sf_hot servo_mirror saturation margin 450 mV | pass |
-| sf_hot servo_replica saturation margin 871 mV | pass |
+| sf_cold common_gate saturation margin 306 mV | pass |
+| sf_cold x_source saturation margin 912 mV | pass |
+| sf_cold psource saturation margin 31.1 mV | pass |
+| sf_cold steer saturation margin 669 mV | pass |
+| sf_cold gain_load saturation margin 168 mV | pass |
+| sf_cold output_device saturation margin 292 mV | pass |
+| sf_cold output_source saturation margin 569 mV | pass |
+| sf_cold cm_tail saturation margin 82.0 mV | pass |
+| sf_cold tail_feedback saturation margin 266 mV | pass |
+| sf_cold boost saturation margin 117 mV | pass |
+| sf_cold copy_sink saturation margin 93.8 mV | pass |
+| sf_cold xbias_leg saturation margin 299 mV | pass |
+| sf_cold obias_leg saturation margin 299 mV | pass |
+| sf_cold servo_mirror saturation margin 603 mV | pass |
+| sf_cold servo_replica saturation margin 853 mV | pass |
+| sf_hot sink saturation margin 84.0 mV | pass |
+| sf_hot common_gate saturation margin 145 mV | pass |
+| sf_hot x_source saturation margin 930 mV | pass |
+| sf_hot psource saturation margin 23.2 mV | pass |
+| sf_hot steer saturation margin 581 mV | pass |
+| sf_hot gain_load saturation margin 277 mV | pass |
+| sf_hot output_device saturation margin 278 mV | pass |
+| sf_hot output_source saturation margin 573 mV | pass |
+| sf_hot cm_tail saturation margin 23.0 mV | pass |
+| sf_hot tail_feedback saturation margin 117 mV | pass |
+| sf_hot boost saturation margin 85.5 mV | pass |
+| sf_hot copy_sink saturation margin 85.9 mV | pass |
+| sf_hot xbias_leg saturation margin 444 mV | pass |
+| sf_hot obias_leg saturation margin 444 mV | pass |
+| sf_hot servo_mirror saturation margin 448 mV | pass |
+| sf_hot servo_replica saturation margin 872 mV | pass |
 | fs_cold sink saturation margin 116 mV | pass |
-| fs_cold common_gate saturation margin 410 mV | pass |
-| fs_cold x_source saturation margin 812 mV | pass |
-| fs_cold gain_load saturation margin 323 mV | pass |
-| fs_cold output_device saturation margin 498 mV | pass |
-| fs_cold output_source saturation margin 618 mV | pass |
-| fs_cold cm_tail saturation margin -28.3 mV | open |
-| fs_cold sink_in_bypass saturation margin 109 mV | pass |
-| fs_cold xbias_leg saturation margin 388 mV | pass |
-| fs_cold obias_leg saturation margin 400 mV | pass |
-| fs_cold servo_mirror saturation margin 646 mV | pass |
-| fs_cold servo_replica saturation margin 796 mV | pass |
-| fs_hot sink saturation margin 87.4 mV | pass |
-| fs_hot common_gate saturation margin 264 mV | pass |
-| fs_hot x_source saturation margin 814 mV | pass |
-| fs_hot gain_load saturation margin 301 mV | pass |
-| fs_hot output_device saturation margin 439 mV | pass |
-| fs_hot output_source saturation margin 549 mV | pass |
-| fs_hot cm_tail saturation margin -35.3 mV | open |
-| fs_hot sink_in_bypass saturation margin 80.1 mV | pass |
-| fs_hot xbias_leg saturation margin 541 mV | pass |
-| fs_hot obias_leg saturation margin 554 mV | pass |
-| fs_hot servo_mirror saturation margin 505 mV | pass |
-| fs_hot servo_replica saturation margin 816 mV | pass |
+| fs_cold common_gate saturation margin 366 mV | pass |
+| fs_cold x_source saturation margin 852 mV | pass |
+| fs_cold psource saturation margin 40.3 mV | pass |
+| fs_cold steer saturation margin 578 mV | pass |
+| fs_cold gain_load saturation margin 20.8 mV | pass |
+| fs_cold output_device saturation margin 296 mV | pass |
+| fs_cold output_source saturation margin 506 mV | pass |
+| fs_cold cm_tail saturation margin 84.6 mV | pass |
+| fs_cold tail_feedback saturation margin 320 mV | pass |
+| fs_cold boost saturation margin 118 mV | pass |
+| fs_cold copy_sink saturation margin 103 mV | pass |
+| fs_cold xbias_leg saturation margin 389 mV | pass |
+| fs_cold obias_leg saturation margin 389 mV | pass |
+| fs_cold servo_mirror saturation margin 666 mV | pass |
+| fs_cold servo_replica saturation margin 790 mV | pass |
+| fs_hot sink saturation margin 84.4 mV | pass |
+| fs_hot common_gate saturation margin 207 mV | pass |
+| fs_hot x_source saturation margin 870 mV | pass |
+| fs_hot psource saturation margin 28.9 mV | pass |
+| fs_hot steer saturation margin 488 mV | pass |
+| fs_hot gain_load saturation margin 132 mV | pass |
+| fs_hot output_device saturation margin 290 mV | pass |
+| fs_hot output_source saturation margin 511 mV | pass |
+| fs_hot cm_tail saturation margin 23.9 mV | pass |
+| fs_hot tail_feedback saturation margin 167 mV | pass |
+| fs_hot boost saturation margin 84.9 mV | pass |
+| fs_hot copy_sink saturation margin 91.2 mV | pass |
+| fs_hot xbias_leg saturation margin 533 mV | pass |
+| fs_hot obias_leg saturation margin 533 mV | pass |
+| fs_hot servo_mirror saturation margin 513 mV | pass |
+| fs_hot servo_replica saturation margin 809 mV | pass |
