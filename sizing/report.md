@@ -34,7 +34,7 @@ Widths and lengths in µm, fingers and segments for each side.
 | cmfb_fingers | 4 | pfet diode on cmfb and the one on the pairs' other side, in cm units |
 | cg_bias_fingers | 2 | pfet source of the common-gate bias leg |
 | tail_feedback_w | 1.4 | finger width of the tail on ytail, the unit width |
-| tail_feedback_fingers | 127 | its fingers, setting R1's current |
+| tail_feedback_fingers | 128 | its fingers, setting R1's current |
 | copy_sink_fingers | 8 | sink under the copy of the common-gate pair |
 | bleed_fingers | 1 | sink that keeps each steering diode on |
 | cg_w | 4 | finger width of M_amp and of M_byp |
@@ -46,7 +46,7 @@ Widths and lengths in µm, fingers and segments for each side.
 | rb_segments | 6 | its segments in series |
 | gain_w | 4 | finger width of each common-source gain device |
 | gain_l | 0.5 | its length |
-| gain_fingers | 8 | its fingers |
+| gain_fingers | 16 | its fingers |
 | out_w | 4 | finger width of each output device |
 | out_l | 0.15 | its length |
 | out_fingers | 19 | its fingers |
@@ -106,17 +106,17 @@ Widths and lengths in µm, fingers and segments for each side.
 
 | branch | amplifier tt | amplifier ss_hot | amplifier ff_cold | bypass tt | bypass ss_hot | bypass ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| x sources | 518 µA | 441 µA | 610 µA | 519 µA | 442 µA | 611 µA |
-| output sources | 776 µA | 659 µA | 915 µA | 775 µA | 659 µA | 914 µA |
-| gain | 95.1 µA | 82.9 µA | 110 µA | 95.8 µA | 83.5 µA | 111 µA |
-| trimmed bias | 49.0 µA | 41.3 µA | 58.0 µA | 48.9 µA | 41.3 µA | 58.0 µA |
+| x sources | 518 µA | 440 µA | 611 µA | 520 µA | 443 µA | 613 µA |
+| output sources | 774 µA | 656 µA | 914 µA | 776 µA | 659 µA | 915 µA |
+| gain | 95.6 µA | 83.2 µA | 111 µA | 96.1 µA | 83.7 µA | 111 µA |
+| trimmed bias | 48.9 µA | 41.1 µA | 58.0 µA | 49.0 µA | 41.3 µA | 58.0 µA |
 | servo | 9.82 µA | 8.51 µA | 11.4 µA | 9.82 µA | 8.51 µA | 11.4 µA |
 | cm loop | 36.5 µA | 30.7 µA | 43.1 µA | 36.5 µA | 30.7 µA | 43.1 µA |
 | cg bias | 9.73 µA | 8.43 µA | 11.3 µA | 9.73 µA | 8.43 µA | 11.3 µA |
 | pbias | 9.85 µA | 8.51 µA | 11.5 µA | 9.85 µA | 8.51 µA | 11.5 µA |
 | vref | 4.87 µA | 4.23 µA | 5.65 µA | 4.87 µA | 4.23 µA | 5.65 µA |
 | copy and bleeds | 47.2 µA | 40.5 µA | 55.3 µA | 47.2 µA | 40.5 µA | 55.3 µA |
-| total | **1.56 mA** | **1.32 mA** | **1.83 mA** | **1.56 mA** | **1.33 mA** | **1.83 mA** |
+| total | **1.55 mA** | **1.32 mA** | **1.83 mA** | **1.56 mA** | **1.33 mA** | **1.83 mA** |
 
 The limit is 1.85 mA in each mode. iref itself comes from the bench's source, not from vdd.
 
@@ -124,29 +124,29 @@ The limit is 1.85 mA in each mode. iref itself comes from the bench's source, no
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| sink, each side | 242 µA | 207 µA | 284 µA |
-| boost, each side, into ytail | 101 µA | 85.2 µA | 119 µA |
+| sink, each side | 241 µA | 207 µA | 283 µA |
+| boost, each side, into ytail | 100.0 µA | 84.4 µA | 118 µA |
 | boost in bypass, each side, into the input node | 97.7 µA | 83.4 µA | 115 µA |
-| tail on ytail, both sides | 609 µA | 515 µA | 719 µA |
-| x sources, each side | 259 µA | 221 µA | 305 µA |
-| output device, each side | 388 µA | 329 µA | 457 µA |
-| output device in bypass, each side | 48.1 µA | 39.6 µA | 57.9 µA |
-| R1 current | 17.3 µA | 13.5 µA | 21.2 µA |
-| R1 current in bypass | 12.2 µA | 10.3 µA | 14.4 µA |
-| input node | 284 mV | 300 mV | 273 mV |
+| tail on ytail, both sides | 609 µA | 514 µA | 721 µA |
+| x sources, each side | 259 µA | 220 µA | 305 µA |
+| output device, each side | 387 µA | 328 µA | 457 µA |
+| output device in bypass, each side | 48.2 µA | 39.4 µA | 58.2 µA |
+| R1 current | 17.5 µA | 13.4 µA | 21.8 µA |
+| R1 current in bypass | 12.2 µA | 10.3 µA | 14.5 µA |
+| input node | 282 mV | 298 mV | 270 mV |
 | input node in bypass | 286 mV | 296 mV | 278 mV |
 | common-gate bias | 1.05 V | 1.04 V | 1.03 V |
-| x node | 667 mV | 626 mV | 698 mV |
-| y node | 597 mV | 561 mV | 624 mV |
-| y node in bypass | 618 mV | 578 mV | 648 mV |
-| ytail | 412 mV | 379 mV | 438 mV |
-| ytail in bypass | 478 mV | 439 mV | 507 mV |
-| steered source's drain ps | 1.53 V | 1.51 V | 1.55 V |
-| ps in bypass | 1.53 V | 1.51 V | 1.54 V |
-| output device gate | 1.44 V | 1.38 V | 1.46 V |
-| output device gate in bypass | 1.36 V | 1.27 V | 1.40 V |
-| servo node | 754 mV | 711 mV | 781 mV |
-| servo node in bypass | 754 mV | 711 mV | 780 mV |
+| x node | 631 mV | 582 mV | 665 mV |
+| y node | 559 mV | 518 mV | 589 mV |
+| y node in bypass | 582 mV | 534 mV | 616 mV |
+| ytail | 375 mV | 337 mV | 404 mV |
+| ytail in bypass | 441 mV | 396 mV | 474 mV |
+| steered source's drain ps | 1.53 V | 1.50 V | 1.55 V |
+| ps in bypass | 1.52 V | 1.50 V | 1.54 V |
+| output device gate | 1.39 V | 1.32 V | 1.42 V |
+| output device gate in bypass | 1.32 V | 1.22 V | 1.36 V |
+| servo node | 753 mV | 708 mV | 780 mV |
+| servo node in bypass | 754 mV | 710 mV | 781 mV |
 | R1 | 4.10 kΩ | 4.78 kΩ | 3.49 kΩ |
 | R2 | 455 Ω | 531 Ω | 388 Ω |
 
@@ -160,22 +160,22 @@ A device that works in both modes takes the lesser margin.
 
 | device | tt | ss_hot | ff_cold | tt_cold | tt_hot | ss_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sink | 97.7 mV | 85.1 mV | 109 mV | 115 mV | 84.4 mV | 114 mV | 69.0 mV | 114 mV | 84.0 mV | 116 mV | 84.4 mV |
-| common gate | 277 mV | 194 mV | 325 mV | 336 mV | 176 mV | 354 mV | 168 mV | 306 mV | 145 mV | 366 mV | 207 mV |
-| x source | 891 mV | 907 mV | 878 mV | 882 mV | 900 mV | 884 mV | 890 mV | 912 mV | 930 mV | 852 mV | 870 mV |
-| psource | 28.7 mV | 26.3 mV | 24.5 mV | 36.0 mV | 26.2 mV | 41.4 mV | 20.6 mV | 31.1 mV | 23.2 mV | 40.3 mV | 28.9 mV |
-| steer | 594 mV | 560 mV | 644 mV | 624 mV | 535 mV | 618 mV | 511 mV | 669 mV | 581 mV | 578 mV | 488 mV |
-| gain load | 143 mV | 175 mV | 141 mV | 94.5 mV | 205 mV | 56.4 mV | 231 mV | 168 mV | 277 mV | 20.8 mV | 132 mV |
-| output device | 300 mV | 278 mV | 296 mV | 294 mV | 284 mV | 284 mV | 280 mV | 292 mV | 278 mV | 296 mV | 290 mV |
+| sink | 95.5 mV | 85.1 mV | 106 mV | 114 mV | 81.3 mV | 114 mV | 64.3 mV | 113 mV | 80.8 mV | 114 mV | 81.7 mV |
+| common gate | 242 mV | 152 mV | 295 mV | 307 mV | 133 mV | 325 mV | 126 mV | 277 mV | 103 mV | 337 mV | 164 mV |
+| x source | 928 mV | 951 mV | 910 mV | 913 mV | 945 mV | 915 mV | 936 mV | 943 mV | 975 mV | 883 mV | 915 mV |
+| psource | 32.5 mV | 30.2 mV | 28.8 mV | 39.1 mV | 31.3 mV | 43.6 mV | 27.7 mV | 34.3 mV | 28.4 mV | 43.2 mV | 34.0 mV |
+| steer | 631 mV | 603 mV | 677 mV | 657 mV | 580 mV | 649 mV | 558 mV | 701 mV | 626 mV | 610 mV | 533 mV |
+| gain load | 190 mV | 229 mV | 184 mV | 136 mV | 257 mV | 96.4 mV | 286 mV | 209 mV | 329 mV | 61.8 mV | 185 mV |
+| output device | 337 mV | 322 mV | 329 mV | 325 mV | 327 mV | 315 mV | 325 mV | 324 mV | 320 mV | 327 mV | 333 mV |
 | output source | 541 mV | 557 mV | 532 mV | 537 mV | 542 mV | 547 mV | 532 mV | 569 mV | 573 mV | 506 mV | 511 mV |
 | cm tail | 55.8 mV | 28.7 mV | 75.8 mV | 83.5 mV | 23.5 mV | 85.0 mV | 11.5 mV | 82.0 mV | 23.0 mV | 84.6 mV | 23.9 mV |
-| tail feedback | 226 mV | 168 mV | 274 mV | 293 mV | 142 mV | 316 mV | 121 mV | 266 mV | 117 mV | 320 mV | 167 mV |
-| boost | 99.4 mV | 85.1 mV | 114 mV | 118 mV | 85.3 mV | 114 mV | 77.3 mV | 117 mV | 85.5 mV | 118 mV | 84.9 mV |
+| tail feedback | 189 mV | 126 mV | 240 mV | 260 mV | 101 mV | 284 mV | 78.0 mV | 233 mV | 76.2 mV | 287 mV | 125 mV |
+| boost | 99.4 mV | 85.1 mV | 114 mV | 118 mV | 85.3 mV | 114 mV | 77.3 mV | 117 mV | 76.2 mV | 118 mV | 84.9 mV |
 | copy sink | 90.5 mV | 90.9 mV | 92.6 mV | 98.4 mV | 88.9 mV | 99.6 mV | 79.6 mV | 93.8 mV | 85.9 mV | 103 mV | 91.2 mV |
-| xbias leg | 397 mV | 506 mV | 332 mV | 344 mV | 488 mV | 354 mV | 468 mV | 299 mV | 444 mV | 389 mV | 533 mV |
-| obias leg | 397 mV | 506 mV | 332 mV | 344 mV | 488 mV | 354 mV | 468 mV | 299 mV | 444 mV | 389 mV | 533 mV |
-| servo mirror | 569 mV | 499 mV | 619 mV | 634 mV | 481 mV | 650 mV | 462 mV | 603 mV | 448 mV | 666 mV | 513 mV |
-| servo replica | 828 mV | 846 mV | 818 mV | 822 mV | 840 mV | 823 mV | 832 mV | 853 mV | 872 mV | 790 mV | 809 mV |
+| xbias leg | 397 mV | 506 mV | 332 mV | 344 mV | 489 mV | 354 mV | 468 mV | 299 mV | 444 mV | 389 mV | 533 mV |
+| obias leg | 397 mV | 506 mV | 332 mV | 344 mV | 489 mV | 354 mV | 468 mV | 299 mV | 444 mV | 389 mV | 533 mV |
+| servo mirror | 568 mV | 497 mV | 619 mV | 635 mV | 478 mV | 651 mV | 459 mV | 603 mV | 445 mV | 666 mV | 511 mV |
+| servo replica | 828 mV | 847 mV | 818 mV | 822 mV | 841 mV | 823 mV | 833 mV | 853 mV | 873 mV | 790 mV | 809 mV |
 
 The copy device under vcg, whose drain the steering diode holds, is no check, since its sink
 sets its current in triode as well; its least margin is -11.5 mV at sf_cold.
@@ -206,14 +206,14 @@ stage, the follower into the divider and the output into half of the 1 kΩ load.
 
 | corner | C_s | input pole | loop pole | bandwidth | peaking (dB) | gain | bypass bandwidth | bypass gain |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 pF | 371 MHz | 545 MHz | 239 MHz | 0.00 | 9.768 | 388 MHz | 0.989 |
-| tt | 2 pF | 192 MHz | 545 MHz | 172 MHz | 0.00 | 9.768 | 222 MHz | 0.989 |
-| ss_hot | 1 pF | 264 MHz | 381 MHz | 171 MHz | 0.00 | 9.763 | 309 MHz | 0.990 |
-| ss_hot | 2 pF | 137 MHz | 381 MHz | 121 MHz | 0.00 | 9.763 | 171 MHz | 0.990 |
-| ff_cold | 1 pF | 530 MHz | 786 MHz | 328 MHz | 0.00 | 9.763 | 476 MHz | 0.988 |
-| ff_cold | 2 pF | 275 MHz | 786 MHz | 243 MHz | 0.00 | 9.763 | 285 MHz | 0.988 |
+| tt | 1 pF | 370 MHz | 545 MHz | 232 MHz | 0.00 | 9.771 | 388 MHz | 0.989 |
+| tt | 2 pF | 192 MHz | 545 MHz | 172 MHz | 0.00 | 9.771 | 222 MHz | 0.989 |
+| ss_hot | 1 pF | 264 MHz | 381 MHz | 167 MHz | 0.00 | 9.765 | 309 MHz | 0.990 |
+| ss_hot | 2 pF | 136 MHz | 381 MHz | 122 MHz | 0.00 | 9.765 | 171 MHz | 0.990 |
+| ff_cold | 1 pF | 530 MHz | 786 MHz | 313 MHz | 0.08 | 9.766 | 476 MHz | 0.988 |
+| ff_cold | 2 pF | 274 MHz | 786 MHz | 241 MHz | 0.00 | 9.766 | 285 MHz | 0.988 |
 
-C_node is 147 fF, C_x 164 fF and C_out 299 fF at tt, with junctions estimated from the kit's cj.
+C_node is 147 fF, C_x 225 fF and C_out 299 fF at tt, with junctions estimated from the kit's cj.
 The bandwidth row is 100 MHz at C_s 1 and 2 pF.
 
 ## Noise
@@ -222,9 +222,9 @@ Input-referred from 1 kHz to 100 MHz in amplifier mode at C_s 2 pF, by the seed'
 
 | corner | common-gate pair | sink and x sources | R1 | output sources | total |
 | --- | --- | --- | --- | --- | --- |
-| tt | 32.5 nA | 91.9 nA | 14.2 nA | 5.28 nA | **98.6 nA** |
-| ss_hot | 41.8 nA | 92.1 nA | 15.2 nA | 5.52 nA | **102 nA** |
-| ff_cold | 28.4 nA | 93.8 nA | 13.6 nA | 4.95 nA | **99.1 nA** |
+| tt | 32.5 nA | 91.8 nA | 14.2 nA | 5.28 nA | **98.6 nA** |
+| ss_hot | 41.8 nA | 92.0 nA | 15.2 nA | 5.52 nA | **102 nA** |
+| ff_cold | 28.4 nA | 93.8 nA | 13.6 nA | 4.94 nA | **99.0 nA** |
 
 The noise row is 600 nA.
 
@@ -238,9 +238,9 @@ amplitude tried.
 
 | corner | bypass sink bias | output device ceiling | bypass, bipolar | bypass, one way | amplifier, one way | dynamic range |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 340 µA | 609 µA | 551 µA | 268 µA | 23.0 µA | 962 (59.7 dB) |
-| ss_hot | 290 µA | 559 µA | 423 µA | 205 µA | 23.4 µA | 709 (57.0 dB) |
-| ff_cold | 399 µA | 717 µA | ≥ 600 µA | 342 µA | 26.4 µA | 1221 (61.7 dB) |
+| tt | 340 µA | 686 µA | 551 µA | 268 µA | 30.9 µA | 962 (59.7 dB) |
+| ss_hot | 290 µA | 632 µA | 423 µA | 205 µA | 31.2 µA | 710 (57.0 dB) |
+| ff_cold | 399 µA | 801 µA | ≥ 600 µA | 342 µA | 35.6 µA | 1221 (61.7 dB) |
 
 The rows are 200 µA, 200 µA and 20.0 µA. The dynamic-range goal is 316.23 (50 dB).
 
@@ -254,8 +254,8 @@ near the crossover, whose phase lead damps the servo against the pole of the xbi
 
 | corner | loop crossover | cmfb pole | servo crossover, amplifier | servo crossover, bypass | servo zero |
 | --- | --- | --- | --- | --- | --- |
-| tt | 159 MHz | 212 MHz | 10.5 MHz | 10.5 MHz | 17.0 MHz |
-| ss_hot | 117 MHz | 170 MHz | 6.59 MHz | 6.60 MHz | 12.5 MHz |
+| tt | 159 MHz | 212 MHz | 10.4 MHz | 10.5 MHz | 17.0 MHz |
+| ss_hot | 117 MHz | 170 MHz | 6.49 MHz | 6.59 MHz | 12.5 MHz |
 | ff_cold | 209 MHz | 259 MHz | 16.2 MHz | 16.2 MHz | 23.4 MHz |
 
 ## Trims and common-mode loop at every corner
@@ -272,27 +272,27 @@ from the need with three sigma to the nearer end of the range.
 
 | corner | mode | need | 3 sigma | range | margin | loop current | loop maximum | room below | room above |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | amplifier | -1.60 µA | 32.8 µA | -121 µA to 2.62 mA | 86.7 µA | 43.1 µA | 79.2 µA | 9.69 µA | 22.6 µA |
-| tt | bypass | -1.96 µA | 32.8 µA | -121 µA to 2.63 mA | 86.4 µA | 43.1 µA | 79.2 µA | 9.69 µA | 22.6 µA |
-| ss_hot | amplifier | -14.4 µA | 24.8 µA | -105 µA to 1.89 mA | 66.1 µA | 37.4 µA | 67.6 µA | 7.05 µA | 19.8 µA |
-| ss_hot | bypass | -14.3 µA | 24.8 µA | -105 µA to 1.90 mA | 66.2 µA | 37.4 µA | 67.6 µA | 7.06 µA | 19.7 µA |
-| ff_cold | amplifier | 10.6 µA | 42.8 µA | -140 µA to 3.50 mA | 108 µA | 50.0 µA | 92.6 µA | 12.8 µA | 25.3 µA |
-| ff_cold | bypass | 10.1 µA | 42.8 µA | -140 µA to 3.50 mA | 108 µA | 50.0 µA | 92.6 µA | 12.8 µA | 25.3 µA |
-| tt_cold | amplifier | 8.24 µA | 38.3 µA | -119 µA to 3.29 mA | 88.9 µA | 42.4 µA | 78.5 µA | 6.92 µA | 20.7 µA |
-| tt_cold | bypass | 7.50 µA | 38.3 µA | -119 µA to 3.29 mA | 88.3 µA | 42.3 µA | 78.5 µA | 6.92 µA | 20.7 µA |
-| tt_hot | amplifier | -19.1 µA | 27.7 µA | -124 µA to 1.99 mA | 77.2 µA | 44.0 µA | 79.3 µA | 12.4 µA | 23.7 µA |
-| tt_hot | bypass | -16.7 µA | 27.8 µA | -124 µA to 1.99 mA | 79.6 µA | 44.0 µA | 79.3 µA | 12.4 µA | 23.7 µA |
-| ss_cold | amplifier | 6.71 µA | 34.3 µA | -101 µA to 3.06 mA | 73.5 µA | 36.0 µA | 66.6 µA | 2.16 µA | 16.8 µA |
-| ss_cold | bypass | 5.49 µA | 34.3 µA | -101 µA to 3.06 mA | 72.4 µA | 36.0 µA | 66.6 µA | 2.15 µA | 16.8 µA |
-| ff_hot | amplifier | -23.7 µA | 30.8 µA | -146 µA to 2.08 mA | 91.5 µA | 51.9 µA | 92.9 µA | 18.9 µA | 28.1 µA |
-| ff_hot | bypass | -19.5 µA | 30.9 µA | -146 µA to 2.08 mA | 95.6 µA | 51.9 µA | 92.9 µA | 18.9 µA | 28.0 µA |
-| sf_cold | amplifier | 11.2 µA | 38.3 µA | -119 µA to 3.28 mA | 91.5 µA | 42.3 µA | 78.7 µA | 6.87 µA | 21.0 µA |
-| sf_cold | bypass | 10.9 µA | 38.3 µA | -119 µA to 3.28 mA | 91.2 µA | 42.3 µA | 78.7 µA | 6.87 µA | 21.0 µA |
-| sf_hot | amplifier | -18.5 µA | 27.6 µA | -124 µA to 2.05 mA | 77.5 µA | 44.0 µA | 79.4 µA | 12.4 µA | 23.9 µA |
-| sf_hot | bypass | -15.1 µA | 27.7 µA | -124 µA to 2.05 mA | 80.8 µA | 44.0 µA | 79.4 µA | 12.4 µA | 23.9 µA |
-| fs_cold | amplifier | 5.86 µA | 38.3 µA | -119 µA to 3.20 mA | 87.0 µA | 42.4 µA | 78.3 µA | 6.98 µA | 20.4 µA |
-| fs_cold | bypass | 4.67 µA | 38.3 µA | -119 µA to 3.20 mA | 85.9 µA | 42.4 µA | 78.3 µA | 6.97 µA | 20.4 µA |
-| fs_hot | amplifier | -19.5 µA | 27.7 µA | -124 µA to 1.91 mA | 77.0 µA | 44.0 µA | 79.2 µA | 12.4 µA | 23.5 µA |
+| tt | amplifier | -2.92 µA | 32.7 µA | -121 µA to 2.63 mA | 85.5 µA | 43.1 µA | 79.2 µA | 9.68 µA | 22.7 µA |
+| tt | bypass | -1.77 µA | 32.8 µA | -121 µA to 2.63 mA | 86.7 µA | 43.1 µA | 79.2 µA | 9.69 µA | 22.6 µA |
+| ss_hot | amplifier | -16.8 µA | 24.7 µA | -105 µA to 1.90 mA | 63.9 µA | 37.4 µA | 67.6 µA | 7.04 µA | 19.8 µA |
+| ss_hot | bypass | -14.7 µA | 24.8 µA | -106 µA to 1.90 mA | 65.9 µA | 37.4 µA | 67.6 µA | 7.06 µA | 19.8 µA |
+| ff_cold | amplifier | 10.1 µA | 42.8 µA | -140 µA to 3.50 mA | 108 µA | 50.0 µA | 92.6 µA | 12.8 µA | 25.3 µA |
+| ff_cold | bypass | 10.6 µA | 42.8 µA | -141 µA to 3.50 mA | 108 µA | 50.0 µA | 92.6 µA | 12.8 µA | 25.3 µA |
+| tt_cold | amplifier | 8.11 µA | 38.3 µA | -119 µA to 3.29 mA | 88.9 µA | 42.4 µA | 78.5 µA | 6.92 µA | 20.7 µA |
+| tt_cold | bypass | 8.27 µA | 38.4 µA | -119 µA to 3.29 mA | 89.1 µA | 42.4 µA | 78.5 µA | 6.92 µA | 20.7 µA |
+| tt_hot | amplifier | -21.5 µA | 27.6 µA | -124 µA to 1.99 mA | 75.0 µA | 44.0 µA | 79.3 µA | 12.4 µA | 23.7 µA |
+| tt_hot | bypass | -17.3 µA | 27.7 µA | -124 µA to 2.00 mA | 79.0 µA | 44.0 µA | 79.3 µA | 12.4 µA | 23.7 µA |
+| ss_cold | amplifier | 6.77 µA | 34.3 µA | -101 µA to 3.06 mA | 73.6 µA | 36.0 µA | 66.6 µA | 2.16 µA | 16.8 µA |
+| ss_cold | bypass | 6.31 µA | 34.3 µA | -101 µA to 3.07 mA | 73.2 µA | 36.0 µA | 66.6 µA | 2.15 µA | 16.8 µA |
+| ff_hot | amplifier | -27.5 µA | 30.6 µA | -146 µA to 2.08 mA | 87.9 µA | 51.8 µA | 92.9 µA | 18.8 µA | 28.1 µA |
+| ff_hot | bypass | -21.0 µA | 30.9 µA | -146 µA to 2.08 mA | 94.2 µA | 51.9 µA | 92.9 µA | 18.9 µA | 28.0 µA |
+| sf_cold | amplifier | 10.9 µA | 38.3 µA | -119 µA to 3.28 mA | 91.2 µA | 42.3 µA | 78.7 µA | 6.87 µA | 21.0 µA |
+| sf_cold | bypass | 11.5 µA | 38.3 µA | -119 µA to 3.28 mA | 91.8 µA | 42.3 µA | 78.7 µA | 6.87 µA | 21.0 µA |
+| sf_hot | amplifier | -21.2 µA | 27.5 µA | -124 µA to 2.05 mA | 74.9 µA | 43.9 µA | 79.4 µA | 12.3 µA | 23.9 µA |
+| sf_hot | bypass | -16.4 µA | 27.7 µA | -124 µA to 2.05 mA | 79.6 µA | 44.0 µA | 79.4 µA | 12.4 µA | 23.9 µA |
+| fs_cold | amplifier | 5.77 µA | 38.3 µA | -119 µA to 3.20 mA | 86.9 µA | 42.4 µA | 78.3 µA | 6.98 µA | 20.4 µA |
+| fs_cold | bypass | 5.54 µA | 38.3 µA | -120 µA to 3.21 mA | 86.8 µA | 42.4 µA | 78.3 µA | 6.98 µA | 20.4 µA |
+| fs_hot | amplifier | -21.8 µA | 27.6 µA | -124 µA to 1.91 mA | 74.8 µA | 44.0 µA | 79.2 µA | 12.4 µA | 23.5 µA |
 | fs_hot | bypass | -18.2 µA | 27.8 µA | -124 µA to 1.91 mA | 78.3 µA | 44.0 µA | 79.2 µA | 12.4 µA | 23.5 µA |
 
 The loop's room is the distance from its current, less three sigma of the servo's set point
@@ -307,21 +307,21 @@ x sources with the servo's share of the common need, the static part's differenc
 sides through R1 and the gain stages' offset at x, both split over the two R2 at ytail. The margin
 is its current less 35.0 µA, which the design holds at every corner. Three sigma
 beneath it would take the supply current past its reserve, and the margin less three sigma is
-below zero at 10 corners of 11.
+below zero at 9 corners of 11.
 
 | corner | current | 3 sigma | margin | margin less three sigma |
 | --- | --- | --- | --- | --- |
-| tt | 48.1 µA | 18.1 µA | 13.1 µA | -5.01 µA |
-| ss_hot | 39.6 µA | 13.9 µA | 4.59 µA | -9.35 µA |
-| ff_cold | 57.9 µA | 23.4 µA | 22.9 µA | -517 nA |
-| tt_cold | 48.9 µA | 21.0 µA | 13.9 µA | -7.07 µA |
-| tt_hot | 45.5 µA | 15.6 µA | 10.5 µA | -5.11 µA |
-| ss_cold | 42.0 µA | 18.8 µA | 7.02 µA | -11.8 µA |
-| ff_hot | 53.7 µA | 17.4 µA | 18.7 µA | 1.33 µA |
-| sf_cold | 48.6 µA | 21.0 µA | 13.6 µA | -7.32 µA |
-| sf_hot | 44.8 µA | 15.5 µA | 9.78 µA | -5.77 µA |
-| fs_cold | 49.2 µA | 21.0 µA | 14.2 µA | -6.81 µA |
-| fs_hot | 46.0 µA | 15.6 µA | 11.0 µA | -4.55 µA |
+| tt | 48.2 µA | 17.8 µA | 13.2 µA | -4.57 µA |
+| ss_hot | 39.4 µA | 13.6 µA | 4.38 µA | -9.23 µA |
+| ff_cold | 58.2 µA | 23.1 µA | 23.2 µA | 126 nA |
+| tt_cold | 49.3 µA | 20.7 µA | 14.3 µA | -6.36 µA |
+| tt_hot | 45.1 µA | 15.2 µA | 10.1 µA | -5.07 µA |
+| ss_cold | 42.5 µA | 18.6 µA | 7.50 µA | -11.1 µA |
+| ff_hot | 52.9 µA | 16.9 µA | 17.9 µA | 942 nA |
+| sf_cold | 49.0 µA | 20.7 µA | 14.0 µA | -6.70 µA |
+| sf_hot | 44.0 µA | 15.1 µA | 9.02 µA | -6.11 µA |
+| fs_cold | 49.7 µA | 20.7 µA | 14.7 µA | -6.05 µA |
+| fs_hot | 46.0 µA | 15.2 µA | 11.0 µA | -4.19 µA |
 
 ## Mirrors at their drain voltages
 
@@ -330,10 +330,10 @@ diode that each mirrors.
 
 | device | drain voltage | fingers times the diode's finger | current |
 | --- | --- | --- | --- |
-| sink | 284 mV | 260 µA | 242 µA |
-| boost | 412 mV | 105 µA | 101 µA |
-| tail on ytail | 412 mV | 635 µA | 609 µA |
-| static x source | 667 mV | 12.3 µA | 12.2 µA |
+| sink | 282 mV | 260 µA | 241 µA |
+| boost | 375 mV | 105 µA | 100.0 µA |
+| tail on ytail | 375 mV | 640 µA | 609 µA |
+| static x source | 631 mV | 12.3 µA | 12.2 µA |
 | steered x source | 1.53 V | 264 µA | 247 µA |
 | output source | 1.02 V | 350 µA | 346 µA |
 
@@ -343,233 +343,233 @@ Two faults of the specification move figures that this model predicts. Both are 
 
 | fault | figure | predicted | row |
 | --- | --- | --- | --- |
-| compensation MiM four times larger | bandwidth at C_s 2 pF | 76.5 MHz | ≥ 100 MHz |
-| master bias mirror doubled | amplifier-mode supply current | 3.06 mA | ≤ 2.00 mA |
+| compensation MiM four times larger | bandwidth at C_s 2 pF | 77.1 MHz | ≥ 100 MHz |
+| master bias mirror doubled | amplifier-mode supply current | 3.19 mA | ≤ 2.00 mA |
 
 ## Checks
 
 | check | result |
 | --- | --- |
 | tt bypass mode, the larger, draws 1.56 mA, limit 1.85 mA | pass |
-| tt C_s 1p bandwidth 239 MHz, limit 100 MHz | pass |
+| tt C_s 1p bandwidth 232 MHz, limit 100 MHz | pass |
 | tt C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
-| tt C_s 1p gain 9.768 | pass |
+| tt C_s 1p gain 9.771 | pass |
 | tt C_s 1p bypass gain 0.989 | pass |
 | tt C_s 2p bandwidth 172 MHz, limit 100 MHz | pass |
 | tt C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
-| tt C_s 2p gain 9.768 | pass |
+| tt C_s 2p gain 9.771 | pass |
 | tt C_s 2p bypass gain 0.989 | pass |
 | tt noise 98.6 nA, limit 600 nA | pass |
 | tt thd_input 551 µA, limit 200 µA | pass |
 | tt thd_input_unipolar 268 µA, limit 200 µA | pass |
-| tt thd_amplifier 23.0 µA, limit 20.0 µA | pass |
+| tt thd_amplifier 30.9 µA, limit 20.0 µA | pass |
 | tt bypass sink bias 340 µA over a one-way peak of 200 µA | pass |
 | ss_hot bypass mode, the larger, draws 1.33 mA, limit 1.85 mA | pass |
-| ss_hot C_s 1p bandwidth 171 MHz, limit 100 MHz | pass |
+| ss_hot C_s 1p bandwidth 167 MHz, limit 100 MHz | pass |
 | ss_hot C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
-| ss_hot C_s 1p gain 9.763 | pass |
+| ss_hot C_s 1p gain 9.765 | pass |
 | ss_hot C_s 1p bypass gain 0.990 | pass |
-| ss_hot C_s 2p bandwidth 121 MHz, limit 100 MHz | pass |
+| ss_hot C_s 2p bandwidth 122 MHz, limit 100 MHz | pass |
 | ss_hot C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
-| ss_hot C_s 2p gain 9.763 | pass |
+| ss_hot C_s 2p gain 9.765 | pass |
 | ss_hot C_s 2p bypass gain 0.990 | pass |
 | ss_hot noise 102 nA, limit 600 nA | pass |
 | ss_hot thd_input 423 µA, limit 200 µA | pass |
 | ss_hot thd_input_unipolar 205 µA, limit 200 µA | pass |
-| ss_hot thd_amplifier 23.4 µA, limit 20.0 µA | pass |
+| ss_hot thd_amplifier 31.2 µA, limit 20.0 µA | pass |
 | ss_hot bypass sink bias 290 µA over a one-way peak of 200 µA | pass |
 | ff_cold bypass mode, the larger, draws 1.83 mA, limit 1.85 mA | pass |
-| ff_cold C_s 1p bandwidth 328 MHz, limit 100 MHz | pass |
-| ff_cold C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
-| ff_cold C_s 1p gain 9.763 | pass |
+| ff_cold C_s 1p bandwidth 313 MHz, limit 100 MHz | pass |
+| ff_cold C_s 1p peaking 0.08 dB, limit 1.0 dB | pass |
+| ff_cold C_s 1p gain 9.766 | pass |
 | ff_cold C_s 1p bypass gain 0.988 | pass |
-| ff_cold C_s 2p bandwidth 243 MHz, limit 100 MHz | pass |
+| ff_cold C_s 2p bandwidth 241 MHz, limit 100 MHz | pass |
 | ff_cold C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
-| ff_cold C_s 2p gain 9.763 | pass |
+| ff_cold C_s 2p gain 9.766 | pass |
 | ff_cold C_s 2p bypass gain 0.988 | pass |
-| ff_cold noise 99.1 nA, limit 600 nA | pass |
+| ff_cold noise 99.0 nA, limit 600 nA | pass |
 | ff_cold thd_input at least 600 µA, limit 200 µA | pass |
 | ff_cold thd_input_unipolar 342 µA, limit 200 µA | pass |
-| ff_cold thd_amplifier 26.4 µA, limit 20.0 µA | pass |
+| ff_cold thd_amplifier 35.6 µA, limit 20.0 µA | pass |
 | ff_cold bypass sink bias 399 µA over a one-way peak of 200 µA | pass |
-| amplifier trim need with three sigma inside its range at 11 corners, least margin 66.1 µA at ss_hot, below | pass |
+| amplifier trim need with three sigma inside its range at 11 corners, least margin 63.9 µA at ss_hot, below | pass |
 | amplifier common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.16 µA at ss_cold, below | pass |
-| bypass trim need with three sigma inside its range at 11 corners, least margin 66.2 µA at ss_hot, below | pass |
+| bypass trim need with three sigma inside its range at 11 corners, least margin 65.9 µA at ss_hot, below | pass |
 | bypass common-mode loop room for the 20.0 µA step with three sigma at 11 corners, least 2.15 µA at ss_cold, below | pass |
-| bypass output device current at least 35.0 µA at 11 corners, least margin 4.59 µA at ss_hot | pass |
-| tt sink saturation margin 97.7 mV | pass |
-| tt common_gate saturation margin 277 mV | pass |
-| tt x_source saturation margin 891 mV | pass |
-| tt psource saturation margin 28.7 mV | pass |
-| tt steer saturation margin 594 mV | pass |
-| tt gain_load saturation margin 143 mV | pass |
-| tt output_device saturation margin 300 mV | pass |
+| bypass output device current at least 35.0 µA at 11 corners, least margin 4.38 µA at ss_hot | pass |
+| tt sink saturation margin 95.5 mV | pass |
+| tt common_gate saturation margin 242 mV | pass |
+| tt x_source saturation margin 928 mV | pass |
+| tt psource saturation margin 32.5 mV | pass |
+| tt steer saturation margin 631 mV | pass |
+| tt gain_load saturation margin 190 mV | pass |
+| tt output_device saturation margin 337 mV | pass |
 | tt output_source saturation margin 541 mV | pass |
 | tt cm_tail saturation margin 55.8 mV | pass |
-| tt tail_feedback saturation margin 226 mV | pass |
+| tt tail_feedback saturation margin 189 mV | pass |
 | tt boost saturation margin 99.4 mV | pass |
 | tt copy_sink saturation margin 90.5 mV | pass |
 | tt xbias_leg saturation margin 397 mV | pass |
 | tt obias_leg saturation margin 397 mV | pass |
-| tt servo_mirror saturation margin 569 mV | pass |
+| tt servo_mirror saturation margin 568 mV | pass |
 | tt servo_replica saturation margin 828 mV | pass |
 | ss_hot sink saturation margin 85.1 mV | pass |
-| ss_hot common_gate saturation margin 194 mV | pass |
-| ss_hot x_source saturation margin 907 mV | pass |
-| ss_hot psource saturation margin 26.3 mV | pass |
-| ss_hot steer saturation margin 560 mV | pass |
-| ss_hot gain_load saturation margin 175 mV | pass |
-| ss_hot output_device saturation margin 278 mV | pass |
+| ss_hot common_gate saturation margin 152 mV | pass |
+| ss_hot x_source saturation margin 951 mV | pass |
+| ss_hot psource saturation margin 30.2 mV | pass |
+| ss_hot steer saturation margin 603 mV | pass |
+| ss_hot gain_load saturation margin 229 mV | pass |
+| ss_hot output_device saturation margin 322 mV | pass |
 | ss_hot output_source saturation margin 557 mV | pass |
 | ss_hot cm_tail saturation margin 28.7 mV | pass |
-| ss_hot tail_feedback saturation margin 168 mV | pass |
+| ss_hot tail_feedback saturation margin 126 mV | pass |
 | ss_hot boost saturation margin 85.1 mV | pass |
 | ss_hot copy_sink saturation margin 90.9 mV | pass |
 | ss_hot xbias_leg saturation margin 506 mV | pass |
 | ss_hot obias_leg saturation margin 506 mV | pass |
-| ss_hot servo_mirror saturation margin 499 mV | pass |
-| ss_hot servo_replica saturation margin 846 mV | pass |
-| ff_cold sink saturation margin 109 mV | pass |
-| ff_cold common_gate saturation margin 325 mV | pass |
-| ff_cold x_source saturation margin 878 mV | pass |
-| ff_cold psource saturation margin 24.5 mV | pass |
-| ff_cold steer saturation margin 644 mV | pass |
-| ff_cold gain_load saturation margin 141 mV | pass |
-| ff_cold output_device saturation margin 296 mV | pass |
+| ss_hot servo_mirror saturation margin 497 mV | pass |
+| ss_hot servo_replica saturation margin 847 mV | pass |
+| ff_cold sink saturation margin 106 mV | pass |
+| ff_cold common_gate saturation margin 295 mV | pass |
+| ff_cold x_source saturation margin 910 mV | pass |
+| ff_cold psource saturation margin 28.8 mV | pass |
+| ff_cold steer saturation margin 677 mV | pass |
+| ff_cold gain_load saturation margin 184 mV | pass |
+| ff_cold output_device saturation margin 329 mV | pass |
 | ff_cold output_source saturation margin 532 mV | pass |
 | ff_cold cm_tail saturation margin 75.8 mV | pass |
-| ff_cold tail_feedback saturation margin 274 mV | pass |
+| ff_cold tail_feedback saturation margin 240 mV | pass |
 | ff_cold boost saturation margin 114 mV | pass |
 | ff_cold copy_sink saturation margin 92.6 mV | pass |
 | ff_cold xbias_leg saturation margin 332 mV | pass |
 | ff_cold obias_leg saturation margin 332 mV | pass |
 | ff_cold servo_mirror saturation margin 619 mV | pass |
 | ff_cold servo_replica saturation margin 818 mV | pass |
-| tt_cold sink saturation margin 115 mV | pass |
-| tt_cold common_gate saturation margin 336 mV | pass |
-| tt_cold x_source saturation margin 882 mV | pass |
-| tt_cold psource saturation margin 36.0 mV | pass |
-| tt_cold steer saturation margin 624 mV | pass |
-| tt_cold gain_load saturation margin 94.5 mV | pass |
-| tt_cold output_device saturation margin 294 mV | pass |
+| tt_cold sink saturation margin 114 mV | pass |
+| tt_cold common_gate saturation margin 307 mV | pass |
+| tt_cold x_source saturation margin 913 mV | pass |
+| tt_cold psource saturation margin 39.1 mV | pass |
+| tt_cold steer saturation margin 657 mV | pass |
+| tt_cold gain_load saturation margin 136 mV | pass |
+| tt_cold output_device saturation margin 325 mV | pass |
 | tt_cold output_source saturation margin 537 mV | pass |
 | tt_cold cm_tail saturation margin 83.5 mV | pass |
-| tt_cold tail_feedback saturation margin 293 mV | pass |
+| tt_cold tail_feedback saturation margin 260 mV | pass |
 | tt_cold boost saturation margin 118 mV | pass |
 | tt_cold copy_sink saturation margin 98.4 mV | pass |
 | tt_cold xbias_leg saturation margin 344 mV | pass |
 | tt_cold obias_leg saturation margin 344 mV | pass |
-| tt_cold servo_mirror saturation margin 634 mV | pass |
+| tt_cold servo_mirror saturation margin 635 mV | pass |
 | tt_cold servo_replica saturation margin 822 mV | pass |
-| tt_hot sink saturation margin 84.4 mV | pass |
-| tt_hot common_gate saturation margin 176 mV | pass |
-| tt_hot x_source saturation margin 900 mV | pass |
-| tt_hot psource saturation margin 26.2 mV | pass |
-| tt_hot steer saturation margin 535 mV | pass |
-| tt_hot gain_load saturation margin 205 mV | pass |
-| tt_hot output_device saturation margin 284 mV | pass |
+| tt_hot sink saturation margin 81.3 mV | pass |
+| tt_hot common_gate saturation margin 133 mV | pass |
+| tt_hot x_source saturation margin 945 mV | pass |
+| tt_hot psource saturation margin 31.3 mV | pass |
+| tt_hot steer saturation margin 580 mV | pass |
+| tt_hot gain_load saturation margin 257 mV | pass |
+| tt_hot output_device saturation margin 327 mV | pass |
 | tt_hot output_source saturation margin 542 mV | pass |
 | tt_hot cm_tail saturation margin 23.5 mV | pass |
-| tt_hot tail_feedback saturation margin 142 mV | pass |
+| tt_hot tail_feedback saturation margin 101 mV | pass |
 | tt_hot boost saturation margin 85.3 mV | pass |
 | tt_hot copy_sink saturation margin 88.9 mV | pass |
-| tt_hot xbias_leg saturation margin 488 mV | pass |
-| tt_hot obias_leg saturation margin 488 mV | pass |
-| tt_hot servo_mirror saturation margin 481 mV | pass |
-| tt_hot servo_replica saturation margin 840 mV | pass |
+| tt_hot xbias_leg saturation margin 489 mV | pass |
+| tt_hot obias_leg saturation margin 489 mV | pass |
+| tt_hot servo_mirror saturation margin 478 mV | pass |
+| tt_hot servo_replica saturation margin 841 mV | pass |
 | ss_cold sink saturation margin 114 mV | pass |
-| ss_cold common_gate saturation margin 354 mV | pass |
-| ss_cold x_source saturation margin 884 mV | pass |
-| ss_cold psource saturation margin 41.4 mV | pass |
-| ss_cold steer saturation margin 618 mV | pass |
-| ss_cold gain_load saturation margin 56.4 mV | pass |
-| ss_cold output_device saturation margin 284 mV | pass |
+| ss_cold common_gate saturation margin 325 mV | pass |
+| ss_cold x_source saturation margin 915 mV | pass |
+| ss_cold psource saturation margin 43.6 mV | pass |
+| ss_cold steer saturation margin 649 mV | pass |
+| ss_cold gain_load saturation margin 96.4 mV | pass |
+| ss_cold output_device saturation margin 315 mV | pass |
 | ss_cold output_source saturation margin 547 mV | pass |
 | ss_cold cm_tail saturation margin 85.0 mV | pass |
-| ss_cold tail_feedback saturation margin 316 mV | pass |
+| ss_cold tail_feedback saturation margin 284 mV | pass |
 | ss_cold boost saturation margin 114 mV | pass |
 | ss_cold copy_sink saturation margin 99.6 mV | pass |
 | ss_cold xbias_leg saturation margin 354 mV | pass |
 | ss_cold obias_leg saturation margin 354 mV | pass |
-| ss_cold servo_mirror saturation margin 650 mV | pass |
+| ss_cold servo_mirror saturation margin 651 mV | pass |
 | ss_cold servo_replica saturation margin 823 mV | pass |
-| ff_hot sink saturation margin 69.0 mV | pass |
-| ff_hot common_gate saturation margin 168 mV | pass |
-| ff_hot x_source saturation margin 890 mV | pass |
-| ff_hot psource saturation margin 20.6 mV | pass |
-| ff_hot steer saturation margin 511 mV | pass |
-| ff_hot gain_load saturation margin 231 mV | pass |
-| ff_hot output_device saturation margin 280 mV | pass |
+| ff_hot sink saturation margin 64.3 mV | pass |
+| ff_hot common_gate saturation margin 126 mV | pass |
+| ff_hot x_source saturation margin 936 mV | pass |
+| ff_hot psource saturation margin 27.7 mV | pass |
+| ff_hot steer saturation margin 558 mV | pass |
+| ff_hot gain_load saturation margin 286 mV | pass |
+| ff_hot output_device saturation margin 325 mV | pass |
 | ff_hot output_source saturation margin 532 mV | pass |
 | ff_hot cm_tail saturation margin 11.5 mV | pass |
-| ff_hot tail_feedback saturation margin 121 mV | pass |
+| ff_hot tail_feedback saturation margin 78.0 mV | pass |
 | ff_hot boost saturation margin 77.3 mV | pass |
 | ff_hot copy_sink saturation margin 79.6 mV | pass |
 | ff_hot xbias_leg saturation margin 468 mV | pass |
 | ff_hot obias_leg saturation margin 468 mV | pass |
-| ff_hot servo_mirror saturation margin 462 mV | pass |
-| ff_hot servo_replica saturation margin 832 mV | pass |
-| sf_cold sink saturation margin 114 mV | pass |
-| sf_cold common_gate saturation margin 306 mV | pass |
-| sf_cold x_source saturation margin 912 mV | pass |
-| sf_cold psource saturation margin 31.1 mV | pass |
-| sf_cold steer saturation margin 669 mV | pass |
-| sf_cold gain_load saturation margin 168 mV | pass |
-| sf_cold output_device saturation margin 292 mV | pass |
+| ff_hot servo_mirror saturation margin 459 mV | pass |
+| ff_hot servo_replica saturation margin 833 mV | pass |
+| sf_cold sink saturation margin 113 mV | pass |
+| sf_cold common_gate saturation margin 277 mV | pass |
+| sf_cold x_source saturation margin 943 mV | pass |
+| sf_cold psource saturation margin 34.3 mV | pass |
+| sf_cold steer saturation margin 701 mV | pass |
+| sf_cold gain_load saturation margin 209 mV | pass |
+| sf_cold output_device saturation margin 324 mV | pass |
 | sf_cold output_source saturation margin 569 mV | pass |
 | sf_cold cm_tail saturation margin 82.0 mV | pass |
-| sf_cold tail_feedback saturation margin 266 mV | pass |
+| sf_cold tail_feedback saturation margin 233 mV | pass |
 | sf_cold boost saturation margin 117 mV | pass |
 | sf_cold copy_sink saturation margin 93.8 mV | pass |
 | sf_cold xbias_leg saturation margin 299 mV | pass |
 | sf_cold obias_leg saturation margin 299 mV | pass |
 | sf_cold servo_mirror saturation margin 603 mV | pass |
 | sf_cold servo_replica saturation margin 853 mV | pass |
-| sf_hot sink saturation margin 84.0 mV | pass |
-| sf_hot common_gate saturation margin 145 mV | pass |
-| sf_hot x_source saturation margin 930 mV | pass |
-| sf_hot psource saturation margin 23.2 mV | pass |
-| sf_hot steer saturation margin 581 mV | pass |
-| sf_hot gain_load saturation margin 277 mV | pass |
-| sf_hot output_device saturation margin 278 mV | pass |
+| sf_hot sink saturation margin 80.8 mV | pass |
+| sf_hot common_gate saturation margin 103 mV | pass |
+| sf_hot x_source saturation margin 975 mV | pass |
+| sf_hot psource saturation margin 28.4 mV | pass |
+| sf_hot steer saturation margin 626 mV | pass |
+| sf_hot gain_load saturation margin 329 mV | pass |
+| sf_hot output_device saturation margin 320 mV | pass |
 | sf_hot output_source saturation margin 573 mV | pass |
 | sf_hot cm_tail saturation margin 23.0 mV | pass |
-| sf_hot tail_feedback saturation margin 117 mV | pass |
-| sf_hot boost saturation margin 85.5 mV | pass |
+| sf_hot tail_feedback saturation margin 76.2 mV | pass |
+| sf_hot boost saturation margin 76.2 mV | pass |
 | sf_hot copy_sink saturation margin 85.9 mV | pass |
 | sf_hot xbias_leg saturation margin 444 mV | pass |
 | sf_hot obias_leg saturation margin 444 mV | pass |
-| sf_hot servo_mirror saturation margin 448 mV | pass |
-| sf_hot servo_replica saturation margin 872 mV | pass |
-| fs_cold sink saturation margin 116 mV | pass |
-| fs_cold common_gate saturation margin 366 mV | pass |
-| fs_cold x_source saturation margin 852 mV | pass |
-| fs_cold psource saturation margin 40.3 mV | pass |
-| fs_cold steer saturation margin 578 mV | pass |
-| fs_cold gain_load saturation margin 20.8 mV | pass |
-| fs_cold output_device saturation margin 296 mV | pass |
+| sf_hot servo_mirror saturation margin 445 mV | pass |
+| sf_hot servo_replica saturation margin 873 mV | pass |
+| fs_cold sink saturation margin 114 mV | pass |
+| fs_cold common_gate saturation margin 337 mV | pass |
+| fs_cold x_source saturation margin 883 mV | pass |
+| fs_cold psource saturation margin 43.2 mV | pass |
+| fs_cold steer saturation margin 610 mV | pass |
+| fs_cold gain_load saturation margin 61.8 mV | pass |
+| fs_cold output_device saturation margin 327 mV | pass |
 | fs_cold output_source saturation margin 506 mV | pass |
 | fs_cold cm_tail saturation margin 84.6 mV | pass |
-| fs_cold tail_feedback saturation margin 320 mV | pass |
+| fs_cold tail_feedback saturation margin 287 mV | pass |
 | fs_cold boost saturation margin 118 mV | pass |
 | fs_cold copy_sink saturation margin 103 mV | pass |
 | fs_cold xbias_leg saturation margin 389 mV | pass |
 | fs_cold obias_leg saturation margin 389 mV | pass |
 | fs_cold servo_mirror saturation margin 666 mV | pass |
 | fs_cold servo_replica saturation margin 790 mV | pass |
-| fs_hot sink saturation margin 84.4 mV | pass |
-| fs_hot common_gate saturation margin 207 mV | pass |
-| fs_hot x_source saturation margin 870 mV | pass |
-| fs_hot psource saturation margin 28.9 mV | pass |
-| fs_hot steer saturation margin 488 mV | pass |
-| fs_hot gain_load saturation margin 132 mV | pass |
-| fs_hot output_device saturation margin 290 mV | pass |
+| fs_hot sink saturation margin 81.7 mV | pass |
+| fs_hot common_gate saturation margin 164 mV | pass |
+| fs_hot x_source saturation margin 915 mV | pass |
+| fs_hot psource saturation margin 34.0 mV | pass |
+| fs_hot steer saturation margin 533 mV | pass |
+| fs_hot gain_load saturation margin 185 mV | pass |
+| fs_hot output_device saturation margin 333 mV | pass |
 | fs_hot output_source saturation margin 511 mV | pass |
 | fs_hot cm_tail saturation margin 23.9 mV | pass |
-| fs_hot tail_feedback saturation margin 167 mV | pass |
+| fs_hot tail_feedback saturation margin 125 mV | pass |
 | fs_hot boost saturation margin 84.9 mV | pass |
 | fs_hot copy_sink saturation margin 91.2 mV | pass |
 | fs_hot xbias_leg saturation margin 533 mV | pass |
 | fs_hot obias_leg saturation margin 533 mV | pass |
-| fs_hot servo_mirror saturation margin 513 mV | pass |
+| fs_hot servo_mirror saturation margin 511 mV | pass |
 | fs_hot servo_replica saturation margin 809 mV | pass |
