@@ -396,10 +396,10 @@ wiring budget in the sizing study, new compensation and common-mode sizes
 and ``make wired``, which runs the ac, switch and servo testbenches on the
 subcircuit with the budget's capacitors at tt, ss_hot, ff_cold, sf_cold,
 ff_high_passives_hot and ff_high_passives_cold and fails on a missed row
-that ``signoff/pending`` does not hold. Figures of ``make wired`` come from
-``tclsh tools/wired.tcl`` and ``tclsh tools/wired.tcl full`` on the files
-of commit 74f06da, and the schematic's from ``signoff run
-signoff/frontend.toml`` on the same files.
+that ``signoff/pending`` does not hold, and then with a new mode change.
+Figures of ``make wired`` come from ``tclsh tools/wired.tcl`` and
+``tclsh tools/wired.tcl full`` on the files of commit bf8d376, and the
+schematic's from ``signoff run signoff/frontend.toml`` on the same files.
 
 .. list-table::
    :header-rows: 1
@@ -419,30 +419,28 @@ signoff/frontend.toml`` on the same files.
      - ``sizing/wiring.tcl`` gives the wire of each node, its metal, width
        and length, and takes the capacitance per µm from the kit's Magic
        technology file. Every node capacitance of the sizing model holds
-       it. A nulling resistor of 3.6 kΩ now sits between the gain node and
-       the MiM, the MiM went from 4.9 to 4.7 µm and the gain stage's load
-       from 8 to 10 fingers, which moves the gain node's pole and the MiM's
-       zero away from the crossover.
-     - ``make wired``: peaking reads at most 0.33 dB at the six corners, at ff_cold with
-       1 pF, and ``tclsh tools/wired.tcl full`` at most 0.52 dB over all
-       eleven corners and the two crossings, at ff_hot. ``tests/wired.test`` holds the writer, the budget
-       and the row check. Row peaking on the schematic reads at most
-       0.11 dB. *Planned*: row peaking on the extraction.
+       it. A nulling resistor of 3.6 kΩ sits between the gain node and the
+       MiM of 4.7 µm, and the gain stage's load has 10 fingers, which moves
+       the gain node's pole and the MiM's zero away from the crossover.
+     - ``make wired``: peaking reads at most 0.74 dB at the six corners, at
+       ff_cold with 1 pF, and ``tclsh tools/wired.tcl full`` reads at most
+       0.78 dB at ff_hot with 1 pF.
+       ``tests/wired.test`` holds the writer, the budget and the row check.
+       Row peaking on the schematic reads at most 0.56 dB. *Planned*: row
+       peaking on the extraction.
    * - W2
      - high
      - 50 fF on each output or 30 fF on ``cmfb`` took cm_overshoot to 22.1%
        and 20.6% at sf_cold, and with 30 fF on gain, x and y as well to
        28.3% at sf_cold and 23.5% at ff_cold.
-     - Each common-mode pair device is one finger in place of two, at twice
-       the current density, the vref divider carries 10 µA in place of 5,
-       and the servo's MiM is 11 units with its zero at 17 MHz. A dominant
-       pole on ``cmfb`` and more cm source fingers both made the overshoot
-       worse in trial runs that are not committed.
-     - ``make wired``: cm_overshoot reads at most 17.6% at
-       ff_high_passives_cold, and ``tclsh tools/wired.tcl full`` 20.59% at
-       fs_hot against 20%, which stands on ``signoff/pending`` with the
-       servo's trade-off. Row cm_overshoot on the schematic reads at most
-       10.4% at the CI corners.
+     - The vref divider first carried 10 µA in place of 5 and each
+       common-mode pair device was one finger, and the servo's MiM is 11
+       units with its zero at 17 MHz. The new mode change (W4) made the
+       loop's step response overdamped, and the pairs went back to two
+       fingers for the tails' headroom (margin).
+     - ``make wired``: cm_overshoot reads at most 0.65% at ff_cold, and
+       ``tclsh tools/wired.tcl full`` reads at most 0.68% at ff_hot. Row
+       cm_overshoot on the schematic reads at most 0.61% at the CI corners.
    * - W3
      - high
      - At the crossing ff_high_passives_hot with 2 pF, 50 fF on each gain
@@ -450,23 +448,30 @@ signoff/frontend.toml`` on the same files.
        worse.
      - The nulling resistor and the larger load raise the gain node's pole,
        so the MiM could shrink while the peaking fell.
-     - ``make wired``: bandwidth reads 106 MHz at ff_high_passives_hot with
-       2 pF, the least of the six corners.
+     - ``make wired``: bandwidth reads 118 MHz at ff_high_passives_hot with
+       2 pF, the least of the six corners, and ``tclsh tools/wired.tcl
+       full`` reads at least the same 118 MHz there, the least of the eleven
+       corners and the two crossings.
    * - W4
      - medium
      - At tt the outputs' common mode rose to ``vdd`` at both mode changes,
        and no row saw it.
      - ``xschem/tb_switch.sch`` prints ``cm_excursion_v``, the largest
        distance of the outputs' common mode from the new mode's ``.op``
-       value after either change, held by the locked row cm_excursion.
-       The decoder is not mended. See below.
-     - Row cm_excursion reads 0.854 to 0.861 V on the schematic and 0.838 to 0.859 V in
-       ``make wired``, and stands on ``signoff/pending``. ``tests/frontend_switch.test``:
+       value after either change, held by the locked row cm_excursion. The
+       mode change keeps the output sink constant and the decoder makes
+       before it breaks. See below.
+     - Row cm_excursion reads 0.196 V at tt, 0.228 V at ss_hot and
+       0.215 V at ff_cold on the schematic, 0.174 to 0.225 V in ``make
+       wired``, and 0.224 to 0.232 V at the crossings ss_cold_low_supply,
+       ss_low_passives_cold and ff_hot_low_supply in ``signoff sim
+       signoff/frontend.toml switch --schematic -D corners=crossings``. The
+       planted fault ``tests/faults/decoder_break_before_make.patch`` fails
+       the row and is caught. ``tests/frontend_switch.test``:
        frontend-switch-6.1 and 6.2 put bumps of 0.2 and 0.1 V after the two
        changes in both orders and read the larger within 2%, 6.3 reads no
        excursion on a still common mode, and 6.4 to 6.7 print no figure for
-       a dead output, undriven outputs or a transient cut short. The planned
-       fault of break before make stands on ``signoff/pending``.
+       a dead output, undriven outputs or a transient cut short.
    * - W5
      - medium
      - servo_from_rails read 0 s in bypass, where the differential current
@@ -475,8 +480,9 @@ signoff/frontend.toml`` on the same files.
      - ``xschem/tb_servo.sch`` takes the later of the current's and the
        common mode's settling to 1% of their ``.op`` values for each start
        and mode.
-     - Row servo_from_rails reads at most 920 ns on the schematic and
-       929 ns, both at ss_hot in ``make wired``. ``tests/frontend_switch.test``:
+     - Row servo_from_rails reads at most 669 ns at ss_hot on the
+       schematic, 723 ns at ff_high_passives_hot in ``make wired`` and
+       615 ns at the crossing ss_cold_low_supply. ``tests/frontend_switch.test``:
        frontend-switch-5.6 and 5.7 make the common mode the later trace and
        then the current, each within 5% of τ·ln of its start, 5.8 and 5.9
        put the common mode's tail at 0.19% and 0.21%, and 5.10 a common
@@ -486,63 +492,71 @@ signoff/frontend.toml`` on the same files.
      - The common-mode tails sat 20, 13 and 5 mV past saturation at
        ss_high_passives_hot, ff_hot_low_supply and ss_cold_low_supply,
        because their reference divides ``vdd``.
-     - Not mended. The reference from a replica is not drawn yet.
+     - vref is the V_GS of a pair device's replica, fed 5 µA from pbias,
+       over R_vref, so each tail keeps I_vref·R_vref of headroom, about
+       0.23 V, whatever the supply and the pairs' V_GS. The pairs are two
+       fingers each.
      - ``make sizing`` checks every device's saturation margin at all eleven
-       corners. The tails miss at nine of them by 3 to 35 mV, open on
-       ``signoff/pending``, and ``tests/sizing.test`` holds the check and
-       its pending rows.
+       corners, and the tails clear it by 11 to 85 mV.
+       ``tests/sizing.test`` holds the check, and sizing-bias-1.1 and 1.2
+       hold the model's vref within 10 mV of an ngspice deck of kit devices.
 
-The decoder switches the gates of the common-gate pair, the boosted sinks,
-the x sources and the output boost between their bias nodes and a rail
-through transmission gates. The bias nodes are diodes of 10 to 45 µA, and
-the x sources' gates alone hold about 3.5 pF, so the new path's gates rise
-over about 60 ns while the old path's fall within 1 ns. For that time the
-input node has no path, the outputs have no sink, and the common mode runs
-to ``vdd``. Turning the new path on first makes it no better. While both
-common-gate devices conduct, the amplifier sees the current that the bypass
-device takes as a signal and cuts its output device at ten times it, so the
-outputs lose their sink in the overlap instead.
+The first decoder switched the gates of the common-gate pair, the boosted
+sinks, the x sources and the output boost between their bias nodes and a
+rail through transmission gates, so the new path's gates rose over about
+60 ns while the old path's fell within 1 ns, and for that time the outputs
+had no sink. Turning the new path on first made it no better, because the
+amplifier's output current was V_x/R2 − 10·I_R1: it took any current that
+the bypass device drew away from x as a signal and cut its output device at
+ten times that current. We probed drain switches and a two-phase decoder on
+copies of the netlist, which are not committed, and neither met the row.
 
-We probed three decoders on copies of the netlisted subcircuit, which are
-not committed and which no test holds, at tt and at ss_hot.
+The repair makes the output sink the same in both modes and at every
+instant of the change, whatever the split of the common-gate pair.
 
-- Gates driven by ideal sources in 0.2 ns, changed together, gave 0.13 V
-  from amplifier to bypass mode and 0.83 V back, and an overlap of 1 ns
-  0.41 and 0.80 V. A fast change suits the way to bypass, and the way
-  back needs more, since the amplifier starts from the rails.
-- Static gates on their bias and logic-driven switches in the drains of
-  the common-gate devices and of the switched mirrors gave 0.16 to 0.19 V
-  from amplifier to bypass mode and 0.84 V back, because the amplifier's x
-  and gain nodes start from the rails and turn the output device fully on.
-- A two-phase decoder that powers the amplifier up 100 ns before the
-  change, with a dummy sink standing in for the input current at x and
-  the output device's drain tied to ``vdd``, gave 0.01 V back to amplifier
-  mode and 0.12 to 0.18 V to bypass at first. A mirror switched at its
-  drain goes into triode with its gate at the bias, which draws charge
-  from its gate line, and those lines are ``iref``, ``pbias`` and
-  through them ``vcg``. The kicks moved the outputs by 0.4 to 0.7 V. A
-  dummy on a gate line of its own isolates its kick but misses the input
-  sink by the extra mirror's mismatch, which the amplifier multiplies by
-  ten.
-- The same two-phase decoder with the static mirrors on gate lines fed
-  from ``iref``, ``pbias`` and ``obias`` through resistors, the switched
-  ones on lines of their own, and the x and output-device switches driven
-  from one signal pair, gave 0.11 to 0.16 V to bypass and 0.03 to 0.29 V
-  back, and still 0.5 to 0.6 V at the power-up. What remains at the change
-  back is the servo: in bypass it holds ``xbias`` where the output sources
-  need it, not where the x sources do, and the amplifier multiplies that
-  difference by ten when its input takes over.
+- R2 of each side returns to a shared node, ``ytail``, that a tail sink
+  draws from. The divider still sets a differential gain of ten, but the
+  output devices' common-mode current is now the tail's current less I_R1,
+  so a current taken from x comes back out of the output device one for
+  one and no longer ten for one.
+- The x source is split. Two fingers stay on x, and the rest, about the
+  input sink's current, is steered by a pfet pair either into x, in
+  amplifier mode, or into y, in bypass. A copy of the common-gate pair at a
+  sixth of its current, with the same gates, sets the steering pair's gates
+  through two pfet diodes, so the steering follows the common-gate pair's
+  split as it happens. The output sink, the output device's current plus
+  M_byp's, is then the tail's current plus the input sink less the x
+  sources in both modes, and the servo's need is the same in both modes.
+- The amplifier stays on in bypass. Its output device carries 48 µA
+  there at tt in the sizing model, so the gain node and x stay at their operating points and the way
+  back starts from them.
+- The bypass boost is no longer switched on and off. It is a sink of its
+  own that two nfet switches steer to ``ytail`` in amplifier mode and to
+  the input node in bypass, so it leaves the output sink unchanged as well.
+- The decoder turns the new path's common-gate gate on at once and the old
+  one off after the delay of an RC of about 100 kΩ of res_xhigh_po and
+  75 fF of gate, in both directions, through a NAND and a NOR of
+  ``bypass`` and its delayed copy. Make before break is
+  what the change needs now that the amplifier's common mode passes a moved
+  current one for one. In the overlap both common-gate devices conduct and
+  the input node never loses its path. The planted fault that trades the
+  NAND's and the NOR's outputs opens a gap of the same delay and fails the
+  row.
+- The pass pfets that put vcg on the common-gate gates sit in an n-well of
+  their own tied to vcg, and vcg has a MOS capacitor of about 2 pF. With
+  their body on vdd the pass devices were near cut-off at ss_cold, where
+  the amplifier's gate took 8 ns to reach 0.95 V and the row read 0.72 V in
+  a probe of the netlist that is not committed.
 
-A decoder that meets the row needs a fast, aligned change, gate lines
-that the switching does not kick, and an amplifier that is at its own
-operating point, the servo's included, before it takes over. The last
-part is the hard one. In bypass the servo sets ``xbias`` for the output
-sources, and the amplifier-mode need of the x trim, −8.9 to +7.3 µA at
-the CI corners with 17.7 µA of three sigma at tt in ``sizing/report.md``
-at commit 74f06da, comes out of the output device ten times larger when the amplifier takes
-over. That is more than the common-mode loop's range of about 40 µA either
-way, and keeping the amplifier running in bypass to hold the servo's
-amplifier-mode value would cost about 1.3 mA. A common-mode loop with a
-class-AB part that adds range only beyond its linear swing, beside a fast
-change of the paths, is the route we see. It is the first item of the
-next repair.
+On the sizes of commit bf8d376 the schematic meets every binding row at
+the CI corners, and ``make wired`` every row at its six corners. The new
+mode change costs supply current. The output sources now carry the bypass
+sink plus what keeps the amplifier alive in both modes, and the x sources
+stay on in bypass, so the two modes draw 1.834 and 1.838 mA at ff_cold
+against the reserve of 1.85 mA. The tail lifts y and the gain node, and
+where mismatch lifts the gain node further at −40 °C its load loses
+saturation. Outside CI, where the specification holds gain_mismatch only
+at tt, one of 30 mismatch samples reads a gain of 8.89 at fs_cold and two
+read down to 7.74 at the crossing ss_cold_low_supply, against 9, in
+``signoff sim signoff/frontend.toml ac --schematic``. That stands on
+``signoff/pending``.

@@ -25,10 +25,11 @@ and every subcircuit is written apart from the layout by
 | res_high_po_array | drawn at s, m and l, DRC, LVS and extraction pass, value and divider benches met |
 | mim_array | drawn at s, m and l, DRC, LVS and extraction pass, its value row reads over its limit under signoff's extraction and stands open (see Results) |
 | pnp_array | not drawn yet |
-| sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md` with the wiring budget of `sizing/wiring.tcl` on every node, every prediction within its row at tt, ss_hot and ff_cold, the servo's trims and the common-mode loop within their ranges and every device's saturation margin checked at all eleven corners, the common-mode tails' misses at nine of them open on `signoff/pending` (see Sizing study) |
-| front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held by `signoff run signoff/frontend.toml` to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met but cm_excursion, which misses at 0.85 V against 0.3 V because the decoder leaves the outputs without a sink at each mode change, and three stretch rows missed (see Front end) |
+| sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md` with the wiring budget of `sizing/wiring.tcl` on every node, every prediction within its row at tt, ss_hot and ff_cold, the servo's trims and the common-mode loop within their ranges and every device's saturation margin checked at all eleven corners (see Sizing study) |
+| front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held by `signoff run signoff/frontend.toml` to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met including cm_excursion, the rows of the ac, switch and servo benches met with the wiring budget at six corners as well, and three stretch rows missed (see Front end) |
 | front-end testbenches | ac, op, noise, cs, thd, switch and servo drawn, and run by `make wired` on the schematic's subcircuit with the wiring budget at six corners |
-| front-end layout, views, bandgap | not built yet |
+| front-end layout | next, not drawn yet |
+| front-end views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
 each, and CI prints it. signoff's lvs fails a cell of kind analog whose
@@ -333,110 +334,110 @@ after its parts.
 
 ### Design
 
-Each input node is the common source of M_amp and M_byp. A sink of 60
-fingers of 5 µA at tt sets the input pair's g_m, and in bypass the decoder
-adds 28 fingers so that a one-way 200 µA peak leaves margin at ss_hot. The
-pair runs in weak to moderate inversion (g_m/I_D of 17 at tt), where the
-pole g_m/(2π(2C_s + C_node)) gets the most from its current. Its gate sits
-at the V_GS of a replica at the same current density over a 30 kΩ
-res_high_po, which puts the input nodes near 0.28 V.
+Each input node is the common source of M_amp and M_byp. A sink of 52
+fingers of 5 µA at tt sets the input pair's g_m. The pair runs in weak to
+moderate inversion, where the pole g_m/(2π(2C_s + C_node)) gets the most
+from its current. Its gate sits at the V_GS of a replica at the same
+current density over a 30 kΩ res_high_po, which puts the input nodes near
+0.28 V. In bypass a further 21 fingers join the sink, so that a one-way
+200 µA peak leaves margin at ss_hot.
 
 The x node drives the gate of a common-source nfet whose pfet load drives
 the output device, a follower into R2. R1 = 9·R2 returns to x, and a MiM
 from the gain node to x sets the closed loop's pole at A_f/(2π·R1·C_c),
-where A_f is the follower's gain. A nulling resistor of 3.6 kΩ between
-the gain node and the MiM turns the MiM's right-half-plane zero into a
-left-half-plane one, near 1.7 GHz at ff_hot by a hand estimate of
-1/(C_c·(R − 1/g_m)), and the gain stage's load carries 10
-fingers against the 8 that its device's own current would ask for, which
-raises the gain node's pole. Together they hold the peaking with the
-wiring budget on the gain node (see Wiring budget). The outputs are pulled
-up by pfet sources, a further boost in bypass, and a part that the output
-common-mode loop drives from cmfb. That loop compares outp and outn with
-0.98 V from a res_xhigh_po divider of 6 and 5 segments in two nfet pairs
-of one finger each. One finger in place of two runs each pair at twice
-the current density, and the divider carries 10 µA in place of 5, which
-halves the impedance at vref. Both held cm_overshoot with the wiring
-budget, where the sizes of commit cda0f48 read 21.0 to 26.5% at ff_cold,
-sf_cold and ff_high_passives_cold in `make wired` run on them before the
-tool was committed. The pairs' higher V_GS leaves the tails 3 to 35 mV
-past their saturation edge at nine corners of eleven in `make sizing` at
-commit 74f06da, and a vref 37 mV higher, which cleared them, raised
-cm_overshoot to 28% at the cold corners in `make wired` on trial sizes
-that are not committed, so the tails stand open on `signoff/pending`
-until vref comes from a replica.
+where A_f is the follower's gain. A nulling resistor of 3.6 kΩ between the
+gain node and the MiM turns the MiM's right-half-plane zero into a
+left-half-plane one, and the gain stage's load carries 10 fingers, which
+raises the gain node's pole. Together they hold the peaking with the wiring
+budget on the gain node (see Wiring budget).
+
+R2 of both halves returns to one node, ytail, and a tail of 128 unit
+fingers draws from it. The divider still sets a differential gain of ten,
+since ytail is a virtual ground for the differential signal, but the output
+devices' common-mode current is the tail's current less I_R1. A current
+taken from x therefore comes back out of the output device one for one, and
+not ten for one, as it did when R2 ran to vss. This is what lets the mode
+change keep the outputs' sink.
+
+- The x source is split. Two fingers on xbias feed x in both modes. The
+  other 43, about the input sink's current, feed a node ps, from which a
+  pfet pair steers them into x in amplifier mode and into y in bypass.
+- A copy of the common-gate pair, three fingers of the pair's 18 on a copy
+  sink of 8 fingers, takes the same two gates and draws its current through
+  two pfet diodes. The diodes set the steering pair's gates, so the steering
+  follows the common-gate pair's split as it happens. The diodes hang from
+  vdd through Rshift of 6.2 kΩ, which keeps ps near 1.53 V and the steered
+  source in saturation. A bleed of one finger keeps each diode just on, and
+  a pull-up parks the idle diode at Rshift's foot, so that the idle steering
+  device stays off even with its drain above ps.
+- The boost of 21 fingers is never switched off. Two nfet switches steer it
+  into ytail in amplifier mode and into the input node in bypass.
+- The amplifier stays on in bypass, where its output device carries about
+  48 µA at tt.
+
+The output sink, the output device's current plus M_byp's, is then the
+tail's current plus the input sink and the boost less the x sources, the
+same in both modes and at every instant of the change, whatever the split
+of the common-gate pair, the steering or the boost. The outputs are pulled
+up by pfet sources on obias and by a part that the output common-mode loop
+drives from cmfb. That loop compares outp and outn with vref in two nfet
+pairs of two fingers each. vref is the V_GS of a pair device's replica at
+5 µA over R_vref, one res_xhigh_po segment of 18 µm, so each tail keeps
+I_vref·R_vref, about 0.23 V, of headroom however the pairs' V_GS and the
+supply move. The outputs' common mode follows the replica's V_GS.
 
 Every mirrored current is taken at its own drain voltage from the drain
-tables. The sink at 0.28 V carries 282 µA where its fingers would give
-300 µA at the diode's voltage, and the balance at x and at the outputs is
-worked from the currents that flow.
+tables, and the balance at x and at the outputs is worked from the currents
+that flow.
 
-The output device's current is V_x/R2 − 10·I_R1, a small difference of
-large mirrored currents, so a servo sets it. A replica of one cm unit on
-cmfb and a reference of one 5 µA finger meet at the servo node on an
-11-unit MiM in series with R_z, whose zero lies at 17 MHz, which therefore holds
-the common-mode loop's current at nine times the reference, 45 µA at tt.
-The servo node drives two nfet trims of unit fingers, two beside the
-8-finger leg of the pfet diode xbias, which biases the x sources, and one
-beside the leg of obias, which biases the output sources. Each trim finger
-carries 5 µA with its gate at nbias, its centre, and can go down to
-nothing or up by far more, so it works in both directions. Both trims stay on in both modes, so no value is
-held across a mode change. In amplifier mode the xbias trim acts ten times
-more strongly on the output current than the obias trim, and in bypass,
-where the x sources are off, the obias trim alone sets the outputs. xbias
-and obias feed both halves, so the servo acts on common mode only and its
-noise leaves the differential output. In amplifier mode the servo crosses
-over near the pole that the xbias diode makes with the gates of the x
-sources, and `sizing/report.md` gives its crossover and zero at each
-corner. Before R_z was added, the switch bench's common-mode step rang
-with a period of about 33 ns, in `signoff sim signoff/frontend.toml
-switch --schematic` at commit ac1ebbc, and R_z's phase lead damps it. The
-MiM's size sets two rows against each other. In `make wired` on trial
-sizes that are not committed, with 14 units the start from a rail took
-1.18 µs at ss_hot, against our own 1 µs, and with 9 units the common-mode
-step overshot by 35% at ff_high_passives_cold. 11 units meet both at the six corners of `make
-wired` and leave cm_overshoot 0.59 points over its limit at fs_hot in the
-run of all corners (see Results on the schematic).
+The servo holds the common-mode loop's current at its set point. A replica
+of one cm unit on cmfb and a reference of one 5 µA finger meet at the servo
+node on an 11-unit MiM in series with R_z, which therefore holds the loop's
+current at nine times the reference, 45 µA at tt. The servo node drives two
+nfet trims of one unit finger each, one beside the 4-finger leg of the pfet
+diode xbias, which biases the x sources, and one beside the leg of obias,
+which biases the output sources. Both act in both modes, and since the
+output sink does not change with the mode, the servo's node stands at
+nearly the same voltage in both, 0.753 and 0.754 V at tt in the sizing
+model. xbias and obias feed both halves, so the servo acts on common mode
+only and its noise leaves the differential output.
 
-The gain node must carry the output device's gate above y, and on the
-side that a large one-way input loads the output device carries its bias
-plus ten times the input. y sits at 0.33 V, where the gate stays under
-the gain load's saturation edge up to 23 µA of one-way input at ss_hot in
-the sizing model. With y at the earlier 0.43 V the schematic reached 1%
-THD at 18.5 µA of input at ss_hot, in `signoff sim signoff/frontend.toml
-thd --schematic` at commit ebe1160.
+The output devices, 19 fingers, carry the input sink and the boost plus
+about 45 µA, so that the amplifier keeps its operating point in bypass.
+The study sizes the output sources for the least of that margin over the
+eleven corners, 35 µA, and `sizing/report.md` gives it with three sigma of
+mismatch at each corner. The tail is sized for 15 µA in R1, which puts y
+near 0.56 V and the gain node near 1.39 V at tt, under the gain load's
+saturation edge at every corner.
 
-The x sources' fingers are shifted until the need of the x trim is centred
-over the eleven corners, and the output boost's until the obias trim's is,
-and each trim gets the fingers that its widest need with three sigma of
-mismatch asks for, with a tenth to spare. Sigma is each device's share of
-the bias chain scaled by g_m/I_D over the square root of its area from
-mirror_ratio_sigma of mirror_m, and for pfets by the kit's ratio of pfet to
-nfet threshold mismatch, 5.856 to 3.356 mV·µm. The cm sources are 9 cm
-units against a cmfb diode of 4, so the loop spans about 80 µA at tt and
-its set point stands the 20 µA step of the cm_overshoot testbench and three
-sigma above the bottom of its range.
-
-The sizes and currents below come from `make sizing` at commit 74f06da.
+The sizes and currents below come from `make sizing` at commit bf8d376.
 
 | role | primitive | size | current at tt |
 |---|---|---|---|
-| M_amp and M_byp | pair_interdigitated, nfet | 18 fingers of 4 × 0.15 µm each | 282 µA, 413 µA in bypass |
-| sink, bypass boost | nfet_array | 60 and 28 fingers of 1.4 × 1 µm | 282 µA, 131 µA |
-| xbias and obias legs and diodes | nfet_array, pfet_array | 8 fingers of 1.4 × 1 µm and of 3.35 × 1 µm each | 45 µA each with its trim |
-| x sources | pfet_array | 52 fingers of 3.35 × 1 µm on xbias | 319 µA |
-| trims | nfet_array | two fingers on xbias and one on obias, of 1.4 × 1 µm, gate at the servo node | 5 µA a finger |
-| gain stage, its load | pair_common_centroid, pfet_array | 4 fingers of 4 × 0.5 µm, 10 fingers of 3.35 × 1 µm | 48 µA |
-| output device | nfet_array | 5 fingers of 4 × 0.15 µm | 325 µA |
-| output sources | pfet_array | 51 and 17 fingers of 3.35 × 1 µm on obias, 9 of 1.75 × 0.5 µm on cmfb | 282, 94 and 43 µA |
-| R2, R1 | res_high_po_array | 2 and 18 segments of 2.85 × 2.95 µm | 958 Ω, 8.63 kΩ |
+| M_amp and M_byp | pair_interdigitated, nfet | 18 fingers of 4 × 0.15 µm each | 241 µA, 340 µA in bypass |
+| sink, boost | nfet_array | 52 and 21 fingers of 1.4 × 1 µm | 241 µA, 100 µA |
+| boost switches | nfet_array | 2 × 0.15 µm to ytail and to the input node | |
+| xbias and obias legs and diodes | nfet_array, pfet_array | 4 fingers of 1.4 × 1 µm and of 3.35 × 1 µm each | 25 µA each with its trim |
+| x sources | pfet_array | 2 and 43 fingers of 3.35 × 1 µm on xbias | 12 and 247 µA |
+| steering pair | pfet_array | 4 fingers of 4 × 0.15 µm, into x and into y | 247 µA in one of them |
+| copy of the common-gate pair, its sink | pair_interdigitated, nfet_array | 3 fingers of 4 × 0.15 µm each, 8 fingers of 1.4 × 1 µm | 37 µA |
+| copy diodes, bleeds, pull-ups | pfet_array, nfet_array | one finger of 3 × 0.15 µm, of 1.4 × 1 µm and of 1 × 0.15 µm each | 37 and 5 µA |
+| Rshift | res_high_po_array | one 0.69 × 12 µm segment | 6.2 kΩ |
+| trims | nfet_array | one finger each on xbias and obias, of 1.4 × 1 µm, gate at the servo node | 5 µA a finger |
+| gain stage, its load | pair_common_centroid, pfet_array | 16 fingers of 4 × 0.5 µm, 10 fingers of 3.35 × 1 µm | 48 µA |
+| output device | nfet_array | 19 fingers of 4 × 0.15 µm | 387 µA, 48 µA in bypass |
+| tail on ytail | nfet_array | 128 fingers of 1.4 × 1 µm | 609 µA for both halves |
+| output sources | pfet_array | 57 fingers of 3.35 × 1 µm on obias, 9 of 1.75 × 0.5 µm on cmfb | 346 and 45 µA |
+| R2, R1 | res_high_po_array | 2 and 18 segments of 2.85 × 0.74 µm | 455 Ω, 4.10 kΩ |
 | C_c and its nulling resistor | mim_array, res_high_po_array | one 4.7 µm unit, one 0.69 × 6.55 µm segment | 47 fF, 3.6 kΩ |
-| common-mode pairs, tails | pair_common_centroid, nfet_array | 1 finger of 1.4 × 0.5 µm, 4 of 1.4 × 1 µm | 18.5 µA a pair |
+| common-mode pairs, tails | pair_common_centroid, nfet_array | 2 fingers of 1.4 × 0.5 µm, 4 of 1.4 × 1 µm | 18 µA a pair |
+| vref replica, its source, R_vref | nfet_array, pfet_array, res_high_po_array | a pair device, one 3.35 × 1 µm finger on pbias, one 0.69 × 18 µm xhigh_po segment | 4.9 µA |
 | servo | mirror, mim_array, res_high_po_array | one finger each of reference, diode, mirror and replica, 11 units of 10 µm, R_z of one 0.69 × 7.65 µm segment | 5 µA |
+| vcg capacitor | nfet_array | 16 fingers of 4 × 4 µm, gate on vcg | |
 
-`sizing/frontend_sizes.spice` lists the bias legs, the common-gate bias,
-the divider and the decoder's switches as well, and `sizing/report.md`
-says what each parameter sizes.
+`sizing/frontend_sizes.spice` lists the bias legs, the common-gate bias
+and the decoder's devices as well, and `sizing/report.md` says what each
+parameter sizes.
 
 ### Wiring budget
 
@@ -483,57 +484,79 @@ stands on `signoff/pending`.
 
 ### Trims and the common-mode loop
 
-`make sizing` at commit 74f06da gave these least margins over the eleven
-corners, among the per-corner tables of `sizing/report.md`. A trim's
-margin is the distance from its need with three sigma to the nearer end of
-its range, and the loop's room is the distance from its current, less three
-sigma of the set point, to the bottom of its range less the 20 µA step and
-to its top.
+`make sizing` at commit bf8d376 gave these least margins over the eleven
+corners, among the per-corner tables of `sizing/report.md`. The servo has
+one need, the current that it must add to the x sources and the output
+sources together. Since the output sink does not change with the mode, the
+need is the same in both modes, within 6.5 µA at every corner. A trim's
+margin is the distance from the need with three sigma to the nearer end of
+its range, and the loop's room is the distance from its current, less
+three sigma of the set point, to the bottom of its range less the 20 µA
+step and to its top.
 
-| mode | trim need at tt | its three sigma | least trim margin | least room of the loop |
+| mode | need at tt | its three sigma | least trim margin | least room of the loop |
 |---|---|---|---|---|
-| amplifier | −1.15 µA | 17.7 µA | 36.2 µA at ss_hot | 2.28 µA at ss_cold |
-| bypass | −2.83 µA | 23.8 µA | 9.82 µA at ss_hot | 2.20 µA at ss_cold |
+| amplifier | −2.92 µA | 32.7 µA | 63.9 µA at ss_hot | 2.16 µA at ss_cold |
+| bypass | −1.77 µA | 32.8 µA | 65.9 µA at ss_hot | 2.15 µA at ss_cold |
 
 The loop's room is thin at ss_cold, where the set point follows the 8.5 µA
-iref down to 36 µA while the step stays 20 µA. At the CI corners the servo
-crosses over at 37 to 92 MHz in amplifier mode and 2.1 to 5.4 MHz in
-bypass, against the common-mode loop's 96 to 163 MHz, whose cmfb pole lies
-1.6 to 1.8 times above it. Both crossovers are estimates from formulas, and no bench
-measures a loop's gain, so they stand on `signoff/pending`. The switch and
-servo benches hold what the loops do (see Front end).
+iref down to 36.0 µA while the step stays 20 µA. At the CI corners the
+servo crosses over at 6.5 to 16.2 MHz in both modes, with its zero at 12.5
+to 23.4 MHz, against the common-mode loop's 117 to 209 MHz, whose cmfb
+pole lies 1.2 to 1.5 times above it. Both crossovers are estimates from
+formulas, and no bench measures a loop's gain, so they stand on
+`signoff/pending`. The switch and servo benches hold what the loops do
+(see Front end).
 
-`tests/sizing.test` runs one half's bias chain at tt as an ngspice deck of
-kit devices with the sizes file's values (`tests/cases/bias_chain.spice`),
-with test elements standing in for the two loops. In `make test` at commit
-d45bf03 it printed these.
+`tests/sizing.test` runs one half's bias chain at tt in each mode as an
+ngspice deck of kit devices with the sizes file's values
+(`tests/cases/bias_chain.spice`), with test elements standing in for the
+common-mode loop and the servo. In `make test` at commit bf8d376 it
+printed these. The deck holds half the tail on ytail, and the table gives
+the whole tail.
 
-| figure | model | ngspice |
-|---|---|---|
-| sink | 282.2 µA | 279.4 µA |
-| x source | 304.6 µA | 304.2 µA |
-| output device | 325.6 µA | 323.1 µA |
-| R1 | 24.55 µA | 24.80 µA |
-| output source | 282.2 µA | 279.7 µA |
-| cm source | 43.46 µA | 43.38 µA |
-| gain load | 38.56 µA | 38.46 µA |
-| x trim need | 2.39 µA | 0.64 µA |
+| figure | amplifier mode, model | ngspice | bypass, model | ngspice |
+|---|---|---|---|---|
+| sink | 241.5 µA | 242.3 µA | 241.9 µA | 242.7 µA |
+| boost | 99.97 µA | 98.88 µA | 97.69 µA | 96.29 µA |
+| static x source | 12.20 µA | 12.18 µA | 12.23 µA | 12.20 µA |
+| steered x source | 246.7 µA | 247.7 µA | 247.8 µA | 248.5 µA |
+| R1 | 17.48 µA | 17.55 µA | 12.23 µA | 12.20 µA |
+| tail on ytail | 609.3 µA | 609.8 µA | 616.5 µA | 616.8 µA |
+| output source on obias | 344.0 µA | 343.1 µA | 344.7 µA | 343.5 µA |
+| cm source | 43.14 µA | 43.18 µA | 43.14 µA | 43.18 µA |
+| gain load | 47.78 µA | 47.83 µA | 48.04 µA | 48.09 µA |
+| output device | 387.2 µA | 386.2 µA | 48.24 µA | 47.75 µA |
+| M_byp | | | 339.6 µA | 339.0 µA |
+| x node | 631.0 mV | 631.2 mV | 631.8 mV | 632.0 mV |
+| y node | 559.4 mV | 559.3 mV | 581.7 mV | 582.0 mV |
+| ytail | 375.3 mV | 375.6 mV | 441.4 mV | 441.7 mV |
+| input node | 281.6 mV | 284.2 mV | 285.5 mV | 288.8 mV |
+| servo node | 753.0 mV | 751.8 mV | 753.9 mV | 752.5 mV |
+| gain node | 1.391 V | 1.371 V | 1.315 V | 1.291 V |
+| ps | 1.527 V | 1.536 V | 1.523 V | 1.532 V |
+| vref | 1.019 V | 1.025 V | 1.019 V | 1.025 V |
+| servo need | −2.92 µA | −4.41 µA | −1.77 µA | −3.55 µA |
 
-Each current agrees within 2% and the need within 2 µA, the test's bounds.
-A first try, on trial sizes that are not committed, drew each trim as four
-fingers of 0.42 µm, where the kit's narrow-width threshold gave the deck's
-trim 6% more current than the 4 µm table, and the needs differed by
-4.4 µA. Trims of one unit finger, which match the
-legs beside them, brought it within bounds.
+These lie within the test's bounds. Each current agrees within 2% and the
+output device's in bypass within 2 µA. Each node agrees within 10 mV, but
+the gain node and ps within 30 mV, since the model lifts their devices'
+gates by a linear body effect. The need agrees within 3 µA, since the
+sources' ratio to the trim, about 25, turns 0.12 µA of trim current into
+3 µA of need. A first try, on trial sizes that are not committed, drew
+each trim as four fingers of 0.42 µm, where the kit's narrow-width
+threshold gave the deck's trim 6% more current than the 4 µm table, and
+the needs differed by 4.4 µA. Trims of one unit finger, which match the
+fingers of the 4-finger legs beside them, brought it within bounds.
 
 ### Predictions
 
-`make sizing` at commit 74f06da gave these, among the tables of
+`make sizing` at commit bf8d376 gave these, among the tables of
 `sizing/report.md`. Bandwidth, peaking and gain come from a nodal model of
 one half with the operating points of the tables and junction capacitances
-from the kit's cj. Noise is the seed's expression (4) in MOS form, with the
-pair's voltage noise on 2·C_s + C_node, the white and flicker noise of the
-sink and x sources, R1 and the output sources through the gain, in the
+from the kit's cj. Noise is the seed's expression (4) in MOS form, with
+the pair's voltage noise on 2·C_s + C_node, the white and flicker noise of
+the sink and x sources, R1 and the output sources through the gain, in the
 balanced form of the seed's section III. Bypass THD integrates both input
 nodes through a 10 MHz period with the pair's current from the table, and
 amplifier-mode THD takes the output current as ten times the input until
@@ -543,24 +566,26 @@ saturation edge.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| supply current, amplifier mode | 1.56 mA | 1.34 mA | 1.82 mA | ≤ 1.85 mA |
-| supply current, bypass mode | 990 µA | 845 µA | 1.16 mA | ≤ 1.85 mA |
-| input pole at C_s 2 pF | 217 MHz | 155 MHz | 309 MHz | |
-| bandwidth at C_s 1 pF | 197 MHz | 143 MHz | 270 MHz | ≥ 100 MHz |
-| bandwidth at C_s 2 pF | 158 MHz | 114 MHz | 220 MHz | ≥ 100 MHz |
-| gain | 9.77 | 9.76 | 9.76 | 9 to 11 |
-| noise, 1 kHz to 100 MHz | 105 nA | 108 nA | 106 nA | ≤ 600 nA |
-| bypass one-way input at 1% THD | 340 µA | 262 µA | 430 µA | ≥ 200 µA |
-| amplifier one-way input at 1% THD | 29.6 µA | 23.3 µA | 38.3 µA | ≥ 20 µA |
-| dynamic range | 61.2 dB | 58.6 dB | 63.1 dB | goal 50 dB |
+| supply current, amplifier mode | 1.55 mA | 1.32 mA | 1.83 mA | ≤ 1.85 mA |
+| supply current, bypass mode | 1.56 mA | 1.33 mA | 1.83 mA | ≤ 1.85 mA |
+| input pole at C_s 2 pF | 192 MHz | 136 MHz | 274 MHz | |
+| bandwidth at C_s 1 pF | 232 MHz | 167 MHz | 313 MHz | ≥ 100 MHz |
+| bandwidth at C_s 2 pF | 172 MHz | 122 MHz | 241 MHz | ≥ 100 MHz |
+| gain | 9.771 | 9.765 | 9.766 | 9 to 11 |
+| noise, 1 kHz to 100 MHz | 98.6 nA | 102 nA | 99.0 nA | ≤ 600 nA |
+| bypass one-way input at 1% THD | 268 µA | 205 µA | 342 µA | ≥ 200 µA |
+| amplifier one-way input at 1% THD | 30.9 µA | 31.2 µA | 35.6 µA | ≥ 20 µA |
+| dynamic range | 59.7 dB | 57.0 dB | 61.7 dB | goal 50 dB |
 
-Every figure holds the wiring budget. Peaking stays at or below 0.12 dB. With the compensation MiM four times
-larger the model gives 52.7 MHz at tt, and with every mirror doubled
-2.98 mA, so both planned faults should fail their rows, and on the
-schematic both do (see Front end). Bandwidth, noise, gain, supply current
-and the one-way inputs at 1% THD are compared with the schematic's benches
-under Front end. The trims' operating points and the loops' crossovers
-stand on `signoff/pending`, since no bench measures them.
+Every figure holds the wiring budget, and the model gives no peaking at
+tt and ss_hot and 0.08 dB at ff_cold with C_s 1 pF. With the compensation
+MiM four times larger the model gives 77.1 MHz at C_s 2 pF at tt, and with
+the master bias mirror doubled 3.19 mA in amplifier mode, so both planned
+faults should fail their rows, and on the schematic both do (see Front
+end). Bandwidth, noise, gain,
+supply current, the one-way inputs at 1% THD, the servo node in each mode
+and the output device's current in bypass are compared with the schematic
+under Front end.
 
 `tests/sizing.test` checks each method on a small circuit. In `make test`
 at commit 46fba16 it printed these, and at commit d45bf03 the same.
@@ -586,14 +611,14 @@ unequal margins in both orders.
 ### Schematic
 
 `xschem/frontend.sch` draws the front end from the kit's sky130_fd_pr
-symbols, 40 nfets, 29 pfets, 58 resistor segments and 3 MiMs, every pin on
-a labelled net. `xschem/frontend.sym` carries the ports in the
-subcircuit's order.
+symbols, 54 nfets, two of them MOS capacitors, 39 pfets, 52 resistor
+segments and 3 MiMs, every pin on a labelled net. `xschem/frontend.sym`
+carries the ports in the subcircuit's order.
 
 | port | direction | description |
 |---|---|---|
 | inp, inn | in | differential input current |
-| outp, outn | out | differential output current into a floating load, common mode near 0.97 V |
+| outp, outn | out | differential output current into a floating load, common mode near 1.0 V |
 | mode | in | 0 for amplifier mode, vdd for bypass |
 | iref | in | reference current sunk by the block, 10 µA nominal, and the gate of every nfet mirror |
 | vdd | supply | 1.8 V |
@@ -603,25 +628,42 @@ The schematic's sections follow the sizing study.
 
 - Bias mirrors. iref is the drain of the diode Mbias, so it is the nbias
   of the sizing study. Legs on it feed the pfet diodes pbias, xbias and
-  obias, and the two trims sit beside the legs of xbias and obias with
-  their gates on the servo node.
+  obias, those of xbias and obias of 4 fingers, and the two trims sit
+  beside the legs of xbias and obias with their gates on the servo node. A
+  source on pbias feeds the replica over R_b that sets vcg.
 - Input switch and sinks. M_amp carries each input to its `x` node and
-  M_byp to its output, each 18 fingers, over a sink of 60 fingers and a
-  bypass boost of 28.
-- Amplifier. The gain device drives the output device, a follower into
-  R2. R1 of 18 segments returns to `x`, and C_c runs from the gain node to
-  `x`.
+  M_byp to its output, each 18 fingers, over a sink of 52 fingers. The
+  boost of 21 fingers sinks from its own node, and two switches steer it
+  into `ytail` in amplifier mode and into the input node in bypass. A MOS
+  capacitor of 16 fingers holds vcg.
+- Amplifier. The gain device, its load on pbias, drives the output device,
+  a follower into R2. R2 of both halves returns to `ytail`, which the tail
+  of 128 fingers sinks. R1 of 18 segments returns to `x`, and C_c with its
+  nulling resistor runs from the gain node to `x`.
+- Steered x source and the copy of the common-gate pair. Each `x` node has
+  its static source on xbias. The steered source on xbias feeds `ps`, and
+  the steering pair passes it to `x` or to `y`. The copy pair takes the
+  gates of M_amp and M_byp over its copy sink and draws through the two
+  pfet diodes, which set the steering pair's gates and hang from vdd
+  through Rshift. A bleed keeps each diode on, and a pull-up parks the
+  idle one at Rshift's foot.
 - Output sources and the common-mode loop. Each output has its fixed
-  sources on obias, the bypass boost on obias and the cm sources on cmfb.
-  The two pairs compare the outputs with vref from a res_xhigh_po divider.
+  sources on obias and the cm sources on cmfb. The two pairs compare the
+  outputs with vref, the V_GS of a pair device's replica over R_vref,
+  which a source on pbias feeds.
 - Servo. The replica on cmfb and the reference leg meet on the servo node,
-  which goes through R_z to its MiM of 14 units.
+  which goes through R_z to its MiM of 11 units.
 - Mode decoder. Two inverters give `amplifier`, high in amplifier mode,
-  and `bypass`. Each switched gate has a transmission gate from its bias
-  and a device that turns it off. The gates of M_amp and M_byp take vcg or
-  vss, the boost sinks iref or vss, the x sources and gain loads their bias
-  or vdd, and the source boost obias or vdd. An nfet on each gain node
-  turns the output device off in bypass.
+  and `bypass`. An RC delay from `bypass`, of res_xhigh_po and a MOS
+  capacitor, with two inverters gives `late`. A NAND of `bypass` and
+  `late` gives `en_amp` and a NOR of the two `en_bypass_b`, and inverters
+  give their complements. Each common-gate gate has a transmission gate
+  from vcg, whose pfet sits in an n-well tied to vcg, and a device that
+  pulls it to vss. On the change to bypass the NOR turns the bypass gate
+  on at once and the NAND turns the amplifier's gate off only after the
+  delay, and the reverse on the way back, so the new path's gate is on
+  before the old one turns off. The boost switches and the copy diodes'
+  pull-ups follow `en_amp` and `en_bypass`.
 
 `xschem/xschemrc` sources the kit's xschemrc, adds `xschem/` to the
 symbol path and loads `xschem/sizes.tcl`. Every width, length and count
@@ -640,7 +682,7 @@ parameters.
 
 Each MOS instance carries `mult` and `m` of equal value, and each MiM
 `MF` and `m`. The kit divides mismatch by the square root of `mult`, and
-`m` multiplies the device, so a 60-finger sink has the spread of 60
+`m` multiplies the device, so a 52-finger sink has the spread of 52
 fingers, as in the extraction. The kit's symbols write only `m` into an
 LVS netlist, so every instance overrides `lvs_format` with the kit's full
 format.
@@ -736,107 +778,128 @@ the starts and modes. Our own row servo_from_rails in
 
 ### Results on the schematic
 
-`signoff run signoff/frontend.toml` holds the schematic's netlist to
-every row that these benches measure, at tt, ss_hot and ff_cold, and ends
-in `SIGNOFF OPEN`. Each row stands on `signoff/pending` for its
-extraction, which waits for the layout, and cm_excursion also for its
-miss. The schematic's figures come from `signoff run
-signoff/frontend.toml` at commit 74f06da, and the wired column from
-`make wired` on the same files, the worst of tt, ss_hot, ff_cold,
-sf_cold, ff_high_passives_hot and ff_high_passives_cold with the wiring
-budget.
+`signoff run signoff/frontend.toml` holds the schematic's netlist to every
+row that these benches measure, at tt, ss_hot and ff_cold, and ends in
+`SIGNOFF OPEN`. Each row stands on `signoff/pending` for its extraction,
+which waits for the layout. The schematic's figures come from `signoff run
+signoff/frontend.toml` at commit bf8d376, and the wired column from `make
+wired` on the same files, the worst of tt, ss_hot, ff_cold, sf_cold,
+ff_high_passives_hot and ff_high_passives_cold with the wiring budget.
 
 | row | where | tt | ss_hot | ff_cold | wired, worst | limit |
 |---|---|---|---|---|---|---|
-| gain | C_s 1 and 2 pF | 9.640 | 9.597 | 9.652 | 9.590 to 9.704 | 9 to 11 |
-| gain_bypass | C_s 1 and 2 pF | 0.972 | 0.967 | 0.974 | 0.967 to 0.979 | 0.9 to 1.1 |
-| bandwidth | C_s 1 pF | 202 MHz | 150 MHz | 268 MHz | 137 MHz at ff_high_passives_hot | ≥ 100 MHz |
-| bandwidth | C_s 2 pF | 157 MHz | 116 MHz | 206 MHz | 106 MHz at ff_high_passives_hot | ≥ 100 MHz |
-| peaking | C_s 1 pF | 0.02 dB | 0.00 dB | 0.11 dB | 0.33 dB at ff_cold | ≤ 1 dB |
-| peaking | C_s 2 pF | 0.00 dB | 0.00 dB | 0.06 dB | 0.21 dB at ff_cold | ≤ 1 dB |
-| noise | | 100.8 nA | 103.3 nA | 103.1 nA | | ≤ 600 nA |
-| supply_current, supply_reserve | amplifier mode | 1.549 mA | 1.315 mA | 1.832 mA | | ≤ 2 mA, ≤ 1.85 mA |
-| supply_current, supply_reserve | bypass | 0.982 mA | 0.834 mA | 1.160 mA | | ≤ 2 mA, ≤ 1.85 mA |
-| output_cm | amplifier mode | 0.950 V | 0.945 V | 0.953 V | | 0.7 to 1.1 V |
-| output_cm | bypass | 0.950 V | 0.946 V | 0.953 V | | 0.7 to 1.1 V |
+| gain | C_s 1 and 2 pF | 9.624 | 9.595 | 9.620 | 9.588 to 9.684 | 9 to 11 |
+| gain_bypass | C_s 1 and 2 pF | 0.972 | 0.965 | 0.974 | 0.964 to 0.980 | 0.9 to 1.1 |
+| bandwidth | C_s 1 pF | 237 MHz | 178 MHz | 298 MHz | 155 MHz at ff_high_passives_hot | ≥ 100 MHz |
+| bandwidth | C_s 2 pF | 178 MHz | 132 MHz | 226 MHz | 118 MHz at ff_high_passives_hot | ≥ 100 MHz |
+| peaking | C_s 1 pF | 0.31 dB | 0.15 dB | 0.56 dB | 0.74 dB at ff_cold | ≤ 1 dB |
+| peaking | C_s 2 pF | 0.02 dB | 0.00 dB | 0.17 dB | 0.28 dB at ff_cold | ≤ 1 dB |
+| noise | | 93.4 nA | 96.7 nA | 95.1 nA | | ≤ 600 nA |
+| supply_current, supply_reserve | amplifier mode | 1.555 mA | 1.320 mA | 1.834 mA | | ≤ 2 mA, ≤ 1.85 mA |
+| supply_current, supply_reserve | bypass | 1.557 mA | 1.322 mA | 1.838 mA | | ≤ 2 mA, ≤ 1.85 mA |
+| output_cm | both modes | 1.013 V | 0.973 V | 1.037 V | | 0.7 to 1.1 V |
 | thd_input | bipolar, bypass | ≥ 400 µA | ≥ 400 µA | ≥ 400 µA | | ≥ 200 µA |
-| thd_input_unipolar | one-way, bypass | 350 µA | 272 µA | ≥ 400 µA | | ≥ 200 µA |
-| thd_amplifier | one-way, amplifier mode | 30.1 µA | 24.8 µA | 33.4 µA | | ≥ 20 µA |
-| switch_level | amplifier mode, 10 µA in | 96.4 µA | 95.9 µA | 96.5 µA | 95.9 to 97.0 µA | 90 to 110 µA |
-| mode_switch | worse direction | 83 ns | 157 ns | 68 ns | 157 ns at ss_hot | ≤ 1 µs |
-| cm_overshoot | worse mode | 7.4% | 10.4% | 9.3% | 17.6% at ff_high_passives_cold | ≤ 20% |
-| cm_excursion | worse change | 0.854 V | 0.858 V | 0.861 V | 0.859 V at ss_hot | ≤ 0.3 V, missed |
-| servo_from_rails, our own | worst start and mode | 654 ns | 920 ns | 476 ns | 929 ns at ss_hot | ≤ 1 µs |
+| thd_input_unipolar | one-way, bypass | 274 µA | 211 µA | 350 µA | | ≥ 200 µA |
+| thd_amplifier | one-way, amplifier mode | 33.1 µA | 29.3 µA | 40.1 µA | | ≥ 20 µA |
+| switch_level | amplifier mode, 10 µA in | 96.2 µA | 95.9 µA | 96.2 µA | 95.9 to 96.8 µA | 90 to 110 µA |
+| mode_switch | worse direction | 35 ns | 86 ns | 14 ns | 86 ns at ss_hot | ≤ 1 µs |
+| cm_overshoot | worse mode | 0.06% | 0.02% | 0.61% | 0.65% at ff_cold | ≤ 20% |
+| cm_excursion | worse change | 0.196 V | 0.228 V | 0.215 V | 0.225 V at ff_high_passives_hot | ≤ 0.3 V |
+| servo_from_rails, our own | worst start and mode | 527 ns | 669 ns | 392 ns | 723 ns at ff_high_passives_hot | ≤ 1 µs |
 
-A figure marked ≥ is the largest step of the CI list, which reached no
-1% THD. In 30 mismatch samples at tt the gain ran from 9.571 to 9.731,
-which meets gain_mismatch.
+A figure marked ≥ is the largest step of the CI list, which reached no 1%
+THD. In 30 mismatch samples at tt the gain ran from 9.412 to 9.910, which
+meets gain_mismatch.
 
-cm_excursion misses at every corner. The decoder switches the gates of
-the common-gate pair and of the switched mirrors from bias nodes of a few
-µA, so the new path's gates take about 60 ns to rise while the old path's
-fall in 1 ns, and the outputs run to vdd without a sink. `doc/design_review.rst`
-gives the probes of other decoders (finding W4), and the row, its wired
-run and the planned fault of break before make stand on
-`signoff/pending`.
+The outputs' common mode moves at most 0.23 V at a mode change at the CI
+corners, at ss_hot. At the crossings ss_cold_low_supply,
+ss_low_passives_cold and ff_hot_low_supply it moves 0.229, 0.232 and
+0.224 V in `signoff sim signoff/frontend.toml switch --schematic --corner
+NAME -D corners=crossings` at commit bf8d376. glitch_pct, which no row
+holds, reads 4.1% at tt, 4.0% at ss_hot and 10.7% at ff_cold in the signoff
+run, against 66 to 98% at commit 74f06da.
 
-The stretch rows miss and stand on `signoff/pending` with their figures.
-bandwidth_220 reads 116 MHz at ss_hot with 2 pF. bw_change reads 22.2 to
-22.9%, because the common-gate pair's input pole, which falls as C_s
-grows, is one of the two poles that set the bandwidth. offset_sigma reads
-a sigma of 14.0 µA, since the block has no offset loop. signoff computes
-the dynamic-range goal only on the extraction, so `tools/stretch_rows.tcl`
-takes the locked expression on the schematic's worst figures in its
-stead, min(272 µA, 400 µA) / (2√2 · 103.3 nA) = 930, or 59.4 dB, over the
-50 dB goal.
+The stretch rows miss and stand on `signoff/pending`. bandwidth_220 misses
+at three of its six points, at tt with 2 pF and at ss_hot with 1 and 2 pF.
+bw_change reads 24.1 to 25.5%, because the common-gate pair's input pole,
+which falls as C_s grows, is one of the two poles that set the bandwidth.
+offset_sigma reads a sigma of 14.3 µA over 30 samples at tt, since the
+block has no offset loop. signoff computes the dynamic-range goal only on
+the extraction, so `tools/stretch_rows.tcl` takes the locked expression on
+the schematic's worst figures in its stead, min(211.3 µA, 400 µA) /
+(2√2 · 96.7 nA) = 773, or 57.8 dB, over the 50 dB goal. The 400 µA of
+thd_input is a lower bound, so the one-way input sets the figure.
 
-glitch_pct, which no row holds, reads 74% at tt, 66% at ss_hot and 98%
-at ff_cold, against 155 to 184% at commit 867fbe3 before the nulling
-resistor and the one-finger common-mode pairs.
+The thinnest margins at these corners are the supply current at ff_cold,
+12 µA under 1.85 mA, and thd_input_unipolar at ss_hot, 11 µA over 200 µA.
+`tclsh tools/wired.tcl full` on the same files meets every row at the
+eleven corners and the two crossings of the passives but the stretch row
+bandwidth_220, which misses at 20 of its 26 points. At worst the gain
+reads 9.525 and gain_bypass 0.960, both at ff_hot, the bandwidth 155 MHz
+with C_s 1 pF and 118 MHz with 2 pF, both at ff_high_passives_hot, the
+peaking 0.78 dB with 1 pF and 0.31 dB with 2 pF, both at ff_hot,
+mode_switch 86 ns at ss_hot, switch_level 95.2 µA at ff_hot, cm_overshoot
+0.68% at ff_hot, cm_excursion 0.230 V at fs_cold and servo_from_rails
+723 ns at ff_high_passives_hot.
 
-The thinnest margins at these corners are the servo's start from a rail
-at ss_hot, 80 ns under 1 µs, and the supply current at ff_cold, 18 µA
-under 1.85 mA. With the wiring budget at all eleven corners and the two
-crossings of the passives, `tclsh tools/wired.tcl full` on the same files
-reads every binding row within its limit but cm_excursion, up to 0.879 V at fs_hot, and cm_overshoot, 20.59% at fs_hot, which stands on `signoff/pending`. Its worst peaking is 0.52 dB at ff_hot and its least bandwidth 106 MHz at ff_high_passives_hot. At the crossing ss_cold_low_supply the servo's start from
-vss settles in 1.021 µs against 1 µs, which stands on `signoff/pending`.
+At the crossing ss_cold_low_supply, ss at −40 °C on 1.71 V, the gain reads
+9.454 and switch_level 93.4 µA, both within their rows, in `signoff sim
+signoff/frontend.toml ac --schematic --corner ss_cold_low_supply -D
+corners=crossings` and the same with `switch` at commit bf8d376. The
+specification holds gain_mismatch only at tt. Outside it, two of the 30
+mismatch samples of that ac run read a gain down to 7.74 against 9, and one
+of 30 reads 8.89 at fs_cold in the same command with `--corner fs_cold -D
+corners=full`, where at ss_cold all 30 lie from 9.33 to 9.93. The gain
+node sits near 1.39 V at tt, and where mismatch lifts it further at
+−40 °C the gain load leaves saturation. This stands on `signoff/pending` as
+`logrex:corners:gain_mismatch_cold`. The servo's start from a rail at
+ss_cold_low_supply settles in 615 ns, in the same command with `servo`.
 `doc/corners.md` holds the eleven corners and the crossings of the sizes
 before this wiring budget.
 
 `tests/frontend_predictions.test` compares the sizing study with these
 figures at tt. Bandwidth and noise must agree within a factor of 2, gain
-within 3%, supply current within 5% and the one-way inputs at 1% THD
-within a factor of 1.5, and all agree far closer. In `make test` at
-commit eb8186d it printed these.
+within 3%, supply current within 5%, the one-way inputs at 1% THD within a
+factor of 1.5, the servo node in each mode within 15 mV of the schematic's
+`.op` and the output device's current in bypass within 10%. In `make test`
+at commit bf8d376 it printed these.
 
 | figure | sizing study | schematic |
 |---|---|---|
-| bandwidth at C_s 1 pF | 204.5 MHz | 205.1 MHz |
-| bandwidth at C_s 2 pF | 163.6 MHz | 161.3 MHz |
-| noise | 104.9 nA | 100.7 nA |
-| gain | 9.769 | 9.642 |
-| bypass gain | 0.990 | 0.972 |
-| supply current, amplifier mode | 1.532 mA | 1.528 mA |
-| supply current, bypass | 0.990 mA | 0.980 mA |
-| one-way bypass input at 1% THD | 339.8 µA | 350.8 µA |
-| one-way amplifier-mode input at 1% THD | 29.0 µA | 30.2 µA |
+| bandwidth at C_s 1 pF | 231.7 MHz | 237.3 MHz |
+| bandwidth at C_s 2 pF | 172.4 MHz | 178.1 MHz |
+| noise | 98.57 nA | 93.37 nA |
+| gain | 9.771 | 9.624 |
+| bypass gain | 0.9889 | 0.9715 |
+| supply current, amplifier mode | 1.555 mA | 1.555 mA |
+| supply current, bypass | 1.559 mA | 1.557 mA |
+| one-way bypass input at 1% THD | 268.2 µA | 273.8 µA |
+| one-way amplifier-mode input at 1% THD | 30.87 µA | 33.14 µA |
+| servo node, amplifier mode | 753.0 mV | 752.0 mV |
+| servo node, bypass | 753.9 mV | 752.4 mV |
+| output device in bypass | 48.24 µA | 48.03 µA |
 
-The study's nodal model gives less peaking than the schematic, 0.09 dB
-against 0.33 dB at tt with 1 pF, and no test holds it.
+The noise agrees within 6%, the other figures within 3.3% and the servo
+node within 2 mV, but the amplifier-mode one-way input, which the model
+puts 7% low, since it clips hard at the gain load's saturation edge where
+the schematic only starts to compress. The study's nodal model gives less
+peaking than the schematic, and no test holds it.
 
 ### Faults of the schematic
 
-`signoff/frontend.toml` plants three faults, each a patch in
-`tests/faults/` rebuilt by `make netlist`. All three are caught in
-`signoff run signoff/frontend.toml` at commit 74f06da. The fault of a
-decoder turned back to break before make waits on `signoff/pending` for
-a decoder that meets cm_excursion.
+`signoff/frontend.toml` plants four faults, each a patch in
+`tests/faults/` rebuilt by `make netlist`. All four are caught in `signoff
+run signoff/frontend.toml` at commit bf8d376. The fault of break before
+make trades the outputs of the decoder's NAND and NOR, so that the old
+path's gate turns off at once and the new one on only after the delay,
+which leaves a gap of the delay at each change with neither gate on.
 
 | fault | patch | row | figure under the fault |
 |---|---|---|---|
-| decoder outputs swapped | `decoder_swapped.patch`, on the schematic | gain | 0.967 at ss_hot |
-| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 38.8 MHz at ss_hot with 2 pF |
-| master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.41 mA at ff_cold in amplifier mode |
+| decoder outputs swapped | `decoder_swapped.patch`, on the schematic | gain | 0.965 at ss_hot |
+| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 58.1 MHz at ss_hot with 2 pF |
+| master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.68 mA at ff_cold in bypass |
+| decoder turned back to break before make | `decoder_break_before_make.patch`, on the schematic | cm_excursion | 0.723 V at ss_hot |
 
 ### Tests of the benches
 
