@@ -984,14 +984,15 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` and `make wired` too, and
 `tests/sizing.test` fails when the sizes file it writes differs from the
-committed one. On a clean clone of commit dc09cee beside the shared lock,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 873 s of
+committed one. On a clean clone of commit a685a33 beside the shared lock,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 732 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
-577 passed, 0 failed. That run holds every testbench of the front end's
-schematic and its faults and `make wired` at six corners, and the front
-end's signoff took 313 s of it, 291 s for its rows and 22 s for its
-faults. Commit d5b71f8, before the wiring budget, took 616 s the same way. Commit 5519902 took 607 s the
-same way. On the files of commit 5519902,
+598 passed, 0 failed. That run holds every testbench of the front end's
+schematic and its four faults and `make wired` at six corners, and the
+front end's signoff took 296 s of it, 235 s for its rows and 61 s for its
+faults. Commit dc09cee, before the new mode change, took 873 s the same
+way, its front end's signoff 313 s. Commit d5b71f8, before the wiring
+budget, took 616 s the same way, and commit 5519902 607 s. On the files of commit 5519902,
 `taskset -c 0,1 tclsh tests/all.tcl` took 105 s, under the 2 minutes
 that the suite may take. Commit 4da044c, with the ac, op and noise
 benches only, took 420 s, commit bb736bc 393 s, and commit ac5ca08,
