@@ -92,9 +92,9 @@ proc logrex::sizing::kit_values {kit corner} {
         error "logrex: sizing: $models holds no xhigh_po body model"
     }
     # Take the xhigh_po body as flat in temperature. Its value is an
-    # expression of v(t1,t2), which ngspice 45 treats as a behavioural
-    # resistor that drops the model's tc1 and tc2: 6.5 um reads 20.47 kOhm
-    # at 27 C and 20.44 kOhm at 125 C, where these would give 16 kOhm
+    # expression of v(t1,t2), which ngspice 45 takes as a behavioural
+    # resistor and so drops the model's tc1 and tc2. The kit's tc1 is still
+    # evaluated, so that a garbled body model fails.
     expr [string map [list sw_sky130_fd_pr__res_xhigh_po_rs [dict get $values xhigh_po_rs]] $tc1]
     dict set values xhigh_po_tc1 0.0
     dict set values xhigh_po_tc2 0.0
