@@ -3,14 +3,19 @@ $(error PDK_ROOT is not set; it names the folder that holds sky130A)
 endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS := primitives frontend
+# Sign-off runs of CI. The front end's testbenches run on its schematic and
+# its layout's checks apart, since every testbench on the extraction takes
+# hours on two cores; make signoff-extraction runs them all on it
+RUNS := primitives frontend-schematic frontend-layout
 
-.PHONY: all test layout netlist sizing signoff views datasheet check-layout wired clean
+.PHONY: all test layout netlist sizing signoff signoff-extraction views datasheet check-layout plot wired clean
 
 all: layout netlist sizing signoff
 
-layout:
+# The front end takes its nets from the schematic's netlist
+layout: netlist
 	$(MAGIC) layout/build.tcl < /dev/null
+	$(MAGIC) layout/build_frontend.tcl < /dev/null
 
 # The cell with lvs_netlist set, or xschem comments out its .subckt line,
 # and the testbenches without it. The THD deck of the datasheet's lists,
@@ -29,20 +34,28 @@ netlist:
 	tclsh tools/check_netlist.tcl build/netlist/frontend.spice $(BENCHES:%=build/netlist/%.spice)
 	tclsh tools/thd_full.tcl build/netlist/tb_thd.spice build/netlist/tb_thd_full.spice
 
-# Each configuration's output and exit status are kept for the test suite's
-# closing line to come last; a FAIL or ERROR verdict still fails the target.
+# Each run's output and exit status are kept for the test suite's closing
+# line to come last; a FAIL or ERROR verdict still fails the target.
 signoff: layout netlist
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; \
-		echo $$? > build/signoff-$$config.status; \
-		cat build/signoff-$$config.txt; \
+	@for run in $(RUNS); do \
+		case $$run in \
+		primitives) args="signoff/primitives.toml" ;; \
+		frontend-schematic) args="signoff/frontend.toml -D view=-schematic -D layout=" ;; \
+		frontend-layout) args="signoff/frontend.toml --only lock,drc,lvs,pex" ;; \
+		esac; \
+		signoff run $$args > build/signoff-$$run.txt 2>&1; \
+		echo $$? > build/signoff-$$run.status; \
+		cat build/signoff-$$run.txt; \
 	done
+
+signoff-extraction: layout netlist
+	signoff run signoff/frontend.toml
 
 test: signoff sizing wired
 	tclsh tests/all.tcl
-	@for config in $(CONFIGS); do \
-		test "$$(cat build/signoff-$$config.status)" = 0 || { echo "signoff $$config failed"; exit 1; }; \
+	@for run in $(RUNS); do \
+		test "$$(cat build/signoff-$$run.status)" = 0 || { echo "signoff $$run failed"; exit 1; }; \
 	done
 
 # The kit's models once for the gm/Id tables and once for each corner's
@@ -72,6 +85,11 @@ views datasheet:
 
 check-layout: layout
 	$(MAGIC) tools/check_layout.tcl < /dev/null
+
+# The front end's picture for the README, since Magic writes PNM alone
+plot: layout
+	$(MAGIC) tools/plot_layout.tcl < /dev/null
+	tclsh tools/png.tcl build/plot/frontend.pnm doc/frontend.png
 
 clean:
 	rm -rf build

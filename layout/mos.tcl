@@ -69,9 +69,9 @@ proc logrex::mos::tap_strip {polarity x1 x2 top} {
     set metal [logrex::paint::rect metal1 [expr {$cx1 - $m1_over}] [expr {$contact_y1 - $m1_around}] \
         [expr {$cx2 + $m1_over}] $top]
     set shapes [list $box \
-        [logrex::paint::rect $tap_contact $cx1 $contact_y1 $cx2 $contact_y2] \
+        {*}[logrex::tap::dashes [logrex::paint::rect $tap_contact $cx1 $contact_y1 $cx2 $contact_y2]] \
         [logrex::paint::rect locali [expr {$cx1 - $li_over}] $contact_y1 [expr {$cx2 + $li_over}] $contact_y2] \
-        [logrex::paint::rect mcon $cx1 $contact_y1 $cx2 $contact_y2] \
+        {*}[logrex::tap::dashes [logrex::paint::rect mcon $cx1 $contact_y1 $cx2 $contact_y2]] \
         $metal]
     return [dict create shapes $shapes box $box metal $metal]
 }

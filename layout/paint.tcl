@@ -133,6 +133,26 @@ proc logrex::paint::ring {layer x1 y1 x2 y2 offset width} {
         [rect $layer $a1 $d1 $c1 $d2] [rect $layer $c2 $d1 $a2 $d2]]
 }
 
+# Pieces of a long rectangle, each `piece` long along its longer side, the
+# first and last at its ends and the rest spread at most `pitch` apart
+proc logrex::paint::dashes {shape piece pitch} {
+    lassign $shape layer x1 y1 x2 y2
+    set along_x [expr {$x2 - $x1 >= $y2 - $y1}]
+    set start [expr {$along_x ? $x1 : $y1}]
+    set length [expr {($along_x ? $x2 : $y2) - $start}]
+    if {$length <= $piece} {
+        return [list $shape]
+    }
+    set count [expr {int(ceil(double($length - $piece) / $pitch)) + 1}]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        set a [expr {$start + (($length - $piece) * $i) / ($count - 1)}]
+        set b [expr {$a + $piece}]
+        lappend result [expr {$along_x ? [list $layer $a $y1 $b $y2] : [list $layer $x1 $a $x2 $b]}]
+    }
+    return $result
+}
+
 # Mirror about y = 0 or x = 0, or shift
 proc logrex::paint::transform {shapes {flip none} {dx 0} {dy 0}} {
     set result {}

@@ -1,4 +1,16 @@
-namespace eval logrex::tap {}
+namespace eval logrex::tap {
+    # Contacts of a tap run in pieces of 1 um at most 5 um apart. Unbroken
+    # rows of cuts gave signoff's extraction thousands of resistors on the
+    # supply nets, which slowed every simulation of the front end.
+    variable piece 1.0
+    variable pitch 5.0
+}
+
+proc logrex::tap::dashes {shape} {
+    variable piece
+    variable pitch
+    return [logrex::paint::dashes $shape [logrex::paint::units $piece] [logrex::paint::units $pitch]]
+}
 
 # TAP RING
 # A contacted tap ring around the opening 0 0 inner_x inner_y, with its
@@ -10,9 +22,12 @@ proc logrex::tap::ring {tap tap_contact inner_x inner_y width} {
     set inset [expr {($width - $contact) / 2}]
     set shapes {}
     lappend shapes {*}[logrex::paint::ring $tap 0 0 $inner_x $inner_y 0 $width]
-    lappend shapes {*}[logrex::paint::ring $tap_contact 0 0 $inner_x $inner_y $inset $contact]
+    foreach layer [list $tap_contact mcon] {
+        foreach side [logrex::paint::ring $layer 0 0 $inner_x $inner_y $inset $contact] {
+            lappend shapes {*}[dashes $side]
+        }
+    }
     lappend shapes {*}[logrex::paint::ring locali 0 0 $inner_x $inner_y [expr {$inset - $li_over}] [expr {$contact + 2 * $li_over}]]
-    lappend shapes {*}[logrex::paint::ring mcon 0 0 $inner_x $inner_y $inset $contact]
     set metal [logrex::paint::ring metal1 0 0 $inner_x $inner_y [expr {$inset - $m1_over}] [expr {$contact + 2 * $m1_over}]]
     lappend shapes {*}$metal
     return [dict create shapes $shapes port [lindex $metal 0]]

@@ -6,7 +6,10 @@ cd $root
 set rings {ptap_ring_s ptap_ring_m ptap_ring_l nwell_ring_s nwell_ring_m nwell_ring_l}
 file delete -force build/test/rings
 file mkdir build/test/rings
-set ready [expr {[llength [glob -nocomplain build/mag/*_ring_*.mag]] == 6}]
+set ready 1
+foreach name $rings {
+    set ready [expr {$ready && [file isfile build/mag/$name.mag]}]
+}
 if {$ready} {
     run_magic tests/ring_extract.tcl [list LOGREX_OUT build/test/rings/done.txt LOGREX_CELLS $rings]
 }

@@ -127,7 +127,7 @@ test stretch_schematic_goal_absent "limits without the goal fail" -body {
 
 # No constraint: make test runs signoff first, so a missing report fails here
 test stretch_frontend "the front end's stretch rows and signoff/pending agree" -body {
-    logrex::stretch_rows [file join $root build signoff frontend report.json] [file join $root signoff pending] \
+    logrex::stretch_rows [file join $root build signoff frontend-schematic report.json] [file join $root signoff pending] \
         [file join $root signoff frontend.limits.toml]
 } -result {}
 

@@ -38,6 +38,8 @@ C {sky130_fd_pr/corner.sym} -200 200 0 0 {name=CORNER only_toplevel=true corner=
 C {code_shown.sym} -200 -500 0 0 {name=parameters only_toplevel=false value=".param vdd=1.8 iref=10u cs=2p"}
 C {code_shown.sym} 1000 -500 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
+* KLU, which the front end's configuration sets for its extraction, has no noise analysis
+option sparse
 noise v(outp,outn) iin dec 100 1e3 1e8
 setplot noise1
 let point = 0
