@@ -148,6 +148,7 @@ namespace eval logrex::frontend {
     variable spine_pitch 0.9
     variable spine_width 0.5
     variable supply_spine_width 2.0
+    variable rail_width 3.0
     variable channel_margin 0.6
     variable strap_width 1.0
     variable ring_margin 2.0
@@ -1073,6 +1074,7 @@ proc logrex::frontend::build {} {
     variable spine_pitch
     variable spine_width
     variable supply_spine_width
+    variable rail_width
     variable built
     array unset built
     set sizes [logrex::sizing::read_sizes $sizes_file]
@@ -1206,6 +1208,24 @@ proc logrex::frontend::build {} {
         }
     }
 
+    # SUPPLY RAILS
+    # Each supply's two spines meet a metal5 rail that carries its port on
+    # the axis, so the halves see the supply through equal metal; fed from
+    # one spine, the other side's sources sat millivolts away and the
+    # outputs read an offset of 24 uA
+    set rails [dict create]
+    foreach net $supplies {
+        set ys [lmap place [dict get $track_places $net] {lindex $place 0}]
+        set y [expr {$net eq "vss" ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
+        lassign [dict get $spines $net] left right
+        set half [units [expr {$rail_width / 2}]]
+        lappend shapes [list metal5 [expr {$left - $half}] [expr {$y - $half}] [expr {$right + $half}] [expr {$y + $half}]]
+        foreach x [list $left $right] {
+            lappend shapes [list via4 [expr {$x - 118}] [expr {$y - 118}] [expr {$x + 118}] [expr {$y + 118}]]
+        }
+        dict set rails $net $y
+    }
+
     # EMIT
     magic::addpath $folder
     logrex::paint::open_cell frontend
@@ -1221,7 +1241,10 @@ proc logrex::frontend::build {} {
     # ports on a spine, or else on the track
     set labels {}
     foreach net $ports {
-        if {[dict exists $spines $net]} {
+        if {[dict exists $rails $net]} {
+            set y [dict get $rails $net]
+            lappend labels [list $net metal5 -100 [expr {$y - 100}] 100 [expr {$y + 100}]]
+        } elseif {[dict exists $spines $net]} {
             set x [lindex [dict get $spines $net] 0]
             set ys [lmap place [dict get $track_places $net] {lindex $place 0}]
             set y [tcl::mathfunc::min {*}$ys]

@@ -66,7 +66,7 @@ set tables [logrex::sizing::read_tables [file join $root build gmid]]
 set prediction [logrex::sizing::evaluate $sizes $tables \
     [logrex::sizing::read_drain_tables [file join $root build drain] [list $tt]] \
     $kit $tt [logrex::sizing::kit_mismatch $kit] 0]
-set values [schematic_values [file join $root build signoff frontend spec values.csv]]
+set values [schematic_values [file join $root build signoff frontend-schematic spec values.csv]]
 
 test predictions-schematic-1.1 {bandwidth at C_s 1 and 2 pF and noise agree with .ac and .noise at tt within a factor of 2} -body {
     set result {}

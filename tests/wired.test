@@ -387,7 +387,7 @@ test wired_runner "runs in the background: figures of a good deck, problems of a
 } -result {{{current 0.001} 0 1} {{} 1 1}}
 
 # One kit run: tb_ac at tt with and without the wires
-test wired_kit_tt "the wired amplifier at tt keeps its gain and bandwidth and peaks more" -body {
+test wired_kit_tt "the wired amplifier at tt keeps its gain and moves its bandwidth a little" -body {
     set tech $kit_tech
     set wired [logrex::wired::write [file join $root build netlist frontend.spice] [file join $scratch kit_wired.spice] $tech]
     set plain [logrex::wired::subcircuit [read_file [file join $root build netlist frontend.spice]] frontend]
@@ -414,9 +414,9 @@ test wired_kit_tt "the wired amplifier at tt keeps its gain and bandwidth and pe
     set peaking_plain [dict get $figures tb_kit_plain peaking_amp]
     puts "tt, cs 2p: gain [format %.4g $gain_plain] plain, [format %.4g $gain_wired] wired; bandwidth [format %.4g $bw_plain] plain,\
         [format %.4g $bw_wired] wired; peaking [format %.3g $peaking_plain] dB plain, [format %.3g $peaking_wired] dB wired"
-    # The nulling resistor leaves the bandwidth nearly where it was, and the
-    # wire on the gain node shows as more peaking
-    list [within $gain_wired $gain_plain 1e-3] [within $bw_wired $bw_plain 0.1] [expr {$peaking_wired > $peaking_plain}]
+    # The compensation leaves no peaking at 2 pF with or without the wire,
+    # which moves the bandwidth by about 1%
+    list [within $gain_wired $gain_plain 1e-3] [within $bw_wired $bw_plain 0.1] [expr {abs($bw_wired / $bw_plain - 1) > 0.005}]
 } -result {1 1 1} -match glob -output *
 
 cleanupTests

@@ -26,9 +26,9 @@ and every subcircuit is written apart from the layout by
 | mim_array | drawn at s, m and l, DRC, LVS and extraction pass, its value row reads over its limit under signoff's extraction and stands open (see Results) |
 | pnp_array | not drawn yet |
 | sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md` with the wiring budget of `sizing/wiring.tcl` on every node, every prediction within its row at tt, ss_hot and ff_cold, the servo's trims and the common-mode loop within their ranges and every device's saturation margin checked at all eleven corners (see Sizing study) |
-| front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held by `signoff run signoff/frontend.toml` to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met including cm_excursion, the rows of the ac, switch and servo benches met with the wiring budget at six corners as well, and three stretch rows missed (see Front end) |
+| front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held in CI to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met, the rows of the ac, switch and servo benches met with the wiring budget at six corners as well, and three stretch rows missed (see Front end) |
 | front-end testbenches | ac, op, noise, cs, thd, switch and servo drawn, and run by `make wired` on the schematic's subcircuit with the wiring budget at six corners |
-| front-end layout | next, not drawn yet |
+| front-end layout | `layout/frontend.tcl` draws it from the primitives, DRC, LVS and extraction pass in CI, `make check-layout` covers it, and `make signoff-extraction` runs every testbench on the extraction outside CI, since that takes hours on two cores (see Layout and Results on the extraction) |
 | front-end views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
@@ -45,8 +45,14 @@ each ring with Magic and finds its one port and no device.
 `make test` fails on a failed test or on a signoff verdict of FAIL or
 ERROR. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on
-`signoff/pending`. Other targets are `layout`, `netlist`, `signoff`,
-`sizing`, `wired`, `check-layout` and `clean`. `make wired` runs the ac,
+`signoff/pending`. `make signoff` runs the primitives, the front end's
+testbenches on its schematic as `signoff run signoff/frontend.toml -D
+view=-schematic -D layout=`, and its layout's lock, drc, lvs and pex as
+`signoff run signoff/frontend.toml --only lock,drc,lvs,pex`. `make
+signoff-extraction` is the front end's full sign-off, every testbench on
+the extraction and every fault, which CI does not run. Other targets are
+`layout`, `netlist`, `signoff`, `sizing`, `wired`, `check-layout`, `plot`
+and `clean`. `make wired` runs the ac,
 switch and servo testbenches on the schematic's subcircuit with the
 wiring budget's capacitors at three CI corners and three further ones,
 and `tclsh tools/wired.tcl full` at all eleven corners and the two
@@ -345,11 +351,13 @@ current density over a 30 kΩ res_high_po, which puts the input nodes near
 The x node drives the gate of a common-source nfet whose pfet load drives
 the output device, a follower into R2. R1 = 9·R2 returns to x, and a MiM
 from the gain node to x sets the closed loop's pole at A_f/(2π·R1·C_c),
-where A_f is the follower's gain. A nulling resistor of 3.6 kΩ between the
+where A_f is the follower's gain. A nulling resistor of 13 kΩ between the
 gain node and the MiM turns the MiM's right-half-plane zero into a
 left-half-plane one, and the gain stage's load carries 10 fingers, which
-raises the gain node's pole. Together they hold the peaking with the wiring
-budget on the gain node (see Wiring budget).
+raises the gain node's pole. Together they hold the peaking with the wire
+that the layout puts on the gain node, about five times the wiring budget
+(see Layout). The targets of 470 MHz for the loop's pole and 13 kΩ for the
+nulling resistor were set from the extraction.
 
 R2 of both halves returns to one node, ytail, and a tail of 128 unit
 fingers draws from it. The divider still sets a differential gain of ten,
@@ -410,7 +418,7 @@ mismatch at each corner. The tail is sized for 15 µA in R1, which puts y
 near 0.56 V and the gain node near 1.39 V at tt, under the gain load's
 saturation edge at every corner.
 
-The sizes and currents below come from `make sizing` at commit bf8d376.
+The sizes and currents below come from `make sizing` at commit 349b345.
 
 | role | primitive | size | current at tt |
 |---|---|---|---|
@@ -429,7 +437,7 @@ The sizes and currents below come from `make sizing` at commit bf8d376.
 | tail on ytail | nfet_array | 128 fingers of 1.4 × 1 µm | 609 µA for both halves |
 | output sources | pfet_array | 57 fingers of 3.35 × 1 µm on obias, 9 of 1.75 × 0.5 µm on cmfb | 346 and 45 µA |
 | R2, R1 | res_high_po_array | 2 and 18 segments of 2.85 × 0.74 µm | 455 Ω, 4.10 kΩ |
-| C_c and its nulling resistor | mim_array, res_high_po_array | one 4.7 µm unit, one 0.69 × 6.55 µm segment | 47 fF, 3.6 kΩ |
+| C_c and its nulling resistor | mim_array, res_high_po_array | one 5.1 µm unit, one 0.69 × 26.5 µm segment | 55 fF, 13 kΩ |
 | common-mode pairs, tails | pair_common_centroid, nfet_array | 2 fingers of 1.4 × 0.5 µm, 4 of 1.4 × 1 µm | 18 µA a pair |
 | vref replica, its source, R_vref | nfet_array, pfet_array, res_high_po_array | a pair device, one 3.35 × 1 µm finger on pbias, one 0.69 × 18 µm xhigh_po segment | 4.9 µA |
 | servo | mirror, mim_array, res_high_po_array | one finger each of reference, diode, mirror and replica, 11 units of 10 µm, R_z of one 0.69 × 7.65 µm segment | 5 µA |
@@ -551,7 +559,7 @@ fingers of the 4-finger legs beside them, brought it within bounds.
 
 ### Predictions
 
-`make sizing` at commit bf8d376 gave these, among the tables of
+`make sizing` at commit 349b345 gave these, among the tables of
 `sizing/report.md`. Bandwidth, peaking and gain come from a nodal model of
 one half with the operating points of the tables and junction capacitances
 from the kit's cj. Noise is the seed's expression (4) in MOS form, with
@@ -569,8 +577,8 @@ saturation edge.
 | supply current, amplifier mode | 1.55 mA | 1.32 mA | 1.83 mA | ≤ 1.85 mA |
 | supply current, bypass mode | 1.56 mA | 1.33 mA | 1.83 mA | ≤ 1.85 mA |
 | input pole at C_s 2 pF | 192 MHz | 136 MHz | 274 MHz | |
-| bandwidth at C_s 1 pF | 232 MHz | 167 MHz | 313 MHz | ≥ 100 MHz |
-| bandwidth at C_s 2 pF | 172 MHz | 122 MHz | 241 MHz | ≥ 100 MHz |
+| bandwidth at C_s 1 pF | 216 MHz | 147 MHz | 303 MHz | ≥ 100 MHz |
+| bandwidth at C_s 2 pF | 147 MHz | 101 MHz | 213 MHz | ≥ 100 MHz |
 | gain | 9.771 | 9.765 | 9.766 | 9 to 11 |
 | noise, 1 kHz to 100 MHz | 98.6 nA | 102 nA | 99.0 nA | ≤ 600 nA |
 | bypass one-way input at 1% THD | 268 µA | 205 µA | 342 µA | ≥ 200 µA |
@@ -578,8 +586,8 @@ saturation edge.
 | dynamic range | 59.7 dB | 57.0 dB | 61.7 dB | goal 50 dB |
 
 Every figure holds the wiring budget, and the model gives no peaking at
-tt and ss_hot and 0.08 dB at ff_cold with C_s 1 pF. With the compensation
-MiM four times larger the model gives 77.1 MHz at C_s 2 pF at tt, and with
+the three corners. With the compensation
+MiM four times larger the model gives 60.7 MHz at C_s 2 pF at tt, and with
 the master bias mirror doubled 3.19 mA in amplifier mode, so both planned
 faults should fail their rows, and on the schematic both do (see Front
 end). Bandwidth, noise, gain,
@@ -694,6 +702,83 @@ cannot evaluate and still exits 0, so `tools/check_netlist.tcl` then
 fails on any `?`, any `tcleval` left in a line and any net that xschem
 named itself, which is a pin without a label.
 
+### Layout
+
+![The front end's layout, written by make plot](doc/frontend.png)
+
+`layout/frontend.tcl` builds cell `frontend` from instances of our
+generators, with wires, vias and labels painted at the top level and no
+device drawn there. It reads every size from `sizing/frontend_sizes.spice`
+and every net from the schematic's netlist `build/netlist/frontend.spice`,
+so `make layout` runs `make netlist` first, and a fault edited into the
+sizes or the schematic moves both views. `make plot` writes the picture
+above with Magic's `plot pnm` and `tools/png.tcl`.
+
+The cell stacks seven bands from the input edge up. Each band holds the p
+half's parts from the axis outwards, their mirror images on the n half,
+and the shared parts across the axis, in one row or two. Every band has a
+channel of its own on one side.
+
+| band | parts | ring | channel |
+|---|---|---|---|
+| input | M_amp and M_byp as one pair_interdigitated, sink, boost and its switches | p-tap | below, at the input edge |
+| amplifier | gain device, output device, common-mode pair and tail, half of the tail on ytail each side, the bias legs, the trims and the servo's mirror | | above |
+| sources | steering pair, x sources, gain load, R_cc and C_c, the steered source, the pfet diodes of the bias | n-well | above |
+| resistors | R2 beside the axis and R1 outside it on each side | | above |
+| outputs | output sources, the common-mode and servo pfets, the copy diodes, the pass pfets and the decoder's pfets | n-well | above |
+| capacitors | the servo's MiM and R_z, R_b, R_vref, Rshift and the decoder's delay | | below |
+| decoder | the copy pair and its sink, the bleeds, the replicas, the vcg and delay capacitors, the decoder's nfets | | above |
+
+Every port of a cell leaves on a metal3 stub to its band's channel, where
+each net has a metal2 track. A net of more than one band rises on a metal4
+spine near its pins, and a net of the p half takes the mirror column of
+its n twin. vdd and vss have a 1 µm track in every channel and a 2 µm
+spine at each side. A stub that has no free column keeps to its port's
+metal past the cell's end, or jogs on metal2, and a MiM's lead goes on
+down 2 µm for capm.11. Source and body of an array that share a net, and
+a diode's gate and drain, are joined inside the cell. The ports are
+labelled on their spine or track in the subcircuit's order.
+
+Three measures come from the extraction.
+
+- The divider's current runs on no track. A metal2 strap joins R1 and R2
+  of each half at y, and one joins the R2 of both halves at ytail. Without
+  them the tracks added to R2 and the gain read 8.94 at tt.
+- The compensation is re-sized. The gain node carries about 50 fF of
+  wire, 8 fF of it to x, where the budget held 10.6 fF, and the peaking
+  read 1.47 dB at ff_cold with C_s 1 pF. The sizing study's target for
+  the loop's pole went from 550 to 470 MHz and for the nulling resistor
+  from 3.6 to 13 kΩ, which gives C_c a unit of 5.1 µm and R_cc a
+  segment of 26.5 µm, drawn as two pieces of 13.25 µm.
+- Tap contacts run in pieces. A tap's contacts are 1 µm pieces at most
+  5 µm apart, in rings and in the arrays' body strips. Unbroken rows of
+  cuts gave signoff's extraction 78 000 resistors, 70 000 of them on vss
+  after its reduction, and the p-tap ring of the input band alone came to
+  6 533 resistors, now 1 372.
+
+The layout departs from the plan in three places, each on
+`signoff/pending`. R1 and R2 of each half are cells of their own,
+mirrored about the axis with R2 beside it, and not one common-centroid
+array of both halves, since the generator draws one resistor a cell. The
+pfets stand in two n-well rings, with the resistors' band between them.
+The MiMs sit in bands of their own, C_c beside the gain load, since the
+stubs and spines run on metal3 and metal4 over every band.
+
+| figure | value |
+|---|---|
+| box that `make layout` reports | 185.73 × 206.4 µm, 38 335 µm² |
+| frontend.area_um2 of signoff | 38 335 µm² |
+| area row | ≤ 40 000 µm² |
+| target box of the plan | 150 × 150 µm, missed |
+
+`make check-layout` covers the front end. It reads the instances from
+`build/mag/frontend.mag` and their roles from `build/mag/frontend.dict`,
+and fails when an input pair or sink stands outside every p-tap ring, a
+pfet outside every n-well ring, a ring's side is broken or a matched row
+lacks a dummy. `tests/check_layout.test` holds it to the clean cell and to
+copies with each part missing, and `tests/frontend_layout.test` holds the
+generator's placing, pins, tracks, spines and straps to hand-worked cases.
+
 ### Testbenches
 
 Each testbench drives the inputs from a floating current source `Iin`
@@ -778,34 +863,36 @@ the starts and modes. Our own row servo_from_rails in
 
 ### Results on the schematic
 
-`signoff run signoff/frontend.toml` holds the schematic's netlist to every
-row that these benches measure, at tt, ss_hot and ff_cold, and ends in
-`SIGNOFF OPEN`. Each row stands on `signoff/pending` for its extraction,
-which waits for the layout. The schematic's figures come from `signoff run
-signoff/frontend.toml` at commit bf8d376, and the wired column from `make
-wired` on the same files, the worst of tt, ss_hot, ff_cold, sf_cold,
-ff_high_passives_hot and ff_high_passives_cold with the wiring budget.
+CI's run `signoff run signoff/frontend.toml -D view=-schematic -D layout=`
+holds the schematic's netlist to every row that these benches measure, at
+tt, ss_hot and ff_cold, and ends in `SIGNOFF OPEN`. Each row stands on
+`signoff/pending` for this run, whose cell has no layout, and `make
+signoff-extraction` holds the extraction to it (see Results on the
+extraction). The schematic's figures come from that run in `.ci/run` at
+commit 349b345, and the wired column from `make wired` in the same run,
+the worst of tt, ss_hot, ff_cold, sf_cold, ff_high_passives_hot and
+ff_high_passives_cold with the wiring budget.
 
 | row | where | tt | ss_hot | ff_cold | wired, worst | limit |
 |---|---|---|---|---|---|---|
-| gain | C_s 1 and 2 pF | 9.624 | 9.595 | 9.620 | 9.588 to 9.684 | 9 to 11 |
+| gain | C_s 1 and 2 pF | 9.624 | 9.595 | 9.620 | 9.585 to 9.684 | 9 to 11 |
 | gain_bypass | C_s 1 and 2 pF | 0.972 | 0.965 | 0.974 | 0.964 to 0.980 | 0.9 to 1.1 |
-| bandwidth | C_s 1 pF | 237 MHz | 178 MHz | 298 MHz | 155 MHz at ff_high_passives_hot | ≥ 100 MHz |
-| bandwidth | C_s 2 pF | 178 MHz | 132 MHz | 226 MHz | 118 MHz at ff_high_passives_hot | ≥ 100 MHz |
-| peaking | C_s 1 pF | 0.31 dB | 0.15 dB | 0.56 dB | 0.74 dB at ff_cold | ≤ 1 dB |
-| peaking | C_s 2 pF | 0.02 dB | 0.00 dB | 0.17 dB | 0.28 dB at ff_cold | ≤ 1 dB |
-| noise | | 93.4 nA | 96.7 nA | 95.1 nA | | ≤ 600 nA |
+| bandwidth | C_s 1 pF | 238 MHz | 174 MHz | 298 MHz | 153 MHz at ff_high_passives_hot | ≥ 100 MHz |
+| bandwidth | C_s 2 pF | 158 MHz | 114 MHz | 207 MHz | 106 MHz at ff_high_passives_hot | ≥ 100 MHz |
+| peaking | C_s 1 pF | 0.00 dB | 0.00 dB | 0.00 dB | 0.02 dB at ff_cold | ≤ 1 dB |
+| peaking | C_s 2 pF | 0.00 dB | 0.00 dB | 0.00 dB | 0.00 dB | ≤ 1 dB |
+| noise | | 93.5 nA | 96.9 nA | 95.1 nA | | ≤ 600 nA |
 | supply_current, supply_reserve | amplifier mode | 1.555 mA | 1.320 mA | 1.834 mA | | ≤ 2 mA, ≤ 1.85 mA |
 | supply_current, supply_reserve | bypass | 1.557 mA | 1.322 mA | 1.838 mA | | ≤ 2 mA, ≤ 1.85 mA |
 | output_cm | both modes | 1.013 V | 0.973 V | 1.037 V | | 0.7 to 1.1 V |
 | thd_input | bipolar, bypass | ≥ 400 µA | ≥ 400 µA | ≥ 400 µA | | ≥ 200 µA |
 | thd_input_unipolar | one-way, bypass | 274 µA | 211 µA | 350 µA | | ≥ 200 µA |
-| thd_amplifier | one-way, amplifier mode | 33.1 µA | 29.3 µA | 40.1 µA | | ≥ 20 µA |
+| thd_amplifier | one-way, amplifier mode | 32.9 µA | 28.9 µA | 40.0 µA | | ≥ 20 µA |
 | switch_level | amplifier mode, 10 µA in | 96.2 µA | 95.9 µA | 96.2 µA | 95.9 to 96.8 µA | 90 to 110 µA |
-| mode_switch | worse direction | 35 ns | 86 ns | 14 ns | 86 ns at ss_hot | ≤ 1 µs |
+| mode_switch | worse direction | 35 ns | 85 ns | 11 ns | 85 ns at ss_hot | ≤ 1 µs |
 | cm_overshoot | worse mode | 0.06% | 0.02% | 0.61% | 0.65% at ff_cold | ≤ 20% |
-| cm_excursion | worse change | 0.196 V | 0.228 V | 0.215 V | 0.225 V at ff_high_passives_hot | ≤ 0.3 V |
-| servo_from_rails, our own | worst start and mode | 527 ns | 669 ns | 392 ns | 723 ns at ff_high_passives_hot | ≤ 1 µs |
+| cm_excursion | worse change | 0.207 V | 0.232 V | 0.228 V | 0.230 V at ff_high_passives_hot | ≤ 0.3 V |
+| servo_from_rails, our own | worst start and mode | 527 ns | 669 ns | 392 ns | 724 ns at ff_high_passives_hot | ≤ 1 µs |
 
 A figure marked ≥ is the largest step of the CI list, which reached no 1%
 THD. In 30 mismatch samples at tt the gain ran from 9.412 to 9.910, which
@@ -813,15 +900,16 @@ meets gain_mismatch.
 
 The outputs' common mode moves at most 0.23 V at a mode change at the CI
 corners, at ss_hot. At the crossings ss_cold_low_supply,
-ss_low_passives_cold and ff_hot_low_supply it moves 0.229, 0.232 and
+ss_low_passives_cold and ff_hot_low_supply it moved 0.229, 0.232 and
 0.224 V in `signoff sim signoff/frontend.toml switch --schematic --corner
-NAME -D corners=crossings` at commit bf8d376. glitch_pct, which no row
-holds, reads 4.1% at tt, 4.0% at ss_hot and 10.7% at ff_cold in the signoff
-run, against 66 to 98% at commit 74f06da.
+NAME -D corners=crossings` at commit bf8d376, before the compensation was
+re-sized. glitch_pct, which no row
+holds, read 4.1% at tt, 4.0% at ss_hot and 10.7% at ff_cold in the signoff
+run of commit bf8d376, against 66 to 98% at commit 74f06da.
 
 The stretch rows miss and stand on `signoff/pending`. bandwidth_220 misses
-at three of its six points, at tt with 2 pF and at ss_hot with 1 and 2 pF.
-bw_change reads 24.1 to 25.5%, because the common-gate pair's input pole,
+at four of its six points, all but tt and ff_cold with 1 pF.
+bw_change reads 30.5 to 34.7%, because the common-gate pair's input pole,
 which falls as C_s grows, is one of the two poles that set the bandwidth.
 offset_sigma reads a sigma of 14.3 µA over 30 samples at tt, since the
 block has no offset loop. signoff computes the dynamic-range goal only on
@@ -832,7 +920,8 @@ thd_input is a lower bound, so the one-way input sets the figure.
 
 The thinnest margins at these corners are the supply current at ff_cold,
 12 µA under 1.85 mA, and thd_input_unipolar at ss_hot, 11 µA over 200 µA.
-`tclsh tools/wired.tcl full` on the same files meets every row at the
+Before the compensation was re-sized, `tclsh tools/wired.tcl full` on the
+files of commit bf8d376 met every row at the
 eleven corners and the two crossings of the passives but the stretch row
 bandwidth_220, which misses at 20 of its 26 points. At worst the gain
 reads 9.525 and gain_bypass 0.960, both at ff_hot, the bandwidth 155 MHz
@@ -861,45 +950,48 @@ before this wiring budget.
 figures at tt. Bandwidth and noise must agree within a factor of 2, gain
 within 3%, supply current within 5%, the one-way inputs at 1% THD within a
 factor of 1.5, the servo node in each mode within 15 mV of the schematic's
-`.op` and the output device's current in bypass within 10%. In `make test`
-at commit bf8d376 it printed these.
+`.op` and the output device's current in bypass within 10%. On the sizes
+of commit 349b345 and the schematic's figures of its CI run it printed
+these.
 
 | figure | sizing study | schematic |
 |---|---|---|
-| bandwidth at C_s 1 pF | 231.7 MHz | 237.3 MHz |
-| bandwidth at C_s 2 pF | 172.4 MHz | 178.1 MHz |
-| noise | 98.57 nA | 93.37 nA |
+| bandwidth at C_s 1 pF | 215.8 MHz | 237.8 MHz |
+| bandwidth at C_s 2 pF | 147.1 MHz | 158.1 MHz |
+| noise | 98.57 nA | 93.46 nA |
 | gain | 9.771 | 9.624 |
 | bypass gain | 0.9889 | 0.9715 |
 | supply current, amplifier mode | 1.555 mA | 1.555 mA |
 | supply current, bypass | 1.559 mA | 1.557 mA |
 | one-way bypass input at 1% THD | 268.2 µA | 273.8 µA |
-| one-way amplifier-mode input at 1% THD | 30.87 µA | 33.14 µA |
+| one-way amplifier-mode input at 1% THD | 30.87 µA | 32.94 µA |
 | servo node, amplifier mode | 753.0 mV | 752.0 mV |
 | servo node, bypass | 753.9 mV | 752.4 mV |
 | output device in bypass | 48.24 µA | 48.03 µA |
 
-The noise agrees within 6%, the other figures within 3.3% and the servo
-node within 2 mV, but the amplifier-mode one-way input, which the model
-puts 7% low, since it clips hard at the gain load's saturation edge where
-the schematic only starts to compress. The study's nodal model gives less
-peaking than the schematic, and no test holds it.
+The bandwidth agrees within 10%, the noise within 6%, the other figures
+within 2.5% and the servo node within 2 mV, but the amplifier-mode
+one-way input, which the model puts 6% low, since it clips hard at the
+gain load's saturation edge where the schematic only starts to compress.
+The study's nodal model gives less peaking than the schematic, and no
+test holds it.
 
 ### Faults of the schematic
 
-`signoff/frontend.toml` plants four faults, each a patch in
-`tests/faults/` rebuilt by `make netlist`. All four are caught in `signoff
-run signoff/frontend.toml` at commit bf8d376. The fault of break before
-make trades the outputs of the decoder's NAND and NOR, so that the old
-path's gate turns off at once and the new one on only after the delay,
-which leaves a gap of the delay at each change with neither gate on.
+`signoff/frontend.toml` plants four faults of the schematic, each a patch
+in `tests/faults/` rebuilt by `make layout netlist`, so that the layout
+follows them. CI's schematic run at commit 349b345 catches all four on the
+schematic. The fault of break before make trades the outputs of the
+decoder's NAND and NOR, so that the old path's gate turns off at once and
+the new one on only after the delay, which leaves a gap of the delay at
+each change with neither gate on.
 
 | fault | patch | row | figure under the fault |
 |---|---|---|---|
 | decoder outputs swapped | `decoder_swapped.patch`, on the schematic | gain | 0.965 at ss_hot |
-| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 58.1 MHz at ss_hot with 2 pF |
+| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 44.7 MHz at ss_hot with 2 pF |
 | master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.68 mA at ff_cold in bypass |
-| decoder turned back to break before make | `decoder_break_before_make.patch`, on the schematic | cm_excursion | 0.723 V at ss_hot |
+| decoder turned back to break before make | `decoder_break_before_make.patch`, on the schematic | cm_excursion | 0.719 V at ss_hot |
 
 ### Tests of the benches
 
