@@ -8,7 +8,9 @@ covers it. A cover marked *planned* does not exist yet, and its part stands
 on ``signoff/pending``. Figures of the front end's schematic come from
 ``signoff run signoff/frontend.toml`` at commit 867fbe3, and those at
 all eleven corners and at
-the crossings from the runs that ``doc/corners.md`` names.
+the crossings from the runs that ``doc/corners.md`` names. Figures of the
+extraction come from ``make signoff-extraction`` at commit 1c2e7ed, run
+once outside CI, and CI's own from ``.ci/run`` at the same commit.
 
 First review
 ------------
@@ -75,8 +77,17 @@ First review
        signoff/frontend.toml`` catches the decoder swap on the gain row,
        the MiM four times larger on the bandwidth row and the master
        mirror doubled on the supply_current row, each on the schematic.
-       *Planned*: the R2 segment short and the removed input ring, which
-       need the layout.
+       ``make check-layout`` covers the front end as well, and the faults
+       check plants ``tests/faults/input_ring_removed.patch``, which it
+       reports as ``check-layout: frontend: Mamp_p_1 is outside every p-tap
+       ring`` in CI's schematic run. ``tests/faults/r2_segment_short.patch``
+       shorts one R2 segment of the p half in the layout: LVS then reads
+       XR2_p[1] as L=0.74 against 1.48 in the schematic, and
+       ``signoff sim signoff/frontend.toml ac`` on its extraction read a
+       gain of 12.17 at tt at commit 349b345. CI's schematic run extracts
+       nothing, so the two entries of that fault stand on
+       ``signoff/pending`` for it, and ``make signoff-extraction`` judges
+       them with the other five.
    * - 4
      - high
      - xschem 3.4.7 with the kit's rc comments out the top ``.subckt`` line,
@@ -107,8 +118,13 @@ First review
        the sizes file, frontend-netlist-1.4 the segments of each resistor
        string, and xschem-size-1.1 to 1.4 the reader. The faults
        mim_times_four and master_mirror_doubled edit only the sizes file,
-       rebuild with ``make netlist`` and fail their rows. *Planned*: LVS
-       of the front end and the layout's faults.
+       rebuild with ``make layout netlist`` and fail their rows in CI's
+       schematic run. ``layout/frontend.tcl`` reads every size from the
+       sizes file and every net from the schematic's netlist, and LVS of
+       the front end in every CI run (``signoff run signoff/frontend.toml
+       --only lock,drc,lvs,pex``) matches 148 devices and 8 ports.
+       ``tests/frontend_layout.test`` holds the layout's netlist reader and
+       its splitting of fingers and segments.
    * - 6
      - high
      - Eleven corners with a 13-step THD sweep and 9 s of model loading per

@@ -733,13 +733,16 @@ Every port of a cell leaves on a metal3 stub to its band's channel, where
 each net has a metal2 track. A net of more than one band rises on a metal4
 spine near its pins, and a net of the p half takes the mirror column of
 its n twin. vdd and vss have a 1 µm track in every channel and a 2 µm
-spine at each side. A stub that has no free column keeps to its port's
+spine at each side, and the two spines of each meet a 3 µm rail of metal5
+that carries its port on the axis. A stub that has no free column keeps to its port's
 metal past the cell's end, or jogs on metal2, and a MiM's lead goes on
 down 2 µm for capm.11. Source and body of an array that share a net, and
 a diode's gate and drain, are joined inside the cell. The ports are
 labelled on their spine or track in the subcircuit's order.
 
-Three measures come from the extraction.
+Four measures come from the extraction. The figures before each measure
+come from `signoff sim` and `signoff run` on drafts of the layout that
+were never committed.
 
 - The divider's current runs on no track. A metal2 strap joins R1 and R2
   of each half at y, and one joins the R2 of both halves at ytail. Without
@@ -750,6 +753,11 @@ Three measures come from the extraction.
   the loop's pole went from 550 to 470 MHz and for the nulling resistor
   from 3.6 to 13 kΩ, which gives C_c a unit of 5.1 µm and R_cc a
   segment of 26.5 µm, drawn as two pieces of 13.25 µm.
+- The supplies are fed on the axis. With each port on the left spine,
+  the right side's sources sat a few millivolts away through the channels'
+  tracks, and the outputs read an offset of 24 µA at tt in amplifier mode
+  (iout_off of the op bench) and switch_level read 119 µA, over its
+  110 µA.
 - Tap contacts run in pieces. A tap's contacts are 1 µm pieces at most
   5 µm apart, in rings and in the arrays' body strips. Unbroken rows of
   cuts gave signoff's extraction 78 000 resistors, 70 000 of them on vss
@@ -766,8 +774,8 @@ stubs and spines run on metal3 and metal4 over every band.
 
 | figure | value |
 |---|---|
-| box that `make layout` reports | 185.73 × 206.4 µm, 38 335 µm² |
-| frontend.area_um2 of signoff | 38 335 µm² |
+| box that `make layout` reports | 186.73 × 206.4 µm, 38 541 µm² |
+| frontend.area_um2 of signoff | 38 541 µm² |
 | area row | ≤ 40 000 µm² |
 | target box of the plan | 150 × 150 µm, missed |
 
