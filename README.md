@@ -723,11 +723,11 @@ channel of its own on one side.
 |---|---|---|---|
 | input | M_amp and M_byp as one pair_interdigitated, sink, boost and its switches | p-tap | below, at the input edge |
 | amplifier | gain device, output device, common-mode pair and tail, half of the tail on ytail each side, the bias legs, the trims and the servo's mirror | | above |
-| sources | steering pair, x sources, gain load, R_cc and C_c, the steered source, the pfet diodes of the bias | n-well | above |
+| sources | steering pair, x sources, gain load, R_cc and C_c, the steered source, and across the axis the copy pair, its sink, the bleeds, the pfet diodes and the pull-ups that drive the steering pair | n-well | above |
 | resistors | R2 beside the axis and R1 outside it on each side | | above |
-| outputs | output sources, the common-mode and servo pfets, the copy diodes, the pass pfets and the decoder's pfets | n-well | above |
-| capacitors | the servo's MiM and R_z, R_b, R_vref, Rshift and the decoder's delay | | below |
-| decoder | the copy pair and its sink, the bleeds, the replicas, the vcg and delay capacitors, the decoder's nfets | | above |
+| outputs | output sources, the pfet diodes of the bias, the common-mode and servo pfets, the pass pfets and the decoder's pfets | n-well | above |
+| capacitors | the servo's MiM in one row of 11 units and R_z, R_b, R_vref, Rshift and the decoder's delay | | below |
+| decoder | the common-gate replica, the vref replica, the vcg and delay capacitors and the decoder's nfets | | above |
 
 Every port of a cell leaves on a metal3 stub to its band's channel, where
 each net has a metal2 track. A net of more than one band rises on a metal4
@@ -740,7 +740,7 @@ down 2 µm for capm.11. Source and body of an array that share a net, and
 a diode's gate and drain, are joined inside the cell. The ports are
 labelled on their spine or track in the subcircuit's order.
 
-Four measures come from the extraction. The figures before each measure
+Five measures come from the extraction. The figures before each measure
 come from `signoff sim` and `signoff run` on drafts of the layout that
 were never committed.
 
@@ -758,6 +758,13 @@ were never committed.
   tracks, and the outputs read an offset of 24 µA at tt in amplifier mode
   (iout_off of the op bench) and switch_level read 119 µA, over its
   110 µA.
+- The steering pair's drivers sit beside it. With the copy pair and its
+  diodes two bands away, steer_x and steer_y carried about 90 fF each, and
+  the outputs' common mode moved 0.38 V at a mode change at ss_hot against
+  the 0.3 V of cm_excursion. ngspice on the switch bench's deck of CI's
+  schematic run at ss_hot, with a capacitor to vss of the extraction's
+  wire on each of 37 nets, read 0.34 V, 0.17 V without the 15 nets of
+  the mode change and 0.20 V with 25 fF on the two steering nets.
 - Tap contacts run in pieces. A tap's contacts are 1 µm pieces at most
   5 µm apart, in rings and in the arrays' body strips. Unbroken rows of
   cuts gave signoff's extraction 78 000 resistors, 70 000 of them on vss
@@ -774,8 +781,8 @@ stubs and spines run on metal3 and metal4 over every band.
 
 | figure | value |
 |---|---|
-| box that `make layout` reports | 186.73 × 206.4 µm, 38 541 µm² |
-| frontend.area_um2 of signoff | 38 541 µm² |
+| box that `make layout` reports | 197.72 × 199.22 µm, 39 390 µm² |
+| frontend.area_um2 of signoff | 39 390 µm² |
 | area row | ≤ 40 000 µm² |
 | target box of the plan | 150 × 150 µm, missed |
 
