@@ -9,8 +9,8 @@ on ``signoff/pending``. Figures of the front end's schematic come from
 ``signoff run signoff/frontend.toml`` at commit 867fbe3, and those at
 all eleven corners and at
 the crossings from the runs that ``doc/corners.md`` names. Figures of the
-extraction come from ``make signoff-extraction`` at commit 1c2e7ed, run
-once outside CI, and CI's own from ``.ci/run`` at the same commit.
+extraction come from ``make signoff-extraction`` at commit e672cc3, run
+once outside CI.
 
 First review
 ------------
@@ -41,7 +41,7 @@ First review
        signoff/frontend.toml`` reads 122 MHz at ss_hot with 2 pF, and
        predictions-schematic-1.1 in ``tests/frontend_predictions.test``
        holds the study's bandwidth within a factor of 2 of it at tt.
-       *Planned*: the same row on the extraction.
+       On the extraction the row reads 113 MHz at ss_hot with 2 pF.
    * - 2
      - high
      - A bench that feeds the outputs from an ideal 0.9 V source hides the
@@ -57,8 +57,9 @@ First review
        frontend-bench-6.1 finds one 1 kΩ between the outputs and nothing
        else on them in each deck, and frontend-bench-6.2 to 6.4 show the
        check failing on a source or a second resistor on an output and on
-       a load of another value. *Planned*: the same rows on the
-       extraction.
+       a load of another value. On the extraction the supply current
+       reads at most 1.742 mA, at ff_cold in bypass, and output_cm 0.976
+       to 1.045 V at the CI corners.
    * - 3
      - high
      - signoff drops shorted dummies and treats taps as wires, so it cannot
@@ -326,8 +327,8 @@ yet.
        fails on a total over 1.85 mA. The check itself is tested just over
        and under the limit in either mode by sizing-budget-1.1 to 1.6. Row
        supply_reserve holds on the schematic, 1.807 mA at ff_cold in
-       amplifier mode the largest. *Planned*: the same row on the
-       extraction.
+       amplifier mode the largest, and on the extraction, 1.742 mA at
+       ff_cold in bypass the largest.
 
 Review of the output-current servo
 ----------------------------------
@@ -370,7 +371,8 @@ current. The sizing study now carries each fix, from commit d45bf03.
        ``signoff run signoff/frontend.toml``, and 0.960 to 0.971 V and
        9.52 to 9.69 over all eleven corners in one run with
        ``-D corners=full`` on the files of commit e105bd3, outside CI.
-       *Planned*: the extraction.
+       On the extraction they read 0.976 to 1.045 V and 9.42 to 9.45 at the
+       CI corners.
    * - S2
      - high
      - In bypass the common-mode loop's current is the sinks less the
@@ -442,8 +444,15 @@ schematic's from ``signoff run signoff/frontend.toml`` on the same files.
        ff_cold with 1 pF, and ``tclsh tools/wired.tcl full`` reads at most
        0.78 dB at ff_hot with 1 pF.
        ``tests/wired.test`` holds the writer, the budget and the row check.
-       Row peaking on the schematic reads at most 0.56 dB. *Planned*: row
-       peaking on the extraction.
+       Those figures are of commit bf8d376. The layout then put about
+       52 fF of wire on each gain node, 8 fF of it to x, five times the
+       budget, and a draft of it read 1.47 dB at ff_cold with 1 pF. The
+       sizing study now sets the loop's pole at 470 MHz and the nulling
+       resistor at 13 kΩ, which gives C_c a unit of 5.1 µm. Row peaking
+       reads 0.00 dB on the schematic at the CI corners, at most 0.02 dB
+       in ``make wired``, and at most 0.79 dB on the extraction, at
+       ff_cold with 1 pF. The budget itself is not raised yet and stands
+       on ``signoff/pending`` as ``logrex:budget:extraction``.
    * - W2
      - high
      - 50 fF on each output or 30 fF on ``cmfb`` took cm_overshoot to 22.1%
@@ -464,10 +473,11 @@ schematic's from ``signoff run signoff/frontend.toml`` on the same files.
        worse.
      - The nulling resistor and the larger load raise the gain node's pole,
        so the MiM could shrink while the peaking fell.
-     - ``make wired``: bandwidth reads 118 MHz at ff_high_passives_hot with
-       2 pF, the least of the six corners, and ``tclsh tools/wired.tcl
-       full`` reads at least the same 118 MHz there, the least of the eleven
-       corners and the two crossings.
+     - ``make wired``: bandwidth read 118 MHz at ff_high_passives_hot with
+       2 pF at commit bf8d376, and reads 106 MHz there with the larger
+       C_c of W1 in CI's run at commit 1c2e7ed, the least of the six
+       corners. On the extraction the row reads 113 MHz at ss_hot with
+       2 pF. The crossings on the extraction come with the datasheet.
    * - W4
      - medium
      - At tt the outputs' common mode rose to ``vdd`` at both mode changes,

@@ -13,8 +13,7 @@ namespace eval logrex::frontend {
     # lies below or above it. Of a part, rows spreads an array's fingers,
     # split cuts each resistor segment into pieces in series, and vflip turns
     # a MiM's leads to a channel above. straps names nets that a band joins
-    # on metal2 between their two pins, and spread widens the shared rows
-    # for their stubs, 1.4 times the columns they need unless given.
+    # on metal2 between their two pins.
     variable bands {
         {name input channel below ring ptap
             half {
@@ -55,17 +54,14 @@ namespace eval logrex::frontend {
                 {array Mpsource_p unit_p_w unit_p_l psource_fingers rows 4}
             }
             center {
-                {array Mdiode_x diode_w diode_l 1}
-                {array Mdiode_y diode_w diode_l 1}
-                {array Mpull_x pull_w switch_l 1}
-                {array Mpull_y pull_w switch_l 1}
+                {array Mpbias unit_p_w unit_p_l pbias_fingers}
+                {array Mxbias unit_p_w unit_p_l xbias_fingers}
+                {array Mobias unit_p_w unit_p_l obias_fingers}
             }
             upper {
-                {array Mcopy_amp cg_w cg_l copy_fingers}
-                {array Mcopy_bypass cg_w cg_l copy_fingers}
-                {array Mcopy_sink unit_n_w unit_n_l copy_sink_fingers rows 2}
-                {array Mbleed_x unit_n_w unit_n_l bleed_fingers}
-                {array Mbleed_y unit_n_w unit_n_l bleed_fingers}
+                {array Mcgbias unit_p_w unit_p_l cg_bias_fingers}
+                {array Mvref_source unit_p_w unit_p_l vref_source_fingers}
+                {array Mservo_ref unit_p_w unit_p_l servo_fingers}
             }}
         {name resistors channel above straps {ytail y_p y_n}
             half {
@@ -82,12 +78,10 @@ namespace eval logrex::frontend {
                 {array Mcmfb unit_cm_w unit_cm_l cmfb_fingers}
                 {array Mcm_other unit_cm_w unit_cm_l cmfb_fingers}
                 {array Mservo_replica unit_cm_w unit_cm_l servo_cm_fingers}
-                {array Mpbias unit_p_w unit_p_l pbias_fingers}
-                {array Mxbias unit_p_w unit_p_l xbias_fingers}
-                {array Mobias unit_p_w unit_p_l obias_fingers}
-                {array Mcgbias unit_p_w unit_p_l cg_bias_fingers}
-                {array Mvref_source unit_p_w unit_p_l vref_source_fingers}
-                {array Mservo_ref unit_p_w unit_p_l servo_fingers}
+                {array Mdiode_x diode_w diode_l 1}
+                {array Mdiode_y diode_w diode_l 1}
+                {array Mpull_x pull_w switch_l 1}
+                {array Mpull_y pull_w switch_l 1}
                 {array Mpass_p_gate_amp gate_switch_p_w switch_l 1}
                 {array Mpass_p_gate_bypass gate_switch_p_w switch_l 1}
             }
@@ -108,23 +102,28 @@ namespace eval logrex::frontend {
             center {
                 {res Rb rb_w rb_l rb_segments}
                 {res Rvref vref_w vref_l vref_segments split 2}
-                {mim Cservo servo_c_w servo_c_l servo_c_units dummies 0 rows 1}
+                {mim Cservo servo_c_w servo_c_l servo_c_units dummies 0}
                 {res Rzero servo_zero_w servo_zero_l servo_zero_segments}
                 {res Rshift shift_w shift_l shift_segments split 2}
                 {res Rdelay delay_w delay_l 1 split 3}
             }}
-        {name decoder channel above spread 2.0
+        {name decoder channel above
             half {}
             center {
-                {array Mpass_n_gate_amp gate_switch_n_w switch_l 1}
-                {array Moff_gate_amp gate_switch_n_w switch_l 1}
                 {array Mreplica cg_replica_w cg_l 1}
-                {moscap Cvcg vcg_cap_w vcg_cap_l vcg_cap_fingers rows 2}
+                {array Mcopy_amp cg_w cg_l copy_fingers}
+                {array Mcopy_bypass cg_w cg_l copy_fingers}
+                {array Mcopy_sink unit_n_w unit_n_l copy_sink_fingers rows 2}
+                {array Mbleed_x unit_n_w unit_n_l bleed_fingers}
+                {array Mbleed_y unit_n_w unit_n_l bleed_fingers}
                 {array Mvref_replica cm_w cm_l cm_fingers}
-                {array Mpass_n_gate_bypass gate_switch_n_w switch_l 1}
-                {array Moff_gate_bypass gate_switch_n_w switch_l 1}
+                {moscap Cvcg vcg_cap_w vcg_cap_l vcg_cap_fingers rows 2}
             }
             upper {
+                {array Mpass_n_gate_amp gate_switch_n_w switch_l 1}
+                {array Moff_gate_amp gate_switch_n_w switch_l 1}
+                {array Mpass_n_gate_bypass gate_switch_n_w switch_l 1}
+                {array Moff_gate_bypass gate_switch_n_w switch_l 1}
                 {array Minvert_n switch_n_w switch_l 1}
                 {array Mbuffer_n switch_n_w switch_l 1}
                 {moscap Cdelay delay_cap_w delay_cap_l 1}
@@ -326,7 +325,7 @@ proc logrex::frontend::cells_of {part name share} {
             set dummies [option $part dummies 1]
             set result {}
             set index 0
-            foreach piece [split_fingers $total [option $part rows [expr {$total / $columns}]]] {
+            foreach piece [split_fingers $total [expr {$total / $columns}]] {
                 lassign $piece count rows
                 lappend result [list ${name}_[incr index] mim_array \
                     [list -w [size $w] -l [size $l] -fingers $count -multiplier $rows -dummies $dummies] \
@@ -511,7 +510,7 @@ proc logrex::frontend::room {bbox type nets} {
 # Space kept on each side of a MiM for capm.11, as the stubs beside it are
 # metal3
 proc logrex::frontend::moat {type} {
-    return [expr {$type eq "mim_array" ? [units 1.5] : 0}]
+    return [expr {$type eq "mim_array" ? [units 2.0] : 0}]
 }
 
 proc logrex::frontend::center_cells {parts} {
@@ -571,8 +570,7 @@ proc logrex::frontend::band {spec} {
     # wide enough for the columns of the two
     set cells [center_cells [dict get $spec center]]
     set uppers [expr {[dict exists $spec upper] ? [center_cells [dict get $spec upper]] : {}}]
-    set spread [expr {[dict exists $spec spread] ? [dict get $spec spread] : 1.4}]
-    set least [expr {round($spread * ([center_columns $cells] + [center_columns $uppers]) * [units $stub_pitch])}]
+    set least [expr {(14 * ([center_columns $cells] + [center_columns $uppers]) * [units $stub_pitch]) / 10}]
     lassign [center_row $cells 0 [expr {$uppers eq "" ? 0 : $least}]] placed width
     set center $placed
     if {$uppers ne ""} {
@@ -580,7 +578,7 @@ proc logrex::frontend::band {spec} {
         foreach cell $placed {
             set top [expr {max($top, [lindex [cell_box $cell] 3])}]
         }
-        lassign [center_row $uppers [expr {$top + [units 2.0]}] [expr {max($least, $width)}]] upper upper_width
+        lassign [center_row $uppers [expr {$top + [units 2.0]}] $least] upper upper_width
         lappend placed {*}$upper
         set width [expr {max($width, $upper_width)}]
     }
