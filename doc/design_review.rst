@@ -9,8 +9,8 @@ on ``signoff/pending``. Figures of the front end's schematic come from
 ``signoff run signoff/frontend.toml`` at commit 867fbe3, and those at
 all eleven corners and at
 the crossings from the runs that ``doc/corners.md`` names. Figures of the
-extraction come from ``make signoff-extraction`` at commit e672cc3, run
-once outside CI.
+extraction come from ``signoff sim signoff/frontend.toml BENCH`` at commit
+51755f8, outside CI, which is no sign-off.
 
 First review
 ------------
@@ -41,7 +41,7 @@ First review
        signoff/frontend.toml`` reads 122 MHz at ss_hot with 2 pF, and
        predictions-schematic-1.1 in ``tests/frontend_predictions.test``
        holds the study's bandwidth within a factor of 2 of it at tt.
-       On the extraction the row reads 113 MHz at ss_hot with 2 pF.
+       On the extraction the row reads 111 MHz at ss_hot with 2 pF.
    * - 2
      - high
      - A bench that feeds the outputs from an ideal 0.9 V source hides the
@@ -82,13 +82,16 @@ First review
        check plants ``tests/faults/input_ring_removed.patch``, which it
        reports as ``check-layout: frontend: Mamp_p_1 is outside every p-tap
        ring`` in CI's schematic run. ``tests/faults/r2_segment_short.patch``
-       shorts one R2 segment of the p half in the layout: LVS then reads
-       XR2_p[1] as L=0.74 against 1.48 in the schematic, and
-       ``signoff sim signoff/frontend.toml ac`` on its extraction read a
-       gain of 12.17 at tt at commit 349b345. CI's schematic run extracts
-       nothing, so the two entries of that fault stand on
-       ``signoff/pending`` for it, and ``make signoff-extraction`` judges
-       them with the other five.
+       shorts one R2 segment of the p half in the layout. The faults check
+       of ``signoff run signoff/frontend.toml --only faults`` at commit
+       349b345 read LVS failing on it, XR2_p[1] of L=0.74 against 1.48 in
+       the schematic, and a gain of 12.12 to 12.17 on its extraction, and
+       the decoder swap, the MiM four times larger and the master mirror
+       doubled failed their rows on the extraction too. That run was
+       stopped during break before make and gave no verdict, and the
+       README's table of faults on the extraction holds its figures. CI's
+       schematic run extracts nothing, so the two entries of the R2 short
+       stand on ``signoff/pending`` for it.
    * - 4
      - high
      - xschem 3.4.7 with the kit's rc comments out the top ``.subckt`` line,
@@ -134,9 +137,14 @@ First review
        eight corners run with ``-D corners=full`` before a release, and each
        testbench loads the models once.
      - ``.ci/run`` timed on two cores with ``taskset -c 0,1``, the time in
-       the README, now with the front end's schematic benches and faults
-       in CI. *Planned*: the front end's part timed again with its layout
-       and extraction.
+       the README: 1706 s at commit 51755f8, with the front end's schematic
+       benches and faults and its layout's drc, lvs and pex. The
+       extraction holds about 1 100 transistors that ngspice simulates one
+       by one, and a transient step of the thd bench takes 4 to 7 minutes
+       on it, so every testbench on the extraction takes hours even on six
+       cores. It stands outside CI as ``make signoff-extraction``, has not
+       run to its end on the present layout, and its rows stand on
+       ``signoff/pending``.
    * - 7
      - medium
      - Stretch rows that must be empty at release, and a bounded
@@ -177,7 +185,10 @@ First review
        limits. Every row that the ac, op and noise benches measure holds
        on the schematic at ss_hot and ff_cold in ``signoff run
        signoff/frontend.toml``, and so does every row of the cs, thd,
-       switch and servo benches. *Planned*: the extraction.
+       switch and servo benches. On the extraction, in ``signoff sim`` at
+       commit 51755f8, every row measured holds at ss_hot and ff_cold but
+       cm_excursion, 0.379 V at ss_hot, and the THD rows are not measured
+       there yet.
    * - 10
      - medium
      - Output offset from mismatch is about 23 µA (σ) against the 1 µA
@@ -450,7 +461,7 @@ schematic's from ``signoff run signoff/frontend.toml`` on the same files.
        sizing study now sets the loop's pole at 470 MHz and the nulling
        resistor at 13 kΩ, which gives C_c a unit of 5.1 µm. Row peaking
        reads 0.00 dB on the schematic at the CI corners, at most 0.02 dB
-       in ``make wired``, and at most 0.79 dB on the extraction, at
+       in ``make wired``, and at most 0.64 dB on the extraction, at
        ff_cold with 1 pF. The budget itself is not raised yet and stands
        on ``signoff/pending`` as ``logrex:budget:extraction``.
    * - W2
@@ -476,7 +487,7 @@ schematic's from ``signoff run signoff/frontend.toml`` on the same files.
      - ``make wired``: bandwidth read 118 MHz at ff_high_passives_hot with
        2 pF at commit bf8d376, and reads 106 MHz there with the larger
        C_c of W1 in CI's run at commit 1c2e7ed, the least of the six
-       corners. On the extraction the row reads 113 MHz at ss_hot with
+       corners. On the extraction the row reads 111 MHz at ss_hot with
        2 pF. The crossings on the extraction come with the datasheet.
    * - W4
      - medium

@@ -28,7 +28,7 @@ and every subcircuit is written apart from the layout by
 | sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md` with the wiring budget of `sizing/wiring.tcl` on every node, every prediction within its row at tt, ss_hot and ff_cold, the servo's trims and the common-mode loop within their ranges and every device's saturation margin checked at all eleven corners (see Sizing study) |
 | front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held in CI to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met, the rows of the ac, switch and servo benches met with the wiring budget at six corners as well, and three stretch rows missed (see Front end) |
 | front-end testbenches | ac, op, noise, cs, thd, switch and servo drawn, and run by `make wired` on the schematic's subcircuit with the wiring budget at six corners |
-| front-end layout | `layout/frontend.tcl` draws it from the primitives, DRC, LVS and extraction pass in CI, `make check-layout` covers it, and `make signoff-extraction` runs every testbench on the extraction outside CI, since that takes hours on two cores (see Layout and Results on the extraction) |
+| front-end layout | `layout/frontend.tcl` draws it from the primitives, DRC, LVS and extraction pass in CI, and `make check-layout` covers it. Every testbench on the extraction takes hours, so it stands outside CI, where cm_excursion misses at ss_hot and the THD rows are not measured yet (see Layout and Results on the extraction) |
 | front-end views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
@@ -723,11 +723,11 @@ channel of its own on one side.
 |---|---|---|---|
 | input | M_amp and M_byp as one pair_interdigitated, sink, boost and its switches | p-tap | below, at the input edge |
 | amplifier | gain device, output device, common-mode pair and tail, half of the tail on ytail each side, the bias legs, the trims and the servo's mirror | | above |
-| sources | steering pair, x sources, gain load, R_cc and C_c, the steered source, and across the axis the copy pair, its sink, the bleeds, the pfet diodes and the pull-ups that drive the steering pair | n-well | above |
+| sources | steering pair, x sources, gain load, R_cc and C_c, the steered source, the pfet diodes of the bias and the sources of vcg, vref and the servo | n-well | above |
 | resistors | R2 beside the axis and R1 outside it on each side | | above |
-| outputs | output sources, the pfet diodes of the bias, the common-mode and servo pfets, the pass pfets and the decoder's pfets | n-well | above |
-| capacitors | the servo's MiM in one row of 11 units and R_z, R_b, R_vref, Rshift and the decoder's delay | | below |
-| decoder | the common-gate replica, the vref replica, the vcg and delay capacitors and the decoder's nfets | | above |
+| outputs | output sources, the common-mode and servo pfets, the copy diodes and pull-ups, the pass pfets and the decoder's pfets | n-well | above |
+| capacitors | the servo's MiM and R_z, R_b, R_vref, Rshift and the decoder's delay | | below |
+| decoder | the copy pair and its sink, the bleeds, the replicas, the vcg and delay capacitors, the decoder's nfets | | above |
 
 Every port of a cell leaves on a metal3 stub to its band's channel, where
 each net has a metal2 track. A net of more than one band rises on a metal4
@@ -740,7 +740,7 @@ down 2 µm for capm.11. Source and body of an array that share a net, and
 a diode's gate and drain, are joined inside the cell. The ports are
 labelled on their spine or track in the subcircuit's order.
 
-Five measures come from the extraction. The figures before each measure
+Four measures come from the extraction. The figures before each measure
 come from `signoff sim` and `signoff run` on drafts of the layout that
 were never committed.
 
@@ -758,13 +758,6 @@ were never committed.
   tracks, and the outputs read an offset of 24 µA at tt in amplifier mode
   (iout_off of the op bench) and switch_level read 119 µA, over its
   110 µA.
-- The steering pair's drivers sit beside it. With the copy pair and its
-  diodes two bands away, steer_x and steer_y carried about 90 fF each, and
-  the outputs' common mode moved 0.38 V at a mode change at ss_hot against
-  the 0.3 V of cm_excursion. ngspice on the switch bench's deck of CI's
-  schematic run at ss_hot, with a capacitor to vss of the extraction's
-  wire on each of 37 nets, read 0.34 V, 0.17 V without the 15 nets of
-  the mode change and 0.20 V with 25 fF on the two steering nets.
 - Tap contacts run in pieces. A tap's contacts are 1 µm pieces at most
   5 µm apart, in rings and in the arrays' body strips. Unbroken rows of
   cuts gave signoff's extraction 78 000 resistors, 70 000 of them on vss
@@ -781,8 +774,8 @@ stubs and spines run on metal3 and metal4 over every band.
 
 | figure | value |
 |---|---|
-| box that `make layout` reports | 197.72 × 199.22 µm, 39 390 µm² |
-| frontend.area_um2 of signoff | 39 390 µm² |
+| box that `make layout` reports | 186.73 × 206.4 µm, 38 541 µm² |
+| frontend.area_um2 of signoff | 38 541 µm² |
 | area row | ≤ 40 000 µm² |
 | target box of the plan | 150 × 150 µm, missed |
 
@@ -1008,6 +1001,82 @@ each change with neither gate on.
 | master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.68 mA at ff_cold in bypass |
 | decoder turned back to break before make | `decoder_break_before_make.patch`, on the schematic | cm_excursion | 0.719 V at ss_hot |
 
+### Results on the extraction
+
+signoff extracts the layout with `parasitics = "rc"`, about 23 000
+resistors and 3 200 capacitors around 1 144 transistors, and every bench
+then simulates each finger on its own. A transient step of the thd bench
+takes 4 to 7 minutes there and the bench up to 21 steps at each corner, so
+`make signoff-extraction` takes hours even on six cores, and CI cannot hold
+it (see CI). On the present layout the benches ran once each as `signoff
+sim signoff/frontend.toml BENCH` at commit 51755f8 at tt, ss_hot and
+ff_cold, which is no sign-off, and the schematic's column comes from CI's
+schematic run of commit 349b345 with the same sizes.
+
+| row | where | schematic, tt | extraction, tt | extraction, worst of the three | limit |
+|---|---|---|---|---|---|
+| gain | C_s 1 and 2 pF | 9.624 | 9.445 | 9.420 at ff_cold | 9 to 11 |
+| gain_bypass | C_s 1 and 2 pF | 0.972 | 0.968 | 0.960 at ss_hot | 0.9 to 1.1 |
+| bandwidth | C_s 1 pF | 238 MHz | 208 MHz | 159 MHz at ss_hot | ≥ 100 MHz |
+| bandwidth | C_s 2 pF | 158 MHz | 150 MHz | 111 MHz at ss_hot | ≥ 100 MHz |
+| peaking | C_s 1 pF | 0.00 dB | 0.10 dB | 0.64 dB at ff_cold | ≤ 1 dB |
+| peaking | C_s 2 pF | 0.00 dB | 0.00 dB | 0.21 dB at ff_cold | ≤ 1 dB |
+| noise | | 93.5 nA | 97.0 nA | 102.0 nA at ss_hot | ≤ 600 nA |
+| supply_current, supply_reserve | amplifier mode | 1.555 mA | 1.489 mA | 1.736 mA at ff_cold | ≤ 2 mA, ≤ 1.85 mA |
+| supply_current, supply_reserve | bypass | 1.557 mA | 1.494 mA | 1.742 mA at ff_cold | ≤ 2 mA, ≤ 1.85 mA |
+| output_cm | both modes | 1.013 V | 1.017 to 1.020 V | 0.976 to 1.045 V | 0.7 to 1.1 V |
+| switch_level | amplifier mode, 10 µA in | 96.2 µA | 92.9 µA | 92.2 µA at ff_cold | 90 to 110 µA |
+| mode_switch | worse direction | 35 ns | 139 ns | 205 ns at ss_hot | ≤ 1 µs |
+| cm_overshoot | worse mode | 0.06% | not finished |  | ≤ 20% |
+| cm_excursion | worse change | 0.207 V | 0.300 V | 0.379 V at ss_hot and 0.318 V at ff_cold, missed | ≤ 0.3 V |
+| servo_from_rails, our own | worst start and mode | 527 ns | 592 ns | 792 ns at ss_hot, ff_cold not finished | ≤ 1 µs |
+| thd_input, thd_input_unipolar, thd_amplifier | | ≥ 400, 274 and 32.9 µA | not measured | | ≥ 200, 200 and 20 µA |
+| gain_mismatch | 30 samples at tt | 9.412 to 9.910 | 8 samples, 9.328 to 9.485 | | ≥ 9 |
+| area | | | 38 541 µm² | | ≤ 40 000 µm² |
+
+The extraction loses about 2% of gain to R2's contacts and the straps
+and 10% of bandwidth at C_s 2 pF, and shows an output offset of 1.0 to
+2.0 µA in both modes where the schematic shows none (iout_off of the op
+bench), from the wiring of the two halves. cm_excursion misses at ss_hot and ff_cold and stands on `signoff/pending`
+with both figures. The mode change's nets carry 40 to 130 fF of wire, and
+the schematic with that wire reads 0.34 V at ss_hot (see Layout). The
+common-mode step of the switch bench and the servo bench at ff_cold had
+not finished when these figures were written down, and the two rows stand
+on `signoff/pending` for the extraction.
+
+The thd bench was not run to its end on the present layout. On the
+layout of commit 349b345, before the supply rails, its run at tt ended
+early, after its bipolar sweep read 0.37% THD at 400 µA, so thd_input
+stays above its limit there, and after one step of its one-way sweep,
+0.072% at 100 µA. The three THD rows and gain_mismatch stand on
+`signoff/pending` for the extraction.
+
+### Faults on the extraction
+
+The layout adds two faults, each a patch of `layout/frontend.tcl` rebuilt
+by `make layout netlist`: one R2 segment of the p half shorted by metal1
+from pad to pad, judged on the gain row and on lvs, and the input band's
+p-tap ring left out, judged by `make check-layout`. CI's schematic run
+catches the ring with the line `check-layout: frontend: Mamp_p_1 is
+outside every p-tap ring` and lists the two R2 entries as pending, since
+it extracts nothing. The faults check of `signoff run
+signoff/frontend.toml --only faults` at commit 349b345, whose layout
+differs from the present one by the supply rails alone, planted them and
+the four faults of the schematic on the extraction. It was stopped during
+its last fault, break before make, whose switch bench on the extraction
+takes longer than the rest together, so no verdict came of it, and these
+figures are read from its runs.
+
+| fault | row | figure on the extraction under the fault |
+|---|---|---|
+| one R2 segment shorted | gain | 12.12 to 12.17 at the CI corners |
+| one R2 segment shorted | lvs | XR2_p[1] is L=1.48 in the schematic and 0.74 in the layout |
+| input ring left out | `make check-layout` | `check-layout: frontend: Mamp_p_1 is outside every p-tap ring` and the same of Mamp_n_1, Msink_p_1 and Msink_n_1 |
+| decoder outputs swapped | gain | 0.959 to 0.972 |
+| compensation MiM four times larger | bandwidth | 42.5 MHz at ss_hot with 2 pF |
+| master bias mirror doubled | supply_current | 3.36 mA at ff_cold in bypass |
+| decoder turned back to break before make | cm_excursion | not measured, the run was stopped |
+
 ### Tests of the benches
 
 `tests/frontend_benches.test` runs each testbench's deck as xschem wrote
@@ -1091,7 +1160,21 @@ datasheet exists.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`.
 `make test` runs `make sizing` and `make wired` too, and
 `tests/sizing.test` fails when the sizes file it writes differs from the
-committed one. On a clean clone of commit a685a33 beside the shared lock,
+committed one. The front end's part of CI is its schematic run, every
+testbench on the schematic with the six faults, and its layout run, lock,
+drc, lvs and pex. Every testbench on the extraction takes hours even on
+six cores (see Results on the extraction), so `make signoff-extraction`
+stands outside CI.
+
+On a clean clone of commit 51755f8 beside the shared lock, `HOME=$(mktemp
+-d) CI=true taskset -c 0,1 bash .ci/run` passed in 1706 s of wall time on
+two cores, against the 60 minutes allowed, and closed with 724 passed, 0
+failed, while runs of the extraction shared the machine's other six cores.
+In that run the front end's schematic run took 409 s for its rows and
+124 s for its faults, and its layout run about a minute.
+Commit 349b345, with fewer runs beside it, took 942 s the same way.
+
+On a clean clone of commit a685a33 beside the shared lock,
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 732 s of
 wall time on two cores, against the 60 minutes allowed, and closed with
 598 passed, 0 failed. That run holds every testbench of the front end's
