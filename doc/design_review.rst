@@ -187,8 +187,8 @@ First review
        signoff/frontend.toml``, and so does every row of the cs, thd,
        switch and servo benches. On the extraction, in ``signoff sim`` at
        commit 51755f8, every row measured holds at ss_hot and ff_cold but
-       cm_excursion, 0.379 V at ss_hot, and the THD rows are not measured
-       there yet.
+       cm_excursion, 0.379 V at ss_hot and 0.318 V at ff_cold, and the
+       THD rows are not measured there yet.
    * - 10
      - medium
      - Output offset from mismatch is about 23 µA (σ) against the 1 µA
