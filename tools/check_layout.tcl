@@ -230,13 +230,8 @@ proc logrex::check::covered {layer x1 y1 x2 y2} {
 
 # CELLS
 
-proc logrex::check::cell {folder name type options} {
-    variable sides
-    if {[catch {needs $type $options} need]} {
-        return [list $need]
-    }
-
-    # files
+# A line for each of a cell's two files that is missing
+proc logrex::check::files {folder name} {
     set problems {}
     foreach extension {mag dict} {
         set path [file join $folder $name.$extension]
@@ -244,6 +239,17 @@ proc logrex::check::cell {folder name type options} {
             lappend problems "$path is missing"
         }
     }
+    return $problems
+}
+
+proc logrex::check::cell {folder name type options} {
+    variable sides
+    if {[catch {needs $type $options} need]} {
+        return [list $need]
+    }
+
+    # files
+    set problems [files $folder $name]
     if {[llength $problems]} {
         return $problems
     }
@@ -487,13 +493,7 @@ proc logrex::check::cell_once {folder name type options} {
 }
 
 proc logrex::check::top {folder name} {
-    set problems {}
-    foreach extension {mag dict} {
-        set path [file join $folder $name.$extension]
-        if {![file isfile $path]} {
-            lappend problems "$path is missing"
-        }
-    }
+    set problems [files $folder $name]
     if {[llength $problems]} {
         return $problems
     }
