@@ -1027,7 +1027,7 @@ schematic run of commit 349b345 with the same sizes.
 | output_cm | both modes | 1.013 V | 1.017 to 1.020 V | 0.976 to 1.045 V | 0.7 to 1.1 V |
 | switch_level | amplifier mode, 10 µA in | 96.2 µA | 92.9 µA | 92.2 µA at ff_cold | 90 to 110 µA |
 | mode_switch | worse direction | 35 ns | 139 ns | 205 ns at ss_hot | ≤ 1 µs |
-| cm_overshoot | worse mode | 0.06% | 0.69% | 0.69% at tt, ff_cold not finished | ≤ 20% |
+| cm_overshoot | worse mode | 0.06% | 0.69% | 1.90% at ff_cold | ≤ 20% |
 | cm_excursion | worse change | 0.207 V | 0.300 V | 0.379 V at ss_hot and 0.318 V at ff_cold, missed | ≤ 0.3 V |
 | servo_from_rails, our own | worst start and mode | 527 ns | 592 ns | 792 ns at ss_hot | ≤ 1 µs |
 | thd_input, thd_input_unipolar, thd_amplifier | | ≥ 400, 274 and 32.9 µA | not measured | | ≥ 200, 200 and 20 µA |
@@ -1039,10 +1039,7 @@ and 10% of bandwidth at C_s 2 pF, and shows an output offset of 1.0 to
 2.0 µA in both modes where the schematic shows none (iout_off of the op
 bench), from the wiring of the two halves. cm_excursion misses at ss_hot and ff_cold and stands on `signoff/pending`
 with both figures. The mode change's nets carry 40 to 130 fF of wire, and
-the schematic with that wire reads 0.34 V at ss_hot (see Layout). The
-common-mode step of the switch bench at ff_cold had not finished when
-these figures were written down, and cm_overshoot stands on
-`signoff/pending` for the extraction.
+the schematic with that wire reads 0.34 V at ss_hot (see Layout).
 
 The thd bench was not run to its end on the present layout. On the
 layout of commit 349b345, before the supply rails, its run at tt ended
