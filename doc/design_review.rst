@@ -137,7 +137,7 @@ First review
        eight corners run with ``-D corners=full`` before a release, and each
        testbench loads the models once.
      - ``.ci/run`` timed on two cores with ``taskset -c 0,1``, the time in
-       the README: 1706 s at commit 51755f8, with the front end's schematic
+       the README: 1138 s at commit ff9862b, with the front end's schematic
        benches and faults and its layout's drc, lvs and pex. The
        extraction holds about 1 100 transistors that ngspice simulates one
        by one, and a transient step of the thd bench takes 4 to 7 minutes

@@ -1163,13 +1163,13 @@ drc, lvs and pex. Every testbench on the extraction takes hours even on
 six cores (see Results on the extraction), so `make signoff-extraction`
 stands outside CI.
 
-On a clean clone of commit 51755f8 beside the shared lock, `HOME=$(mktemp
--d) CI=true taskset -c 0,1 bash .ci/run` passed in 1706 s of wall time on
+On a clean clone of commit ff9862b beside the shared lock, `HOME=$(mktemp
+-d) CI=true taskset -c 0,1 bash .ci/run` passed in 1138 s of wall time on
 two cores, against the 60 minutes allowed, and closed with 724 passed, 0
-failed, while runs of the extraction shared the machine's other six cores.
-In that run the front end's schematic run took 409 s for its rows and
-124 s for its faults, and its layout run about a minute.
-Commit 349b345, with fewer runs beside it, took 942 s the same way.
+failed. In that run the front end's schematic run took 290 s for its rows
+and 143 s for its faults, and its layout run about a minute. Commit
+51755f8 took 1706 s the same way while runs of the extraction shared the
+machine's other six cores, and commit 349b345 942 s.
 
 On a clean clone of commit a685a33 beside the shared lock,
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 732 s of
