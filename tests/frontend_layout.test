@@ -238,4 +238,23 @@ test strap_heights "a strap of two pins at different heights fails" -body {
     logrex::frontend::strap ytail {{ytail -500 300 {}} {ytail 700 301 {}}}
 } -returnCodes error -result {logrex: frontend: the strap of ytail needs two pins at one height, found 2}
 
+# TAP CONTACTS IN PIECES
+test dashes_short "a rectangle no longer than a piece stays whole" -body {
+    logrex::paint::dashes {psc 0 0 200 34} 200 1000
+} -result {{psc 0 0 200 34}}
+
+test dashes_long "pieces start and end with the rectangle, at most a pitch apart" -body {
+    set pieces [logrex::paint::dashes {psc 0 0 2201 34} 200 1000]
+    set starts [lmap piece $pieces {lindex $piece 1}]
+    set gaps {}
+    foreach a [lrange $starts 0 end-1] b [lrange $starts 1 end] {
+        lappend gaps [expr {$b - $a <= 1000}]
+    }
+    list [llength $pieces] [lindex $pieces 0] [lindex $pieces end] [lsort -unique $gaps]
+} -result {4 {psc 0 0 200 34} {psc 2001 0 2201 34} 1}
+
+test dashes_upright "an upright rectangle is cut along y" -body {
+    logrex::paint::dashes {mcon 0 0 34 1200} 200 1000
+} -result {{mcon 0 0 34 200} {mcon 0 1000 34 1200}}
+
 cleanupTests
