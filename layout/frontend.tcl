@@ -1238,7 +1238,9 @@ proc logrex::frontend::build {} {
     }
     logrex::paint::emit $shapes
 
-    # ports on a spine, or else on the track
+    # ports on a spine, or else on the track at its end nearer the axis.
+    # Keep an input's port beside the common-gate pair, since the wire
+    # between them adds to 1/gm and lowers the input pole
     set labels {}
     foreach net $ports {
         if {[dict exists $rails $net]} {
@@ -1251,7 +1253,8 @@ proc logrex::frontend::build {} {
             lappend labels [list $net metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]]
         } elseif {[dict exists $track_places $net]} {
             lassign [lindex [dict get $track_places $net] 0] y a b
-            lappend labels [list $net metal2 [expr {$a - 30}] [expr {$y - 30}] [expr {$a + 30}] [expr {$y + 30}]]
+            set x [expr {abs($a) <= abs($b) ? $a : $b}]
+            lappend labels [list $net metal2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]]
         } else {
             error "logrex: frontend: port $net has no wire"
         }

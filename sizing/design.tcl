@@ -15,7 +15,7 @@ namespace eval logrex::sizing {
     # Inversion levels and targets that the sizes follow
     variable targets {
         cg_gm_id 17 sink_gm_id 11 pfet_gm_id 9 output_gm_id 16.5 gain_gm_id 20
-        cm_gm_id 14 vin 0.3 loop_pole 515e6 nulling 16.75e3
+        cm_gm_id 14 vin 0.3 loop_pole 515e6 nulling 14.3e3
         output_cm 1.0 vdd 1.8 servo_zero 17e6
     }
 

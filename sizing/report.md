@@ -57,7 +57,7 @@ Widths and lengths in µm, fingers and segments for each side.
 | cc_w | 4.85 | width of the Miller MiM unit from the nulling resistor to x |
 | cc_l | 4.85 | its length |
 | cc_zero_w | 0.69 | segment width of the nulling resistor from the gain node to the Miller MiM, res_high_po |
-| cc_zero_l | 34.45 | its segment length |
+| cc_zero_l | 29.25 | its segment length |
 | cc_zero_segments | 1 | its segments in series |
 | cm_w | 1.4 | finger width of the four nfets of the two common-mode pairs |
 | cm_l | 0.5 | their length |
@@ -206,12 +206,12 @@ stage, the follower into the divider and the output into half of the 1 kΩ load.
 
 | corner | C_s | input pole | loop pole | bandwidth | peaking (dB) | gain | bypass bandwidth | bypass gain |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 pF | 370 MHz | 513 MHz | 240 MHz | 0.00 | 9.771 | 388 MHz | 0.989 |
+| tt | 1 pF | 370 MHz | 513 MHz | 230 MHz | 0.00 | 9.771 | 388 MHz | 0.989 |
 | tt | 2 pF | 192 MHz | 513 MHz | 154 MHz | 0.00 | 9.771 | 222 MHz | 0.989 |
-| ss_hot | 1 pF | 264 MHz | 359 MHz | 163 MHz | 0.00 | 9.765 | 309 MHz | 0.990 |
-| ss_hot | 2 pF | 136 MHz | 359 MHz | 105 MHz | 0.00 | 9.765 | 171 MHz | 0.990 |
-| ff_cold | 1 pF | 530 MHz | 738 MHz | 331 MHz | 0.00 | 9.766 | 476 MHz | 0.988 |
-| ff_cold | 2 pF | 274 MHz | 738 MHz | 224 MHz | 0.00 | 9.766 | 285 MHz | 0.988 |
+| ss_hot | 1 pF | 264 MHz | 359 MHz | 157 MHz | 0.00 | 9.765 | 309 MHz | 0.990 |
+| ss_hot | 2 pF | 136 MHz | 359 MHz | 106 MHz | 0.00 | 9.765 | 171 MHz | 0.990 |
+| ff_cold | 1 pF | 530 MHz | 738 MHz | 319 MHz | 0.00 | 9.766 | 476 MHz | 0.988 |
+| ff_cold | 2 pF | 274 MHz | 738 MHz | 222 MHz | 0.00 | 9.766 | 285 MHz | 0.988 |
 
 C_node is 147 fF, C_x 225 fF and C_out 299 fF at tt, with junctions estimated from the kit's cj.
 The bandwidth row is 100 MHz at C_s 1 and 2 pF.
@@ -343,7 +343,7 @@ Two faults of the specification move figures that this model predicts. Both are 
 
 | fault | figure | predicted | row |
 | --- | --- | --- | --- |
-| compensation MiM four times larger | bandwidth at C_s 2 pF | 71.9 MHz | ≥ 100 MHz |
+| compensation MiM four times larger | bandwidth at C_s 2 pF | 67.3 MHz | ≥ 100 MHz |
 | master bias mirror doubled | amplifier-mode supply current | 3.19 mA | ≤ 2.00 mA |
 
 ## Checks
@@ -351,7 +351,7 @@ Two faults of the specification move figures that this model predicts. Both are 
 | check | result |
 | --- | --- |
 | tt bypass mode, the larger, draws 1.56 mA, limit 1.85 mA | pass |
-| tt C_s 1p bandwidth 240 MHz, limit 100 MHz | pass |
+| tt C_s 1p bandwidth 230 MHz, limit 100 MHz | pass |
 | tt C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
 | tt C_s 1p gain 9.771 | pass |
 | tt C_s 1p bypass gain 0.989 | pass |
@@ -365,11 +365,11 @@ Two faults of the specification move figures that this model predicts. Both are 
 | tt thd_amplifier 30.9 µA, limit 20.0 µA | pass |
 | tt bypass sink bias 340 µA over a one-way peak of 200 µA | pass |
 | ss_hot bypass mode, the larger, draws 1.33 mA, limit 1.85 mA | pass |
-| ss_hot C_s 1p bandwidth 163 MHz, limit 100 MHz | pass |
+| ss_hot C_s 1p bandwidth 157 MHz, limit 100 MHz | pass |
 | ss_hot C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
 | ss_hot C_s 1p gain 9.765 | pass |
 | ss_hot C_s 1p bypass gain 0.990 | pass |
-| ss_hot C_s 2p bandwidth 105 MHz, limit 100 MHz | pass |
+| ss_hot C_s 2p bandwidth 106 MHz, limit 100 MHz | pass |
 | ss_hot C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
 | ss_hot C_s 2p gain 9.765 | pass |
 | ss_hot C_s 2p bypass gain 0.990 | pass |
@@ -379,11 +379,11 @@ Two faults of the specification move figures that this model predicts. Both are 
 | ss_hot thd_amplifier 31.2 µA, limit 20.0 µA | pass |
 | ss_hot bypass sink bias 290 µA over a one-way peak of 200 µA | pass |
 | ff_cold bypass mode, the larger, draws 1.83 mA, limit 1.85 mA | pass |
-| ff_cold C_s 1p bandwidth 331 MHz, limit 100 MHz | pass |
+| ff_cold C_s 1p bandwidth 319 MHz, limit 100 MHz | pass |
 | ff_cold C_s 1p peaking 0.00 dB, limit 1.0 dB | pass |
 | ff_cold C_s 1p gain 9.766 | pass |
 | ff_cold C_s 1p bypass gain 0.988 | pass |
-| ff_cold C_s 2p bandwidth 224 MHz, limit 100 MHz | pass |
+| ff_cold C_s 2p bandwidth 222 MHz, limit 100 MHz | pass |
 | ff_cold C_s 2p peaking 0.00 dB, limit 1.0 dB | pass |
 | ff_cold C_s 2p gain 9.766 | pass |
 | ff_cold C_s 2p bypass gain 0.988 | pass |
