@@ -10,7 +10,8 @@ on ``signoff/pending``. Figures of the front end's schematic come from
 all eleven corners and at
 the crossings from the runs that ``doc/corners.md`` names. Figures of the
 extraction come from ``signoff sim signoff/frontend.toml BENCH`` at commit
-51755f8, outside CI, which is no sign-off.
+51755f8, and those of W1 and W3 at commit 3be36c7, outside CI, which is no
+sign-off.
 
 First review
 ------------
@@ -458,12 +459,13 @@ schematic's from ``signoff run signoff/frontend.toml`` on the same files.
        Those figures are of commit bf8d376. The layout then put about
        52 fF of wire on each gain node, 8 fF of it to x, five times the
        budget, and a draft of it read 1.47 dB at ff_cold with 1 pF. The
-       sizing study now sets the loop's pole at 470 MHz and the nulling
-       resistor at 13 kΩ, which gives C_c a unit of 5.1 µm. Row peaking
-       reads 0.00 dB on the schematic at the CI corners, at most 0.02 dB
-       in ``make wired``, and at most 0.64 dB on the extraction, at
-       ff_cold with 1 pF. The budget itself is not raised yet and stands
-       on ``signoff/pending`` as ``logrex:budget:extraction``.
+       sizing study now sets the loop's pole at 515 MHz and the nulling
+       resistor at 14.3 kΩ, which gives C_c a unit of 4.85 µm. At commit
+       3be36c7 row peaking reads 0.00 dB on the schematic at the CI
+       corners, at most 0.09 dB in ``make wired``, and at most 0.94 dB on
+       the extraction at the eleven corners and the crossings, at ff_cold
+       with 1 pF. The budget itself is not raised yet and stands on
+       ``signoff/pending`` as ``logrex:budget:extraction``.
    * - W2
      - high
      - 50 fF on each output or 30 fF on ``cmfb`` took cm_overshoot to 22.1%
@@ -485,10 +487,11 @@ schematic's from ``signoff run signoff/frontend.toml`` on the same files.
      - The nulling resistor and the larger load raise the gain node's pole,
        so the MiM could shrink while the peaking fell.
      - ``make wired``: bandwidth read 118 MHz at ff_high_passives_hot with
-       2 pF at commit bf8d376, and reads 106 MHz there with the larger
-       C_c of W1 in CI's run at commit 1c2e7ed, the least of the six
-       corners. On the extraction the row reads 111 MHz at ss_hot with
-       2 pF. The crossings on the extraction come with the datasheet.
+       2 pF at commit bf8d376, and reads 111 MHz there in ``make test`` at
+       commit 3be36c7, the least of the six corners. On the extraction the
+       crossings' own row bandwidth_high_passives_hot reads 101.2 MHz there
+       with 2 pF in ``signoff sim signoff/frontend.toml ac -D
+       corners=crossings``.
    * - W4
      - medium
      - At tt the outputs' common mode rose to ``vdd`` at both mode changes,

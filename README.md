@@ -28,7 +28,7 @@ and every subcircuit is written apart from the layout by
 | sizing study | `make sizing` writes `sizing/frontend_sizes.spice` and `sizing/report.md` with the wiring budget of `sizing/wiring.tcl` on every node, every prediction within its row at tt, ss_hot and ff_cold, the servo's trims and the common-mode loop within their ranges and every device's saturation margin checked at all eleven corners (see Sizing study) |
 | front-end schematic | `xschem/frontend.sch` and its symbol, every size from the sizes file, held in CI to every row of the specification but area at tt, ss_hot and ff_cold, every binding row met, the rows of the ac, switch and servo benches met with the wiring budget at six corners as well, and three stretch rows missed (see Front end) |
 | front-end testbenches | ac, op, noise, cs, thd, switch and servo drawn, and run by `make wired` on the schematic's subcircuit with the wiring budget at six corners |
-| front-end layout | `layout/frontend.tcl` draws it from the primitives, DRC, LVS and extraction pass in CI, and `make check-layout` covers it. Every testbench on the extraction takes hours, so it stands outside CI, where cm_excursion misses at ss_hot and the THD rows are not measured yet (see Layout and Results on the extraction) |
+| front-end layout | `layout/frontend.tcl` draws it from the primitives, DRC, LVS and extraction pass in CI, and `make check-layout` covers it. Every testbench on the extraction takes hours, so it stands outside CI, where cm_excursion misses at the three CI corners and the THD rows are not measured yet (see Layout and Results on the extraction) |
 | front-end views, bandgap | not built yet |
 
 `signoff/pending` lists every item that is not built or not met, one row
@@ -351,13 +351,15 @@ current density over a 30 kΩ res_high_po, which puts the input nodes near
 The x node drives the gate of a common-source nfet whose pfet load drives
 the output device, a follower into R2. R1 = 9·R2 returns to x, and a MiM
 from the gain node to x sets the closed loop's pole at A_f/(2π·R1·C_c),
-where A_f is the follower's gain. A nulling resistor of 13 kΩ between the
-gain node and the MiM turns the MiM's right-half-plane zero into a
+where A_f is the follower's gain. A nulling resistor of 14.3 kΩ between
+the gain node and the MiM turns the MiM's right-half-plane zero into a
 left-half-plane one, and the gain stage's load carries 10 fingers, which
 raises the gain node's pole. Together they hold the peaking with the wire
 that the layout puts on the gain node, about five times the wiring budget
-(see Layout). The targets of 470 MHz for the loop's pole and 13 kΩ for the
-nulling resistor were set from the extraction.
+(see Layout). The targets of 515 MHz for the loop's pole and 14.3 kΩ for
+the nulling resistor are set on the extraction, between the peaking at
+ff_cold with C_s 1 pF and the bandwidth at the crossing
+ff_high_passives_hot with 2 pF.
 
 R2 of both halves returns to one node, ytail, and a tail of 128 unit
 fingers draws from it. The divider still sets a differential gain of ten,
@@ -418,7 +420,7 @@ mismatch at each corner. The tail is sized for 15 µA in R1, which puts y
 near 0.56 V and the gain node near 1.39 V at tt, under the gain load's
 saturation edge at every corner.
 
-The sizes and currents below come from `make sizing` at commit 349b345.
+The sizes and currents below come from `make sizing` at commit 3be36c7.
 
 | role | primitive | size | current at tt |
 |---|---|---|---|
@@ -437,7 +439,7 @@ The sizes and currents below come from `make sizing` at commit 349b345.
 | tail on ytail | nfet_array | 128 fingers of 1.4 × 1 µm | 609 µA for both halves |
 | output sources | pfet_array | 57 fingers of 3.35 × 1 µm on obias, 9 of 1.75 × 0.5 µm on cmfb | 346 and 45 µA |
 | R2, R1 | res_high_po_array | 2 and 18 segments of 2.85 × 0.74 µm | 455 Ω, 4.10 kΩ |
-| C_c and its nulling resistor | mim_array, res_high_po_array | one 5.1 µm unit, one 0.69 × 26.5 µm segment | 55 fF, 13 kΩ |
+| C_c and its nulling resistor | mim_array, res_high_po_array | one 4.85 µm unit, one 0.69 × 29.25 µm segment | 50 fF, 14.3 kΩ |
 | common-mode pairs, tails | pair_common_centroid, nfet_array | 2 fingers of 1.4 × 0.5 µm, 4 of 1.4 × 1 µm | 18 µA a pair |
 | vref replica, its source, R_vref | nfet_array, pfet_array, res_high_po_array | a pair device, one 3.35 × 1 µm finger on pbias, one 0.69 × 18 µm xhigh_po segment | 4.9 µA |
 | servo | mirror, mim_array, res_high_po_array | one finger each of reference, diode, mirror and replica, 11 units of 10 µm, R_z of one 0.69 × 7.65 µm segment | 5 µA |
@@ -559,7 +561,7 @@ fingers of the 4-finger legs beside them, brought it within bounds.
 
 ### Predictions
 
-`make sizing` at commit 349b345 gave these, among the tables of
+`make sizing` at commit 3be36c7 gave these, among the tables of
 `sizing/report.md`. Bandwidth, peaking and gain come from a nodal model of
 one half with the operating points of the tables and junction capacitances
 from the kit's cj. Noise is the seed's expression (4) in MOS form, with
@@ -577,8 +579,8 @@ saturation edge.
 | supply current, amplifier mode | 1.55 mA | 1.32 mA | 1.83 mA | ≤ 1.85 mA |
 | supply current, bypass mode | 1.56 mA | 1.33 mA | 1.83 mA | ≤ 1.85 mA |
 | input pole at C_s 2 pF | 192 MHz | 136 MHz | 274 MHz | |
-| bandwidth at C_s 1 pF | 216 MHz | 147 MHz | 303 MHz | ≥ 100 MHz |
-| bandwidth at C_s 2 pF | 147 MHz | 101 MHz | 213 MHz | ≥ 100 MHz |
+| bandwidth at C_s 1 pF | 230 MHz | 157 MHz | 319 MHz | ≥ 100 MHz |
+| bandwidth at C_s 2 pF | 154 MHz | 106 MHz | 222 MHz | ≥ 100 MHz |
 | gain | 9.771 | 9.765 | 9.766 | 9 to 11 |
 | noise, 1 kHz to 100 MHz | 98.6 nA | 102 nA | 99.0 nA | ≤ 600 nA |
 | bypass one-way input at 1% THD | 268 µA | 205 µA | 342 µA | ≥ 200 µA |
@@ -587,7 +589,7 @@ saturation edge.
 
 Every figure holds the wiring budget, and the model gives no peaking at
 the three corners. With the compensation
-MiM four times larger the model gives 60.7 MHz at C_s 2 pF at tt, and with
+MiM four times larger the model gives 67.3 MHz at C_s 2 pF at tt, and with
 the master bias mirror doubled 3.19 mA in amplifier mode, so both planned
 faults should fail their rows, and on the schematic both do (see Front
 end). Bandwidth, noise, gain,
@@ -740,19 +742,27 @@ down 2 µm for capm.11. Source and body of an array that share a net, and
 a diode's gate and drain, are joined inside the cell. The ports are
 labelled on their spine or track in the subcircuit's order.
 
-Four measures come from the extraction. The figures before each measure
+Five measures come from the extraction. The figures before each measure
 come from `signoff sim` and `signoff run` on drafts of the layout that
 were never committed.
 
 - The divider's current runs on no track. A metal2 strap joins R1 and R2
   of each half at y, and one joins the R2 of both halves at ytail. Without
   them the tracks added to R2 and the gain read 8.94 at tt.
-- The compensation is re-sized. The gain node carries about 50 fF of
-  wire, 8 fF of it to x, where the budget held 10.6 fF, and the peaking
-  read 1.47 dB at ff_cold with C_s 1 pF. The sizing study's target for
-  the loop's pole went from 550 to 470 MHz and for the nulling resistor
-  from 3.6 to 13 kΩ, which gives C_c a unit of 5.1 µm and R_cc a
-  segment of 26.5 µm, drawn as two pieces of 13.25 µm.
+- The compensation is sized on the extraction. The gain node carries
+  about 50 fF of wire, 8 fF of it to x, where the budget held 10.6 fF,
+  and with the budget's compensation the peaking read 1.47 dB at ff_cold
+  with C_s 1 pF. The sizing study's targets of 515 MHz for the loop's
+  pole and 14.3 kΩ for the nulling resistor give C_c a unit of 4.85 µm
+  and R_cc a segment of 29.25 µm, drawn as two pieces of 14.625 µm. A
+  larger nulling resistor widens the band at ff_high_passives_hot, but it
+  lifts the outputs' common mode further at the change back to amplifier
+  mode and widens bw_change on the schematic, two rows that already miss.
+- The inputs' ports sit beside the common-gate pair. Each is labelled on
+  its metal2 track at the end nearer the axis, next to the pair's source
+  stub, so that no length of track lies between the port and the pair
+  and both halves see the same wire. The wire between them adds to 1/g_m
+  and lowers the input pole.
 - The supplies are fed on the axis. With each port on the left spine,
   the right side's sources sat a few millivolts away through the channels'
   tracks, and the outputs read an offset of 24 µA at tt in amplifier mode
@@ -774,8 +784,8 @@ stubs and spines run on metal3 and metal4 over every band.
 
 | figure | value |
 |---|---|
-| box that `make layout` reports | 186.73 × 206.4 µm, 38 541 µm² |
-| frontend.area_um2 of signoff | 38 541 µm² |
+| box that `make layout` reports | 186.23 × 206.4 µm, 38 438 µm² |
+| frontend.area_um2 of signoff | 38 438 µm² |
 | area row | ≤ 40 000 µm² |
 | target box of the plan | 150 × 150 µm, missed |
 
@@ -876,38 +886,38 @@ holds the schematic's netlist to every row that these benches measure, at
 tt, ss_hot and ff_cold, and ends in `SIGNOFF OPEN`. Each row stands on
 `signoff/pending` for this run, whose cell has no layout, and `make
 signoff-extraction` holds the extraction to it (see Results on the
-extraction). The schematic's figures come from that run in `.ci/run` at
-commit 349b345, and the wired column from `make wired` in the same run,
+extraction). The schematic's figures come from that run in `make test`
+at commit 3be36c7, and the wired column from `make wired` in the same run,
 the worst of tt, ss_hot, ff_cold, sf_cold, ff_high_passives_hot and
 ff_high_passives_cold with the wiring budget.
 
 | row | where | tt | ss_hot | ff_cold | wired, worst | limit |
 |---|---|---|---|---|---|---|
-| gain | C_s 1 and 2 pF | 9.624 | 9.595 | 9.620 | 9.585 to 9.684 | 9 to 11 |
+| gain | C_s 1 and 2 pF | 9.624 | 9.595 | 9.620 | 9.588 to 9.684 | 9 to 11 |
 | gain_bypass | C_s 1 and 2 pF | 0.972 | 0.965 | 0.974 | 0.964 to 0.980 | 0.9 to 1.1 |
-| bandwidth | C_s 1 pF | 238 MHz | 174 MHz | 298 MHz | 153 MHz at ff_high_passives_hot | ≥ 100 MHz |
-| bandwidth | C_s 2 pF | 158 MHz | 114 MHz | 207 MHz | 106 MHz at ff_high_passives_hot | ≥ 100 MHz |
-| peaking | C_s 1 pF | 0.00 dB | 0.00 dB | 0.00 dB | 0.02 dB at ff_cold | ≤ 1 dB |
-| peaking | C_s 2 pF | 0.00 dB | 0.00 dB | 0.00 dB | 0.00 dB | ≤ 1 dB |
-| noise | | 93.5 nA | 96.9 nA | 95.1 nA | | ≤ 600 nA |
+| bandwidth | C_s 1 pF | 251 MHz | 186 MHz | 310 MHz | 160 MHz at ff_high_passives_hot | ≥ 100 MHz |
+| bandwidth | C_s 2 pF | 165 MHz | 119 MHz | 215 MHz | 111 MHz at ff_high_passives_hot | ≥ 100 MHz |
+| peaking | C_s 1 pF | 0.00 dB | 0.00 dB | 0.00 dB | 0.09 dB at ff_cold | ≤ 1 dB |
+| peaking | C_s 2 pF | 0.00 dB | 0.00 dB | 0.00 dB | 0.01 dB at ff_cold | ≤ 1 dB |
+| noise | | 93.4 nA | 96.8 nA | 95.1 nA | | ≤ 600 nA |
 | supply_current, supply_reserve | amplifier mode | 1.555 mA | 1.320 mA | 1.834 mA | | ≤ 2 mA, ≤ 1.85 mA |
 | supply_current, supply_reserve | bypass | 1.557 mA | 1.322 mA | 1.838 mA | | ≤ 2 mA, ≤ 1.85 mA |
 | output_cm | both modes | 1.013 V | 0.973 V | 1.037 V | | 0.7 to 1.1 V |
 | thd_input | bipolar, bypass | ≥ 400 µA | ≥ 400 µA | ≥ 400 µA | | ≥ 200 µA |
 | thd_input_unipolar | one-way, bypass | 274 µA | 211 µA | 350 µA | | ≥ 200 µA |
-| thd_amplifier | one-way, amplifier mode | 32.9 µA | 28.9 µA | 40.0 µA | | ≥ 20 µA |
+| thd_amplifier | one-way, amplifier mode | 33.1 µA | 29.2 µA | 40.1 µA | | ≥ 20 µA |
 | switch_level | amplifier mode, 10 µA in | 96.2 µA | 95.9 µA | 96.2 µA | 95.9 to 96.8 µA | 90 to 110 µA |
-| mode_switch | worse direction | 35 ns | 85 ns | 11 ns | 85 ns at ss_hot | ≤ 1 µs |
+| mode_switch | worse direction | 35 ns | 85 ns | 13 ns | 85 ns at ss_hot | ≤ 1 µs |
 | cm_overshoot | worse mode | 0.06% | 0.02% | 0.61% | 0.65% at ff_cold | ≤ 20% |
-| cm_excursion | worse change | 0.207 V | 0.232 V | 0.228 V | 0.230 V at ff_high_passives_hot | ≤ 0.3 V |
+| cm_excursion | worse change | 0.209 V | 0.234 V | 0.235 V | 0.231 V at ff_high_passives_hot | ≤ 0.3 V |
 | servo_from_rails, our own | worst start and mode | 527 ns | 669 ns | 392 ns | 724 ns at ff_high_passives_hot | ≤ 1 µs |
 
 A figure marked ≥ is the largest step of the CI list, which reached no 1%
 THD. In 30 mismatch samples at tt the gain ran from 9.412 to 9.910, which
 meets gain_mismatch.
 
-The outputs' common mode moves at most 0.23 V at a mode change at the CI
-corners, at ss_hot. At the crossings ss_cold_low_supply,
+The outputs' common mode moves at most 0.235 V at a mode change at the CI
+corners, at ff_cold. At the crossings ss_cold_low_supply,
 ss_low_passives_cold and ff_hot_low_supply it moved 0.229, 0.232 and
 0.224 V in `signoff sim signoff/frontend.toml switch --schematic --corner
 NAME -D corners=crossings` at commit bf8d376, before the compensation was
@@ -917,13 +927,13 @@ run of commit bf8d376, against 66 to 98% at commit 74f06da.
 
 The stretch rows miss and stand on `signoff/pending`. bandwidth_220 misses
 at four of its six points, all but tt and ff_cold with 1 pF.
-bw_change reads 30.5 to 34.7%, because the common-gate pair's input pole,
+bw_change reads 30.7 to 35.8%, because the common-gate pair's input pole,
 which falls as C_s grows, is one of the two poles that set the bandwidth.
 offset_sigma reads a sigma of 14.3 µA over 30 samples at tt, since the
 block has no offset loop. signoff computes the dynamic-range goal only on
 the extraction, so `tools/stretch_rows.tcl` takes the locked expression on
 the schematic's worst figures in its stead, min(211.3 µA, 400 µA) /
-(2√2 · 96.7 nA) = 773, or 57.8 dB, over the 50 dB goal. The 400 µA of
+(2√2 · 96.8 nA) = 772, or 57.7 dB, over the 50 dB goal. The 400 µA of
 thd_input is a lower bound, so the one-way input sets the figure.
 
 The thinnest margins at these corners are the supply current at ff_cold,
@@ -959,27 +969,27 @@ figures at tt. Bandwidth and noise must agree within a factor of 2, gain
 within 3%, supply current within 5%, the one-way inputs at 1% THD within a
 factor of 1.5, the servo node in each mode within 15 mV of the schematic's
 `.op` and the output device's current in bypass within 10%. On the sizes
-of commit 349b345 and the schematic's figures of its CI run it printed
-these.
+of commit 3be36c7 and the schematic's figures of its run in `make test` it
+printed these.
 
 | figure | sizing study | schematic |
 |---|---|---|
-| bandwidth at C_s 1 pF | 215.8 MHz | 237.8 MHz |
-| bandwidth at C_s 2 pF | 147.1 MHz | 158.1 MHz |
-| noise | 98.57 nA | 93.46 nA |
+| bandwidth at C_s 1 pF | 230.1 MHz | 250.6 MHz |
+| bandwidth at C_s 2 pF | 153.6 MHz | 165.3 MHz |
+| noise | 98.57 nA | 93.44 nA |
 | gain | 9.771 | 9.624 |
 | bypass gain | 0.9889 | 0.9715 |
 | supply current, amplifier mode | 1.555 mA | 1.555 mA |
 | supply current, bypass | 1.559 mA | 1.557 mA |
 | one-way bypass input at 1% THD | 268.2 µA | 273.8 µA |
-| one-way amplifier-mode input at 1% THD | 30.87 µA | 32.94 µA |
+| one-way amplifier-mode input at 1% THD | 30.87 µA | 33.09 µA |
 | servo node, amplifier mode | 753.0 mV | 752.0 mV |
 | servo node, bypass | 753.9 mV | 752.4 mV |
 | output device in bypass | 48.24 µA | 48.03 µA |
 
 The bandwidth agrees within 10%, the noise within 6%, the other figures
 within 2.5% and the servo node within 2 mV, but the amplifier-mode
-one-way input, which the model puts 6% low, since it clips hard at the
+one-way input, which the model puts 7% low, since it clips hard at the
 gain load's saturation edge where the schematic only starts to compress.
 The study's nodal model gives less peaking than the schematic, and no
 test holds it.
@@ -988,8 +998,8 @@ test holds it.
 
 `signoff/frontend.toml` plants four faults of the schematic, each a patch
 in `tests/faults/` rebuilt by `make layout netlist`, so that the layout
-follows them. CI's schematic run at commit 349b345 catches all four on the
-schematic. The fault of break before make trades the outputs of the
+follows them. The schematic run of `make test` at commit 3be36c7 catches
+all four on the schematic. The fault of break before make trades the outputs of the
 decoder's NAND and NOR, so that the old path's gate turns off at once and
 the new one on only after the delay, which leaves a gap of the delay at
 each change with neither gate on.
@@ -997,7 +1007,7 @@ each change with neither gate on.
 | fault | patch | row | figure under the fault |
 |---|---|---|---|
 | decoder outputs swapped | `decoder_swapped.patch`, on the schematic | gain | 0.965 at ss_hot |
-| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 44.7 MHz at ss_hot with 2 pF |
+| compensation MiM four times larger | `mim_times_four.patch`, on the sizes file | bandwidth | 49.8 MHz at ss_hot with 2 pF |
 | master bias mirror doubled | `master_mirror_doubled.patch`, on the sizes file | supply_current | 3.68 mA at ff_cold in bypass |
 | decoder turned back to break before make | `decoder_break_before_make.patch`, on the schematic | cm_excursion | 0.719 V at ss_hot |
 
@@ -1008,38 +1018,53 @@ resistors and 3 200 capacitors around 1 144 transistors, and every bench
 then simulates each finger on its own. A transient step of the thd bench
 takes 4 to 7 minutes there and the bench up to 21 steps at each corner, so
 `make signoff-extraction` takes hours even on six cores, and CI cannot hold
-it (see CI). On the present layout the benches ran once each as `signoff
-sim signoff/frontend.toml BENCH` at commit 51755f8 at tt, ss_hot and
-ff_cold, which is no sign-off, and the schematic's column comes from CI's
-schematic run of commit 349b345 with the same sizes.
+it (see CI). On the present layout every bench but thd ran once as
+`signoff sim signoff/frontend.toml BENCH` at commit 3be36c7 at tt, ss_hot
+and ff_cold, which is no sign-off, and the schematic's column comes from
+the schematic run of `make test` at the same commit.
 
 | row | where | schematic, tt | extraction, tt | extraction, worst of the three | limit |
 |---|---|---|---|---|---|
-| gain | C_s 1 and 2 pF | 9.624 | 9.445 | 9.420 at ff_cold | 9 to 11 |
-| gain_bypass | C_s 1 and 2 pF | 0.972 | 0.968 | 0.960 at ss_hot | 0.9 to 1.1 |
-| bandwidth | C_s 1 pF | 238 MHz | 208 MHz | 159 MHz at ss_hot | ≥ 100 MHz |
-| bandwidth | C_s 2 pF | 158 MHz | 150 MHz | 111 MHz at ss_hot | ≥ 100 MHz |
-| peaking | C_s 1 pF | 0.00 dB | 0.10 dB | 0.64 dB at ff_cold | ≤ 1 dB |
-| peaking | C_s 2 pF | 0.00 dB | 0.00 dB | 0.21 dB at ff_cold | ≤ 1 dB |
-| noise | | 93.5 nA | 97.0 nA | 102.0 nA at ss_hot | ≤ 600 nA |
+| gain | C_s 1 and 2 pF | 9.624 | 9.451 | 9.427 at ff_cold | 9 to 11 |
+| gain_bypass | C_s 1 and 2 pF | 0.972 | 0.969 | 0.960 at ss_hot | 0.9 to 1.1 |
+| bandwidth | C_s 1 pF | 251 MHz | 215 MHz | 167 MHz at ss_hot | ≥ 100 MHz |
+| bandwidth | C_s 2 pF | 165 MHz | 159 MHz | 118 MHz at ss_hot | ≥ 100 MHz |
+| peaking | C_s 1 pF | 0.00 dB | 0.34 dB | 0.94 dB at ff_cold | ≤ 1 dB |
+| peaking | C_s 2 pF | 0.00 dB | 0.02 dB | 0.37 dB at ff_cold | ≤ 1 dB |
+| noise | | 93.4 nA | 96.7 nA | 101.7 nA at ss_hot | ≤ 600 nA |
 | supply_current, supply_reserve | amplifier mode | 1.555 mA | 1.489 mA | 1.736 mA at ff_cold | ≤ 2 mA, ≤ 1.85 mA |
 | supply_current, supply_reserve | bypass | 1.557 mA | 1.494 mA | 1.742 mA at ff_cold | ≤ 2 mA, ≤ 1.85 mA |
-| output_cm | both modes | 1.013 V | 1.017 to 1.020 V | 0.976 to 1.045 V | 0.7 to 1.1 V |
-| switch_level | amplifier mode, 10 µA in | 96.2 µA | 92.9 µA | 92.2 µA at ff_cold | 90 to 110 µA |
-| mode_switch | worse direction | 35 ns | 139 ns | 205 ns at ss_hot | ≤ 1 µs |
+| output_cm | both modes | 1.013 V | 1.017 to 1.021 V | 0.976 to 1.045 V | 0.7 to 1.1 V |
+| switch_level | amplifier mode, 10 µA in | 96.2 µA | 93.0 µA | 92.2 µA at ff_cold | 90 to 110 µA |
+| mode_switch | worse direction | 35 ns | 137 ns | 203 ns at ss_hot | ≤ 1 µs |
 | cm_overshoot | worse mode | 0.06% | 0.69% | 1.90% at ff_cold | ≤ 20% |
-| cm_excursion | worse change | 0.207 V | 0.300 V | 0.379 V at ss_hot and 0.318 V at ff_cold, missed | ≤ 0.3 V |
-| servo_from_rails, our own | worst start and mode | 527 ns | 592 ns | 792 ns at ss_hot | ≤ 1 µs |
-| thd_input, thd_input_unipolar, thd_amplifier | | ≥ 400, 274 and 32.9 µA | not measured | | ≥ 200, 200 and 20 µA |
-| gain_mismatch | 30 samples at tt | 9.412 to 9.910 | 8 samples, 9.328 to 9.485 | | ≥ 9 |
-| area | | | 38 541 µm² | | ≤ 40 000 µm² |
+| cm_excursion | worse change | 0.209 V | 0.311 V | 0.393 V at ss_hot, missed at all three | ≤ 0.3 V |
+| servo_from_rails, our own | worst start and mode | 527 ns | 591 ns | 792 ns at ss_hot | ≤ 1 µs |
+| thd_input, thd_input_unipolar, thd_amplifier | | ≥ 400, 274 and 33.1 µA | not measured | | ≥ 200, 200 and 20 µA |
+| gain_mismatch | 30 samples at tt | 9.412 to 9.910 | 29 samples, 9.298 to 9.576 | | ≥ 9 |
+| area | | | 38 438 µm² | | ≤ 40 000 µm² |
+
+The ac bench also ran at the eight further corners and the six crossings,
+with `-D corners=full` and `-D corners=crossings` at the same commit, and
+meets gain, bandwidth, gain_bypass and peaking there. The bandwidth is lowest at the crossing
+ff_high_passives_hot, 101.2 MHz with C_s 2 pF, where
+`signoff/frontend.corners-crossings.toml` holds it in a row of its own,
+bandwidth_high_passives_hot, and the peaking is highest at ff_cold with
+C_s 1 pF, 0.94 dB (see `doc/corners.md`). One of the 30 mismatch samples
+at tt is voided by an ngspice error at its first try at the operating
+point, so gain_mismatch stays on `signoff/pending`.
 
 The extraction loses about 2% of gain to R2's contacts and the straps
-and 10% of bandwidth at C_s 2 pF, and shows an output offset of 1.0 to
-2.0 µA in both modes where the schematic shows none (iout_off of the op
-bench), from the wiring of the two halves. cm_excursion misses at ss_hot and ff_cold and stands on `signoff/pending`
-with both figures. The mode change's nets carry 40 to 130 fF of wire, and
-the schematic with that wire reads 0.34 V at ss_hot (see Layout).
+and 4% of bandwidth at C_s 2 pF at tt, and shows an output offset of 1.0
+to 2.0 µA in both modes where the schematic shows none (iout_off of the
+op bench), from the wiring of the two halves. Its loss of bandwidth is
+wire resistance rather than capacitance. In what-if runs on copies of
+the extracted netlist, which are not committed, the wire resistance of
+the input nets, the divider's y and ytail and vss took most of it at
+ff_high_passives_hot, and the wire capacitance almost none.
+cm_excursion misses at all three corners and stands on `signoff/pending`
+with their figures. The mode change's nets carry 40 to 130 fF of wire,
+and the schematic with that wire reads 0.34 V at ss_hot (see Layout).
 
 The thd bench was not run to its end on the present layout. On the
 layout of commit 349b345, before the supply rails, its run at tt ended
@@ -1058,7 +1083,8 @@ catches the ring with the line `check-layout: frontend: Mamp_p_1 is
 outside every p-tap ring` and lists the two R2 entries as pending, since
 it extracts nothing. The faults check of `signoff run
 signoff/frontend.toml --only faults` at commit 349b345, whose layout
-differs from the present one by the supply rails alone, planted them and
+differs from the present one by the supply rails, the compensation and
+the inputs' ports, planted them and
 the four faults of the schematic on the extraction. It was stopped during
 its last fault, break before make, whose switch bench on the extraction
 takes longer than the rest together, so no verdict came of it, and these

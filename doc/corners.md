@@ -12,7 +12,9 @@ resistor, the one-finger common-mode pairs, the servo's 11-unit MiM and the
 finer vref divider. They are not rerun on the current sizes.
 `tclsh tools/wired.tcl full` holds the ac, switch and servo testbenches of
 the current sizes, with the wiring budget, at all eleven corners and the
-crossings of the passives, and the README gives its figures.
+crossings of the passives, and the README gives its figures. The ac
+testbench also ran on the extraction of the present layout at the
+crossings, in the last section.
 
 The tables name these figures in their columns.
 
@@ -95,21 +97,60 @@ as well, which read as above.
 | ff_high_passives_cold | 1.309 mA | 0.834 mA | 0.971 V | 9.695 | 180 MHz | 144 MHz | 0.18 dB | 92.4 nA | 20.4% | 299 µA | 25.4 µA | 99 ns | 18.8% | 810 ns |
 | ff_high_passives_hot | 1.292 mA | 0.845 mA | 0.972 V | 9.593 | 140 MHz | 109 MHz | 0.38 dB | 105.8 nA | 22.4% | 275 µA | 25.1 µA | 131 ns | 1.8% | 862 ns |
 
-The block works at every crossing, and every binding row holds. Our own
-row servo_from_rails misses at one.
+On the schematic of those sizes the block works at every crossing and
+every binding row holds, and our own row servo_from_rails misses at one.
 
 - At ss_cold_low_supply the servo node started at vss takes 1.041 µs to
   bring the amplifier-mode output within 1% of its `.op` value, against
   1 µs. From vdd it takes 730 ns there. The servo's MiM charges from the
   difference of the replica's and the reference's currents, a few µA. A
-  smaller MiM would
-  be faster but raises cm_overshoot, which reads 18.8% at
-  ff_high_passives_cold with the present one. The case stands on
-  `signoff/pending` as `logrex:corners:servo_low_supply`.
+  smaller MiM would be faster but raises cm_overshoot, which reads 18.8%
+  at ff_high_passives_cold with the present one. On the sizes of commit
+  bf8d376 the same start settles in 615 ns there (see the README).
 - The bandwidth is lowest at ff_high_passives_hot, 109 MHz at C_s 2 pF
   against 100 MHz. Fast transistors there run on the 8.5 µA iref of high
   resistors, and the high R and C of the feedback divider and MiMs set
-  the loop's pole.
+  the loop's pole. On the extraction it is lowest there as well (see
+  below).
 - The supply current is highest at ss_low_passives_cold, 1.809 mA against
   1.85 mA, where the low resistors give 11.8 µA of iref.
 - At 1.71 V the output common mode follows vref's divider down to 0.91 V.
+
+## Crossings on the extraction
+
+    signoff sim signoff/frontend.toml ac -D corners=crossings
+
+at commit 3be36c7, on the extraction of the present layout, which holds
+the three CI corners as well. The peaking column is the larger of 1 and
+2 pF.
+
+| corner | gain | bandwidth, 1 pF | bandwidth, 2 pF | peaking |
+|---|---|---|---|---|
+| tt | 9.451 | 215 MHz | 159 MHz | 0.34 dB |
+| ss_hot | 9.439 | 167 MHz | 118 MHz | 0.00 dB |
+| ff_cold | 9.427 | 255 MHz | 194 MHz | 0.94 dB |
+| ss_cold_low_supply | 9.224 | 203 MHz | 150 MHz | 0.00 dB |
+| ff_hot_low_supply | 9.265 | 184 MHz | 137 MHz | 0.66 dB |
+| ss_low_passives_cold | 9.269 | 269 MHz | 209 MHz | 0.77 dB |
+| ss_low_passives_hot | 9.284 | 217 MHz | 164 MHz | 0.54 dB |
+| ff_high_passives_cold | 9.527 | 205 MHz | 148 MHz | 0.15 dB |
+| ff_high_passives_hot | 9.432 | 142 MHz | 101.2 MHz | 0.10 dB |
+
+The rows gain, bandwidth, gain_bypass and peaking hold at every crossing
+on the extraction.
+The bandwidth is lowest at ff_high_passives_hot, 101.2 MHz at C_s 2 pF
+against 100 MHz, and `signoff/frontend.corners-crossings.toml` holds it
+there in a row of its own, bandwidth_high_passives_hot. The peaking is
+highest at ff_cold with C_s 1 pF, 0.94 dB against 1 dB. The two ends
+pull against each other, since the compensation and the wire resistance
+that widen the band at ff_high_passives_hot raise the peaking at
+ff_cold.
+
+The op testbench, in the same command with `op`, meets supply_current,
+supply_reserve and output_cm at every crossing, with at most 1.757 mA at
+ff_hot_low_supply in bypass and the common mode from 0.936 to 1.084 V.
+The switch testbench at ff_high_passives_hot, with `switch --corner
+ff_high_passives_hot`, meets mode_switch with 144 ns, cm_overshoot and
+switch_level and misses cm_excursion with 0.339 V, as it does at the CI
+corners. The noise, cs, thd and servo testbenches have not run at the
+crossings on the extraction.
