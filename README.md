@@ -631,7 +631,7 @@ carries the ports in the subcircuit's order.
 | outp, outn | out | differential output current into a floating load, common mode near 1.0 V |
 | mode | in | 0 for amplifier mode, vdd for bypass |
 | iref | in | reference current sunk by the block, 10 µA nominal, and the gate of every nfet mirror |
-| vdd | supply | 1.8 V |
+| vdd | supply | 1.8 V. The rows hold down to 1.71 V (see `doc/corners.md`), and at 1.62 V, ss and −40 °C, the amplifier-mode gain fails its row. |
 | vss | ground | the one ground |
 
 The schematic's sections follow the sizing study.
