@@ -1061,6 +1061,12 @@ proc logrex::frontend::spines {layout} {
 
 # TOP CELL
 
+# Label of a port on its track from a to b at y, at the end nearer the axis
+proc logrex::frontend::track_label {net y a b} {
+    set x [expr {abs($a) <= abs($b) ? $a : $b}]
+    list $net metal2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+}
+
 proc logrex::frontend::build {} {
     variable sizes
     variable devices
@@ -1253,8 +1259,7 @@ proc logrex::frontend::build {} {
             lappend labels [list $net metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]]
         } elseif {[dict exists $track_places $net]} {
             lassign [lindex [dict get $track_places $net] 0] y a b
-            set x [expr {abs($a) <= abs($b) ? $a : $b}]
-            lappend labels [list $net metal2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]]
+            lappend labels [track_label $net $y $a $b]
         } else {
             error "logrex: frontend: port $net has no wire"
         }

@@ -195,6 +195,20 @@ test tracks_no_column "a pin joined inside its cell has no column and no track" 
     logrex::frontend::tracks {{a {} {} {}} {b 100 0 {}}} {}
 } -result {{{b 100 100}}}
 
+# PORT LABELS
+test track_label_right_end "a track left of the axis is labelled at its right end" -body {
+    logrex::frontend::track_label inp 790 -9304 -934
+} -result {inp metal2 -964 760 -904 820}
+test track_label_left_end "a track right of the axis is labelled at its left end" -body {
+    logrex::frontend::track_label inn 690 934 9304
+} -result {inn metal2 904 660 964 720}
+test track_label_across "a track across the axis is labelled at the end nearer it" -body {
+    list [logrex::frontend::track_label a 0 -100 300] [logrex::frontend::track_label b 0 -300 100]
+} -result {{a metal2 -130 -30 -70 30} {b metal2 70 -30 130 30}}
+test track_label_even "ends equally far from the axis give the left end" -body {
+    logrex::frontend::track_label c 0 -200 200
+} -result {c metal2 -230 -30 -170 30}
+
 set tracks {{{vdd -5000 5000}} {{a 0 100}} {{b 300 800}}}
 test channel_empty "a channel without tracks is its two margins, 1.2 um" -body {
     logrex::frontend::channel_height {}
