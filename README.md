@@ -1189,13 +1189,14 @@ drc, lvs and pex. Every testbench on the extraction takes hours even on
 six cores (see Results on the extraction), so `make signoff-extraction`
 stands outside CI.
 
-On a clean clone of commit ff9862b beside the shared lock, `HOME=$(mktemp
--d) CI=true taskset -c 0,1 bash .ci/run` passed in 1138 s of wall time on
-two cores, against the 60 minutes allowed, and closed with 724 passed, 0
-failed. In that run the front end's schematic run took 290 s for its rows
-and 143 s for its faults, and its layout run about a minute. Commit
-51755f8 took 1706 s the same way while runs of the extraction shared the
-machine's other six cores, and commit 349b345 942 s.
+On a clean clone of commit e21fd69 beside the shared lock, `HOME=$(mktemp
+-d) CI=true taskset -c 0,1 bash .ci/run` passed in 411 s of wall time on
+two cores, against the 60 minutes allowed, and closed with 731 passed, 0
+failed. In that run the front end's schematic run took 100 s for its rows
+and 49 s for its faults, and its layout run under half a minute. Commit
+ff9862b took 1138 s the same way, commit 51755f8 1706 s while runs of the
+extraction shared the machine's other six cores, and commit 349b345
+942 s.
 
 On a clean clone of commit a685a33 beside the shared lock,
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` passed in 732 s of
