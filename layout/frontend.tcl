@@ -1061,7 +1061,9 @@ proc logrex::frontend::spines {layout} {
 
 # TOP CELL
 
-# Label of a port on its track from a to b at y, at the end nearer the axis
+# Label of a port on its track from a to b at y, at the end nearer the axis.
+# Keep an input's port beside the common-gate pair, since the wire between
+# them adds to 1/gm and lowers the input pole
 proc logrex::frontend::track_label {net y a b} {
     set x [expr {abs($a) <= abs($b) ? $a : $b}]
     list $net metal2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
@@ -1244,9 +1246,7 @@ proc logrex::frontend::build {} {
     }
     logrex::paint::emit $shapes
 
-    # ports on a spine, or else on the track at its end nearer the axis.
-    # Keep an input's port beside the common-gate pair, since the wire
-    # between them adds to 1/gm and lowers the input pole
+    # ports on a spine, or else on the track
     set labels {}
     foreach net $ports {
         if {[dict exists $rails $net]} {

@@ -999,8 +999,8 @@ test holds it.
 `signoff/frontend.toml` plants four faults of the schematic, each a patch
 in `tests/faults/` rebuilt by `make layout netlist`, so that the layout
 follows them. The schematic run of `make test` at commit 3be36c7 catches
-all four on the schematic. The fault of break before make trades the outputs of the
-decoder's NAND and NOR, so that the old path's gate turns off at once and
+all four on the schematic. The fault of break before make trades the
+outputs of the decoder's NAND and NOR, so that the old path's gate turns off at once and
 the new one on only after the delay, which leaves a gap of the delay at
 each change with neither gate on.
 
@@ -1046,8 +1046,8 @@ the schematic run of `make test` at the same commit.
 
 The ac bench also ran at the eight further corners and the six crossings,
 with `-D corners=full` and `-D corners=crossings` at the same commit, and
-meets gain, bandwidth, gain_bypass and peaking there. The bandwidth is lowest at the crossing
-ff_high_passives_hot, 101.2 MHz with C_s 2 pF, where
+meets gain, bandwidth, gain_bypass and peaking there. The bandwidth is
+lowest at the crossing ff_high_passives_hot, 101.2 MHz with C_s 2 pF, where
 `signoff/frontend.corners-crossings.toml` holds it in a row of its own,
 bandwidth_high_passives_hot, and the peaking is highest at ff_cold with
 C_s 1 pF, 0.94 dB (see `doc/corners.md`). One of the 30 mismatch samples
@@ -1084,8 +1084,8 @@ outside every p-tap ring` and lists the two R2 entries as pending, since
 it extracts nothing. The faults check of `signoff run
 signoff/frontend.toml --only faults` at commit 349b345, whose layout
 differs from the present one by the supply rails, the compensation and
-the inputs' ports, planted them and
-the four faults of the schematic on the extraction. It was stopped during
+the inputs' ports, planted them and the four faults of the schematic on
+the extraction. It was stopped during
 its last fault, break before make, whose switch bench on the extraction
 takes longer than the rest together, so no verdict came of it, and these
 figures are read from its runs.
